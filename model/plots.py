@@ -26,13 +26,13 @@ def lock_plot(path, time, ring_freq_hz, phase_error_s, target_hz):
 
 def tuning_plot(path, table):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for band, (vctrl, frequency_ghz) in sorted(table.items()):
-        axes.plot(vctrl, frequency_ghz, marker=".", linewidth=0.8, label=str(band))
+    colors = plt.cm.viridis(np.linspace(0, 0.9, max(len(table), 1)))
+    for color, (band, (vctrl, frequency_ghz)) in zip(colors, sorted(table.items())):
+        axes.plot(vctrl, frequency_ghz, marker=".", linewidth=0.8, color=color, label=str(band))
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.grid(True, linewidth=0.3)
-    if len(table) <= 16:
-        axes.legend(title="band", fontsize=6, ncol=2, loc="best")
+    axes.legend(title="band", fontsize=6, title_fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

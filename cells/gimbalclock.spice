@@ -1,0 +1,24 @@
+.subckt gimbalclock vdd vdd_logic vss refclk en en_osc en_cp hold_div hold_pfd preset
++ band0 band1 band2 band3 code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n
+
+* references
+xbias vdd vdd_logic vss en vbn iptat vpreset vth_lo vth_hi bias
+
+* oscillator and output
+xring vdd vdd_logic vss vbn vctrl band0 band1 band2 band3 en_osc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+xoutbuf vdd vdd_logic vss vbn en_osc ph0 ph4 clkout_p clkout_n outbuf
+
+* prescaler
+@PRESCALER@
+
+* counters
+xcml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos cml2cmos
+xtspc vdd_logic vss fdmp_cmos s0 s1 s2 s3 hold_div mc fdiv tspc_div
+xcmos2cml vdd vdd_logic vss vbn mc mc_p mc_n cmos2cml
+
+* loop
+xpfd vdd_logic vss refclk fdiv hold_pfd up dn pfd
+xcp vdd vdd_logic vss iptat up dn en_cp code0 code1 vcp cp
+xfilter vdd vdd_logic vss vcp vctrl preset vpreset loop_filter
+xwindow vdd vdd_logic vss vbn vctrl vth_lo vth_hi drift_lo drift_hi window_comp
+.ends gimbalclock

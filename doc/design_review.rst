@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, the locked
+limits and the kit's model files. No circuit was simulated in the review. Each finding below has
+its failing case, its severity, the fix taken into the design and the run that covers it. A run
+that is not built yet is marked so, and its part stands in ``signoff/pending``.
+
+Severity is one of: breaks a row, erodes a margin, or hides a miss.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A counter clocked by the multiplexer output loses one eighth of a ring period on a select
+       step of 7 made inside the window where both phases agree, so p = 0 to 7 without a carry
+       gives 1.875 periods and K = 11184811 divides by 25.5 instead of 24.75.
+     - breaks count, lock
+     - The counter runs on the fixed phase ph_c and the selected phase only retimes its
+       terminal count, so a period is base + d/8.
+     - div bench (div_count, every FDMP period printed); ``model/fdmp.py`` reference with its
+       tests on 2.875, 3.25 and the ratios 23.375, 24.5 and 26.0
+   * - O4
+     - A binary select with a polarity swap passes through opposite phases in 6 of 16 steps and
+       leaves runt pulses that a counter can count.
+     - breaks count at a corner
+     - One-hot select, eight pairs on one load, select changes only while the terminal count
+       is low.
+     - div bench prints the narrowest multiplexer pulse; div_count. Slow and fast runs are
+       not made yet.
+   * - L5
+     - Ten cycles at K = 11184811 reach S = 8 with 6% probability and S = 1 never, so the
+       divider's extremes would not be run on transistors.
+     - erodes count margin
+     - A fixed sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 in the div bench.
+     - div_count at typical; the other corners and the crossings are not closed yet
+   * - O2, B2
+     - Sixteen bands from 2.25 to 3.9 GHz miss 2.8 GHz at fast and -40 C and 3.15 GHz at slow
+       and 125 C, and a binary bank's largest step is at the top.
+     - breaks band_low, band_high
+     - Span of about 2.1 to 4.2 GHz at typical, set from the ring measured at both extremes.
+     - osc bench (not built yet)
+   * - O3, L1, B1
+     - One band cannot hold 2.955 to 2.97 GHz from -40 to 125 C with 10% of tuning, because
+       rppd rises 3% and the hv PMOS gain falls as T^-1.65.
+     - breaks drift, band_overlap
+     - At least 15% tuning per band at typical, a series rhigh section in each load against
+       rppd's temperature coefficient, and a CTAT preset voltage for the band search.
+     - drift and osc benches (not built yet)
+   * - L2, B3, O5
+     - With a pump current of V_BG/R the bandwidth runs 1.22 MHz at slow and 3.13 MHz at fast.
+     - breaks bw, pm
+     - PTAT pump current, a 2-bit pump code set from the gain measured in the chosen band, and
+       b = 20.
+     - model rows bw and pm at every corner (model not built yet)
+   * - B3
+     - A T(s) without delay reads about 56 degrees at fast where the sampling lag and loop
+       latency leave about 50.
+     - hides a miss
+     - The model carries the PFD sampling delay and the divider and PFD latency.
+     - model_phase_step and model_freq_step (not built yet); the settling run already uses the
+       divider latency measured on transistors
+   * - O5
+     - The ring's gain is negative, which the plan did not state.
+     - breaks sign
+     - The pump's up current discharges vctrl.
+     - sign_tt in the ten-cycle transistor run
+   * - L3
+     - A frequency-window lock detector reads a loop 0.3% low that slips every 2.8 us as locked.
+     - breaks lock detection
+     - A phase-counting lock detector, frozen in standby with no loss event.
+     - logic bench (not built yet)
+   * - L4
+     - A PFD left running in standby pairs the first fdiv edge with the wrong reference edge on
+       about half of all wakes.
+     - erodes relock
+     - PFD held in reset with the dividers; dividers released on a rising refclk edge, PFD and
+       pump on the next falling edge.
+     - the ten-cycle run starts through this release sequence; the wake variant with offsets
+       of plus and minus half an FDMP period is not built yet
+   * - B4
+     - The output buffer on ph0 and ph4 alone loads one stage by 45 to 60 fF, a systematic
+       spacing error of 2 to 4 ps, and the HBT area mismatch adds 2.3 to 2.7 ps at 3 sigma.
+     - erodes phase_spacing
+     - Equal dummy loads on every ring node and matched devices split into parallel instances.
+     - phase bench (not built yet)
+   * - B5
+     - The whole sign-off was estimated at 35 to 73 minutes on 8 cores and a transistor
+       settling run at 77 to 153 minutes a corner.
+     - erodes CI time
+     - The settling run uses a behavioural ring and dividers that emit fdiv edges only.
+     - the loop bench prints the CPU time of each run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The one-hot select lives in flops clocked by the FDMP edge. If they power up with no
+       phase selected, or with two opposite phases, the multiplexer output is static and the
+       prescaler never clocks again.
+     - breaks start-up and wake
+     - phase_acc takes the divider hold: while it is high, p = 0 and exactly sel0 is high.
+     - div and ten-cycle runs start from this reset; a start-up run from an all-zero select is
+       not built yet
+   * - R2
+     - MC changes after an FDMP edge. If the counter read MC directly while the accumulator
+       used the old value, S = 1 followed by S = 8 would give a period of 3.875 and a cycle of
+       26.625 ring periods, which a whole-edge count does not see.
+     - breaks count
+     - MC is sampled once per FDMP edge and both the base and d of the next period come from
+       that sample. div_count and count compare each cycle in eighths of a ring period.
+     - div bench (the sequence holds S = 1 to 8 steps) and the ten-cycle run
+   * - R3
+     - The relock figure starts at PFD release and leaves out the start-up of the ring and
+       prescaler and the wait for a refclk edge.
+     - hides a miss
+     - The model's relock time must add the sequencer's wait, set from the measured start-up,
+       and the synchronisation cycles.
+     - model not built yet

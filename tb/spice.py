@@ -1,0 +1,77 @@
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def bench_environment():
+    """Header, netlist and run folder that the sign-off tool gives a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def supplies():
+    return float(os.environ.get("SIGNOFF_VDD", "2.5")), float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+
+
+def write_spiceinit(folder):
+    osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name, timeout_s=3600):
+    """Runs one deck in batch mode in folder; returns (log text, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return text, cpu
+
+
+def measured(text, name):
+    """Value of a .meas or print line 'name = value' from a log; a failed measure raises."""
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0].lower() == name.lower() and parts[1] == "=":
+            try:
+                return float(parts[2])
+            except ValueError:
+                break
+    raise SimulationError(f"measure {name} did not give a value")
