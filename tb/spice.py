@@ -38,6 +38,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(deck_text, folder, name, timeout_s=3600):
     """Runs one deck in batch mode in folder; returns (log text, CPU seconds)."""
     folder = Path(folder)
@@ -46,16 +51,15 @@ def run(deck_text, folder, name, timeout_s=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = children_cpu() - before
     text = result.stdout + result.stderr
     log.write_text(text)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
     for line in text.splitlines():

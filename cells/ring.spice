@@ -1,0 +1,329 @@
+.subckt ring vdd vdd_logic vss vbn vctrl band0 band1 band2 band3 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* level shifters
+xmi_enn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter
+xmi_enp en_b en vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_ena en_hvb en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down wins against the weak pmos at 1.2 v gate drive
+xml_enb en_hv en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_enc en_hvb en_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak cross pair, no static current
+xml_end en_hv en_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xmi_band0n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_band0p band0_b band0 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_band0a band0_hvb band0 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band0b band0_hv band0_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band0c band0_hvb band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xml_band0d band0_hv band0_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xmi_band1n band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_band1p band1_b band1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_band1a band1_hvb band1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band1b band1_hv band1_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band1c band1_hvb band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xml_band1d band1_hv band1_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xmi_band2n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_band2p band2_b band2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_band2a band2_hvb band2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band2b band2_hv band2_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band2c band2_hvb band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xml_band2d band2_hv band2_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xmi_band3n band3_b band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_band3p band3_b band3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_band3a band3_hvb band3 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band3b band3_hv band3_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_band3c band3_hvb band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xml_band3d band3_hv band3_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* tail enable
+xmen_pass vbn en_hv vbn_on vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries base current only
+xmen_off vbn_on en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tails off
+
+* stage 0
+xq0m0p ph4 ph7 tm0 vss npn13G2 Nx=1 ; split in 2 for area matching
+xq0m0n ph0 ph3 tm0 vss npn13G2 Nx=1
+xq0m1p ph4 ph7 tm0 vss npn13G2 Nx=1
+xq0m1n ph0 ph3 tm0 vss npn13G2 Nx=1
+xq0lp ph4 ph0 tl0 vss npn13G2 Nx=1 ; latch pair sets the delay
+xq0ln ph0 ph4 tl0 vss npn13G2 Nx=1
+xrhph0 vdd lhph0 vss rhigh w=20u l=0.96u m=2 ; 37 ohm, 8% of the load, cancels the rppd tc
+xrpph0 lhph0 ph0 vss rppd w=4u l=6.35u ; 430 ohm, 470 ohm with the rhigh section, 0.3 to 0.45 v swing
+xmpph0 ph0 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; tuning load at minimum length, its gate capacitance at 0.8u reversed the gain
+xrhph4 vdd lhph4 vss rhigh w=20u l=0.96u m=2
+xrpph4 lhph4 ph4 vss rppd w=4u l=6.35u
+xmpph4 ph4 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xq0tm0 tm0 vbn_on e0tm0 vss npn13G2 Nx=1 ; 4 units, 0.8 ma
+xr0tm0 e0tm0 vss vss rppd w=1u l=4u
+xq0tm1 tm0 vbn_on e0tm1 vss npn13G2 Nx=1
+xr0tm1 e0tm1 vss vss rppd w=1u l=4u
+xq0tm2 tm0 vbn_on e0tm2 vss npn13G2 Nx=1
+xr0tm2 e0tm2 vss vss rppd w=1u l=4u
+xq0tm3 tm0 vbn_on e0tm3 vss npn13G2 Nx=1
+xr0tm3 e0tm3 vss vss rppd w=1u l=4u
+xq0tl0 tl0 vbn_on e0tl0 vss npn13G2 Nx=1 ; 2 units, 0.4 ma
+xr0tl0 e0tl0 vss vss rppd w=1u l=4u
+xq0tl1 tl0 vbn_on e0tl1 vss npn13G2 Nx=1
+xr0tl1 e0tl1 vss vss rppd w=1u l=4u
+
+* stage 1
+xq1m0p ph5 ph0 tm1 vss npn13G2 Nx=1
+xq1m0n ph1 ph4 tm1 vss npn13G2 Nx=1
+xq1m1p ph5 ph0 tm1 vss npn13G2 Nx=1
+xq1m1n ph1 ph4 tm1 vss npn13G2 Nx=1
+xq1lp ph5 ph1 tl1 vss npn13G2 Nx=1
+xq1ln ph1 ph5 tl1 vss npn13G2 Nx=1
+xrhph1 vdd lhph1 vss rhigh w=20u l=0.96u m=2
+xrpph1 lhph1 ph1 vss rppd w=4u l=6.35u
+xmpph1 ph1 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrhph5 vdd lhph5 vss rhigh w=20u l=0.96u m=2
+xrpph5 lhph5 ph5 vss rppd w=4u l=6.35u
+xmpph5 ph5 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xq1tm0 tm1 vbn_on e1tm0 vss npn13G2 Nx=1
+xr1tm0 e1tm0 vss vss rppd w=1u l=4u
+xq1tm1 tm1 vbn_on e1tm1 vss npn13G2 Nx=1
+xr1tm1 e1tm1 vss vss rppd w=1u l=4u
+xq1tm2 tm1 vbn_on e1tm2 vss npn13G2 Nx=1
+xr1tm2 e1tm2 vss vss rppd w=1u l=4u
+xq1tm3 tm1 vbn_on e1tm3 vss npn13G2 Nx=1
+xr1tm3 e1tm3 vss vss rppd w=1u l=4u
+xq1tl0 tl1 vbn_on e1tl0 vss npn13G2 Nx=1
+xr1tl0 e1tl0 vss vss rppd w=1u l=4u
+xq1tl1 tl1 vbn_on e1tl1 vss npn13G2 Nx=1
+xr1tl1 e1tl1 vss vss rppd w=1u l=4u
+
+* stage 2
+xq2m0p ph6 ph1 tm2 vss npn13G2 Nx=1
+xq2m0n ph2 ph5 tm2 vss npn13G2 Nx=1
+xq2m1p ph6 ph1 tm2 vss npn13G2 Nx=1
+xq2m1n ph2 ph5 tm2 vss npn13G2 Nx=1
+xq2lp ph6 ph2 tl2 vss npn13G2 Nx=1
+xq2ln ph2 ph6 tl2 vss npn13G2 Nx=1
+xrhph2 vdd lhph2 vss rhigh w=20u l=0.96u m=2
+xrpph2 lhph2 ph2 vss rppd w=4u l=6.35u
+xmpph2 ph2 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrhph6 vdd lhph6 vss rhigh w=20u l=0.96u m=2
+xrpph6 lhph6 ph6 vss rppd w=4u l=6.35u
+xmpph6 ph6 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xq2tm0 tm2 vbn_on e2tm0 vss npn13G2 Nx=1
+xr2tm0 e2tm0 vss vss rppd w=1u l=4u
+xq2tm1 tm2 vbn_on e2tm1 vss npn13G2 Nx=1
+xr2tm1 e2tm1 vss vss rppd w=1u l=4u
+xq2tm2 tm2 vbn_on e2tm2 vss npn13G2 Nx=1
+xr2tm2 e2tm2 vss vss rppd w=1u l=4u
+xq2tm3 tm2 vbn_on e2tm3 vss npn13G2 Nx=1
+xr2tm3 e2tm3 vss vss rppd w=1u l=4u
+xq2tl0 tl2 vbn_on e2tl0 vss npn13G2 Nx=1
+xr2tl0 e2tl0 vss vss rppd w=1u l=4u
+xq2tl1 tl2 vbn_on e2tl1 vss npn13G2 Nx=1
+xr2tl1 e2tl1 vss vss rppd w=1u l=4u
+
+* stage 3
+xq3m0p ph7 ph2 tm3 vss npn13G2 Nx=1
+xq3m0n ph3 ph6 tm3 vss npn13G2 Nx=1
+xq3m1p ph7 ph2 tm3 vss npn13G2 Nx=1
+xq3m1n ph3 ph6 tm3 vss npn13G2 Nx=1
+xq3lp ph7 ph3 tl3 vss npn13G2 Nx=1
+xq3ln ph3 ph7 tl3 vss npn13G2 Nx=1
+xrhph3 vdd lhph3 vss rhigh w=20u l=0.96u m=2
+xrpph3 lhph3 ph3 vss rppd w=4u l=6.35u
+xmpph3 ph3 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrhph7 vdd lhph7 vss rhigh w=20u l=0.96u m=2
+xrpph7 lhph7 ph7 vss rppd w=4u l=6.35u
+xmpph7 ph7 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xq3tm0 tm3 vbn_on e3tm0 vss npn13G2 Nx=1
+xr3tm0 e3tm0 vss vss rppd w=1u l=4u
+xq3tm1 tm3 vbn_on e3tm1 vss npn13G2 Nx=1
+xr3tm1 e3tm1 vss vss rppd w=1u l=4u
+xq3tm2 tm3 vbn_on e3tm2 vss npn13G2 Nx=1
+xr3tm2 e3tm2 vss vss rppd w=1u l=4u
+xq3tm3 tm3 vbn_on e3tm3 vss npn13G2 Nx=1
+xr3tm3 e3tm3 vss vss rppd w=1u l=4u
+xq3tl0 tl3 vbn_on e3tl0 vss npn13G2 Nx=1
+xr3tl0 e3tl0 vss vss rppd w=1u l=4u
+xq3tl1 tl3 vbn_on e3tl1 vss npn13G2 Nx=1
+xr3tl1 e3tl1 vss vss rppd w=1u l=4u
+
+* dummy input loads
+* biased copies of the consumers' input stages, so every node sees the same base charge and miller load
+xqdc0p vdd ph0 dfc0p vss npn13G2 Nx=1 ; counter clock follower
+xqdc0pt dfc0p vbn_on edc0p vss npn13G2 Nx=1 ; 1 unit, 0.2 ma
+xrdc0pt edc0p vss vss rppd w=1u l=4u
+xcdc0p dfc0p vss cap_cmim w=4u l=4u ; stands for the six clock bases on the follower
+xqdc0n vdd ph4 dfc0n vss npn13G2 Nx=1
+xqdc0nt dfc0n vbn_on edc0n vss npn13G2 Nx=1
+xrdc0nt edc0n vss vss rppd w=1u l=4u
+xcdc0n dfc0n vss cap_cmim w=4u l=4u
+xqdc1p vdd ph1 dfc1p vss npn13G2 Nx=1
+xqdc1pt dfc1p vbn_on edc1p vss npn13G2 Nx=1
+xrdc1pt edc1p vss vss rppd w=1u l=4u
+xcdc1p dfc1p vss cap_cmim w=4u l=4u
+xqdc1n vdd ph5 dfc1n vss npn13G2 Nx=1
+xqdc1nt dfc1n vbn_on edc1n vss npn13G2 Nx=1
+xrdc1nt edc1n vss vss rppd w=1u l=4u
+xcdc1n dfc1n vss cap_cmim w=4u l=4u
+xqdo1p dco1n ph1 deo1 vss npn13G2 Nx=1 ; outbuf input stage
+xqdo1n dco1p ph5 deo1 vss npn13G2 Nx=1
+xrdo1p vdd dco1p vss rppd w=2u l=2.8u
+xrdo1n vdd dco1n vss rppd w=2u l=2.8u
+xcdo1p dco1p vss cap_cmim w=5.5u l=5.5u ; stands for the output stage bases, which slow the real collectors
+xcdo1n dco1n vss cap_cmim w=5.5u l=5.5u
+xqdo1t0 deo1 vbn_on edo1t0 vss npn13G2 Nx=1 ; 5 units, 1.0 ma
+xrdo1t0 edo1t0 vss vss rppd w=1u l=4u
+xqdo1t1 deo1 vbn_on edo1t1 vss npn13G2 Nx=1
+xrdo1t1 edo1t1 vss vss rppd w=1u l=4u
+xqdo1t2 deo1 vbn_on edo1t2 vss npn13G2 Nx=1
+xrdo1t2 edo1t2 vss vss rppd w=1u l=4u
+xqdo1t3 deo1 vbn_on edo1t3 vss npn13G2 Nx=1
+xrdo1t3 edo1t3 vss vss rppd w=1u l=4u
+xqdo1t4 deo1 vbn_on edo1t4 vss npn13G2 Nx=1
+xrdo1t4 edo1t4 vss vss rppd w=1u l=4u
+xqdo2p dco2n ph2 deo2 vss npn13G2 Nx=1
+xqdo2n dco2p ph6 deo2 vss npn13G2 Nx=1
+xrdo2p vdd dco2p vss rppd w=2u l=2.8u
+xrdo2n vdd dco2n vss rppd w=2u l=2.8u
+xcdo2p dco2p vss cap_cmim w=5.5u l=5.5u
+xcdo2n dco2n vss cap_cmim w=5.5u l=5.5u
+xqdo2t0 deo2 vbn_on edo2t0 vss npn13G2 Nx=1
+xrdo2t0 edo2t0 vss vss rppd w=1u l=4u
+xqdo2t1 deo2 vbn_on edo2t1 vss npn13G2 Nx=1
+xrdo2t1 edo2t1 vss vss rppd w=1u l=4u
+xqdo2t2 deo2 vbn_on edo2t2 vss npn13G2 Nx=1
+xrdo2t2 edo2t2 vss vss rppd w=1u l=4u
+xqdo2t3 deo2 vbn_on edo2t3 vss npn13G2 Nx=1
+xrdo2t3 edo2t3 vss vss rppd w=1u l=4u
+xqdo2t4 deo2 vbn_on edo2t4 vss npn13G2 Nx=1
+xrdo2t4 edo2t4 vss vss rppd w=1u l=4u
+xqdc3p vdd ph3 dfc3p vss npn13G2 Nx=1
+xqdc3pt dfc3p vbn_on edc3p vss npn13G2 Nx=1
+xrdc3pt edc3p vss vss rppd w=1u l=4u
+xcdc3p dfc3p vss cap_cmim w=4u l=4u
+xqdc3n vdd ph7 dfc3n vss npn13G2 Nx=1
+xqdc3nt dfc3n vbn_on edc3n vss npn13G2 Nx=1
+xrdc3nt edc3n vss vss rppd w=1u l=4u
+xcdc3n dfc3n vss cap_cmim w=4u l=4u
+xqdo3p dco3n ph3 deo3 vss npn13G2 Nx=1
+xqdo3n dco3p ph7 deo3 vss npn13G2 Nx=1
+xrdo3p vdd dco3p vss rppd w=2u l=2.8u
+xrdo3n vdd dco3n vss rppd w=2u l=2.8u
+xcdo3p dco3p vss cap_cmim w=5.5u l=5.5u
+xcdo3n dco3n vss cap_cmim w=5.5u l=5.5u
+xqdo3t0 deo3 vbn_on edo3t0 vss npn13G2 Nx=1
+xrdo3t0 edo3t0 vss vss rppd w=1u l=4u
+xqdo3t1 deo3 vbn_on edo3t1 vss npn13G2 Nx=1
+xrdo3t1 edo3t1 vss vss rppd w=1u l=4u
+xqdo3t2 deo3 vbn_on edo3t2 vss npn13G2 Nx=1
+xrdo3t2 edo3t2 vss vss rppd w=1u l=4u
+xqdo3t3 deo3 vbn_on edo3t3 vss npn13G2 Nx=1
+xrdo3t3 edo3t3 vss vss rppd w=1u l=4u
+xqdo3t4 deo3 vbn_on edo3t4 vss npn13G2 Nx=1
+xrdo3t4 edo3t4 vss vss rppd w=1u l=4u
+
+* band bank
+xcb0ph0 ph0 bk0ph0 cap_cmim w=1.84u l=1.84u ; 1 x 5.4 ff
+xmb0ph0 bk0ph0 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 1.2u per unit cap, ron c about 8 ps
+xmu0ph0 bk0ph0 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xcb0ph1 ph1 bk0ph1 cap_cmim w=1.84u l=1.84u
+xmb0ph1 bk0ph1 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph1 bk0ph1 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph2 ph2 bk0ph2 cap_cmim w=1.84u l=1.84u
+xmb0ph2 bk0ph2 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph2 bk0ph2 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph3 ph3 bk0ph3 cap_cmim w=1.84u l=1.84u
+xmb0ph3 bk0ph3 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph3 bk0ph3 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph4 ph4 bk0ph4 cap_cmim w=1.84u l=1.84u
+xmb0ph4 bk0ph4 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph4 bk0ph4 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph5 ph5 bk0ph5 cap_cmim w=1.84u l=1.84u
+xmb0ph5 bk0ph5 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph5 bk0ph5 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph6 ph6 bk0ph6 cap_cmim w=1.84u l=1.84u
+xmb0ph6 bk0ph6 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph6 bk0ph6 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb0ph7 ph7 bk0ph7 cap_cmim w=1.84u l=1.84u
+xmb0ph7 bk0ph7 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph7 bk0ph7 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph0 ph0 bk1ph0 cap_cmim w=2.602u l=2.602u ; 2 x 5.4 ff
+xmb1ph0 bk1ph0 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 1.2u per unit cap, ron c about 8 ps
+xmu1ph0 bk1ph0 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xcb1ph1 ph1 bk1ph1 cap_cmim w=2.602u l=2.602u
+xmb1ph1 bk1ph1 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph1 bk1ph1 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph2 ph2 bk1ph2 cap_cmim w=2.602u l=2.602u
+xmb1ph2 bk1ph2 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph2 bk1ph2 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph3 ph3 bk1ph3 cap_cmim w=2.602u l=2.602u
+xmb1ph3 bk1ph3 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph3 bk1ph3 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph4 ph4 bk1ph4 cap_cmim w=2.602u l=2.602u
+xmb1ph4 bk1ph4 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph4 bk1ph4 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph5 ph5 bk1ph5 cap_cmim w=2.602u l=2.602u
+xmb1ph5 bk1ph5 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph5 bk1ph5 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph6 ph6 bk1ph6 cap_cmim w=2.602u l=2.602u
+xmb1ph6 bk1ph6 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph6 bk1ph6 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb1ph7 ph7 bk1ph7 cap_cmim w=2.602u l=2.602u
+xmb1ph7 bk1ph7 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph7 bk1ph7 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph0 ph0 bk2ph0 cap_cmim w=3.68u l=3.68u ; 4 x 5.4 ff
+xmb2ph0 bk2ph0 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 1.2u per unit cap, ron c about 8 ps
+xmu2ph0 bk2ph0 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xcb2ph1 ph1 bk2ph1 cap_cmim w=3.68u l=3.68u
+xmb2ph1 bk2ph1 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph1 bk2ph1 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph2 ph2 bk2ph2 cap_cmim w=3.68u l=3.68u
+xmb2ph2 bk2ph2 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph2 bk2ph2 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph3 ph3 bk2ph3 cap_cmim w=3.68u l=3.68u
+xmb2ph3 bk2ph3 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph3 bk2ph3 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph4 ph4 bk2ph4 cap_cmim w=3.68u l=3.68u
+xmb2ph4 bk2ph4 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph4 bk2ph4 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph5 ph5 bk2ph5 cap_cmim w=3.68u l=3.68u
+xmb2ph5 bk2ph5 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph5 bk2ph5 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph6 ph6 bk2ph6 cap_cmim w=3.68u l=3.68u
+xmb2ph6 bk2ph6 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph6 bk2ph6 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb2ph7 ph7 bk2ph7 cap_cmim w=3.68u l=3.68u
+xmb2ph7 bk2ph7 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph7 bk2ph7 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph0 ph0 bk3ph0 cap_cmim w=5.204u l=5.204u ; 8 x 5.4 ff
+xmb3ph0 bk3ph0 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u ; 1.2u per unit cap, ron c about 8 ps
+xmu3ph0 bk3ph0 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xcb3ph1 ph1 bk3ph1 cap_cmim w=5.204u l=5.204u
+xmb3ph1 bk3ph1 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph1 bk3ph1 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph2 ph2 bk3ph2 cap_cmim w=5.204u l=5.204u
+xmb3ph2 bk3ph2 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph2 bk3ph2 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph3 ph3 bk3ph3 cap_cmim w=5.204u l=5.204u
+xmb3ph3 bk3ph3 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph3 bk3ph3 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph4 ph4 bk3ph4 cap_cmim w=5.204u l=5.204u
+xmb3ph4 bk3ph4 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph4 bk3ph4 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph5 ph5 bk3ph5 cap_cmim w=5.204u l=5.204u
+xmb3ph5 bk3ph5 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph5 bk3ph5 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph6 ph6 bk3ph6 cap_cmim w=5.204u l=5.204u
+xmb3ph6 bk3ph6 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph6 bk3ph6 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcb3ph7 ph7 bk3ph7 cap_cmim w=5.204u l=5.204u
+xmb3ph7 bk3ph7 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph7 bk3ph7 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wiring
+cwph0 ph0 vss 10f ; wire estimate
+cwph1 ph1 vss 10f ; wire estimate
+cwph2 ph2 vss 10f ; wire estimate
+cwph3 ph3 vss 10f ; wire estimate
+cwph4 ph4 vss 10f ; wire estimate
+cwph5 ph5 vss 10f ; wire estimate
+cwph6 ph6 vss 10f ; wire estimate
+cwph7 ph7 vss 10f ; wire estimate
+.ends ring

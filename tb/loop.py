@@ -1,0 +1,260 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+from model.waveform import read_wrdata  # noqa: E402
+from tb import cosim, ring, settle, spice  # noqa: E402
+
+REF_HZ = 120e6
+REF_PERIOD = 1 / REF_HZ
+K_SPREAD_OFF = 11184811
+S_RESET = 4
+CYCLES = 10
+
+# ten-cycle run: ring start-up, then the dividers leave hold
+RELEASE_S = 3e-9
+PHASE_ERROR_S = 400e-12
+
+# settling run
+SETTLE_PHASE_ERROR_S = 1.5e-9
+SETTLE_STOP_S = 12e-6
+
+# filter capacitors on the nodes the net charge is read from
+FILTER_CHARGE = [("v(xip.xfilter.nz)", 73e-12), ("v(xip.vcp)", 3.9e-12), ("v(vctrl)", 4e-12)]
+
+
+def ratio(k):
+    return 24.5 + 0.375 * k / 2**24
+
+
+def say(name, value, run):
+    print(f"{name} = {value:.6g}  ({run})", flush=True)
+
+
+def preset_voltage(header, netlist, folder):
+    """vpreset of the bias block at the corner, from an operating point."""
+    text, cpu = spice.run("\n".join([
+        "bias operating point",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "vlog vdd_logic 0 {vdd_logic}",
+        "ven en 0 {vdd_logic}",
+        "iload vdd iptat 25u",
+        "xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias",
+        ".control",
+        "op",
+        "print v(vpreset)",
+        ".endc",
+        ".end",
+    ]) + "\n", folder, "vpreset")
+    for line in text.splitlines():
+        if line.strip().startswith("v(vpreset)"):
+            return float(line.split("=")[1]), cpu
+    raise spice.SimulationError("vpreset was not printed")
+
+
+def ten_cycle_deck(header, netlist, image, lock, vdd_logic, t_stop, t_ref_first=None):
+    """Every analog block as transistors with mash111 in d_cosim, started in lock.
+
+    The dividers and the modulator leave hold at RELEASE_S; the pfd stays held until half a
+    reference period before t_ref_first. With t_ref_first None the pfd is never released,
+    which the first pass uses to find the divider's first edge.
+    """
+    band = [(lock["band"] >> bit) & 1 for bit in range(4)]
+    logic = {"en": 1, "en_osc": 1, "en_cp": 1, "preset": 0, "code0": 1, "code1": 0}
+    logic.update({f"band{bit}": band[bit] for bit in range(4)})
+    if t_ref_first is None:
+        t_ref0, t_pfd = t_stop + REF_PERIOD, t_stop + 1e-9
+    else:
+        t_ref0 = t_ref_first - REF_PERIOD * np.ceil((t_ref_first - RELEASE_S) / REF_PERIOD)
+        t_pfd = t_ref_first - REF_PERIOD / 2
+    edge = 50e-12
+    lines = [
+        "gimbalclock ten-cycle loop run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {spice.ROOT / 'cells' / 'gimbalclock.spice'}",
+        "",
+        "* supplies of the ip",
+        "vsup vdd 0 {vdd}",
+        "vlog vdd_logic 0 {vdd_logic}",
+        "",
+        "* bench drivers through a source impedance",
+    ]
+    for name, level in logic.items():
+        lines.append(f"v{name} {name}_src 0 {level * vdd_logic:g}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += [
+        f"vref refsrc 0 pulse(0 {vdd_logic:g} {t_ref0 - edge / 2:.9e} {edge:g} {edge:g} "
+        f"{REF_PERIOD / 2 - edge:.9e} {REF_PERIOD:.9e})",
+        "rref refsrc refclk 200",
+        f"vholddiv hold_div_src 0 pwl(0 {vdd_logic:g} {RELEASE_S:.9e} {vdd_logic:g} {RELEASE_S + edge:.9e} 0)",
+        "rholddiv hold_div_src hold_div 1k",
+        f"vholdpfd hold_pfd_src 0 pwl(0 {vdd_logic:g} {t_pfd:.9e} {vdd_logic:g} {t_pfd + edge:.9e} 0)",
+        "rholdpfd hold_pfd_src hold_pfd 1k",
+        "",
+        "* output load",
+        "cloadp clkout_p 0 150f",
+        "cloadn clkout_n 0 150f",
+        "",
+        "xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 band2 band3",
+        "+ code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock",
+        "",
+        "* modulator",
+        *cosim.analog_lines(image, vdd_logic=vdd_logic),
+        "",
+        f".ic v(vctrl)={lock['vctrl']:.6f} v(xip.vcp)={lock['vctrl']:.6f} "
+        f"v(xip.xfilter.nz)={lock['vctrl']:.6f}",
+        ".ic v(xip.ph0)={vdd} v(xip.ph4)={vdd-0.3}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {t_stop:.9e} 0 5p",
+        "wrdata ten_cycle.txt v(refclk) v(fdiv) v(xip.ph0) v(xip.ph4) v(xip.mux_p) v(xip.mux_n) "
+        "v(xip.fdmp_p) v(xip.fdmp_n) v(xip.up) v(xip.dn) v(s0) v(s1) v(s2) v(s3) i(vsup) i(vlog) "
+        + " ".join(node for node, _ in FILTER_CHARGE),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_edges(wave, vdd_logic):
+    t = wave["time"]
+    fdiv = measure.crossings(t, wave["v(fdiv)"], vdd_logic / 2, "rise")
+    mux = measure.differential_crossings(t, wave["v(xip.mux_p)"], wave["v(xip.mux_n)"], "rise")
+    fdmp = measure.differential_crossings(t, wave["v(xip.fdmp_p)"], wave["v(xip.fdmp_n)"], "rise")
+    return fdiv[fdiv > RELEASE_S], mux, fdmp
+
+
+def latency(fdiv, mux, fdmp):
+    """Time from the multiplexer edge that retimes the terminal count to the fdiv edge."""
+    cause = fdmp[fdmp < fdiv[0]]
+    if cause.size == 0:
+        raise spice.SimulationError("no FDMP edge before the first fdiv edge")
+    clock = mux[mux < cause[-1]]
+    if clock.size == 0:
+        raise spice.SimulationError("no multiplexer edge before the FDMP edge")
+    return float(fdiv[0] - clock[-1])
+
+
+def analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first):
+    t = wave["time"]
+    fdiv, _, _ = divider_edges(wave, vdd_logic)
+    ring_edges = measure.differential_crossings(t, wave["v(xip.ph0)"], wave["v(xip.ph4)"], "rise")
+
+    # pair each reference edge with the fdiv edge the pfd sees next to it
+    refs = t_ref_first + REF_PERIOD * np.arange(CYCLES + 1)
+    paired = fdiv[fdiv > t_ref_first - REF_PERIOD / 2]
+    error = float(paired[0] - refs[0]) if paired.size else float("nan")
+
+    # S of each cycle is the one the modulator presented just before the cycle's first edge
+    s_bits = [wave[f"v(s{bit})"] for bit in range(4)]
+    expected, measured = [], []
+    for k in range(CYCLES):
+        if k + 1 >= paired.size:
+            expected.append(np.nan)
+            continue
+        start, stop = paired[k], paired[k + 1]
+        sample = np.searchsorted(t, start - 0.2e-9)
+        s_value = sum(int(s_bits[bit][sample] > vdd_logic / 2) << bit for bit in range(4))
+        expected.append(23 + 0.375 * s_value)
+        inside = ring_edges[(ring_edges >= start - 1e-9) & (ring_edges <= stop + 1e-9)]
+        if inside.size < 3:
+            continue
+        measured.append((stop - start) / float(np.mean(np.diff(inside))))
+    expected = np.array(expected)
+    known = expected[np.isfinite(expected)]
+    errors = measure.count_errors(np.array(measured), known) + int(np.count_nonzero(~np.isfinite(expected)))
+
+    # net charge into the filter over the run, against the preset error
+    charge = sum(capacitance * (wave[node][-1] - wave[node][0]) for node, capacitance in FILTER_CHARGE)
+    sign = measure.correction_sign(charge, error, gain_sign=-1) if np.isfinite(error) else 0
+
+    window = t >= RELEASE_S
+    power = measure.average_power_mw(
+        t[window], [(vdd, -wave["i(vsup)"][window]), (vdd_logic, -wave["i(vlog)"][window])])
+    return {"errors": errors, "sign": sign, "power": power, "measured": measured,
+            "expected": list(known), "charge": charge, "error": error}
+
+
+def main():
+    header, netlist, folder = spice.bench_environment()
+    vdd, vdd_logic = spice.supplies()
+    target_ghz = REF_HZ * ratio(K_SPREAD_OFF) / 1e9
+    cpu = {}
+
+    # ring and bias at the corner
+    vpreset, cpu["vpreset"] = preset_voltage(header, netlist, folder / "bias")
+    say("vpreset_v", vpreset, "bias operating point, schematic")
+    ring_folder = folder / "ring"
+    before = spice.children_cpu()
+    band, vctrl_lock = ring.find_band(header, netlist, ring_folder, target_ghz)
+    f0 = ring.frequency(header, netlist, ring_folder, band, vpreset)
+    kvco = ring.gain(header, netlist, ring_folder, band, vpreset)
+    cpu["ring"] = spice.children_cpu() - before
+    say("band", band, "ring runs, schematic")
+    say("vctrl_lock_v", vctrl_lock, "ring runs, schematic")
+    say("f_preset_ghz", f0, "ring runs at the preset band and vpreset, schematic")
+    say("kvco_ghz_per_v", kvco, "ring runs at the preset band and vpreset, schematic")
+    lock = {"band": band, "vctrl": vctrl_lock}
+
+    # divider latency and first edge, all transistors with the pfd held
+    image = cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_RESET)
+    first_stop = RELEASE_S + 4e-9
+    _, cpu["first edge"] = spice.run(ten_cycle_deck(header, netlist, image, lock, vdd_logic, first_stop),
+                                     folder / "first", "first")
+    wave = read_wrdata(folder / "first" / "ten_cycle.txt")
+    fdiv, mux, fdmp = divider_edges(wave, vdd_logic)
+    if fdiv.size == 0:
+        raise spice.SimulationError("no fdiv edge after the dividers left hold")
+    td = latency(fdiv, mux, fdmp)
+    say("divider_latency_ps", td * 1e12, "first-edge run, all transistors")
+
+    # settling run: behavioural ring and dividers, pfd, pump, filter and bias as transistors
+    settle_folder = folder / "settle"
+    result = settle.settle(header, [netlist], settle_folder, f0 * 1e9, vpreset, kvco * 1e9, td,
+                           K_SPREAD_OFF, vpreset, SETTLE_PHASE_ERROR_S, SETTLE_STOP_S)
+    (settle_folder / "target_hz.txt").write_text(f"{target_ghz * 1e9:.6f}\n")
+    cpu["settling"] = result["cpu_seconds"]
+    run = "settling run, behavioural ring and dividers, pfd cp loop_filter bias as transistors"
+    say("lock_ppm", result["lock_ppm"], run)
+    say("settled", int(result["settled"]), run)
+    if result["settling_time"] is not None:
+        say("settling_us", result["settling_time"] * 1e6, run)
+
+    # ten-cycle run: every analog block as transistors
+    ring_period = 1 / (target_ghz * 1e9)
+    t_ref_first = fdiv[0] + (23 + 0.375 * S_RESET) * ring_period - PHASE_ERROR_S
+    t_stop = t_ref_first + CYCLES * REF_PERIOD + 1.5e-9
+    _, cpu["ten-cycle"] = spice.run(
+        ten_cycle_deck(header, netlist, image, lock, vdd_logic, t_stop, t_ref_first),
+        folder / "ten_cycle", "ten_cycle")
+    wave = read_wrdata(folder / "ten_cycle" / "ten_cycle.txt")
+    outcome = analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first)
+    run = "ten-cycle run, all transistors"
+    say("preset_error_ps", outcome["error"] * 1e12, run)
+    for k, value in enumerate(outcome["measured"]):
+        say(f"cycle_ratio_{k}", value, run)
+    say("count_errors", outcome["errors"], run)
+    say("net_charge_pc", outcome["charge"] * 1e12, run)
+    say("correction_sign", outcome["sign"], run)
+    say("power_mw", outcome["power"], run)
+
+    for name, seconds in cpu.items():
+        print(f"cpu_{name.replace(' ', '_').replace('-', '_')}_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, RuntimeError, ValueError, subprocess.SubprocessError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
