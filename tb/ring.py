@@ -141,9 +141,9 @@ def gain(header, netlist, folder, band, vctrl, **options):
     return (high - low) / GAIN_STEP
 
 
-def find_band(header, netlist, folder, target_ghz, vctrl_low=0.7, vctrl_high=1.7, tolerance_ghz=2e-3,
+def find_band(header, netlist, folder, target_ghz, vctrl_low=0.7, vctrl_high=1.7, tolerance_ghz=3e-4,
               **options):
-    """Band nearest the target at 1.2 V, then vctrl by bisection; the gain is negative."""
+    """Band nearest the target at 1.2 V, then vctrl by regula falsi; the gain is negative."""
     at_reference = {}
 
     def reference(band):
@@ -169,13 +169,22 @@ def find_band(header, netlist, folder, target_ghz, vctrl_low=0.7, vctrl_high=1.7
     if not f_high < target_ghz < f_low:
         raise spice.SimulationError(
             f"band {band} spans {f_high:.4f} to {f_low:.4f} GHz and misses {target_ghz} GHz")
-    while high - low > 1e-3:
-        middle = 0.5 * (low + high)
+
+    # regula falsi on the bracket (Illinois form), since the curve is smooth and nearly straight
+    kept = 0
+    for _ in range(12):
+        middle = low + (f_low - target_ghz) * (high - low) / (f_low - f_high)
         f_middle = frequency(header, netlist, folder, band, middle, **options)
         if abs(f_middle - target_ghz) < tolerance_ghz:
             return band, middle
         if f_middle > target_ghz:
-            low = middle
+            low, f_low = middle, f_middle
+            if kept == 1:
+                f_high = target_ghz + (f_high - target_ghz) / 2
+            kept = 1
         else:
-            high = middle
-    return band, 0.5 * (low + high)
+            high, f_high = middle, f_middle
+            if kept == -1:
+                f_low = target_ghz + (f_low - target_ghz) / 2
+            kept = -1
+    raise spice.SimulationError(f"band {band}: vctrl for {target_ghz} GHz not found in 12 steps")
