@@ -1,0 +1,96 @@
+.subckt cp vdd vdd_logic vss iptat up dn en code0 code1 vcp
+
+* switch drive at 1.2 V
+* both steering pairs use the same two inverters, so the up edge and the dn edge
+* hand the current over at the same instant
+xui0_p upb up vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 8 fF on the pfd
+xui0_n upb up vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xui1_p upp upb vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 100 fF of switch gate
+xui1_n upp upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xui2_p upn upp vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xui2_n upn upp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdi0_p dnb dn vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdi0_n dnb dn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdi1_p dnp dnb vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xdi1_n dnp dnb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdi2_p dnn dnp vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xdi2_n dnn dnp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xeninv_p enb en vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xeninv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc0n_p c0n code0 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc0n_n c0n code0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc1n_p c1n code1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1n_n c1n code1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* static level shifters
+xls0_n1 c0h_n code0 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls0_n2 c0h_p c0n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls0_p1 c0h_n c0h_p vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xls0_p2 c0h_p c0h_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xls1_n1 c1h_n code1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls1_n2 c1h_p c1n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls1_p1 c1h_n c1h_p vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xls1_p2 c1h_p c1h_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xlse_n1 enh_n en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlse_n2 enh_p enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlse_p1 enh_n enh_p vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlse_p2 enh_p enh_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* code-scaled reference, a quarter of icp
+xpin iptat iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same unit as the bias block mirror
+xpr0 nref iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 25 uA, icp 100 uA
+xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; icp step of 50 uA
+xsw0 nref c0h_n pc0 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; icp step of 100 uA
+xsw1 nref c1h_n pc1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pmos cascode bias
+xpcn vcn iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xncn vcn vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xncp vcpb vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcp vcpb vcpb vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+
+* nmos reference
+* a steering switch held on at 1.2 V sits above every mirror, so each sink sees the drain
+* voltage of its reference and the on switch cascodes it
+xnr nsr nref vss vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnrs nref vdd_logic nsr vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; a quarter of a steering switch
+
+* pmos source, always on, referred through a second nmos copy
+xnx nsx nref vss vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnxs pref vdd_logic nsx vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpr psr pref vdd vdd sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xprc pref vcpb psr vdd sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xpo pso pref vdd vdd sg13_hv_pmos w=80u l=1u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; icp into vcp
+xpoc vcp vcpb pso vdd sg13_hv_pmos w=80u l=0.5u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+
+* two nmos sinks of icp
+* the dn sink cancels the source while dn is low, and the up sink adds a second icp while up
+* is high, so up sinks icp, dn sources icp and both together net zero
+xna nsa nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u ; 4x the reference, 0.45 % up to match the source
+xsao vcp dnn nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; wide, so a 1.2 V gate leaves 0.3 V on the mirror
+xsad vrep dnp nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb nsb nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u
+xsbo vcp upp nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xsbd vrep upn nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* dummy drains follow vcp
+* the dummy and output switches then split the current alike during each handover, so up and
+* dn carry the same edge charge
+xbt bt vcn vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 50 uA tail
+xba ba vrep bt vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; weak inversion keeps the tail alive at 0.7 V
+xbb bb vcp bt vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xbpa ba ba vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbpb bb ba vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbcc bb vdd cap_cmim w=58u l=58u ; 5 pF dominant pole
+xbo vrep bb vdd vdd sg13_hv_pmos w=40u l=0.45u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; sources up to two sinks
+xbl vrep vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 uA floor
+xbc vrep vss cap_cmim w=58u l=58u ; 5 pF holds vrep through a handover
+
+* tri-state
+xoffn nref enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoffp pref enh_p vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends cp

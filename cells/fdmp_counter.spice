@@ -1,0 +1,183 @@
+.subckt fdmp_counter vdd vss vbn ph2 ph6 sel0 sel0_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n
+* clock followers on the fixed phase pair
+Xfp vdd ph2 c2l vss npn13G2 Nx=1 ; one unit, six clock bases
+Xfptq0 c2l vbn fpte0 vss npn13G2 Nx=1
+Xfptr0 fpte0 vss vss rppd w=1u l=4u
+Xfn vdd ph6 c6l vss npn13G2 Nx=1
+Xfntq0 c6l vbn fnte0 vss npn13G2 Nx=1
+Xfntr0 fnte0 vss vss rppd w=1u l=4u
+Cw_c2l c2l vss 4f ; wire estimate
+Cw_c6l c6l vss 4f ; wire estimate
+
+* state a b runs 00, 10, 11, 01 and tc is a
+* z holds sel0 as seen on entering 10, and is 0 in every other state
+Xfaalp vdd fam_p vss rppd w=1u l=7.51u ; one unit, 0.4 V into 2 kohm
+Xfaaln vdd fam_n vss rppd w=1u l=7.51u
+Xfaad1 fam_n da_p faasd vss npn13G2 Nx=1
+Xfaad2 fam_p da_n faasd vss npn13G2 Nx=1
+Xfaah1 fam_n fam_p faash vss npn13G2 Nx=1
+Xfaah2 fam_p fam_n faash vss npn13G2 Nx=1
+Xfaac1 faasd c2l faat vss npn13G2 Nx=1
+Xfaac2 faash c6l faat vss npn13G2 Nx=1
+Xfaaiq0 faat vbn faaie0 vss npn13G2 Nx=1
+Xfaair0 faaie0 vss vss rppd w=1u l=4u
+Xfablp vdd a_p vss rppd w=1u l=7.51u
+Xfabln vdd a_n vss rppd w=1u l=7.51u
+Xfabd1 a_n fam_p fabsd vss npn13G2 Nx=1
+Xfabd2 a_p fam_n fabsd vss npn13G2 Nx=1
+Xfabh1 a_n a_p fabsh vss npn13G2 Nx=1
+Xfabh2 a_p a_n fabsh vss npn13G2 Nx=1
+Xfabc1 fabsd c6l fabt vss npn13G2 Nx=1
+Xfabc2 fabsh c2l fabt vss npn13G2 Nx=1
+Xfabiq0 fabt vbn fabie0 vss npn13G2 Nx=1
+Xfabir0 fabie0 vss vss rppd w=1u l=4u
+Xfbalp vdd fbm_p vss rppd w=1u l=7.51u
+Xfbaln vdd fbm_n vss rppd w=1u l=7.51u
+Xfbad1 fbm_n db_p fbasd vss npn13G2 Nx=1
+Xfbad2 fbm_p db_n fbasd vss npn13G2 Nx=1
+Xfbah1 fbm_n fbm_p fbash vss npn13G2 Nx=1
+Xfbah2 fbm_p fbm_n fbash vss npn13G2 Nx=1
+Xfbac1 fbasd c2l fbat vss npn13G2 Nx=1
+Xfbac2 fbash c6l fbat vss npn13G2 Nx=1
+Xfbaiq0 fbat vbn fbaie0 vss npn13G2 Nx=1
+Xfbair0 fbaie0 vss vss rppd w=1u l=4u
+Xfbblp vdd b_p vss rppd w=1u l=7.51u
+Xfbbln vdd b_n vss rppd w=1u l=7.51u
+Xfbbd1 b_n fbm_p fbbsd vss npn13G2 Nx=1
+Xfbbd2 b_p fbm_n fbbsd vss npn13G2 Nx=1
+Xfbbh1 b_n b_p fbbsh vss npn13G2 Nx=1
+Xfbbh2 b_p b_n fbbsh vss npn13G2 Nx=1
+Xfbbc1 fbbsd c6l fbbt vss npn13G2 Nx=1
+Xfbbc2 fbbsh c2l fbbt vss npn13G2 Nx=1
+Xfbbiq0 fbbt vbn fbbie0 vss npn13G2 Nx=1
+Xfbbir0 fbbie0 vss vss rppd w=1u l=4u
+Xfzalp vdd fzm_p vss rppd w=1u l=7.51u
+Xfzaln vdd fzm_n vss rppd w=1u l=7.51u
+Xfzad1 fzm_n dz_p fzasd vss npn13G2 Nx=1
+Xfzad2 fzm_p dz_n fzasd vss npn13G2 Nx=1
+Xfzah1 fzm_n fzm_p fzash vss npn13G2 Nx=1
+Xfzah2 fzm_p fzm_n fzash vss npn13G2 Nx=1
+Xfzac1 fzasd c2l fzat vss npn13G2 Nx=1
+Xfzac2 fzash c6l fzat vss npn13G2 Nx=1
+Xfzaiq0 fzat vbn fzaie0 vss npn13G2 Nx=1
+Xfzair0 fzaie0 vss vss rppd w=1u l=4u
+Xfzblp vdd z_p vss rppd w=1u l=7.51u
+Xfzbln vdd z_n vss rppd w=1u l=7.51u
+Xfzbd1 z_n fzm_p fzbsd vss npn13G2 Nx=1
+Xfzbd2 z_p fzm_n fzbsd vss npn13G2 Nx=1
+Xfzbh1 z_n z_p fzbsh vss npn13G2 Nx=1
+Xfzbh2 z_p z_n fzbsh vss npn13G2 Nx=1
+Xfzbc1 fzbsd c6l fzbt vss npn13G2 Nx=1
+Xfzbc2 fzbsh c2l fzbt vss npn13G2 Nx=1
+Xfzbiq0 fzbt vbn fzbie0 vss npn13G2 Nx=1
+Xfzbir0 fzbie0 vss vss rppd w=1u l=4u
+
+* lower level copies
+Xga vdd a_p al_p vss npn13G2 Nx=1 ; 110 uA, two gate bases
+Xgatq al_p vbn gate vss npn13G2 Nx=1
+Xgatr gate vss vss rppd w=1u l=8u
+Xgb vdd a_n al_n vss npn13G2 Nx=1
+Xgbtq al_n vbn gbte vss npn13G2 Nx=1
+Xgbtr gbte vss vss rppd w=1u l=8u
+Xha vdd b_p bl_p vss npn13G2 Nx=1
+Xhatq bl_p vbn hate vss npn13G2 Nx=1
+Xhatr hate vss vss rppd w=1u l=8u
+Xhb vdd b_n bl_n vss npn13G2 Nx=1
+Xhbtq bl_n vbn hbte vss npn13G2 Nx=1
+Xhbtr hbte vss vss rppd w=1u l=8u
+Xna vdd da_p dl_p vss npn13G2 Nx=1
+Xnatq dl_p vbn nate vss npn13G2 Nx=1
+Xnatr nate vss vss rppd w=1u l=8u
+Xnb vdd da_n dl_n vss npn13G2 Nx=1
+Xnbtq dl_n vbn nbte vss npn13G2 Nx=1
+Xnbtr nbte vss vss rppd w=1u l=8u
+Xka vdd carry_p kl_p vss npn13G2 Nx=1
+Xkatq kl_p vbn kate vss npn13G2 Nx=1
+Xkatr kate vss vss rppd w=1u l=8u
+Xkb vdd carry_n kl_n vss npn13G2 Nx=1
+Xkbtq kl_n vbn kbte vss npn13G2 Nx=1
+Xkbtr kbte vss vss rppd w=1u l=8u
+
+* next state
+* the short count is decided from the select sampled at the window opening, because the
+* carry of a late phase arrives after that decision. mcs enters only the last gate.
+Xgzlp vdd dz_p vss rppd w=1u l=7.51u ; one unit, 2 kohm
+Xgzln vdd dz_n vss rppd w=1u l=7.51u
+Xgzsa gzea dl_p gzt vss npn13G2 Nx=1
+Xgza1 dz_n sel0 gzea vss npn13G2 Nx=1
+Xgza2 dz_p sel0_n gzea vss npn13G2 Nx=1
+Xgzsb dz_p dl_n gzt vss npn13G2 Nx=1
+Xgziq0 gzt vbn gzie0 vss npn13G2 Nx=1
+Xgzir0 gzie0 vss vss rppd w=1u l=4u
+Xgxlp vdd x1_p vss rppd w=1u l=7.51u
+Xgxln vdd x1_n vss rppd w=1u l=7.51u
+Xgxsa gxea bl_n gxt vss npn13G2 Nx=1
+Xgxa1 x1_n z_n gxea vss npn13G2 Nx=1
+Xgxa2 x1_p z_p gxea vss npn13G2 Nx=1
+Xgxsb x1_p bl_p gxt vss npn13G2 Nx=1
+Xgxiq0 gxt vbn gxie0 vss npn13G2 Nx=1
+Xgxir0 gxie0 vss vss rppd w=1u l=4u
+Xgylp vdd y1_p vss rppd w=1u l=7.51u
+Xgyln vdd y1_n vss rppd w=1u l=7.51u
+Xgysa gyea al_p gyt vss npn13G2 Nx=1
+Xgya1 y1_n x1_p gyea vss npn13G2 Nx=1
+Xgya2 y1_p x1_n gyea vss npn13G2 Nx=1
+Xgysb y1_p al_n gyt vss npn13G2 Nx=1
+Xgyiq0 gyt vbn gyie0 vss npn13G2 Nx=1
+Xgyir0 gyie0 vss vss rppd w=1u l=4u
+Xgslp vdd s1_p vss rppd w=1u l=7.51u
+Xgsln vdd s1_n vss rppd w=1u l=7.51u
+Xgssa gsea bl_n gst vss npn13G2 Nx=1
+Xgsa1 s1_n a_p gsea vss npn13G2 Nx=1
+Xgsa2 s1_p a_n gsea vss npn13G2 Nx=1
+Xgssb s1_p bl_p gst vss npn13G2 Nx=1
+Xgsiq0 gst vbn gsie0 vss npn13G2 Nx=1
+Xgsir0 gsie0 vss vss rppd w=1u l=4u
+* the carry of phase 7 arrives late in the period, so it drives a lower level two gates from b
+Xgwlp vdd y0_p vss rppd w=1u l=7.51u
+Xgwln vdd y0_n vss rppd w=1u l=7.51u
+Xgwsa gwea kl_p gwt vss npn13G2 Nx=1
+Xgwa1 y0_n a_p gwea vss npn13G2 Nx=1
+Xgwa2 y0_p a_n gwea vss npn13G2 Nx=1
+Xgwsb gweb kl_n gwt vss npn13G2 Nx=1
+Xgwb1 y0_n s1_p gweb vss npn13G2 Nx=1
+Xgwb2 y0_p s1_n gweb vss npn13G2 Nx=1
+Xgwiq0 gwt vbn gwie0 vss npn13G2 Nx=1
+Xgwir0 gwie0 vss vss rppd w=1u l=4u
+Xgmalp vdd da_p vss rppd w=1u l=7.51u
+Xgmaln vdd da_n vss rppd w=1u l=7.51u
+Xgmasa gmaea mcs_lo_p gmat vss npn13G2 Nx=1
+Xgmaa1 da_n x1_p gmaea vss npn13G2 Nx=1
+Xgmaa2 da_p x1_n gmaea vss npn13G2 Nx=1
+Xgmasb gmaeb mcs_lo_n gmat vss npn13G2 Nx=1
+Xgmab1 da_n b_n gmaeb vss npn13G2 Nx=1
+Xgmab2 da_p b_p gmaeb vss npn13G2 Nx=1
+Xgmaiq0 gmat vbn gmaie0 vss npn13G2 Nx=1
+Xgmair0 gmaie0 vss vss rppd w=1u l=4u
+Xgmblp vdd db_p vss rppd w=1u l=7.51u
+Xgmbln vdd db_n vss rppd w=1u l=7.51u
+Xgmbsa gmbea mcs_lo_p gmbt vss npn13G2 Nx=1
+Xgmba1 db_n y1_p gmbea vss npn13G2 Nx=1
+Xgmba2 db_p y1_n gmbea vss npn13G2 Nx=1
+Xgmbsb gmbeb mcs_lo_n gmbt vss npn13G2 Nx=1
+Xgmbb1 db_n y0_p gmbeb vss npn13G2 Nx=1
+Xgmbb2 db_p y0_n gmbeb vss npn13G2 Nx=1
+Xgmbiq0 gmbt vbn gmbie0 vss npn13G2 Nx=1
+Xgmbir0 gmbie0 vss vss rppd w=1u l=4u
+
+* tc buffers, their delay centres the window on the eight sampling edges
+Xbt0lp vdd t0_p vss rppd w=1u l=7.51u ; 110 uA into 2 kohm, the slow stage of the window delay
+Xbt0ln vdd t0_n vss rppd w=1u l=7.51u
+Xbt01 t0_n a_p bt0t vss npn13G2 Nx=1
+Xbt02 t0_p a_n bt0t vss npn13G2 Nx=1
+Xbt0iq bt0t vbn bt0ie vss npn13G2 Nx=1
+Xbt0ir bt0ie vss vss rppd w=1u l=8u
+Xbt1lp vdd tc_p vss rppd w=1u l=7.51u ; one unit, sharp tc edges
+Xbt1ln vdd tc_n vss rppd w=1u l=7.51u
+Xbt11 tc_n t0_p bt1t vss npn13G2 Nx=1
+Xbt12 tc_p t0_n bt1t vss npn13G2 Nx=1
+Xbt1iq0 bt1t vbn bt1ie0 vss npn13G2 Nx=1
+Xbt1ir0 bt1ie0 vss vss rppd w=1u l=4u
+Cw_tc_p tc_p vss 10f ; wire estimate
+Cw_tc_n tc_n vss 10f ; wire estimate
+.ends fdmp_counter

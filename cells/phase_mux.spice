@@ -1,0 +1,99 @@
+.subckt phase_mux vdd vss vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n
+* one follower a ring node, so each node carries one nx=1 base
+Xf0 vdd ph0 pl0 vss npn13G2 Nx=1 ; 110 uA, drives one input base
+Xf0tq pl0 vbn f0te vss npn13G2 Nx=1
+Xf0tr f0te vss vss rppd w=1u l=8u
+Cw_pl0 pl0 vss 3f ; wire estimate
+Xf1 vdd ph1 pl1 vss npn13G2 Nx=1
+Xf1tq pl1 vbn f1te vss npn13G2 Nx=1
+Xf1tr f1te vss vss rppd w=1u l=8u
+Cw_pl1 pl1 vss 3f ; wire estimate
+Xf2 vdd ph2 pl2 vss npn13G2 Nx=1
+Xf2tq pl2 vbn f2te vss npn13G2 Nx=1
+Xf2tr f2te vss vss rppd w=1u l=8u
+Cw_pl2 pl2 vss 3f ; wire estimate
+Xf3 vdd ph3 pl3 vss npn13G2 Nx=1
+Xf3tq pl3 vbn f3te vss npn13G2 Nx=1
+Xf3tr f3te vss vss rppd w=1u l=8u
+Cw_pl3 pl3 vss 3f ; wire estimate
+Xf4 vdd ph4 pl4 vss npn13G2 Nx=1
+Xf4tq pl4 vbn f4te vss npn13G2 Nx=1
+Xf4tr f4te vss vss rppd w=1u l=8u
+Cw_pl4 pl4 vss 3f ; wire estimate
+Xf5 vdd ph5 pl5 vss npn13G2 Nx=1
+Xf5tq pl5 vbn f5te vss npn13G2 Nx=1
+Xf5tr f5te vss vss rppd w=1u l=8u
+Cw_pl5 pl5 vss 3f ; wire estimate
+Xf6 vdd ph6 pl6 vss npn13G2 Nx=1
+Xf6tq pl6 vbn f6te vss npn13G2 Nx=1
+Xf6tr f6te vss vss rppd w=1u l=8u
+Cw_pl6 pl6 vss 3f ; wire estimate
+Xf7 vdd ph7 pl7 vss npn13G2 Nx=1
+Xf7tq pl7 vbn f7te vss npn13G2 Nx=1
+Xf7tr f7te vss vss rppd w=1u l=8u
+Cw_pl7 pl7 vss 3f ; wire estimate
+
+* four input pairs, always on, so the ring load does not move with the select
+Xa0 ca0 pl0 e0 vss npn13G2 Nx=1
+Xb0 cb0 pl4 e0 vss npn13G2 Nx=1
+Xi0q0 e0 vbn i0e0 vss npn13G2 Nx=1 ; 0.4 mA, 0.4 V into 1 kohm
+Xi0r0 i0e0 vss vss rppd w=1u l=4u
+Xi0q1 e0 vbn i0e1 vss npn13G2 Nx=1
+Xi0r1 i0e1 vss vss rppd w=1u l=4u
+Xa1 ca1 pl1 e1 vss npn13G2 Nx=1
+Xb1 cb1 pl5 e1 vss npn13G2 Nx=1
+Xi1q0 e1 vbn i1e0 vss npn13G2 Nx=1
+Xi1r0 i1e0 vss vss rppd w=1u l=4u
+Xi1q1 e1 vbn i1e1 vss npn13G2 Nx=1
+Xi1r1 i1e1 vss vss rppd w=1u l=4u
+Xa2 ca2 pl2 e2 vss npn13G2 Nx=1
+Xb2 cb2 pl6 e2 vss npn13G2 Nx=1
+Xi2q0 e2 vbn i2e0 vss npn13G2 Nx=1
+Xi2r0 i2e0 vss vss rppd w=1u l=4u
+Xi2q1 e2 vbn i2e1 vss npn13G2 Nx=1
+Xi2r1 i2e1 vss vss rppd w=1u l=4u
+Xa3 ca3 pl3 e3 vss npn13G2 Nx=1
+Xb3 cb3 pl7 e3 vss npn13G2 Nx=1
+Xi3q0 e3 vbn i3e0 vss npn13G2 Nx=1
+Xi3r0 i3e0 vss vss rppd w=1u l=4u
+Xi3q1 e3 vbn i3e1 vss npn13G2 Nx=1
+Xi3r1 i3e1 vss vss rppd w=1u l=4u
+
+* steering: sel k passes pair k straight, sel k+4 crossed, otherwise to vdd
+Xsa0 mux_n sel0 ca0 vss npn13G2 Nx=1
+Xxa0 mux_p sel4 ca0 vss npn13G2 Nx=1
+Xda0 vdd vref ca0 vss npn13G2 Nx=1
+Xsb0 mux_p sel0 cb0 vss npn13G2 Nx=1
+Xxb0 mux_n sel4 cb0 vss npn13G2 Nx=1
+Xdb0 vdd vref cb0 vss npn13G2 Nx=1
+Xsa1 mux_n sel1 ca1 vss npn13G2 Nx=1
+Xxa1 mux_p sel5 ca1 vss npn13G2 Nx=1
+Xda1 vdd vref ca1 vss npn13G2 Nx=1
+Xsb1 mux_p sel1 cb1 vss npn13G2 Nx=1
+Xxb1 mux_n sel5 cb1 vss npn13G2 Nx=1
+Xdb1 vdd vref cb1 vss npn13G2 Nx=1
+Xsa2 mux_n sel2 ca2 vss npn13G2 Nx=1
+Xxa2 mux_p sel6 ca2 vss npn13G2 Nx=1
+Xda2 vdd vref ca2 vss npn13G2 Nx=1
+Xsb2 mux_p sel2 cb2 vss npn13G2 Nx=1
+Xxb2 mux_n sel6 cb2 vss npn13G2 Nx=1
+Xdb2 vdd vref cb2 vss npn13G2 Nx=1
+Xsa3 mux_n sel3 ca3 vss npn13G2 Nx=1
+Xxa3 mux_p sel7 ca3 vss npn13G2 Nx=1
+Xda3 vdd vref ca3 vss npn13G2 Nx=1
+Xsb3 mux_p sel3 cb3 vss npn13G2 Nx=1
+Xxb3 mux_n sel7 cb3 vss npn13G2 Nx=1
+Xdb3 vdd vref cb3 vss npn13G2 Nx=1
+
+* output load
+Xlp vdd mux_p vss rppd w=1u l=3.62u ; 1 kohm, 40 ps with eight collectors a side
+Xln vdd mux_n vss rppd w=1u l=3.62u
+Cw_mux_p mux_p vss 10f ; wire estimate
+Cw_mux_n mux_n vss 10f ; wire estimate
+
+* dump reference, half the select swing below vdd
+Xrr vdd vref vss rppd w=1u l=3.62u ; 0.2 V at one unit
+Xirq0 vref vbn ire0 vss npn13G2 Nx=1
+Xirr0 ire0 vss vss rppd w=1u l=4u
+Xcr vdd vref cap_cmim w=8u l=8u ; 96 fF, holds vref against dump base kicks
+.ends phase_mux
