@@ -1,12 +1,12 @@
 .subckt cp vdd vdd_logic vss iptat up dn en code0 code1 vcp
 
 * switch drive at 1.2 V
-* both steering pairs use the same two inverters, so the up edge and the dn edge
+* both steering pairs are driven by the same inverter chain, so an up edge and a dn edge
 * hand the current over at the same instant
 xui0_p upb up vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 8 fF on the pfd
 xui0_n upb up vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xui1_p upp upb vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 100 fF of switch gate
-xui1_n upp upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xui1_n upp upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak pull-down, a gate falls slower than its partner rises
 xui2_p upn upp vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xui2_n upn upp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdi0_p dnb dn vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -65,16 +65,16 @@ xnxs pref vdd_logic nsx vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u
 xpr psr pref vdd vdd sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u
 xprc pref vcpb psr vdd sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.68u pd=160.68u
 xpo pso pref vdd vdd sg13_hv_pmos w=80u l=1u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; icp into vcp
-xpoc vcp vcpb pso vdd sg13_hv_pmos w=80u l=0.5u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xpoc vo vcpb pso vdd sg13_hv_pmos w=80u l=0.5u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * two nmos sinks of icp
 * the dn sink cancels the source while dn is low, and the up sink adds a second icp while up
 * is high, so up sinks icp, dn sources icp and both together net zero
 xna nsa nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u ; 4x the reference, 0.45 % up to match the source
-xsao vcp dnn nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; wide, so a 1.2 V gate leaves 0.3 V on the mirror
+xsao vo dnn nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; wide, so a 1.2 V gate leaves 0.3 V on the mirror
 xsad vrep dnp nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xnb nsb nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u
-xsbo vcp upp nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xsbo vo upp nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xsbd vrep upn nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * dummy drains follow vcp
@@ -91,6 +91,8 @@ xbl vrep vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xbc vrep vss cap_cmim w=58u l=58u ; 5 pF holds vrep through a handover
 
 * tri-state
-xoffn nref enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xoffp pref enh_p vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the sources stay on in standby and only the output switch opens, so waking up never starts
+* the sinks ahead of the source
+xton vcp enh_p vo vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 30 mV drop at icp
+xtop vcp enh_n vo vdd sg13_hv_pmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends cp

@@ -1,5 +1,160 @@
 Design failures
 ===============
 
-Each failure met while the first loop was built, with its cause and fix.
+Each failure met while the first loop was built, with its cause and fix. Runs are schematic runs
+at the typical corner unless a corner is named.
 
+Ring and output buffer
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The gain came out positive with the tuning PMOS at twice the minimum length (band 15 rose
+       from 4.53 to 4.82 GHz as vctrl rose).
+     - The PMOS gate capacitance sits on the node while its channel conducts, and it falls as
+       vctrl rises, which outweighed the loss of conductance.
+     - Minimum length (0.4 um) with higher load resistors.
+   * - The first cut (180 ohm, 2.2 mA a stage) ran at 4.3 to 8.6 GHz and band 0 tuned 1.6%.
+     - The transistors' own delay dominated the stage delay.
+     - 470 ohm loads, 1.2 mA a stage and a smaller bank.
+   * - The gain at 2.97 GHz is -0.90 GHz/V against the -0.45 GHz/V design point. Not fixed.
+     - The PMOS loads stop conducting near 1.75 V, so most of the tuning sits in 0.5 to 1.45 V,
+       and 15% in the top band then needs twice the average slope mid-window.
+     - Open. The pump code must follow the measured gain; the loop bandwidth rows wait for the
+       model.
+   * - Unbiased dummy loads left the dummy-only stage 0.8 to 1.2 ps fast.
+     - An unbiased base presents less capacitance than a conducting follower.
+     - Dummies are biased copies of each consumer's input stage.
+   * - The ring bench stopped before the last crossing on the low bands, and the measure failed.
+     - The stop time was set for the top bands.
+     - The stop time is set for 1.4 GHz.
+
+Prescaler
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The FDMP output stuck high and the accumulator stopped clocking when the terminal count
+       came 10 ps earlier.
+     - Phase 7 sampled the terminal count with about 5 ps of margin.
+     - The terminal-count buffer delay was centred in the window.
+   * - The window moved about 12 ps between pulse and sine phase inputs.
+     - The sampling instant depends on the edge shape of the selected phase.
+     - Centred on sine inputs, then checked with the transistor ring.
+   * - A step from phase 7 with MC low gave 2.25 instead of 3.25 ring periods.
+     - The carry came from slow register slaves through three counter gates.
+     - Faster registers on their own clock followers for r0, r6 and r7, and the carry enters two
+       gates from the B flop.
+   * - The counter stuck at a count of 3 during hold.
+     - A slowed flop broke its one-cycle loop.
+     - The flop was restored, and its current recovered by sharing the MC sample followers.
+   * - Hold release took 430 ps to reach the CML reset.
+     - Weak output inverters in the hold level shifter.
+     - Stronger inverters, 50 ps fall.
+   * - At slow and 125 C phase 0 is sampled one ring period late (periods of 1.875 and 3.875).
+       Not fixed.
+     - The sampling instants spread about 39 ps across the corners, wider than the 37 ps the
+       window allows, so no fixed terminal-count delay fits slow and fast.
+     - Open: a corner-tracking terminal-count delay or a later-clocked counter pipeline.
+
+CMOS counters, PFD and level converters
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A PMOS mirror comparator after a 0.57 V level shift in cml2cmos never switched.
+     - 0.49 V of gate drive on an lv PMOS with a 0.45 to 0.5 V threshold.
+     - An NMOS pair on vbn tails with resistor loads.
+   * - cml2cmos stuck high after the first edges when driven by the retime flop.
+     - Its speed-up capacitors across the level-shift resistors did not settle within a pulse, so
+       the shifted level drifted with the duty cycle onto the inverter's trip point.
+     - A DC-accurate level shift (see the cell's comments).
+   * - cmos2cml with an hv NMOS pair had too little gate drive and saturated the HBT tails.
+     - 1.2 V gate drive on thick-oxide devices.
+     - An lv pair with hv cascodes.
+   * - cmos2cml's cascode gate at 0.72 vdd left 1.36 V on an off lv drain.
+     - The cascode gate was set too high.
+     - Gate at 0.62 vdd with 24 um cascodes.
+   * - Releasing hold while fdmp_cmos was high gave an fdiv edge at release (a first cycle of
+       7.27 periods).
+     - The clear did not reach the first stages of the last counter flop.
+     - The clear acts on all three stages.
+   * - MC reached the prescaler one FDMP period late, so a low-MC period moved across the cycle
+       boundary wherever S = 8 met another S.
+     - tspc_div set MC after edge e to the value of the period that starts at e, while the
+       prescaler samples it at e.
+     - MC is decoded one state ahead and S is loaded earlier in the cycle.
+   * - The PFD's reset pulse was 600 ps with three long-channel inverters.
+     - About 40 ps a stage, with long channels far slower.
+     - A single inverter in the reset path, 227 ps.
+
+Pump, filter and bias
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bandgap slope came out +0.8 mV/K.
+     - It was sized for -1.8 mV/K of Vbe, and this kit's HBT gives about -1.0 mV/K at 25 uA.
+     - The resistor ratio was re-sized from simulation. The bandgap sits at 1.04 V.
+   * - vpreset reached only -1.6 mV/K.
+     - Gain on Vbe plus a PTAT term could not reach the slope at 1.2 V.
+     - A 5 uA PTAT current is subtracted at the amplifier's feedback node.
+   * - The window comparator's bias HBT saturated and drew 95 uA.
+     - A small PMOS diode above it.
+     - A wider PMOS and a 38 kohm emitter resistor, 8 uA.
+   * - A one-sided pump pulse moved the replica node 0.1 V and cut the up charge at 0.7 V to
+       95 fC.
+     - 1 pF on the replica with a 25 uA buffer.
+     - 5 pF with a 50 uA buffer.
+   * - The steering switches overlapped by 0.4 to 0.5 ns.
+     - Both shifter nodes drove them.
+     - Both gates from one node, in the same order for up and dn.
+   * - The pump gave almost no charge for the PFD's 215 to 230 ps pulses, so the settling run
+       rested in a dead zone.
+     - Its 1.2 V to 2.5 V level shifters stretched and blunted short pulses.
+     - Faster level shifting (see the cell's comments).
+   * - vbn lost 13% of its current to the tail base currents.
+     - A bare diode-connected reference fed 195 uA to about 180 units.
+     - A base-current helper on vbn.
+
+Loop
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point of the whole chip did not converge (gmin and source stepping
+       failed).
+     - The loop filter has no DC path with the pump idle, and the TSPC nodes and CML latches sit
+       in a high-gain metastable state at DC with the prescaler attached.
+     - The ten-cycle run starts from transient initial conditions with ramped supplies.
+   * - ngspice's average measure rounded 2.97 GHz to 7 digits (3.4 ppm).
+     - The measure prints 7 significant digits.
+     - The settling run averages a node that already holds the error in ppm.
+   * - A measure with its window reversed returned 0 without an error.
+     - ngspice does not check from against to.
+     - The settling run checks its window and that the samples reach the stop time.

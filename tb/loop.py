@@ -59,7 +59,95 @@ def preset_voltage(header, netlist, folder):
     raise spice.SimulationError("vpreset was not printed")
 
 
-def ten_cycle_deck(header, netlist, image, lock, vdd_logic, t_stop, t_ref_first=None):
+# the whole chip has no DC solution that ngspice finds (the filter floats with the pump idle, and the
+# TSPC nodes and CML latches sit metastable with the prescaler attached), so the ten-cycle run starts
+# from transient initial conditions built from three operating points that do converge. The counters'
+# point is taken with fdmp_cmos low, because with it high the TSPC point does not converge either
+GROUPS = {
+    "loop": (["xbias", "xpfd", "xcp", "xfilter", "xwindow"], ["vfdiv fdiv vss 0"]),
+    "prescaler": (["xring", "xoutbuf", "xmux", "xcounter", "xacc", "xretime", "xcml2cmos"],
+                  ["vvbn vbn vss {vbn}", "vvctrl vctrl vss {vctrl}", "vmcp mc_p vss {mc_low}",
+                   "vmcn mc_n vss {vdd}"]),
+    "counters": (["xtspc", "xcmos2cml"], ["vvbn vbn vss {vbn}", "vfdmp fdmp_cmos vss 0"]),
+}
+OWNED = {
+    "loop": ["vbn", "iptat", "vpreset", "vth_lo", "vth_hi", "vcp", "up", "dn", "drift_lo", "drift_hi"],
+    "prescaler": [f"ph{k}" for k in range(8)] + [f"sel{k}" for k in range(8)]
+    + ["sel0_n", "mux_p", "mux_n", "tc_p", "tc_n", "carry_p", "carry_n", "mcs_p", "mcs_n", "fdmp_p",
+       "fdmp_n", "fdmp_cmos", "clkout_p", "clkout_n"],
+    "counters": ["mc", "mc_p", "mc_n", "fdiv"],
+}
+TOP_PORTS = ("vctrl", "fdiv", "clkout_p", "clkout_n", "drift_lo", "drift_hi")
+
+
+def group_subckt(keep, extra):
+    """The top level with only the kept instances, the rest of its nets held by sources."""
+    lines = (spice.ROOT / "cells" / "gimbalclock.spice").read_text().splitlines()
+    out, dropping = [], False
+    for line in lines:
+        if line.startswith("+") and dropping:
+            continue
+        dropping = line.startswith("x") and line.split()[0] not in keep
+        if not dropping:
+            out.append(line)
+    end = out.index(".ends gimbalclock")
+    return "\n".join(out[:end] + extra + out[end:]) + "\n"
+
+
+def operating_point(header, netlist, folder, name, subckt, lock, vdd_logic, ic_lines):
+    band = [(lock["band"] >> bit) & 1 for bit in range(4)]
+    levels = {"en": 1, "en_osc": 1, "en_cp": 1, "preset": 0, "code0": 1, "code1": 0, "hold_div": 1,
+              "hold_pfd": 1, "refclk": 0, "s0": 0, "s1": 0, "s2": 1, "s3": 0}
+    levels.update({f"band{bit}": band[bit] for bit in range(4)})
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.spice").write_text(subckt)
+    deck = [f"{name} operating point", f".include {header}", f".include {netlist}",
+            f".include {folder / (name + '.spice')}", "vsup vdd 0 {vdd}", "vlog vdd_logic 0 {vdd_logic}"]
+    deck += [f"v{net} {net} 0 {level * vdd_logic:g}" for net, level in levels.items()]
+    deck += ["xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 band2 band3",
+             "+ code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock",
+             *ic_lines, ".control", "op", "print all", ".endc", ".end"]
+    text, cpu = spice.run("\n".join(deck) + "\n", folder, name)
+    values = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0]:
+            continue
+        try:
+            values[parts[0].strip()] = float(parts[1])
+        except ValueError:
+            continue
+    if not values:
+        raise spice.SimulationError(f"{name}: the operating point printed no node")
+    return values, cpu
+
+
+def initial_state(header, netlist, folder, lock, vdd, vdd_logic):
+    """.ic lines for every node of the chip, from the three group operating points."""
+    state, cpu = {}, 0.0
+    settings = {"vdd": vdd, "vctrl": lock["vctrl"], "mc_low": vdd - 0.4}
+    hold_filter = [f".ic v(vctrl)={lock['vctrl']:.6f} v(xip.vcp)={lock['vctrl']:.6f} "
+                   f"v(xip.xfilter.nz)={lock['vctrl']:.6f}"]
+    for name, (keep, extra) in GROUPS.items():
+        lines = [line.format(**settings) for line in extra]
+        values, seconds = operating_point(header, netlist, folder, name, group_subckt(keep, lines), lock,
+                                          vdd_logic, hold_filter if name == "loop" else [])
+        cpu += seconds
+        for node, value in values.items():
+            owned = node.split(".")[1] in keep if node.startswith("xip.x") else False
+            net = node[4:] if node.startswith("xip.") else node
+            if owned or net in OWNED[name]:
+                state[node] = value
+        settings.setdefault("vbn", values.get("xip.vbn"))
+
+    # the ring starts from a kick, and the filter from the lock voltage
+    state["xip.ph0"], state["xip.ph4"] = vdd, vdd - 0.3
+    for node in ("vctrl", "xip.vcp", "xip.xfilter.nz"):
+        state[node] = lock["vctrl"]
+    return [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())], cpu
+
+
+def ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_ref_first=None):
     """Every analog block as transistors with mash111 in d_cosim, started in lock.
 
     The dividers and the modulator leave hold at RELEASE_S; the pfd stays held until half a
@@ -109,14 +197,12 @@ def ten_cycle_deck(header, netlist, image, lock, vdd_logic, t_stop, t_ref_first=
         "* modulator",
         *cosim.analog_lines(image, vdd_logic=vdd_logic),
         "",
-        f".ic v(vctrl)={lock['vctrl']:.6f} v(xip.vcp)={lock['vctrl']:.6f} "
-        f"v(xip.xfilter.nz)={lock['vctrl']:.6f}",
-        ".ic v(xip.ph0)={vdd} v(xip.ph4)={vdd-0.3}",
+        *initial,
         ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {t_stop:.9e} 0 5p",
+        f"tran 2p {t_stop:.9e} 0 5p uic",
         "wrdata ten_cycle.txt v(refclk) v(fdiv) v(xip.ph0) v(xip.ph4) v(xip.mux_p) v(xip.mux_n) "
         "v(xip.fdmp_p) v(xip.fdmp_n) v(xip.up) v(xip.dn) v(s0) v(s1) v(s2) v(s3) i(vsup) i(vlog) "
         + " ".join(node for node, _ in FILTER_CHARGE),
@@ -208,9 +294,10 @@ def main():
 
     # divider latency and first edge, all transistors with the pfd held
     image = cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_RESET)
+    initial, cpu["operating points"] = initial_state(header, netlist, folder / "state", lock, vdd, vdd_logic)
     first_stop = RELEASE_S + 4e-9
-    _, cpu["first edge"] = spice.run(ten_cycle_deck(header, netlist, image, lock, vdd_logic, first_stop),
-                                     folder / "first", "first")
+    _, cpu["first edge"] = spice.run(
+        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, first_stop), folder / "first", "first")
     wave = read_wrdata(folder / "first" / "ten_cycle.txt")
     fdiv, mux, fdmp = divider_edges(wave, vdd_logic)
     if fdiv.size == 0:
@@ -235,7 +322,7 @@ def main():
     t_ref_first = fdiv[0] + (23 + 0.375 * S_RESET) * ring_period - PHASE_ERROR_S
     t_stop = t_ref_first + CYCLES * REF_PERIOD + 1.5e-9
     _, cpu["ten-cycle"] = spice.run(
-        ten_cycle_deck(header, netlist, image, lock, vdd_logic, t_stop, t_ref_first),
+        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_ref_first),
         folder / "ten_cycle", "ten_cycle")
     wave = read_wrdata(folder / "ten_cycle" / "ten_cycle.txt")
     outcome = analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first)
