@@ -1,38 +1,35 @@
 .subckt cml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos
 
-* level shift
-Xq_follow_p vdd fdmp_p follow_p vss npn13G2 Nx=1 ; follower on one vbn unit
-Xr_shift_p follow_p shift_p vss rppd w=1u l=14u ; 0.75 V drop at 200 uA, levels near 0.6 and 0.95 V
-Xc_speed_p follow_p shift_p cap_cmim w=8u l=8u ; passes the edge past the shift resistor
-Xq_sink_p shift_p vbn sink_p vss npn13G2 Nx=1 ; vbn unit, 200 uA
-Xr_sink_p sink_p vss vss rppd w=1u l=4u ; unit emitter resistor
-Xq_follow_n vdd fdmp_n follow_n vss npn13G2 Nx=1 ; follower on one vbn unit
-Xr_shift_n follow_n shift_n vss rppd w=1u l=14u ; 0.75 V drop at 200 uA, levels near 0.6 and 0.95 V
-Xc_speed_n follow_n shift_n cap_cmim w=8u l=8u ; passes the edge past the shift resistor
-Xq_sink_n shift_n vbn sink_n vss npn13G2 Nx=1 ; vbn unit, 200 uA
-Xr_sink_n sink_n vss vss rppd w=1u l=4u ; unit emitter resistor
+* sink reference
+Xr_ref vdd ref vss rppd w=1u l=75u ; about 19 kOhm, 100 uA
+Xn_ref ref ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; mirror unit, low overdrive
 
-* nmos pair
-Xn_pair_p amp_n shift_p tail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; switches 400 uA with 0.3 V between the gates
-Xn_pair_n amp_p shift_n tail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; same as pair_p
-Xq_tail0 tail vbn tail_e0 vss npn13G2 Nx=1 ; two vbn units, 400 uA
-Xr_tail0 tail_e0 vss vss rppd w=1u l=4u ; unit emitter resistor
-Xq_tail1 tail vbn tail_e1 vss npn13G2 Nx=1 ; two vbn units, 400 uA
-Xr_tail1 tail_e1 vss vss rppd w=1u l=4u ; unit emitter resistor
-Xr_load_p vdd_logic amp_p vss rppd w=1u l=9u ; 2.4 kOhm, amp_p falls to about 0.4 V
-Xr_load_n vdd_logic amp_n vss rppd w=1u l=9u ; same as amp_p
+* level shift
+* the shift is a diode drop at a fixed current, so the gate levels hold at every duty cycle
+Xq_follow_p vdd fdmp_p follow_p vss npn13G2 Nx=1
+Xp_shift_p shift_p shift_p follow_p follow_p sg13_lv_pmos w=14u l=0.13u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; about 0.6 V drop at 300 uA, low impedance
+Xn_sink_p shift_p ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=3 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; three units, 300 uA
+Xq_follow_n vdd fdmp_n follow_n vss npn13G2 Nx=1
+Xp_shift_n shift_n shift_n follow_n follow_n sg13_lv_pmos w=14u l=0.13u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u
+Xn_sink_n shift_n ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=3 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+
+* nmos pair into a pmos mirror
+* the nmos tail and the mirror give amp a swing from near vss to vdd_logic
+Xn_pair_p mirror shift_p tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; switches 500 uA with 0.3 V between the gates
+Xn_pair_n amp shift_n tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+Xn_tail tail ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=5 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; five units, 500 uA
+Xp_mirror mirror mirror vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+Xp_amp amp mirror vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * output buffer
-Xp_buf1 buf1 amp_p vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; low trip point, acts early on the rising amp_p
-Xn_buf1 buf1 amp_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xp_buf2 fdmp_cmos buf1 vdd_logic vdd_logic sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u ; drives the counter clock, about 40 fF
-Xn_buf2 fdmp_cmos buf1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xp_dummy dummy amp_n vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; equal load on amp_n
-Xn_dummy dummy amp_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xp_buf buf amp vdd_logic vdd_logic sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; taper of about 3 to the clock load
+Xn_buf buf amp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+Xp_out fdmp_cmos buf vdd_logic vdd_logic sg13_lv_pmos w=9u l=0.13u ng=1 as=2.61p ad=2.61p ps=18.58u pd=18.58u ; drives the counter clock, about 40 fF
+Xn_out fdmp_cmos buf vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.305p ad=1.305p ps=9.58u pd=9.58u
 
 Cw_shift_p shift_p vss 4f ; wire estimate
 Cw_shift_n shift_n vss 4f ; wire estimate
-Cw_amp_p amp_p vss 3f ; wire estimate
-Cw_amp_n amp_n vss 3f ; wire estimate
+Cw_mirror mirror vss 3f ; wire estimate
+Cw_amp amp vss 3f ; wire estimate
 Cw_out fdmp_cmos vss 10f ; wire estimate
 .ends cml2cmos

@@ -6,6 +6,7 @@ Xn_hold_b hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.14
 
 * johnson counter of four, one cycle of 8 fdmp periods
 * hold leaves state 0001, so the first fdmp edge after release gives the first fdiv edge
+* the first cycle uses the S present when hold falls, and mc is held low for its first period
 * count3 is cleared in all three stages, so a release while fdmp_cmos is high waits for the next edge
 Xp_count0_d count0_m1 nq3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; small flop, enough for 1.3 GHz
 Xp_count0_c1 count0_x1 fdmp_cmos count0_m1 vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -71,14 +72,19 @@ Xn_q3 q3 qb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 Xp_nq3 nq3 q3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; fanout of about 3
 Xn_nq3 nq3 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* swallow count register, loaded on entry to state 7 and when hold falls
-* state 7 is the only one whose mc decision ignores the register, so it may change there
-Xp_sclk_0 sclk_s0 q2 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; drives eight gates
+* swallow count register, loaded on entry to state 6 and when hold falls
+* state 6 is the only one whose mc decision ignores the register, so it may change there
+* both latches are open during hold, so the decode for the first cycle is settled at release
+Xp_sclk_0 sclk_s0 q1 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; drives eight gates
 Xp_sclk_1 sclk hold sclk_s0 vdd_logic sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-Xn_sclk_0 sclk q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xn_sclk_0 sclk q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xn_sclk_1 sclk hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xp_sclk_b sclk_b sclk vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives eight gates
 Xn_sclk_b sclk_b sclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xp_lclk lclk q1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives eight gates
+Xn_lclk lclk q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xp_lclk_b lclk_b lclk vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; drives eight gates
+Xn_lclk_b lclk_b lclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xn_sreg0_in sreg0_m sclk_b s0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum size, clocked once a cycle
 Xp_sreg0_in sreg0_m sclk s0 vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg0_m sreg0_mb sreg0_m vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -87,14 +93,14 @@ Xp_sreg0_mf sreg0_mf sreg0_mb vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=
 Xn_sreg0_mf sreg0_mf sreg0_mb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xn_sreg0_mfb sreg0_m sclk sreg0_mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xp_sreg0_mfb sreg0_m sclk_b sreg0_mf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xn_sreg0_s srb0 sclk sreg0_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg0_s srb0 sclk_b sreg0_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg0_s srb0 lclk sreg0_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg0_s srb0 lclk_b sreg0_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg0_q sr0 srb0 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xn_sreg0_q sr0 srb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xp_sreg0_sf sreg0_sf sr0 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak keeper
 Xn_sreg0_sf sreg0_sf sr0 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xn_sreg0_sfb srb0 sclk_b sreg0_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg0_sfb srb0 sclk sreg0_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg0_sfb srb0 lclk_b sreg0_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg0_sfb srb0 lclk sreg0_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_sreg1_in sreg1_m sclk_b s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum size, clocked once a cycle
 Xp_sreg1_in sreg1_m sclk s1 vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg1_m sreg1_mb sreg1_m vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -103,14 +109,14 @@ Xp_sreg1_mf sreg1_mf sreg1_mb vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=
 Xn_sreg1_mf sreg1_mf sreg1_mb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xn_sreg1_mfb sreg1_m sclk sreg1_mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xp_sreg1_mfb sreg1_m sclk_b sreg1_mf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xn_sreg1_s srb1 sclk sreg1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg1_s srb1 sclk_b sreg1_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg1_s srb1 lclk sreg1_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg1_s srb1 lclk_b sreg1_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg1_q sr1 srb1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xn_sreg1_q sr1 srb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xp_sreg1_sf sreg1_sf sr1 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak keeper
 Xn_sreg1_sf sreg1_sf sr1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xn_sreg1_sfb srb1 sclk_b sreg1_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg1_sfb srb1 sclk sreg1_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg1_sfb srb1 lclk_b sreg1_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg1_sfb srb1 lclk sreg1_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_sreg2_in sreg2_m sclk_b s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum size, clocked once a cycle
 Xp_sreg2_in sreg2_m sclk s2 vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg2_m sreg2_mb sreg2_m vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -119,14 +125,14 @@ Xp_sreg2_mf sreg2_mf sreg2_mb vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=
 Xn_sreg2_mf sreg2_mf sreg2_mb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xn_sreg2_mfb sreg2_m sclk sreg2_mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xp_sreg2_mfb sreg2_m sclk_b sreg2_mf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xn_sreg2_s srb2 sclk sreg2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg2_s srb2 sclk_b sreg2_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg2_s srb2 lclk sreg2_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg2_s srb2 lclk_b sreg2_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg2_q sr2 srb2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xn_sreg2_q sr2 srb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xp_sreg2_sf sreg2_sf sr2 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak keeper
 Xn_sreg2_sf sreg2_sf sr2 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xn_sreg2_sfb srb2 sclk_b sreg2_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg2_sfb srb2 sclk sreg2_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg2_sfb srb2 lclk_b sreg2_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg2_sfb srb2 lclk sreg2_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_sreg3_in sreg3_m sclk_b s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum size, clocked once a cycle
 Xp_sreg3_in sreg3_m sclk s3 vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg3_m sreg3_mb sreg3_m vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -135,14 +141,14 @@ Xp_sreg3_mf sreg3_mf sreg3_mb vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=
 Xn_sreg3_mf sreg3_mf sreg3_mb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xn_sreg3_mfb sreg3_m sclk sreg3_mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 Xp_sreg3_mfb sreg3_m sclk_b sreg3_mf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xn_sreg3_s srb3 sclk sreg3_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg3_s srb3 sclk_b sreg3_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg3_s srb3 lclk sreg3_mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg3_s srb3 lclk_b sreg3_mb vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xp_sreg3_q sr3 srb3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xn_sreg3_q sr3 srb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xp_sreg3_sf sreg3_sf sr3 vdd_logic vdd_logic sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak keeper
 Xn_sreg3_sf sreg3_sf sr3 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xn_sreg3_sfb srb3 sclk_b sreg3_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xp_sreg3_sfb srb3 sclk sreg3_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_sreg3_sfb srb3 lclk_b sreg3_sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xp_sreg3_sfb srb3 lclk sreg3_sf vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * thermometer of the swallow count, t_k high when S <= k
 Xp_t1_0 t1_s0 sr3 vdd_logic vdd_logic sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; static decode, settles within a cycle
@@ -199,49 +205,50 @@ Xn_t6_d t6_m3 sr0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p p
 Xp_t7 t7 sr3 vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_t7 t7 sr3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
-* mc for the next state: high once the state reaches S
+* mc one state ahead, so it reaches the prescaler a period before it is used
+* state j gives mc for the period after state j + 1, high once that state reaches S
 Xp_term0_0 term0 nq0 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term0_1 term0 nq3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term0_2 term0 t1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term0_2 term0 t2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term0_0 term0 nq0 term0_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term0_1 term0_s0 nq3 term0_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term0_2 term0_s1 t1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term0_2 term0_s1 t2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_term1_0 term1 q0 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term1_1 term1 nq1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term1_2 term1 t2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term1_2 term1 t3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term1_0 term1 q0 term1_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term1_1 term1_s0 nq1 term1_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term1_2 term1_s1 t2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term1_2 term1_s1 t3 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_term2_0 term2 q1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term2_1 term2 nq2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term2_2 term2 t3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term2_2 term2 t4 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term2_0 term2 q1 term2_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term2_1 term2_s0 nq2 term2_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term2_2 term2_s1 t3 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term2_2 term2_s1 t4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_term3_0 term3 q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term3_1 term3 nq3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term3_2 term3 t4 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term3_2 term3 t5 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term3_0 term3 q2 term3_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term3_1 term3_s0 nq3 term3_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term3_2 term3_s1 t4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term3_2 term3_s1 t5 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_term4_0 term4 q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term4_1 term4 q0 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term4_2 term4 t5 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term4_2 term4 t6 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term4_0 term4 q3 term4_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term4_1 term4_s0 q0 term4_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term4_2 term4_s1 t5 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term4_2 term4_s1 t6 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_term5_0 term5 nq0 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
 Xp_term5_1 term5 q1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term5_2 term5 t6 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term5_2 term5 t7 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xn_term5_0 term5 nq0 term5_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xn_term5_1 term5_s0 q1 term5_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term5_2 term5_s1 t6 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xp_term6_0 term6 nq1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
-Xp_term6_1 term6 q2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xp_term6_2 term6 t7 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xn_term6_0 term6 nq1 term6_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term6_1 term6_s0 q2 term6_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xn_term6_2 term6_s1 t7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term5_2 term5_s1 t7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xp_term6_0 term6 nq2 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; critical path, three nmos in series
+Xp_term6_1 term6 q3 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xp_term6_2 term6 t1 vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xn_term6_0 term6 nq2 term6_s0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term6_1 term6_s0 q3 term6_s1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xn_term6_2 term6_s1 t1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_early_0 early term0 vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; critical path, four nmos in series
 Xp_early_1 early term1 vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xp_early_2 early term2 vdd_logic vdd_logic sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u

@@ -11,8 +11,12 @@ from tb import ring, spice  # noqa: E402
 
 TARGET_GHZ = 2.97
 SEQUENCE = [8, 1, 8, 8, 1, 1, 4, 8, 1, 4]
+
+# the cycle that starts at hold release holds the prescaler's own start-up, so it runs at S = 4 and is
+# not one of the counted cycles; restart is the wake run's subject
+RESTART_S = 4
 LOAD_FF = 150
-HOLD_NS = 4.0
+HOLD_NS = 6.0
 RAMP_NS = 0.5
 MAX_STEP_PS = 4.0
 TAIL_CYCLES = 1.3
@@ -109,7 +113,7 @@ def deck(header, netlist, band, vctrl, vdd_logic, stop_ns):
         "cfdiv fdiv 0 20f",
         "",
         "* swallow values in step with fdiv",
-        *sequencer_lines(SEQUENCE, vdd_logic),
+        *sequencer_lines([RESTART_S] + SEQUENCE, vdd_logic),
         "",
         "* the operating point of the whole deck does not converge, so it is skipped",
         f".ic v(vctrl)={vctrl:.5f}",
@@ -136,21 +140,28 @@ def analyse(path, sequence):
 
     fdiv_edges = measure.crossings(t, data["v(fdiv)"], 0.5 * spice.supplies()[1], "rise")
     fdiv_edges = fdiv_edges[fdiv_edges > HOLD_NS * 1e-9]
-    if len(fdiv_edges) < 2:
-        raise ValueError(f"{len(fdiv_edges)} fdiv edges after hold, so no division cycle to count")
-    measured = list(measure.ratios(fdiv_edges, ring_period))
+    if len(fdiv_edges) < 3:
+        raise ValueError(f"{len(fdiv_edges)} fdiv edges after hold, so no counted division cycle")
+
+    # each cycle against the ring period inside it, since self-heating still moves the ring after release
+    measured = []
+    for begin, end in zip(fdiv_edges[1:-1], fdiv_edges[2:]):
+        inside = ring_edges[(ring_edges >= begin) & (ring_edges <= end)]
+        if inside.size < 3:
+            raise ValueError(f"no ring edges between fdiv edges at {begin:.4e} and {end:.4e} s")
+        measured.append(float((end - begin) / measure.periods(inside).mean()))
     expected = [float(fdmp.ratio(s)) for s in sequence]
     errors = measure.count_errors(measured[:len(expected)], expected)
 
-    # fdmp periods from the edge that starts the first division cycle, some 0.3 ns before fdiv
+    # fdmp periods from the edge that starts the first counted cycle, some 0.3 ns before fdiv
     fdmp_edges = measure.differential_crossings(t, data["v(fdmp_p)"], data["v(fdmp_n)"], "rise")
-    fdmp_edges = fdmp_edges[fdmp_edges > fdiv_edges[0] - 1.5e-9 / TARGET_GHZ]
+    fdmp_edges = fdmp_edges[fdmp_edges > fdiv_edges[1] - 1.5e-9 / TARGET_GHZ]
     fdmp_periods = measure.periods(fdmp_edges) / ring_period
 
     window = t > start
     mux = data["v(mux_p)"] - data["v(mux_n)"]
     narrowest = measure.narrowest_pulse(t[window], mux[window], 0.0)
-    return ring_period, measured, errors, list(fdmp_periods), narrowest
+    return ring_period, measured[:len(expected)], errors, list(fdmp_periods), narrowest
 
 
 def main():
@@ -164,7 +175,7 @@ def main():
     print(f"vctrl = {vctrl:.4f}")
 
     period_ns = 1.0 / TARGET_GHZ
-    stop_ns = HOLD_NS + period_ns * (sum(float(fdmp.ratio(s)) for s in SEQUENCE) + TAIL_CYCLES * 26)
+    stop_ns = HOLD_NS + period_ns * (sum(float(fdmp.ratio(s)) for s in [RESTART_S] + SEQUENCE) + TAIL_CYCLES * 26)
     spice.run(deck(header, netlist, band, vctrl, vdd_logic, stop_ns), folder, f"div_{corner}")
     ring_period, measured, errors, fdmp_periods, narrowest = analyse(folder / "div.dat", SEQUENCE)
 

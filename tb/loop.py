@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
-from tb import cosim, ring, settle, spice  # noqa: E402
+from tb import cosim, div, ring, settle, spice  # noqa: E402
 
 REF_HZ = 120e6
 REF_PERIOD = 1 / REF_HZ
@@ -22,7 +22,7 @@ PHASE_ERROR_S = 400e-12
 
 # settling run
 SETTLE_PHASE_ERROR_S = 1.5e-9
-SETTLE_STOP_S = 12e-6
+SETTLE_STOP_S = 3e-6
 
 # filter capacitors on the nodes the net charge is read from
 FILTER_CHARGE = [("v(xip.xfilter.nz)", 73e-12), ("v(xip.vcp)", 3.9e-12), ("v(vctrl)", 4e-12)]
@@ -64,11 +64,11 @@ def preset_voltage(header, netlist, folder):
 # from transient initial conditions built from three operating points that do converge. The counters'
 # point is taken with fdmp_cmos low, because with it high the TSPC point does not converge either
 GROUPS = {
-    "loop": (["xbias", "xpfd", "xcp", "xfilter", "xwindow"], ["vfdiv fdiv vss 0"]),
-    "prescaler": (["xring", "xoutbuf", "xmux", "xcounter", "xacc", "xretime", "xcml2cmos"],
-                  ["vvbn vbn vss {vbn}", "vvctrl vctrl vss {vctrl}", "vmcp mc_p vss {mc_low}",
-                   "vmcn mc_n vss {vdd}"]),
     "counters": (["xtspc", "xcmos2cml"], ["vvbn vbn vss {vbn}", "vfdmp fdmp_cmos vss 0"]),
+    "prescaler": (["xring", "xoutbuf", "xmux", "xcounter", "xacc", "xretime", "xcml2cmos"],
+                  ["vvbn vbn vss {vbn}", "vvctrl vctrl vss {vctrl}", "vmcp mc_p vss {mc_p}",
+                   "vmcn mc_n vss {mc_n}"]),
+    "loop": (["xbias", "xpfd", "xcp", "xfilter", "xwindow"], ["vfdiv fdiv vss 0", "ivbn vbn vss {vbn_load}"]),
 }
 OWNED = {
     "loop": ["vbn", "iptat", "vpreset", "vth_lo", "vth_hi", "vcp", "up", "dn", "drift_lo", "drift_hi"],
@@ -77,6 +77,7 @@ OWNED = {
        "fdmp_n", "fdmp_cmos", "clkout_p", "clkout_n"],
     "counters": ["mc", "mc_p", "mc_n", "fdiv"],
 }
+VBN_GUESS = 1.03
 TOP_PORTS = ("vctrl", "fdiv", "clkout_p", "clkout_n", "drift_lo", "drift_hi")
 
 
@@ -111,7 +112,7 @@ def operating_point(header, netlist, folder, name, subckt, lock, vdd_logic, ic_l
     values = {}
     for line in text.splitlines():
         parts = line.split(" = ")
-        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0]:
+        if len(parts) != 2 or "(" in parts[0] or ("#" in parts[0] and not parts[0].endswith("#branch")):
             continue
         try:
             values[parts[0].strip()] = float(parts[1])
@@ -123,9 +124,13 @@ def operating_point(header, netlist, folder, name, subckt, lock, vdd_logic, ic_l
 
 
 def initial_state(header, netlist, folder, lock, vdd, vdd_logic):
-    """.ic lines for every node of the chip, from the three group operating points."""
+    """.ic lines for every node of the chip, from the three group operating points.
+
+    The counters go first so the prescaler sees their MC levels, and the bias goes last with the
+    base current that the other groups drew from vbn, so the state is consistent at the seams.
+    """
     state, cpu = {}, 0.0
-    settings = {"vdd": vdd, "vctrl": lock["vctrl"], "mc_low": vdd - 0.4}
+    settings = {"vbn": VBN_GUESS, "vctrl": lock["vctrl"], "vbn_load": 0.0}
     hold_filter = [f".ic v(vctrl)={lock['vctrl']:.6f} v(xip.vcp)={lock['vctrl']:.6f} "
                    f"v(xip.xfilter.nz)={lock['vctrl']:.6f}"]
     for name, (keep, extra) in GROUPS.items():
@@ -138,13 +143,15 @@ def initial_state(header, netlist, folder, lock, vdd, vdd_logic):
             net = node[4:] if node.startswith("xip.") else node
             if owned or net in OWNED[name]:
                 state[node] = value
-        settings.setdefault("vbn", values.get("xip.vbn"))
+        if "v.xip.vvbn#branch" in values:
+            settings["vbn_load"] += abs(values["v.xip.vvbn#branch"])
+        settings.update(mc_p=values.get("xip.mc_p", vdd), mc_n=values.get("xip.mc_n", vdd))
 
     # the ring starts from a kick, and the filter from the lock voltage
     state["xip.ph0"], state["xip.ph4"] = vdd, vdd - 0.3
     for node in ("vctrl", "xip.vcp", "xip.xfilter.nz"):
         state[node] = lock["vctrl"]
-    return [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())], cpu
+    return [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())], cpu
 
 
 def ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_ref_first=None):
@@ -212,28 +219,38 @@ def ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_r
     return "\n".join(lines) + "\n"
 
 
-def divider_edges(wave, vdd_logic):
+def divider_latency(header, netlist, folder, band, vctrl, vdd_logic):
+    """Ring, prescaler and counters as transistors: multiplexer edge to fdiv edge, and the CPU time."""
+    stop_ns = div.HOLD_NS + 2.2 * 26 / div.TARGET_GHZ
+    _, cpu = spice.run(div.deck(header, netlist, band, vctrl, vdd_logic, stop_ns), folder, "latency")
+    wave = read_wrdata(folder / "div.dat")
     t = wave["time"]
     fdiv = measure.crossings(t, wave["v(fdiv)"], vdd_logic / 2, "rise")
-    mux = measure.differential_crossings(t, wave["v(xip.mux_p)"], wave["v(xip.mux_n)"], "rise")
-    fdmp = measure.differential_crossings(t, wave["v(xip.fdmp_p)"], wave["v(xip.fdmp_n)"], "rise")
-    return fdiv[fdiv > RELEASE_S], mux, fdmp
+    fdiv = fdiv[fdiv > div.HOLD_NS * 1e-9]
+    if fdiv.size < 2:
+        raise spice.SimulationError(f"{fdiv.size} fdiv edges after the dividers left hold, 2 needed")
+    mux = measure.differential_crossings(t, wave["v(mux_p)"], wave["v(mux_n)"], "rise")
+    fdmp = measure.differential_crossings(t, wave["v(fdmp_p)"], wave["v(fdmp_n)"], "rise")
+
+    # the second edge, because the first one holds the prescaler's start-up
+    return latency(fdiv[1], mux, fdmp), cpu
 
 
-def latency(fdiv, mux, fdmp):
-    """Time from the multiplexer edge that retimes the terminal count to the fdiv edge."""
-    cause = fdmp[fdmp < fdiv[0]]
+def latency(edge, mux, fdmp):
+    """Time from the multiplexer edge that retimes the terminal count to the fdiv edge at edge."""
+    cause = fdmp[fdmp < edge]
     if cause.size == 0:
         raise spice.SimulationError("no FDMP edge before the first fdiv edge")
     clock = mux[mux < cause[-1]]
     if clock.size == 0:
         raise spice.SimulationError("no multiplexer edge before the FDMP edge")
-    return float(fdiv[0] - clock[-1])
+    return float(edge - clock[-1])
 
 
 def analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first):
     t = wave["time"]
-    fdiv, _, _ = divider_edges(wave, vdd_logic)
+    fdiv = measure.crossings(t, wave["v(fdiv)"], vdd_logic / 2, "rise")
+    fdiv = fdiv[fdiv > RELEASE_S]
     ring_edges = measure.differential_crossings(t, wave["v(xip.ph0)"], wave["v(xip.ph4)"], "rise")
 
     # pair each reference edge with the fdiv edge the pfd sees next to it
@@ -271,6 +288,30 @@ def analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first):
             "expected": list(known), "charge": charge, "error": error}
 
 
+def ten_cycle_run(header, netlist, folder, lock, vdd, vdd_logic, cpu):
+    """Every analog block as transistors with mash111 in d_cosim, started in lock."""
+    image = cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_RESET)
+    initial, cpu["operating points"] = initial_state(header, netlist, folder / "state", lock, vdd, vdd_logic)
+
+    # first pass with the pfd held, to place the reference against the divider's first edge
+    first_stop = RELEASE_S + 4e-9
+    _, cpu["first edge"] = spice.run(
+        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, first_stop), folder / "first", "first")
+    wave = read_wrdata(folder / "first" / "ten_cycle.txt")
+    fdiv = measure.crossings(wave["time"], wave["v(fdiv)"], vdd_logic / 2, "rise")
+    fdiv = fdiv[fdiv > RELEASE_S]
+    if fdiv.size == 0:
+        raise spice.SimulationError("no fdiv edge after the dividers left hold")
+
+    ring_period = 1 / (REF_HZ * ratio(K_SPREAD_OFF))
+    t_ref_first = fdiv[0] + (23 + 0.375 * S_RESET) * ring_period - PHASE_ERROR_S
+    t_stop = t_ref_first + CYCLES * REF_PERIOD + 1.5e-9
+    _, cpu["ten-cycle"] = spice.run(
+        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_ref_first),
+        folder / "ten_cycle", "ten_cycle")
+    return analyse_ten_cycle(read_wrdata(folder / "ten_cycle" / "ten_cycle.txt"), vdd, vdd_logic, t_ref_first)
+
+
 def main():
     header, netlist, folder = spice.bench_environment()
     vdd, vdd_logic = spice.supplies()
@@ -286,24 +327,15 @@ def main():
     f0 = ring.frequency(header, netlist, ring_folder, band, vpreset)
     kvco = ring.gain(header, netlist, ring_folder, band, vpreset)
     cpu["ring"] = spice.children_cpu() - before
-    say("band", band, "ring runs, schematic")
-    say("vctrl_lock_v", vctrl_lock, "ring runs, schematic")
-    say("f_preset_ghz", f0, "ring runs at the preset band and vpreset, schematic")
-    say("kvco_ghz_per_v", kvco, "ring runs at the preset band and vpreset, schematic")
-    lock = {"band": band, "vctrl": vctrl_lock}
+    run = "ring runs with their loads, schematic"
+    say("band", band, run)
+    say("vctrl_lock_v", vctrl_lock, run)
+    say("f_preset_ghz", f0, run + ", preset band and vpreset")
+    say("kvco_ghz_per_v", kvco, run + ", preset band and vpreset")
 
-    # divider latency and first edge, all transistors with the pfd held
-    image = cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_RESET)
-    initial, cpu["operating points"] = initial_state(header, netlist, folder / "state", lock, vdd, vdd_logic)
-    first_stop = RELEASE_S + 4e-9
-    _, cpu["first edge"] = spice.run(
-        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, first_stop), folder / "first", "first")
-    wave = read_wrdata(folder / "first" / "ten_cycle.txt")
-    fdiv, mux, fdmp = divider_edges(wave, vdd_logic)
-    if fdiv.size == 0:
-        raise spice.SimulationError("no fdiv edge after the dividers left hold")
-    td = latency(fdiv, mux, fdmp)
-    say("divider_latency_ps", td * 1e12, "first-edge run, all transistors")
+    # divider latency from the transistor chain
+    td, cpu["latency"] = divider_latency(header, netlist, folder / "latency", band, vctrl_lock, vdd_logic)
+    say("divider_latency_ps", td * 1e12, "ring, prescaler and counters as transistors, schematic")
 
     # settling run: behavioural ring and dividers, pfd, pump, filter and bias as transistors
     settle_folder = folder / "settle"
@@ -318,14 +350,7 @@ def main():
         say("settling_us", result["settling_time"] * 1e6, run)
 
     # ten-cycle run: every analog block as transistors
-    ring_period = 1 / (target_ghz * 1e9)
-    t_ref_first = fdiv[0] + (23 + 0.375 * S_RESET) * ring_period - PHASE_ERROR_S
-    t_stop = t_ref_first + CYCLES * REF_PERIOD + 1.5e-9
-    _, cpu["ten-cycle"] = spice.run(
-        ten_cycle_deck(header, netlist, image, lock, initial, vdd_logic, t_stop, t_ref_first),
-        folder / "ten_cycle", "ten_cycle")
-    wave = read_wrdata(folder / "ten_cycle" / "ten_cycle.txt")
-    outcome = analyse_ten_cycle(wave, vdd, vdd_logic, t_ref_first)
+    outcome = ten_cycle_run(header, netlist, folder, {"band": band, "vctrl": vctrl_lock}, vdd, vdd_logic, cpu)
     run = "ten-cycle run, all transistors"
     say("preset_error_ps", outcome["error"] * 1e12, run)
     for k, value in enumerate(outcome["measured"]):
