@@ -73,7 +73,8 @@ First review
      - The ring's gain is negative, which the plan did not state.
      - breaks sign
      - The pump's up current discharges vctrl.
-     - sign_tt in the ten-cycle transistor run
+     - The settling run locks with the pump sign as built. sign_tt waits for the ten-cycle
+       transistor run, which does not start yet.
    * - L3
      - A frequency-window lock detector reads a loop 0.3% low that slips every 2.8 us as locked.
      - breaks lock detection
@@ -85,8 +86,8 @@ First review
      - erodes relock
      - PFD held in reset with the dividers; dividers released on a rising refclk edge, PFD and
        pump on the next falling edge.
-     - the ten-cycle run starts through this release sequence; the wake variant with offsets
-       of plus and minus half an FDMP period is not built yet
+     - The PFD and dividers take separate holds at the top level. The wake variant of the
+       ten-cycle run with offsets of plus and minus half an FDMP period is not built yet.
    * - B4
      - The output buffer on ph0 and ph4 alone loads one stage by 45 to 60 fF, a systematic
        spacing error of 2 to 4 ps, and the HBT area mismatch adds 2.3 to 2.7 ps at 3 sigma.
@@ -118,16 +119,18 @@ Second review
        prescaler never clocks again.
      - breaks start-up and wake
      - phase_acc takes the divider hold: while it is high, p = 0 and exactly sel0 is high.
-     - div and ten-cycle runs start from this reset; a start-up run from an all-zero select is
-       not built yet
+     - The div bench starts from this reset. A transistor start-up run from an all-zero select
+       is not built yet, and hold is still released asynchronously to the FDMP edge.
    * - R2
      - MC changes after an FDMP edge. If the counter read MC directly while the accumulator
        used the old value, S = 1 followed by S = 8 would give a period of 3.875 and a cycle of
        26.625 ring periods, which a whole-edge count does not see.
      - breaks count
-     - MC is sampled once per FDMP edge and both the base and d of the next period come from
-       that sample. div_count and count compare each cycle in eighths of a ring period.
-     - div bench (the sequence holds S = 1 to 8 steps) and the ten-cycle run
+     - MC is sampled once per FDMP edge and both the base and d of the period that starts there
+       come from that sample. tspc_div decodes MC one state ahead so the sample is the right
+       one. div_count compares each cycle with 23 + 0.375 S to within a sixteenth of a ring
+       period, so an eighth shows.
+     - div bench (its sequence holds every step between S = 1 and S = 8)
    * - R3
      - The relock figure starts at PFD release and leaves out the start-up of the ring and
        prescaler and the wait for a refclk edge.

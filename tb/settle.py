@@ -69,7 +69,7 @@ def _initial_phase(f0, v0, kvco, td, vctrl_start, phase_error):
 
 
 def write_deck(run_dir, header, cells, image, f0, v0, kvco, td, vctrl_start, phase_error,
-               stop, target, step_time=None, sample_step=1e-9, max_step=1e-9, vctrl_load=200e-15,
+               stop, target, step_time=None, sample_step=1e-9, max_step=1e-9, vctrl_load=200e-15, code=1,
                options=""):
     run_dir = Path(run_dir)
     if isinstance(cells, (str, Path)):
@@ -78,6 +78,8 @@ def write_deck(run_dir, header, cells, image, f0, v0, kvco, td, vctrl_start, pha
         raise ValueError("td must lie between 0 and half a reference period")
     if kvco >= 0:
         raise ValueError("the ring's gain is negative")
+    if code not in (0, 1, 2, 3):
+        raise ValueError(f"pump code {code} is not 0..3")
     if stop < FIRST_REF_EDGE + 2 * LOCK_WINDOW:
         raise ValueError("stop time too short for the lock window")
     init_phase = _initial_phase(f0, v0, kvco, td, vctrl_start, phase_error)
@@ -95,9 +97,9 @@ vvdd vdd vss {{vdd}}
 vvlogic vdd_logic vss {{vdd_logic}}
 ven en_source vss {{vdd_logic}}
 ren en_source en 1k
-vcode0 code0_source vss {{vdd_logic}}
+vcode0 code0_source vss {{vdd_logic * {code & 1}}}
 rcode0 code0_source code0 1k
-vcode1 code1_source vss 0
+vcode1 code1_source vss {{vdd_logic * {code >> 1}}}
 rcode1 code1_source code1 1k
 vpreset preset_source vss 0
 rpreset preset_source preset 1k

@@ -22,6 +22,9 @@ bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) 
 
 ## Results
 
+Figures at the typical corner (tt, 2.5 V and 1.2 V, 27 C) from schematic runs, each naming the run
+that made it. The loop bench prints every one of them; `make loop` runs it.
+
 @RESULTS@
 
 Rows not met yet, and every part of the specification not built yet, are listed in
