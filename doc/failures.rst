@@ -147,11 +147,28 @@ Loop
    * - Failure
      - Cause
      - Fix
-   * - The operating point of the whole chip did not converge (gmin and source stepping
-       failed).
-     - The loop filter has no DC path with the pump idle, and the TSPC nodes and CML latches sit
-       in a high-gain metastable state at DC with the prescaler attached.
-     - The ten-cycle run starts from transient initial conditions with ramped supplies.
+   * - The operating point of the whole chip does not converge (direct Newton, gmin and source
+       stepping all fail, with rshunt, with a nodeset of every node and with more gmin steps).
+       Not fixed.
+     - The loop filter has no DC path with the pump idle, the TSPC nodes float with the clock
+       high, and the CML latches sit metastable with the prescaler attached. Each group of
+       blocks converges alone.
+     - Open, so the ten-cycle run does not start and count, sign and power are not measured.
+   * - A transient with uic from the group operating points fails at its first time point,
+       blaming an HBT of the bias. Not fixed.
+     - The self-heating VBIC model's internal nodes start at 0 V under uic, which no .ic can
+       reach, and the temperature goes to NaN.
+     - Open. Holding every node through the operating point works block by block but costs
+       about 1 s an iteration on the whole chip.
+   * - The settling run's figure reads 13 to 25 ppm low while its fdiv edges hold lock to 2 to
+       4 ppm. Not fixed.
+     - The behavioural oscillator integrates the ring frequency over the ratio in use, and the
+       integration is off by that much across ratio steps.
+     - Open. lock_tt stays unmet until the oscillator model is mended.
+   * - With the pump at 150 uA the settling run rang and read -17 ppm after 3 us.
+     - The ring's gain is twice the design point, so the loop ran near 4 MHz.
+     - The bench chooses the pump code from the measured gain, as the sequencer will (code 00),
+       and runs 5 us.
    * - ngspice's average measure rounded 2.97 GHz to 7 digits (3.4 ppm).
      - The measure prints 7 significant digits.
      - The settling run averages a node that already holds the error in ppm.
