@@ -30,12 +30,12 @@ that made it. The loop bench prints every one of them; `make loop` runs it.
 | div_count: wrong or missing cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | div bench, tt | schematic | met at tt |
 | cycle ratios of that sequence (ring periods) | 23 + 0.375 S | 25.966, 23.377, 25.997, 25.997, 23.385, 23.370, 24.500, 25.994, 23.379, 24.500 | div bench, tt | schematic | |
 | narrowest multiplexer output pulse | | 112.7 ps | div bench, tt | schematic | |
-| lock_tt: mean output frequency error over the last microsecond | 10 ppm | 12.7 (13 to 25 over three runs) ppm | loop bench, settling run, tt | behavioural ring and dividers; pfd, cp, loop_filter and bias as transistors | unmet |
+| lock_tt: mean output frequency error over the last microsecond | 10 ppm | 14.1 ppm (13 to 25 in three earlier runs) | loop bench, settling run, tt | behavioural ring and dividers; pfd, cp, loop_filter and bias as transistors | unmet |
 | count_tt, sign_tt, power | 0, +1, 120 mW | not measured | loop bench, ten-cycle run | all transistors | the run does not start |
 | ring band and vctrl for 2.970 GHz | 0.7 to 1.7 V | band 7, 1.282 V | loop bench, ring runs, tt | schematic | |
 | ring gain at the preset band and vpreset | -0.45 GHz/V design point | -0.99 GHz/V | loop bench, ring runs, tt | schematic | twice the design point |
 | vpreset | | 1.1905 V | loop bench, bias operating point, tt | schematic | |
-| divider latency, multiplexer edge to fdiv | | 443 to 468 ps | loop bench, ring and dividers as transistors, tt | schematic | |
+| divider latency, multiplexer edge to fdiv | | 443 ps | loop bench, ring and dividers as transistors, tt | schematic | |
 | pump code chosen from the gain | | 00 (100 uA) | loop bench, tt | | |
 
 The div bench counts the ten cycles that follow the restart cycle. The cycle that starts at hold
@@ -91,6 +91,6 @@ CPU and wall time on this 8-core machine, one ngspice thread a run, with other w
 | Run | CPU | Wall |
 |---|---|---|
 | div bench at typical (band search, then the sequence on transistors) | 1717 s | about 29 min |
-| loop bench at typical (bias, ring runs, latency, settling run of 5 us) | @LOOP_CPU@ | @LOOP_WALL@ |
+| loop bench at typical (bias, ring runs, latency, settling run of 5 us) | 1590 s | about 29 min |
 | settling run of 5 us alone | 950 to 980 s | about 16 min |
 | one whole `.ci/run` (tests and `signoff run`, benches at three corners side by side) | | @CI_WALL@ |
