@@ -27,7 +27,7 @@ that made it. The loop bench prints every one of them; `make loop` runs it.
 
 | Row or figure | Limit | Value | Run | Source | State |
 |---|---|---|---|---|---|
-| div_count: wrong or missing cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | div bench, tt | schematic | met at tt |
+| div_count: wrong or missing cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | div bench, tt | schematic | met at tt; slow and fast time out |
 | cycle ratios of that sequence (ring periods) | 23 + 0.375 S | 25.966, 23.377, 25.997, 25.997, 23.385, 23.370, 24.500, 25.994, 23.379, 24.500 | div bench, tt | schematic | |
 | narrowest multiplexer output pulse | | 112.7 ps | div bench, tt | schematic | |
 | lock_tt: mean output frequency error over the last microsecond | 10 ppm | 14.1 ppm (13 to 25 in three earlier runs) | loop bench, settling run, tt | behavioural ring and dividers; pfd, cp, loop_filter and bias as transistors | unmet |
@@ -93,4 +93,4 @@ CPU and wall time on this 8-core machine, one ngspice thread a run, with other w
 | div bench at typical (band search, then the sequence on transistors) | 1717 s | about 29 min |
 | loop bench at typical (bias, ring runs, latency, settling run of 5 us) | 1590 s | about 29 min |
 | settling run of 5 us alone | 950 to 980 s | about 16 min |
-| one whole `.ci/run` (tests and `signoff run`, benches at three corners side by side) | | @CI_WALL@ |
+| one whole `.ci/run` (tests and `signoff run`, benches at three corners side by side) | | 1994 s (33 min) |
