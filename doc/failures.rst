@@ -99,6 +99,22 @@ CMOS counters, PFD and level converters
      - tspc_div set MC after edge e to the value of the period that starts at e, while the
        prescaler samples it at e.
      - MC is decoded one state ahead and S is loaded earlier in the cycle.
+   * - With hold released 0.16 ns before an FDMP edge at S = 1, the second period of the first
+       cycle took the wrong MC.
+     - The swallow register's second latch was closed during hold, so it took S only at release,
+       too late for the decode.
+     - Both latches are open during hold, so the decode has settled when hold falls.
+   * - cml2cmos with resistor loads on its NMOS pair had a 290 to 490 ps fall delay.
+     - The pair's low level could not fall below its tail, which left it near the inverter's trip
+       point.
+     - A PMOS mirror load, swinging nearly rail to rail, and a light first buffer.
+   * - The div bench counted 2 errors at typical (23.858 for 26.0 and 23.273 for 23.375).
+     - The first cycle after hold carries the prescaler's start-up (periods of 1.9 and 2.75),
+       and the ring's self-heating still moved its period by about 1.5% in the first 10 ns while
+       the ratio was taken against one mean period.
+     - The cycle that starts at release runs at S = 4 and is not counted, hold lasts 6 ns, and
+       each cycle is measured against the ring period inside it. The div bench run at typical
+       then counted 0 errors.
    * - The PFD's reset pulse was 600 ps with three long-channel inverters.
      - About 40 ps a stage, with long channels far slower.
      - A single inverter in the reset path, 227 ps.
