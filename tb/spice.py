@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -67,6 +68,31 @@ def run(deck_text, folder, name, timeout_s=3600):
         if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text, cpu
+
+
+def deck_text(template, header, netlist, params=None):
+    """A plain deck of tb/ with the corner's header and netlist included under its title and the
+    values of its own .param lines set; every name in params must stand in such a line."""
+    lines = Path(template).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or lines[0].startswith("."):
+        raise SimulationError(f"{template} has no title line")
+    missing = dict(params or {})
+    for index, line in enumerate(lines):
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if match and match.group(1) in missing:
+            value = missing.pop(match.group(1))
+            lines[index] = f".param {match.group(1)} = {value:.12g}" if isinstance(value, float) \
+                else f".param {match.group(1)} = {value}"
+    if missing:
+        raise SimulationError(f"{template} has no .param line for {', '.join(sorted(missing))}")
+    lines[1:1] = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(template, header, netlist, folder, name=None, params=None, timeout_s=3600):
+    """Runs a plain deck of tb/ at the corner; returns (log text, CPU seconds)."""
+    name = name or Path(template).stem
+    return run(deck_text(template, header, netlist, params), folder, name, timeout_s)
 
 
 def measured(text, name):
