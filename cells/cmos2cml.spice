@@ -12,10 +12,8 @@ Xn_pair_n cas_n drive tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p p
 Xn_pair_p cas_p drive_n tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; same as pair_n
 Xcascode_n mc_n vcas cas_n vss sg13_hv_nmos w=24u l=0.45u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; keeps the off drain near 1.2 V
 Xcascode_p mc_p vcas cas_p vss sg13_hv_nmos w=24u l=0.45u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; same as cascode_n
-Xq_tail0 tail vbn tail_e0 vss npn13G2 Nx=1 ; two vbn units, 400 uA
-Xr_tail0 tail_e0 vss vss rppd w=1u l=4u ; unit emitter resistor
-Xq_tail1 tail vbn tail_e1 vss npn13G2 Nx=1 ; two vbn units, 400 uA
-Xr_tail1 tail_e1 vss vss rppd w=1u l=4u ; unit emitter resistor
+Xq_tail tail vbn tail_e vss npn13G2 Nx=1 m=2 ; two vbn units, 400 uA
+Xr_tail tail_e vss vss rppd w=1u l=4u m=2 ; unit emitter resistors
 Xr_load_p vdd mc_p vss rppd w=1u l=3.6u ; 1 kOhm, 0.4 V swing
 Xr_load_n vdd mc_n vss rppd w=1u l=3.6u ; same as mc_p
 

@@ -20,15 +20,11 @@ Xfn vdd fdmp_n ck_n vss npn13G2 Nx=1
 Xfntq0 ck_n vbn fnte0 vss npn13G2 Nx=1
 Xfntr0 fnte0 vss vss rppd w=1u l=4u
 Xgp vdd fdmp_p km_p vss npn13G2 Nx=1 ; 0.4 mA, eight clock bases on the carry path
-Xgptq0 km_p vbn gpte0 vss npn13G2 Nx=1
-Xgptr0 gpte0 vss vss rppd w=1u l=4u
-Xgptq1 km_p vbn gpte1 vss npn13G2 Nx=1
-Xgptr1 gpte1 vss vss rppd w=1u l=4u
+Xgptq km_p vbn gpte vss npn13G2 Nx=1 m=2
+Xgptr gpte vss vss rppd w=1u l=4u m=2
 Xgn vdd fdmp_n km_n vss npn13G2 Nx=1
-Xgntq0 km_n vbn gnte0 vss npn13G2 Nx=1
-Xgntr0 gnte0 vss vss rppd w=1u l=4u
-Xgntq1 km_n vbn gnte1 vss npn13G2 Nx=1
-Xgntr1 gnte1 vss vss rppd w=1u l=4u
+Xgntq km_n vbn gnte vss npn13G2 Nx=1 m=2
+Xgntr gnte vss vss rppd w=1u l=4u m=2
 Cw_ck_p ck_p vss 15f ; wire estimate
 Cw_ck_n ck_n vss 15f ; wire estimate
 
@@ -53,10 +49,8 @@ Xfmbh2 mcs_p mcs_n fmbsh vss npn13G2 Nx=1
 Xfmbc1 fmbsd km_p fmbt vss npn13G2 Nx=1
 Xfmbc2 fmbsh km_n fmbt vss npn13G2 Nx=1
 Xfmbrs mcs_n rst fmbt vss npn13G2 Nx=1
-Xfmbiq0 fmbt vbn fmbie0 vss npn13G2 Nx=1
-Xfmbir0 fmbie0 vss vss rppd w=1u l=4u
-Xfmbiq1 fmbt vbn fmbie1 vss npn13G2 Nx=1
-Xfmbir1 fmbie1 vss vss rppd w=1u l=4u
+Xfmbiq fmbt vbn fmbie vss npn13G2 Nx=1 m=2
+Xfmbir fmbie vss vss rppd w=1u l=4u m=2
 Cw_mcs_p mcs_p vss 10f ; wire estimate
 Cw_mcs_n mcs_n vss 10f ; wire estimate
 * lower level mcs, shared with the counter's last gates

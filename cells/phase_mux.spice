@@ -36,28 +36,20 @@ Cw_pl7 pl7 vss 3f ; wire estimate
 * four input pairs, always on, so the ring load does not move with the select
 Xa0 ca0 pl0 e0 vss npn13G2 Nx=1
 Xb0 cb0 pl4 e0 vss npn13G2 Nx=1
-Xi0q0 e0 vbn i0e0 vss npn13G2 Nx=1 ; 0.4 mA, 0.4 V into 1 kohm
-Xi0r0 i0e0 vss vss rppd w=1u l=4u
-Xi0q1 e0 vbn i0e1 vss npn13G2 Nx=1
-Xi0r1 i0e1 vss vss rppd w=1u l=4u
+Xi0q e0 vbn i0e vss npn13G2 Nx=1 m=2 ; 0.4 mA, 0.4 V into 1 kohm
+Xi0r i0e vss vss rppd w=1u l=4u m=2
 Xa1 ca1 pl1 e1 vss npn13G2 Nx=1
 Xb1 cb1 pl5 e1 vss npn13G2 Nx=1
-Xi1q0 e1 vbn i1e0 vss npn13G2 Nx=1
-Xi1r0 i1e0 vss vss rppd w=1u l=4u
-Xi1q1 e1 vbn i1e1 vss npn13G2 Nx=1
-Xi1r1 i1e1 vss vss rppd w=1u l=4u
+Xi1q e1 vbn i1e vss npn13G2 Nx=1 m=2
+Xi1r i1e vss vss rppd w=1u l=4u m=2
 Xa2 ca2 pl2 e2 vss npn13G2 Nx=1
 Xb2 cb2 pl6 e2 vss npn13G2 Nx=1
-Xi2q0 e2 vbn i2e0 vss npn13G2 Nx=1
-Xi2r0 i2e0 vss vss rppd w=1u l=4u
-Xi2q1 e2 vbn i2e1 vss npn13G2 Nx=1
-Xi2r1 i2e1 vss vss rppd w=1u l=4u
+Xi2q e2 vbn i2e vss npn13G2 Nx=1 m=2
+Xi2r i2e vss vss rppd w=1u l=4u m=2
 Xa3 ca3 pl3 e3 vss npn13G2 Nx=1
 Xb3 cb3 pl7 e3 vss npn13G2 Nx=1
-Xi3q0 e3 vbn i3e0 vss npn13G2 Nx=1
-Xi3r0 i3e0 vss vss rppd w=1u l=4u
-Xi3q1 e3 vbn i3e1 vss npn13G2 Nx=1
-Xi3r1 i3e1 vss vss rppd w=1u l=4u
+Xi3q e3 vbn i3e vss npn13G2 Nx=1 m=2
+Xi3r i3e vss vss rppd w=1u l=4u m=2
 
 * steering: sel k passes pair k straight, sel k+4 crossed, otherwise to vdd
 Xsa0 mux_n sel0 ca0 vss npn13G2 Nx=1

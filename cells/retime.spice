@@ -18,10 +18,8 @@ Xrah1 rm_n rm_p rash vss npn13G2 Nx=1
 Xrah2 rm_p rm_n rash vss npn13G2 Nx=1
 Xrac1 rasd ckl_n rat vss npn13G2 Nx=1
 Xrac2 rash ckl_p rat vss npn13G2 Nx=1
-Xraiq0 rat vbn raie0 vss npn13G2 Nx=1
-Xrair0 raie0 vss vss rppd w=1u l=4u
-Xraiq1 rat vbn raie1 vss npn13G2 Nx=1
-Xrair1 raie1 vss vss rppd w=1u l=4u
+Xraiq rat vbn raie vss npn13G2 Nx=1 m=2
+Xrair raie vss vss rppd w=1u l=4u m=2
 Xrblp vdd fdmp_p vss rppd w=1u l=3.62u
 Xrbln vdd fdmp_n vss rppd w=1u l=3.62u
 Xrbd1 fdmp_n rm_p rbsd vss npn13G2 Nx=1
@@ -30,10 +28,8 @@ Xrbh1 fdmp_n fdmp_p rbsh vss npn13G2 Nx=1
 Xrbh2 fdmp_p fdmp_n rbsh vss npn13G2 Nx=1
 Xrbc1 rbsd ckl_p rbt vss npn13G2 Nx=1
 Xrbc2 rbsh ckl_n rbt vss npn13G2 Nx=1
-Xrbiq0 rbt vbn rbie0 vss npn13G2 Nx=1
-Xrbir0 rbie0 vss vss rppd w=1u l=4u
-Xrbiq1 rbt vbn rbie1 vss npn13G2 Nx=1
-Xrbir1 rbie1 vss vss rppd w=1u l=4u
+Xrbiq rbt vbn rbie vss npn13G2 Nx=1 m=2
+Xrbir rbie vss vss rppd w=1u l=4u m=2
 Cw_fdmp_p fdmp_p vss 15f ; wire estimate
 Cw_fdmp_n fdmp_n vss 15f ; wire estimate
 .ends retime

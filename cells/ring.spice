@@ -53,18 +53,10 @@ xmpph0 ph0 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.3
 xrhph4 vdd lhph4 vss rhigh w=20u l=0.96u m=2
 xrpph4 lhph4 ph4 vss rppd w=4u l=6.35u
 xmpph4 ph4 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xq0tm0 tm0 vbn_on e0tm0 vss npn13G2 Nx=1 ; 4 units, 0.8 ma
-xr0tm0 e0tm0 vss vss rppd w=1u l=4u
-xq0tm1 tm0 vbn_on e0tm1 vss npn13G2 Nx=1
-xr0tm1 e0tm1 vss vss rppd w=1u l=4u
-xq0tm2 tm0 vbn_on e0tm2 vss npn13G2 Nx=1
-xr0tm2 e0tm2 vss vss rppd w=1u l=4u
-xq0tm3 tm0 vbn_on e0tm3 vss npn13G2 Nx=1
-xr0tm3 e0tm3 vss vss rppd w=1u l=4u
-xq0tl0 tl0 vbn_on e0tl0 vss npn13G2 Nx=1 ; 2 units, 0.4 ma
-xr0tl0 e0tl0 vss vss rppd w=1u l=4u
-xq0tl1 tl0 vbn_on e0tl1 vss npn13G2 Nx=1
-xr0tl1 e0tl1 vss vss rppd w=1u l=4u
+xq0tm tm0 vbn_on e0tm vss npn13G2 Nx=1 m=4 ; 4 units, 0.8 ma
+xr0tm e0tm vss vss rppd w=1u l=4u m=4
+xq0tl tl0 vbn_on e0tl vss npn13G2 Nx=1 m=2 ; 2 units, 0.4 ma
+xr0tl e0tl vss vss rppd w=1u l=4u m=2
 
 * stage 1
 xq1m0p ph5 ph0 tm1 vss npn13G2 Nx=1
@@ -79,18 +71,10 @@ xmpph1 ph1 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.3
 xrhph5 vdd lhph5 vss rhigh w=20u l=0.96u m=2
 xrpph5 lhph5 ph5 vss rppd w=4u l=6.35u
 xmpph5 ph5 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xq1tm0 tm1 vbn_on e1tm0 vss npn13G2 Nx=1
-xr1tm0 e1tm0 vss vss rppd w=1u l=4u
-xq1tm1 tm1 vbn_on e1tm1 vss npn13G2 Nx=1
-xr1tm1 e1tm1 vss vss rppd w=1u l=4u
-xq1tm2 tm1 vbn_on e1tm2 vss npn13G2 Nx=1
-xr1tm2 e1tm2 vss vss rppd w=1u l=4u
-xq1tm3 tm1 vbn_on e1tm3 vss npn13G2 Nx=1
-xr1tm3 e1tm3 vss vss rppd w=1u l=4u
-xq1tl0 tl1 vbn_on e1tl0 vss npn13G2 Nx=1
-xr1tl0 e1tl0 vss vss rppd w=1u l=4u
-xq1tl1 tl1 vbn_on e1tl1 vss npn13G2 Nx=1
-xr1tl1 e1tl1 vss vss rppd w=1u l=4u
+xq1tm tm1 vbn_on e1tm vss npn13G2 Nx=1 m=4
+xr1tm e1tm vss vss rppd w=1u l=4u m=4
+xq1tl tl1 vbn_on e1tl vss npn13G2 Nx=1 m=2
+xr1tl e1tl vss vss rppd w=1u l=4u m=2
 
 * stage 2
 xq2m0p ph6 ph1 tm2 vss npn13G2 Nx=1
@@ -105,18 +89,10 @@ xmpph2 ph2 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.3
 xrhph6 vdd lhph6 vss rhigh w=20u l=0.96u m=2
 xrpph6 lhph6 ph6 vss rppd w=4u l=6.35u
 xmpph6 ph6 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xq2tm0 tm2 vbn_on e2tm0 vss npn13G2 Nx=1
-xr2tm0 e2tm0 vss vss rppd w=1u l=4u
-xq2tm1 tm2 vbn_on e2tm1 vss npn13G2 Nx=1
-xr2tm1 e2tm1 vss vss rppd w=1u l=4u
-xq2tm2 tm2 vbn_on e2tm2 vss npn13G2 Nx=1
-xr2tm2 e2tm2 vss vss rppd w=1u l=4u
-xq2tm3 tm2 vbn_on e2tm3 vss npn13G2 Nx=1
-xr2tm3 e2tm3 vss vss rppd w=1u l=4u
-xq2tl0 tl2 vbn_on e2tl0 vss npn13G2 Nx=1
-xr2tl0 e2tl0 vss vss rppd w=1u l=4u
-xq2tl1 tl2 vbn_on e2tl1 vss npn13G2 Nx=1
-xr2tl1 e2tl1 vss vss rppd w=1u l=4u
+xq2tm tm2 vbn_on e2tm vss npn13G2 Nx=1 m=4
+xr2tm e2tm vss vss rppd w=1u l=4u m=4
+xq2tl tl2 vbn_on e2tl vss npn13G2 Nx=1 m=2
+xr2tl e2tl vss vss rppd w=1u l=4u m=2
 
 * stage 3
 xq3m0p ph7 ph2 tm3 vss npn13G2 Nx=1
@@ -131,18 +107,10 @@ xmpph3 ph3 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.3
 xrhph7 vdd lhph7 vss rhigh w=20u l=0.96u m=2
 xrpph7 lhph7 ph7 vss rppd w=4u l=6.35u
 xmpph7 ph7 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xq3tm0 tm3 vbn_on e3tm0 vss npn13G2 Nx=1
-xr3tm0 e3tm0 vss vss rppd w=1u l=4u
-xq3tm1 tm3 vbn_on e3tm1 vss npn13G2 Nx=1
-xr3tm1 e3tm1 vss vss rppd w=1u l=4u
-xq3tm2 tm3 vbn_on e3tm2 vss npn13G2 Nx=1
-xr3tm2 e3tm2 vss vss rppd w=1u l=4u
-xq3tm3 tm3 vbn_on e3tm3 vss npn13G2 Nx=1
-xr3tm3 e3tm3 vss vss rppd w=1u l=4u
-xq3tl0 tl3 vbn_on e3tl0 vss npn13G2 Nx=1
-xr3tl0 e3tl0 vss vss rppd w=1u l=4u
-xq3tl1 tl3 vbn_on e3tl1 vss npn13G2 Nx=1
-xr3tl1 e3tl1 vss vss rppd w=1u l=4u
+xq3tm tm3 vbn_on e3tm vss npn13G2 Nx=1 m=4
+xr3tm e3tm vss vss rppd w=1u l=4u m=4
+xq3tl tl3 vbn_on e3tl vss npn13G2 Nx=1 m=2
+xr3tl e3tl vss vss rppd w=1u l=4u m=2
 
 * dummy input loads
 * biased copies of the consumers' input stages, so every node sees the same base charge and miller load
@@ -168,32 +136,16 @@ xrdo1p vdd dco1p vss rppd w=2u l=2.8u
 xrdo1n vdd dco1n vss rppd w=2u l=2.8u
 xcdo1p dco1p vss cap_cmim w=5.5u l=5.5u ; stands for the output stage bases, which slow the real collectors
 xcdo1n dco1n vss cap_cmim w=5.5u l=5.5u
-xqdo1t0 deo1 vbn_on edo1t0 vss npn13G2 Nx=1 ; 5 units, 1.0 ma
-xrdo1t0 edo1t0 vss vss rppd w=1u l=4u
-xqdo1t1 deo1 vbn_on edo1t1 vss npn13G2 Nx=1
-xrdo1t1 edo1t1 vss vss rppd w=1u l=4u
-xqdo1t2 deo1 vbn_on edo1t2 vss npn13G2 Nx=1
-xrdo1t2 edo1t2 vss vss rppd w=1u l=4u
-xqdo1t3 deo1 vbn_on edo1t3 vss npn13G2 Nx=1
-xrdo1t3 edo1t3 vss vss rppd w=1u l=4u
-xqdo1t4 deo1 vbn_on edo1t4 vss npn13G2 Nx=1
-xrdo1t4 edo1t4 vss vss rppd w=1u l=4u
+xqdo1t deo1 vbn_on edo1t vss npn13G2 Nx=1 m=5 ; 5 units, 1.0 ma
+xrdo1t edo1t vss vss rppd w=1u l=4u m=5
 xqdo2p dco2n ph2 deo2 vss npn13G2 Nx=1
 xqdo2n dco2p ph6 deo2 vss npn13G2 Nx=1
 xrdo2p vdd dco2p vss rppd w=2u l=2.8u
 xrdo2n vdd dco2n vss rppd w=2u l=2.8u
 xcdo2p dco2p vss cap_cmim w=5.5u l=5.5u
 xcdo2n dco2n vss cap_cmim w=5.5u l=5.5u
-xqdo2t0 deo2 vbn_on edo2t0 vss npn13G2 Nx=1
-xrdo2t0 edo2t0 vss vss rppd w=1u l=4u
-xqdo2t1 deo2 vbn_on edo2t1 vss npn13G2 Nx=1
-xrdo2t1 edo2t1 vss vss rppd w=1u l=4u
-xqdo2t2 deo2 vbn_on edo2t2 vss npn13G2 Nx=1
-xrdo2t2 edo2t2 vss vss rppd w=1u l=4u
-xqdo2t3 deo2 vbn_on edo2t3 vss npn13G2 Nx=1
-xrdo2t3 edo2t3 vss vss rppd w=1u l=4u
-xqdo2t4 deo2 vbn_on edo2t4 vss npn13G2 Nx=1
-xrdo2t4 edo2t4 vss vss rppd w=1u l=4u
+xqdo2t deo2 vbn_on edo2t vss npn13G2 Nx=1 m=5
+xrdo2t edo2t vss vss rppd w=1u l=4u m=5
 xqdc3p vdd ph3 dfc3p vss npn13G2 Nx=1
 xqdc3pt dfc3p vbn_on edc3p vss npn13G2 Nx=1
 xrdc3pt edc3p vss vss rppd w=1u l=4u
@@ -208,16 +160,8 @@ xrdo3p vdd dco3p vss rppd w=2u l=2.8u
 xrdo3n vdd dco3n vss rppd w=2u l=2.8u
 xcdo3p dco3p vss cap_cmim w=5.5u l=5.5u
 xcdo3n dco3n vss cap_cmim w=5.5u l=5.5u
-xqdo3t0 deo3 vbn_on edo3t0 vss npn13G2 Nx=1
-xrdo3t0 edo3t0 vss vss rppd w=1u l=4u
-xqdo3t1 deo3 vbn_on edo3t1 vss npn13G2 Nx=1
-xrdo3t1 edo3t1 vss vss rppd w=1u l=4u
-xqdo3t2 deo3 vbn_on edo3t2 vss npn13G2 Nx=1
-xrdo3t2 edo3t2 vss vss rppd w=1u l=4u
-xqdo3t3 deo3 vbn_on edo3t3 vss npn13G2 Nx=1
-xrdo3t3 edo3t3 vss vss rppd w=1u l=4u
-xqdo3t4 deo3 vbn_on edo3t4 vss npn13G2 Nx=1
-xrdo3t4 edo3t4 vss vss rppd w=1u l=4u
+xqdo3t deo3 vbn_on edo3t vss npn13G2 Nx=1 m=5
+xrdo3t edo3t vss vss rppd w=1u l=4u m=5
 
 * band bank
 xcb0ph0 ph0 bk0ph0 cap_cmim w=1.84u l=1.84u ; 1 x 5.4 ff

@@ -138,3 +138,119 @@ Second review
      - The model's relock time must add the sequencer's wait, set from the measured start-up,
        and the synchronisation cycles.
      - model not built yet
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed from its netlists, benches, failure notes, plots and the waveforms of
+one whole CI run. Findings F1 and F4 belong to the loop itself, F2 and F5 to the corners, F3 to the
+run time, F6 to the form of the benches and F7 to start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ten-cycle transistor run never started, so count_tt, sign_tt and power had no figure.
+       The whole chip has no operating point that ngspice finds, and a ``uic`` start from
+       stitched group operating points gives NaN in the self-heating HBT model.
+     - breaks count, sign, power
+     - STATUS_F1
+     - loop bench, ten-cycle run (count_tt, sign_tt, power at typical; count and sign at every
+       corner)
+   * - F2
+     - The FDMP retiming window is one phase step less setup and hold (37 ps at 2.97 GHz) and the
+       sampling instant moves 39 ps between slow and fast, so at slow and 125 C phase 0 is taken
+       one ring period late.
+     - breaks div_count, count, lock at slow
+     - Two-step retiming: phases 0 to 3 sample the counter's terminal count, a copy re-latched
+       half a period later serves phases 4 to 7, and the FDMP edge keeps its timing. Not built
+       yet.
+     - div bench at every corner with the retime margins printed. Until then div_count at slow
+       stands in ``signoff/pending``.
+   * - F3
+     - A ring run with its loads cost 3.2 CPU s per simulated ns, the band search made up to
+       eight such runs one after another, and the div bench at fast passed its 30 minutes. A
+       2-core machine could not finish CI inside its 120 minutes.
+     - breaks CI time
+     - STATUS_F3
+     - every bench prints cpu_s; the README's benchmark table
+   * - F4
+     - lock_ppm compared the ring's mean frequency over a fixed microsecond with 24.75 x 120 MHz,
+       so the modulator's phase at the ends of the window moved the figure by tens of ppm.
+     - hides a lock, or would hide a slip
+     - lock_ppm is the least-squares slope of the PFD phase error (fdiv edge minus its refclk
+       edge) over the last microsecond, as ppm of the reference period. The bench also prints
+       the final mean phase error.
+     - lock_tt and lock; ``tests/test_measure.py`` checks the slope on a noise-shaped phase
+       sequence of known slope in both signs
+   * - F5
+     - The ring's gain is -0.99 GHz/V at the lock point and near zero from 1.5 to 1.7 V, inside
+       the window. The pump's code grid cannot put the typical loop at 2 MHz.
+     - breaks bw_typ, bw, relock
+     - The tuning law must cover the window (gain within a factor of two of its mid-window value)
+       or the window narrows, and Icp R1 and the code grid are re-centred on the measured gain.
+       Not done yet.
+     - osc bench and the model rows, neither built yet
+   * - F6
+     - The benches were Python strings that wrote decks.
+     - style
+     - STATUS_F6
+     - reading
+   * - F7
+     - A whole-chip power-up found the bias block's vbn settling only at about 158 ns at typical,
+       and the simulation failing at 148 to 153 ns with NaN in the window comparator's HBT.
+     - erodes wake and start-up
+     - STATUS_F7
+     - STATUS_F7_RUN
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Re-latching the terminal count for every phase puts the FDMP edge after the counter's
+       modulus decisions, so MC and the carry arrive late and 2.875 becomes 3.875 (or 3.25
+       becomes 2.25).
+     - breaks div_count, count, lock
+     - Phases 0 to 3 sample the counter's own terminal count, one re-latch half a period after
+       the counter's edge serves phases 4 to 7, and the FDMP edge stays at its first-cut time.
+       Not built yet (with F2).
+     - div bench at every corner; ``model/fdmp.py`` with the counter's decision edges
+   * - G2
+     - With a PTAT pump, Icp |Kvco| moves by 1.42 from -40 to 125 C, so a code set at one end
+       cannot hold 1.4 to 2.8 MHz at the other.
+     - breaks bw, pm
+     - Icp |Kvco| at the hot and cold lock points of one band and code within 0.8 to 1.25 of each
+       other, for example with part of the pump current from an hv-PMOS replica. Not done yet.
+     - drift bench (the ratio D) and the model with the code set at one end and run at the
+       other, neither built yet
+   * - G3
+     - The div bench's sequence of 246.5 ring periods costs about 1000 CPU s at 12 s per ns.
+     - breaks the CPU budget
+     - Budget of 11 CPU minutes a run after the levers.
+     - cpu_s printed by the div bench
+   * - G4
+     - The loop bench's ten transistor cycles and settling run cost more than its budget.
+     - breaks the CPU budget
+     - Budget of 20 CPU minutes a run after the levers; the settling run takes the divider
+       latency from the ten-cycle run.
+     - cpu_s for each run of the loop bench
+   * - G5
+     - The osc bench's 48 points at 5 CPU s each leave too little simulated time a point.
+     - breaks the CPU budget
+     - One operating point, then one transient stepping band and vctrl; 5 CPU minutes a run.
+     - osc bench, not built yet

@@ -191,3 +191,39 @@ Loop
    * - A measure with its window reversed returned 0 without an error.
      - ngspice does not check from against to.
      - The settling run checks its window and that the samples reach the stop time.
+
+Ring and divider benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ring run spent about 4 of its 24 CPU s in the operating point, where dynamic gmin
+       stepping failed before true gmin stepping converged.
+     - The .ic that kicked the ring held ph0 and ph4 apart through the operating point.
+     - The operating point is taken balanced, where it converges directly, and a 40 ps charge
+       kick between ph4 and ph0 starts the ring.
+   * - Bands and vctrl stepped inside one ring transient read wrong: 4 ns after a step from band 3
+       to band 12 the ring ran at 4.6 GHz, above both bands, and after a vctrl step of 1 V it
+       drifted 0.1% a ns.
+     - The old bits let go at once, but the band level shifters' weak cross pairs take more than
+       4 ns to turn the new bits on, the 0.3 um PMOS that parks each off plate is slow, and the HBT
+       self-heating follows the load current with about 5 ns.
+     - Each frequency is one short run from its own operating point. The stepped deck waits 4 ns
+       a step and is not used for band or tuning figures.
+   * - The ring frequency at 50 steps a cycle reads 0.17% above the small-step limit (band 7 at
+       1.285 V: 2.9700 GHz at 6.7 ps, 2.9660 at 3.4 ps, 2.9652 at 2 ps).
+     - The trapezoidal rule's phase error, which falls as the square of the step.
+     - None. Every 50-step figure shares the bias, so the lock vctrl reads about 5 mV high and the
+       gain is unchanged. The div bench counts against the ring period of its own run.
+   * - The div run at 50 steps a ring cycle stopped with a time step too small, at 5.1 ns in hold
+       and, with a shorter hold, 0.75 ns after release, in the tail HBT of cmos2cml.
+     - A NaN in the self-heating HBT model while that tail sits in saturation (collector 0.35 V,
+       base 0.97 V), and during hold the cascode divider, 60 kohm on a 150 fF cap_cmim, had not
+       charged, so the tail saturated fully.
+     - The div deck presets the cascode node and its capacitor's internal node, and sets gmin to
+       10 pS. The tail's saturation is a design margin of cmos2cml and is not fixed.

@@ -149,3 +149,99 @@ def worst(values, kind="max"):
     if kind == "min":
         return float(np.min(values))
     raise ValueError(f"kind must be max or min, not {kind!r}")
+
+
+def phase_slope(times, errors, start, stop, minimum_points=10):
+    """Least-squares slope (seconds per second) and mean of a phase-error sequence over
+    [start, stop]; a slope of x is a frequency error of x, positive when the error grows."""
+    times = _increasing(_array(times, "times", 2), "times")
+    errors = _array(errors, "errors", 2)
+    if errors.size != times.size:
+        raise ValueError(f"errors has {errors.size} values, times has {times.size}")
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if stop <= start:
+        raise ValueError("stop must be after start")
+    if int(minimum_points) < 3:
+        raise ValueError("a slope with a residual needs at least 3 points")
+
+    inside = (times >= start) & (times <= stop)
+    count = int(np.count_nonzero(inside))
+    if count < minimum_points:
+        raise ValueError(f"{count} points between {start:g} and {stop:g}, needs {minimum_points}")
+
+    # centred on the window's mean time, so the fit is not conditioned on the absolute time
+    t = times[inside] - np.mean(times[inside])
+    e = errors[inside]
+    slope = float(np.sum(t * (e - np.mean(e))) / np.sum(t * t))
+    return slope, float(np.mean(e))
+
+
+def cycle_ratios(fdiv_edges, ring_edges):
+    """Each fdiv period in periods of the ring edges inside it."""
+    fdiv_edges = _increasing(_array(fdiv_edges, "fdiv_edges", 2), "fdiv_edges")
+    ring_edges = _increasing(_array(ring_edges, "ring_edges", 2), "ring_edges")
+    result = []
+    for start, stop in zip(fdiv_edges[:-1], fdiv_edges[1:]):
+        inside = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two ring edges between {start:.4g} and {stop:.4g} s")
+        result.append((stop - start) / float(np.mean(np.diff(inside))))
+    return np.array(result)
+
+
+def bus_value(t, bits, at, level):
+    """Unsigned value of the bit waveforms (least significant first) at time at."""
+    if not bits:
+        raise ValueError("no bits")
+    t, bits = _waveform(t, *bits)
+    at = _scalar(at, "at")
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"{at:.4g} s is outside the waveform")
+    level = _scalar(level, "level")
+    return sum(int(np.interp(at, t, bit) > level) << index for index, bit in enumerate(bits))
+
+
+def retime_latency(edge, mux_edges, fdmp_edges):
+    """Time from the multiplexer edge that clocked the last FDMP edge before edge to edge."""
+    edge = _scalar(edge, "edge")
+    fdmp_edges = _array(fdmp_edges, "fdmp_edges")
+    mux_edges = _array(mux_edges, "mux_edges")
+    cause = fdmp_edges[fdmp_edges < edge]
+    if cause.size == 0:
+        raise ValueError("no FDMP edge before the fdiv edge")
+    clock = mux_edges[mux_edges < cause.max()]
+    if clock.size == 0:
+        raise ValueError("no multiplexer edge before the FDMP edge")
+    return float(edge - clock.max())
+
+
+def net_charge(waveforms):
+    """Charge put on capacitors over the run, from (capacitance, voltage waveform) pairs."""
+    if not waveforms:
+        raise ValueError("no capacitors")
+    total = 0.0
+    for capacitance, voltage in waveforms:
+        capacitance = _scalar(capacitance, "capacitance")
+        if capacitance <= 0:
+            raise ValueError("capacitance must be positive")
+        voltage = _array(voltage, "voltage", 2)
+        total += capacitance * (voltage[-1] - voltage[0])
+    return float(total)
+
+
+def pair_edges(edges, references, window):
+    """The edge within window of each reference edge, NaN where there is none."""
+    edges = _increasing(_array(edges, "edges", 0), "edges")
+    references = _increasing(_array(references, "references"), "references")
+    window = _scalar(window, "window")
+    if window <= 0:
+        raise ValueError("window must be positive")
+    paired = np.full(references.size, np.nan)
+    for index, reference in enumerate(references):
+        near = edges[np.abs(edges - reference) <= window]
+        if near.size > 1:
+            raise ValueError(f"{near.size} edges within {window:.4g} s of the reference edge at {reference:.4g} s")
+        if near.size:
+            paired[index] = near[0]
+    return paired

@@ -9,137 +9,57 @@ from model import fdmp, measure  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 from tb import ring, spice  # noqa: E402
 
+DECK = Path(__file__).resolve().with_name("div.sp")
 TARGET_GHZ = 2.97
 SEQUENCE = [8, 1, 8, 8, 1, 1, 4, 8, 1, 4]
 
 # the cycle that starts at hold release holds the prescaler's own start-up, so it runs at S = 4 and is
 # not one of the counted cycles; restart is the wake run's subject
 RESTART_S = 4
-LOAD_FF = 150
 HOLD_NS = 6.0
-RAMP_NS = 0.5
-MAX_STEP_PS = 4.0
-TAIL_CYCLES = 1.3
-S_EDGE_PS = 50
+
+# the first fdiv edge comes one FDMP period after release, and the run stops a little after the last
+# counted edge; the ring runs fast while it warms up, so the edges come early rather than late
+LEAD_NS = 0.8
+TAIL_NS = 1.0
+
+# the count only needs the ring near the target, so vctrl is the band search's first estimate
+SEARCH_TOLERANCE_GHZ = 3e-3
 
 
-def prescaler_lines():
-    phases = " ".join(f"ph{k}" for k in range(8))
-    selects = " ".join(f"sel{k}" for k in range(8))
-    return [
-        f"xmux vdd vss vbn {phases} {selects} mux_p mux_n phase_mux",
-        "xcnt vdd vss vbn ph2 ph6 sel0 sel0_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n fdmp_counter",
-        f"xacc vdd vdd_logic vss vbn hold fdmp_p fdmp_n mc_p mc_n {selects} sel0_n mcs_lo_p mcs_lo_n carry_p carry_n"
-        " phase_acc",
-        "xret vdd vss vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime",
-    ]
+def stop_ns(sequence, ghz=TARGET_GHZ):
+    periods = sum(float(fdmp.ratio(s)) for s in [RESTART_S] + list(sequence))
+    return HOLD_NS + LEAD_NS + periods / ghz + TAIL_NS
 
 
-def sequencer_lines(sequence, vdd_logic):
-    """S for the cycle after each fdiv edge, from a one-hot ring of XSPICE flops clocked by fdiv."""
-    count = len(sequence)
-    lines = [
-        "aadc [fdiv hold] [dfdiv dhold] sadc",
-        ".model sadc adc_bridge(in_low=0.3 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
-        ".model sdff d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=1e-12"
-        " fall_delay=1e-12)",
-        f"astage0 dq{count - 1} dfdiv dhold NULL dq0 dqn0 sdff",
-    ]
-    lines += [f"astage{k} dq{k - 1} dfdiv NULL dhold dq{k} dqn{k} sdff" for k in range(1, count)]
-    lines += [
-        ".model sor d_or(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model sbuf d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model szero d_pulldown",
-        f".model sdac dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic / 2}"
-        f" t_rise={S_EDGE_PS}e-12 t_fall={S_EDGE_PS}e-12)",
-    ]
-    for bit in range(4):
-        stages = [f"dq{k}" for k, s in enumerate(sequence) if (s >> bit) & 1]
-        if not stages:
-            lines.append(f"azero{bit} ds{bit} szero")
-        elif len(stages) == 1:
-            lines.append(f"abit{bit} {stages[0]} ds{bit} sbuf")
-        else:
-            lines.append(f"abit{bit} [{' '.join(stages)}] ds{bit} sor")
-    lines.append("adac [ds0 ds1 ds2 ds3] [s0_src s1_src s2_src s3_src] sdac")
-    lines += [f"rs{bit} s{bit}_src s{bit} 1k" for bit in range(4)]
-    return lines
+def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ):
+    if len(sequence) != 10:
+        raise ValueError(f"the deck holds ten counted cycles, not {len(sequence)}")
+    ring.band_bits(band)
+    params = {"band": int(band), "vctrl": float(vctrl), "hold_ns": HOLD_NS, "stop_ns": float(stop),
+              "max_step_ps": ring.max_step_ps(ghz)}
+    for k, s in enumerate([RESTART_S] + list(sequence)):
+        fdmp.ratio(s)
+        params[f"s{k}"] = int(s)
+    return params
 
 
-def deck(header, netlist, band, vctrl, vdd_logic, stop_ns):
-    bits = ring.band_bits(band)
-    lines = [
-        "ring, prescaler and counters at the target frequency",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies ramp up, so the run starts from rest without an operating point",
-        f"vsup vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
-        f"vlog vdd_logic 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})",
-        "vss vss 0 0",
-        "",
-        "* tail bias as the bias block makes it",
-        f"ibias vdd vbn pwl(0 0 {RAMP_NS}n 200u)",
-        "xqbias vbn vbn ebias 0 npn13G2 Nx=1",
-        "xrbias ebias 0 0 rppd w=1u l=4u",
-        "",
-        "* controls through a real source impedance",
-        f"vvctrl vctrl_src 0 {vctrl:.5f}",
-        "rvctrl vctrl_src vctrl 1k",
-        "cvctrl vctrl 0 4p",
-        f"ven en_src 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}})",
-        "ren en_src en 1k",
-    ]
-    for bit, value in enumerate(bits):
-        level = f"pwl(0 0 {RAMP_NS}n {{vdd_logic}})" if value else "0"
-        lines += [f"vband{bit} band{bit}_src 0 {level}", f"rband{bit} band{bit}_src band{bit} 1k"]
-    lines += [
-        f"vhold hold_src 0 pwl(0 0 {RAMP_NS}n {{vdd_logic}} {HOLD_NS}n {{vdd_logic}} {HOLD_NS + 0.05}n 0)",
-        "rhold hold_src hold 1k",
-        "",
-        "* oscillator with its output buffer",
-        "xring vdd vdd_logic vss vbn vctrl band0 band1 band2 band3 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
-        "xbuf vdd vdd_logic vss vbn en ph0 ph4 clkout_p clkout_n outbuf",
-        f"cloadp clkout_p 0 {LOAD_FF}f",
-        f"cloadn clkout_n 0 {LOAD_FF}f",
-        "",
-        "* prescaler",
-        *prescaler_lines(),
-        "",
-        "* counters and the mode control return",
-        "xcml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos cml2cmos",
-        "xtspc vdd_logic vss fdmp_cmos s0 s1 s2 s3 hold mc fdiv tspc_div",
-        "xcmos2cml vdd vdd_logic vss vbn mc mc_p mc_n cmos2cml",
-        "cfdiv fdiv 0 20f",
-        "",
-        "* swallow values in step with fdiv",
-        *sequencer_lines([RESTART_S] + SEQUENCE, vdd_logic),
-        "",
-        "* the operating point of the whole deck does not converge, so it is skipped",
-        f".ic v(vctrl)={vctrl:.5f}",
-        ".options method=trap klu",
-        f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata div.dat v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def deck(header, netlist, band, vctrl, vdd_logic=None, stop=None):
+    """The div deck at the corner with its parameters set, for runs that take the chain's timing."""
+    return spice.deck_text(DECK, header, netlist, parameters(band, vctrl, stop or stop_ns(SEQUENCE)))
 
 
-def analyse(path, sequence):
+def analyse(path, sequence, hold_ns=HOLD_NS, vdd_logic=None):
     data = read_wrdata(path)
     t = data["time"]
-    start = (HOLD_NS + 0.5) * 1e-9
+    vdd_logic = vdd_logic or spice.supplies()[1]
+    start = (hold_ns + 0.5) * 1e-9
     ring_edges = measure.differential_crossings(t, data["v(ph0)"], data["v(ph4)"], "rise")
     ring_edges = ring_edges[ring_edges > start]
     ring_period = float(measure.periods(ring_edges).mean())
 
-    fdiv_edges = measure.crossings(t, data["v(fdiv)"], 0.5 * spice.supplies()[1], "rise")
-    fdiv_edges = fdiv_edges[fdiv_edges > HOLD_NS * 1e-9]
+    fdiv_edges = measure.crossings(t, data["v(fdiv)"], 0.5 * vdd_logic, "rise")
+    fdiv_edges = fdiv_edges[fdiv_edges > hold_ns * 1e-9]
     if len(fdiv_edges) < 3:
         raise ValueError(f"{len(fdiv_edges)} fdiv edges after hold, so no counted division cycle")
 
@@ -170,14 +90,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     _, vdd_logic = spice.supplies()
 
-    band, vctrl = ring.find_band(header, netlist, folder / "band", TARGET_GHZ)
+    band, vctrl = ring.find_band(header, netlist, folder / "band", TARGET_GHZ,
+                                 tolerance_ghz=SEARCH_TOLERANCE_GHZ, confirm=False)
+    search_cpu = spice.children_cpu()
     print(f"band = {band}")
     print(f"vctrl = {vctrl:.4f}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
 
-    period_ns = 1.0 / TARGET_GHZ
-    stop_ns = HOLD_NS + period_ns * (sum(float(fdmp.ratio(s)) for s in [RESTART_S] + SEQUENCE) + TAIL_CYCLES * 26)
-    spice.run(deck(header, netlist, band, vctrl, vdd_logic, stop_ns), folder, f"div_{corner}")
-    ring_period, measured, errors, fdmp_periods, narrowest = analyse(folder / "div.dat", SEQUENCE)
+    params = parameters(band, vctrl, stop_ns(SEQUENCE))
+    _, cpu = spice.run_deck(DECK, header, netlist, folder, f"div_{corner}", params)
+    print(f"sequence_cpu_s = {cpu:.1f}")
+    ring_period, measured, errors, fdmp_periods, narrowest = analyse(folder / "div.dat", SEQUENCE,
+                                                                     vdd_logic=vdd_logic)
 
     print(f"ring_ghz = {1e-9 / ring_period:.4f}")
     for k, value in enumerate(measured):

@@ -11,13 +11,19 @@ from tb import div, ring, settle, spice  # noqa: E402
 REF_HZ = 120e6
 REF_PERIOD = 1 / REF_HZ
 K_SPREAD_OFF = 11184811
+BIAS_DECK = Path(__file__).resolve().parent / "bias_op.sp"
 
 # settling run
 SETTLE_PHASE_ERROR_S = 1.5e-9
-SETTLE_STOP_S = 5e-6
 
 # pump code: Icp = 100 + 50 code uA, chosen as the sequencer will, to hold Icp |Kvco| at the design point
 ICP_KVCO = 150e-6 * 0.45e9
+
+SCHEMATIC = "schematic"
+RING_RUN = "ring runs with their loads, schematic"
+TEN_CYCLE_RUN = "ten-cycle run, all transistors, schematic"
+LATENCY_RUN = "latency run, ring, prescaler and counters as transistors, schematic"
+SETTLE_RUN = "settling run, behavioural ring and dividers, pfd cp loop_filter bias as transistors, schematic"
 
 
 def ratio(k):
@@ -30,29 +36,15 @@ def say(name, value, run):
 
 def preset_voltage(header, netlist, folder):
     """vpreset of the bias block at the corner, from an operating point."""
-    text, cpu = spice.run("\n".join([
-        "bias operating point",
-        f".include {header}",
-        f".include {netlist}",
-        "vsup vdd 0 {vdd}",
-        "vlog vdd_logic 0 {vdd_logic}",
-        "ven en 0 {vdd_logic}",
-        "iload vdd iptat 25u",
-        "xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias",
-        ".control",
-        "op",
-        "print v(vpreset)",
-        ".endc",
-        ".end",
-    ]) + "\n", folder, "vpreset")
-    for line in text.splitlines():
-        if line.strip().startswith("v(vpreset)"):
-            return float(line.split("=")[1]), cpu
-    raise spice.SimulationError("vpreset was not printed")
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder)
+    return spice.measured(text, "vpreset_v"), cpu
 
 
 def divider_latency(header, netlist, folder, band, vctrl, vdd_logic):
-    """Ring, prescaler and counters as transistors: multiplexer edge to fdiv edge, and the CPU time."""
+    """Ring, prescaler and counters as transistors: multiplexer edge to fdiv edge, and the CPU time.
+
+    Stands in for the ten-cycle run's latency while that run is not there.
+    """
     stop_ns = div.HOLD_NS + 2.2 * 26 / div.TARGET_GHZ
     _, cpu = spice.run(div.deck(header, netlist, band, vctrl, vdd_logic, stop_ns), folder, "latency")
     wave = read_wrdata(folder / "div.dat")
@@ -79,49 +71,76 @@ def latency(edge, mux, fdmp):
     return float(edge - clock[-1])
 
 
+def ten_cycle_runner():
+    """tb/ten_cycle.py's run, or None while it has none."""
+    from tb import ten_cycle
+    return getattr(ten_cycle, "run", None)
+
+
+def run_cpu(result):
+    """CPU seconds of a run's result, by run where it gives them so."""
+    cpu = result.get("cpu", result.get("cpu_s"))
+    if cpu is None:
+        raise spice.SimulationError("the ten-cycle run gave no CPU time")
+    return cpu if isinstance(cpu, dict) else {"ten_cycle": cpu}
+
+
 def main():
     header, netlist, folder = spice.bench_environment()
     vdd, vdd_logic = spice.supplies()
     target_ghz = REF_HZ * ratio(K_SPREAD_OFF) / 1e9
     cpu = {}
 
-    # ring and bias at the corner
-    vpreset, cpu["vpreset"] = preset_voltage(header, netlist, folder / "bias")
+    # bias at the corner
+    vpreset, cpu["bias"] = preset_voltage(header, netlist, folder / "bias")
     say("vpreset_v", vpreset, "bias operating point, schematic")
+
+    # band, lock point and gain
     ring_folder = folder / "ring"
     before = spice.children_cpu()
     band, vctrl_lock = ring.find_band(header, netlist, ring_folder, target_ghz)
     f0 = ring.frequency(header, netlist, ring_folder, band, vpreset)
     kvco = ring.gain(header, netlist, ring_folder, band, vpreset)
     cpu["ring"] = spice.children_cpu() - before
-    run = "ring runs with their loads, schematic"
-    say("band", band, run)
-    say("vctrl_lock_v", vctrl_lock, run)
-    say("f_preset_ghz", f0, run + ", preset band and vpreset")
-    say("kvco_ghz_per_v", kvco, run + ", preset band and vpreset")
+    say("band", band, RING_RUN)
+    say("vctrl_lock_v", vctrl_lock, RING_RUN)
+    say("f_preset_ghz", f0, RING_RUN + ", preset band and vpreset")
+    say("kvco_ghz_per_v", kvco, RING_RUN + ", preset band and vpreset")
 
     code = min(range(4), key=lambda c: abs((100e-6 + 50e-6 * c) * abs(kvco) * 1e9 - ICP_KVCO))
     say("pump_code", code, "chosen from the measured gain")
 
-    # divider latency from the transistor chain
-    td, cpu["latency"] = divider_latency(header, netlist, folder / "latency", band, vctrl_lock, vdd_logic)
-    say("divider_latency_ps", td * 1e12, "ring, prescaler and counters as transistors, schematic")
+    # ten transistor cycles started in lock
+    ten_cycle = ten_cycle_runner()
+    if ten_cycle is None:
+        td, cpu["latency"] = divider_latency(header, netlist, folder / "latency", band, vctrl_lock, vdd_logic)
+        say("divider_latency_ps", td * 1e12, LATENCY_RUN)
+    else:
+        result = ten_cycle(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code=code)
+        for name, seconds in run_cpu(result).items():
+            cpu[name if name.startswith("ten_cycle") else f"ten_cycle_{name}"] = seconds
+        td = result["latency_s"]
+        say("count_errors", result["count_errors"], TEN_CYCLE_RUN)
+        say("correction_sign", result["correction_sign"], TEN_CYCLE_RUN)
+        say("power_mw", result["power_mw"], TEN_CYCLE_RUN)
+        say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
 
-    # settling run: behavioural ring and dividers, pfd, pump, filter and bias as transistors
-    settle_folder = folder / "settle"
-    result = settle.settle(header, [netlist], settle_folder, f0 * 1e9, vpreset, kvco * 1e9, td,
-                           K_SPREAD_OFF, vpreset, SETTLE_PHASE_ERROR_S, SETTLE_STOP_S, code=code)
-    (settle_folder / "target_hz.txt").write_text(f"{target_ghz * 1e9:.6f}\n")
-    cpu["settling"] = result["cpu_seconds"]
-    run = "settling run, behavioural ring and dividers, pfd cp loop_filter bias as transistors"
-    say("lock_ppm", abs(result["lock_ppm"]), run + ", magnitude")
-    say("lock_ppm_signed", result["lock_ppm"], run)
-    say("settled", int(result["settled"]), run)
-    if result["settling_time"] is not None:
-        say("settling_us", result["settling_time"] * 1e6, run)
+    # settling run from a preset phase error at the fitted ring's lock point; a start at vpreset
+    # leaves a slow tail that needs about 3.5 us before the last microsecond's slope is clean
+    vctrl_start = settle.lock_vctrl(K_SPREAD_OFF, f0 * 1e9, vpreset, kvco * 1e9)
+    outcome = settle.settle(header, netlist, folder / "settle", f0 * 1e9, vpreset, kvco * 1e9, td,
+                            K_SPREAD_OFF, vctrl_start, SETTLE_PHASE_ERROR_S, code=code)
+    cpu["settling"] = outcome["cpu_seconds"]
+    say("lock_ppm", outcome["lock_ppm"], SETTLE_RUN + ", magnitude of phase_slope_ppm")
+    say("phase_slope_ppm", outcome["phase_slope_ppm"], SETTLE_RUN + ", positive when fdiv falls behind")
+    say("phase_error_ps", outcome["final_phase_error"] * 1e12, SETTLE_RUN + ", mean over the last microsecond")
+    say("settled", int(outcome["settled"]), SETTLE_RUN)
+    if outcome["settling_time"] is not None:
+        say("settling_us", outcome["settling_time"] * 1e6, SETTLE_RUN)
 
     for name, seconds in cpu.items():
         print(f"cpu_{name.replace(' ', '_').replace('-', '_')}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,132 +1,141 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import measure as waves  # noqa: E402
+from model.waveform import read_wrdata  # noqa: E402
 from tb import spice  # noqa: E402
 
+DECK = Path(__file__).resolve().with_name("ring.sp")
 BANDS = 16
+STEPS = 8
 VCTRL_REFERENCE = 1.2
+VCTRL_LOW, VCTRL_HIGH = 0.7, 1.7
 GAIN_STEP = 0.1
-LOAD_FF = 150
+TARGET_GHZ = 2.97
+STEPS_PER_CYCLE = 50
+PARALLEL = 2
 
-# the ring starts from a kicked .ic and is within 0.05% of its final frequency after 2 ns
-SETTLE_NS = 2.0
-CYCLES = 5
-MAX_STEP_PS = 4.0
-LOWEST_GHZ = 1.4
+# the kicked ring is within 100 ppm of its final frequency 2 ns after the start
+FIRST_SETTLE_NS = 2.0
+WINDOW_NS = 2.7
+
+# a band step takes several ns to settle (slow level shifters and the parked plates) and a vctrl
+# step moves the self-heating, so later steps wait longer than the first
+STEP_SETTLE_NS = 4.0
+
+# binary law from two bands either side of the middle of the bank
+LAW_BANDS = (4, 11)
+NOMINAL_GAIN = -1.0
+TOLERANCE_GHZ = 3e-4
+SEARCH_RUNS = 6
 
 
 def band_bits(band):
-    if not 0 <= band < BANDS:
-        raise ValueError(f"band {band} is outside 0..{BANDS - 1}")
-    return [(band >> bit) & 1 for bit in range(4)]
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise ValueError(f"band {band!r} is outside 0..{BANDS - 1}")
+    return [(int(band) >> bit) & 1 for bit in range(4)]
 
 
-def deck(header, netlist, band, vctrl, settle_ns=SETTLE_NS, cycles=CYCLES, title="ring with its loads"):
-    """Ring, outbuf and the prescaler's input load, measured on the ph0 - ph4 crossings."""
-    stop_ns = settle_ns + (cycles + 1.5) / LOWEST_GHZ
-    bits = band_bits(band)
-    lines = [
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies, separate so each block's current can be read",
-        "vring vdd 0 {vdd}",
-        "vbuf vdd_buf 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
-        "vlog vdd_logic 0 {vdd_logic}",
-        "",
-        "* tail bias as the bias block makes it",
-        "ibias vdd_load vbn 200u",
-        "xqbias vbn vbn ebias 0 npn13G2 Nx=1",
-        "xrbias ebias 0 0 rppd w=1u l=4u",
-        "",
-        "* controls through a real source impedance",
-        f"vvctrl vctrl_src 0 {vctrl}",
-        "rvctrl vctrl_src vctrl 1k",
-        "cvctrl vctrl 0 4p",
-        "ven en_src 0 {vdd_logic}",
-        "ren en_src en 1k",
-    ]
-    for bit, value in enumerate(bits):
-        level = "{vdd_logic}" if value else "0"
-        lines.append(f"vband{bit} band{bit}_src 0 {level}")
-        lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
-    lines += [
-        "",
-        "xring vdd vdd_logic 0 vbn vctrl band0 band1 band2 band3 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
-        "xbuf vdd_buf vdd_logic 0 vbn en ph0 ph4 clkout_p clkout_n outbuf",
-        f"cloadp clkout_p 0 {LOAD_FF}f",
-        f"cloadn clkout_n 0 {LOAD_FF}f",
-        "",
-        "* phase multiplexer input followers, one a node, each driving one selector base",
-    ]
-    for k in range(8):
-        lines += [
-            f"xqmux{k} vdd_load ph{k} mux{k} 0 npn13G2 Nx=1",
-            f"xqmuxt{k} mux{k} vbn emuxt{k} 0 npn13G2 Nx=1",
-            f"xrmuxt{k} emuxt{k} 0 0 rppd w=1u l=8u",
-            f"xqmuxb{k} vdd_load mux{k} emuxb{k % 4} 0 npn13G2 Nx=1",
-            f"cwmux{k} mux{k} 0 3f",
-        ]
-    lines += [
-        "",
-        "* counter clock followers on ph2 and ph6, each driving six clock bases in three biased pairs",
-    ]
-    for side, node in (("p", "ph2"), ("n", "ph6")):
-        lines += [
-            f"xqcnt{side} vdd_load {node} cnt{side} 0 npn13G2 Nx=1",
-            f"xqcntt{side} cnt{side} vbn ecntt{side} 0 npn13G2 Nx=1",
-            f"xrcntt{side} ecntt{side} 0 0 rppd w=1u l=4u",
-            f"cwcnt{side} cnt{side} 0 4f",
-        ]
-    for pair in range(3):
-        lines += [
-            f"xqclk{pair}p vdd_load cntp eclk{pair} 0 npn13G2 Nx=1",
-            f"xqclk{pair}n vdd_load cntn eclk{pair} 0 npn13G2 Nx=1",
-            f"xqclkt{pair} eclk{pair} vbn eclkt{pair} 0 npn13G2 Nx=1",
-            f"xrclkt{pair} eclkt{pair} 0 0 rppd w=1u l=4u",
-        ]
-    lines += [
-        "",
-        "bdiff diff 0 v=v(ph0)-v(ph4)",
-        "bout out 0 v=v(clkout_p)-v(clkout_n)",
-        ".ic v(ph0)={vdd} v(ph4)={vdd-0.3}",
-        ".options method=trap",
-        f".tran 1p {stop_ns}n 0 {MAX_STEP_PS}p",
-        "",
-        f".meas tran t_first when v(diff)=0 rise=1 td={settle_ns}n",
-        f".meas tran t_last when v(diff)=0 rise={cycles + 1} td={settle_ns}n",
-        f".meas tran i_ring avg i(vring) from={settle_ns}n to={stop_ns}n",
-        f".meas tran i_buf avg i(vbuf) from={settle_ns}n to={stop_ns}n",
-        f".meas tran ph_max max v(diff) from={settle_ns}n to={stop_ns}n",
-        f".meas tran ph_min min v(diff) from={settle_ns}n to={stop_ns}n",
-        f".meas tran out_max max v(out) from={settle_ns}n to={stop_ns}n",
-        f".meas tran out_min min v(out) from={settle_ns}n to={stop_ns}n",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def max_step_ps(fastest_ghz):
+    if not fastest_ghz > 0:
+        raise ValueError(f"frequency {fastest_ghz!r} is not positive")
+    return 1e3 / (STEPS_PER_CYCLE * fastest_ghz)
 
 
-def measure(header, netlist, folder, band, vctrl, name=None, **options):
-    """One transient; returns a dict of frequency (GHz), supply currents (mA) and swings (V)."""
-    cycles = options.get("cycles", CYCLES)
-    name = name or f"ring_b{band}_v{vctrl:.4f}".replace(".", "p")
-    text, cpu = spice.run(deck(header, netlist, band, vctrl, **options), folder, name)
-    first = spice.measured(text, "t_first")
-    last = spice.measured(text, "t_last")
-    if not last > first:
-        raise spice.SimulationError(f"{name}: crossings out of order")
-    return {
-        "ghz": cycles / (last - first) / 1e9,
-        "i_ring_ma": -1e3 * spice.measured(text, "i_ring"),
-        "i_buf_ma": -1e3 * spice.measured(text, "i_buf"),
-        "phase_vppd": spice.measured(text, "ph_max") - spice.measured(text, "ph_min"),
-        "out_vppd": spice.measured(text, "out_max") - spice.measured(text, "out_min"),
-        "cpu_s": cpu,
-    }
+def schedule(points):
+    """Start, measuring window start and stop of each step, in ns."""
+    if not 1 <= len(points) <= STEPS:
+        raise ValueError(f"{len(points)} steps, the deck holds 1 to {STEPS}")
+    first_ns = FIRST_SETTLE_NS + WINDOW_NS
+    step_ns = STEP_SETTLE_NS + WINDOW_NS
+    windows = [(0.0, FIRST_SETTLE_NS, first_ns)]
+    for k in range(1, len(points)):
+        start = first_ns + (k - 1) * step_ns
+        windows.append((start, start + STEP_SETTLE_NS, start + step_ns))
+    return first_ns, step_ns, windows
+
+
+def step_frequency(t, vp, vn, start, stop):
+    """Mean frequency (Hz) over the whole cycles of vp - vn that rise inside [start, stop]."""
+    if not stop > start:
+        raise ValueError("stop must be after start")
+    if t[0] > start + 1e-12 or t[-1] < stop - 1e-12:
+        raise ValueError(f"the waveform spans {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    edges = waves.differential_crossings(t, vp, vn, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings between {start:.4g} and {stop:.4g} s, 3 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_between(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def analyse(path, windows):
+    """Frequency (GHz), supply currents (mA) and swings (V) of each step."""
+    data = read_wrdata(path)
+    t = data["time"]
+    results = []
+    for _, begin, end in windows:
+        begin, end = begin * 1e-9, end * 1e-9
+        inside = (t >= begin) & (t <= end)
+        phase = data["v(ph0)"][inside] - data["v(ph4)"][inside]
+        out = data["v(clkout_p)"][inside] - data["v(clkout_n)"][inside]
+        results.append({
+            "ghz": step_frequency(t, data["v(ph0)"], data["v(ph4)"], begin, end) / 1e9,
+            "i_ring_ma": -1e3 * mean_between(t, data["i(vring)"], begin, end),
+            "i_buf_ma": -1e3 * mean_between(t, data["i(vbuf)"], begin, end),
+            "phase_vppd": float(phase.max() - phase.min()),
+            "out_vppd": float(out.max() - out.min()),
+        })
+    return results
+
+
+def run(header, netlist, folder, points, name, fastest_ghz=None):
+    """One transient through the (band, vctrl) points; a dict for each point, with the run's CPU."""
+    first_ns, step_ns, windows = schedule(points)
+    params = {"steps": len(points), "first_ns": first_ns, "step_ns": step_ns,
+              "max_step_ps": max_step_ps(fastest_ghz or TARGET_GHZ)}
+    for k, (band, vctrl) in enumerate(points, start=1):
+        band_bits(band)
+        params[f"band{k}"] = int(band)
+        params[f"vctrl{k}"] = float(vctrl)
+    folder = Path(folder) / name
+    _, cpu = spice.run_deck(DECK, header, netlist, folder, "ring", params)
+    try:
+        results = analyse(folder / "ring.dat", windows)
+    except ValueError as failure:
+        raise spice.SimulationError(f"{name}: {failure}") from None
+    for result in results:
+        result["cpu_s"] = cpu / len(results)
+    return results
+
+
+def run_name(band, vctrl):
+    return f"ring_b{band}_v{vctrl:.4f}".replace(".", "p")
+
+
+def measure(header, netlist, folder, band, vctrl, name=None, fastest_ghz=None):
+    """Frequency (GHz), supply currents (mA) and swings (V) at one band and vctrl."""
+    return run(header, netlist, folder, [(band, vctrl)], name or run_name(band, vctrl), fastest_ghz)[0]
+
+
+def measure_each(header, netlist, folder, points, fastest_ghz=None):
+    """Separate runs of single points, PARALLEL at a time; their frequencies in GHz."""
+    def one(point):
+        return measure(header, netlist, folder, point[0], point[1], fastest_ghz=fastest_ghz)["ghz"]
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(one, points))
 
 
 def frequency(header, netlist, folder, band, vctrl, **options):
@@ -135,56 +144,86 @@ def frequency(header, netlist, folder, band, vctrl, **options):
 
 
 def gain(header, netlist, folder, band, vctrl, **options):
-    """Oscillator gain in GHz/V from two points GAIN_STEP apart around vctrl."""
-    low = frequency(header, netlist, folder, band, vctrl - GAIN_STEP / 2, **options)
-    high = frequency(header, netlist, folder, band, vctrl + GAIN_STEP / 2, **options)
+    """Oscillator gain in GHz/V from two runs GAIN_STEP apart around vctrl."""
+    low, high = measure_each(header, netlist, folder,
+                             [(band, vctrl - GAIN_STEP / 2), (band, vctrl + GAIN_STEP / 2)], **options)
     return (high - low) / GAIN_STEP
 
 
-def find_band(header, netlist, folder, target_ghz, vctrl_low=0.7, vctrl_high=1.7, tolerance_ghz=3e-4,
-              **options):
-    """Band nearest the target at 1.2 V, then vctrl by regula falsi; the gain is negative."""
-    at_reference = {}
+def band_law(codes, ghz):
+    """Intercept and slope of 1/f against the band code, since every code adds equal capacitance."""
+    (c1, c2), (f1, f2) = codes, ghz
+    if c1 == c2 or not (f1 > 0 and f2 > 0):
+        raise ValueError(f"no law from bands {c1}, {c2} at {f1}, {f2} GHz")
+    slope = (1 / f2 - 1 / f1) / (c2 - c1)
+    if not slope > 0:
+        raise ValueError(f"frequency does not fall with the band code ({f1} GHz at {c1}, {f2} GHz at {c2})")
+    return 1 / f1 - slope * c1, slope
 
-    def reference(band):
-        if band not in at_reference:
-            at_reference[band] = frequency(header, netlist, folder, band, VCTRL_REFERENCE, **options)
-        return at_reference[band]
 
-    # frequency falls with the band code, so a binary search finds the bracketing pair
-    low_band, high_band = 0, BANDS - 1
-    while high_band - low_band > 1:
-        middle = (low_band + high_band) // 2
-        if reference(middle) > target_ghz:
-            low_band = middle
-        else:
-            high_band = middle
-    band = min((low_band, high_band), key=lambda b: abs(reference(b) - target_ghz))
+def law_band(intercept, slope, target_ghz):
+    """Band whose frequency by the law is nearest the target."""
+    predicted = 1 / (intercept + slope * np.arange(BANDS))
+    return int(np.argmin(np.abs(predicted - target_ghz)))
 
-    # the search stays inside the window because above about 1.75 V the pmos loads are off and the
-    # falling gate capacitance turns the gain positive
-    low, high = vctrl_low, vctrl_high
-    f_low = frequency(header, netlist, folder, band, low, **options)
-    f_high = frequency(header, netlist, folder, band, high, **options)
-    if not f_high < target_ghz < f_low:
-        raise spice.SimulationError(
-            f"band {band} spans {f_high:.4f} to {f_low:.4f} GHz and misses {target_ghz} GHz")
 
-    # regula falsi on the bracket (Illinois form), since the curve is smooth and nearly straight
-    kept = 0
-    for _ in range(12):
-        middle = low + (f_low - target_ghz) * (high - low) / (f_low - f_high)
-        f_middle = frequency(header, netlist, folder, band, middle, **options)
-        if abs(f_middle - target_ghz) < tolerance_ghz:
-            return band, middle
-        if f_middle > target_ghz:
-            low, f_low = middle, f_middle
-            if kept == 1:
-                f_high = target_ghz + (f_high - target_ghz) / 2
-            kept = 1
-        else:
-            high, f_high = middle, f_middle
-            if kept == -1:
-                f_low = target_ghz + (f_low - target_ghz) / 2
-            kept = -1
-    raise spice.SimulationError(f"band {band}: vctrl for {target_ghz} GHz not found in 12 steps")
+def secant(v1, f1, v2, f2, target_ghz):
+    if f1 == f2:
+        raise ValueError(f"equal frequencies at {v1} and {v2} V, so no slope")
+    return v1 + (target_ghz - f1) * (v2 - v1) / (f2 - f1)
+
+
+def find_band(header, netlist, folder, target_ghz, vctrl_low=VCTRL_LOW, vctrl_high=VCTRL_HIGH,
+              tolerance_ghz=TOLERANCE_GHZ, confirm=True, **options):
+    """Band nearest the target at VCTRL_REFERENCE, from the binary law of two bands and a check
+    of its neighbour, then vctrl for the target by secant steps; the gain is negative. Without
+    confirm the first secant estimate inside the window is returned unmeasured."""
+    options.setdefault("fastest_ghz", target_ghz)
+    law = band_law(LAW_BANDS, measure_each(header, netlist, folder,
+                                           [(b, VCTRL_REFERENCE) for b in LAW_BANDS], **options))
+    band = law_band(*law, target_ghz)
+
+    # the band and a point towards the target, both from the law and a nominal gain
+    known = {}
+    for _ in range(2):
+        f_reference = 1 / (law[0] + law[1] * band)
+        guess = np.clip(VCTRL_REFERENCE + (target_ghz - f_reference) / NOMINAL_GAIN, vctrl_low, vctrl_high)
+        points = [(band, VCTRL_REFERENCE), (band, float(guess))]
+        if abs(guess - VCTRL_REFERENCE) < 1e-3:
+            points[1] = (band, VCTRL_REFERENCE - 0.05)
+        known = dict(zip([p[1] for p in points], measure_each(header, netlist, folder, points, **options)))
+
+        # a band half a step off the law's prediction hands the search to its neighbour
+        f_measured = known[VCTRL_REFERENCE]
+        neighbour = band + (1 if f_measured > target_ghz else -1)
+        if not 0 <= neighbour < BANDS:
+            break
+        f_neighbour = f_measured * (law[0] + law[1] * band) / (law[0] + law[1] * neighbour)
+        if abs(f_neighbour - target_ghz) >= abs(f_measured - target_ghz):
+            break
+        band = neighbour
+    else:
+        raise spice.SimulationError(f"band search did not settle between bands {band} and {neighbour}")
+
+    for _ in range(SEARCH_RUNS):
+        (v1, f1), (v2, f2) = sorted(known.items(), key=lambda item: abs(item[1] - target_ghz))[:2]
+        if abs(f1 - target_ghz) < tolerance_ghz:
+            return band, v1
+        try:
+            vctrl = secant(v1, f1, v2, f2, target_ghz)
+        except ValueError as failure:
+            raise spice.SimulationError(f"band {band}: {failure}") from None
+        if not confirm and vctrl_low <= vctrl <= vctrl_high:
+            return band, float(vctrl)
+        if not vctrl_low <= vctrl <= vctrl_high:
+            edge = vctrl_low if vctrl < vctrl_low else vctrl_high
+            if edge not in known:
+                known[edge] = frequency(header, netlist, folder, band, edge, **options)
+            f_low = known.get(vctrl_low)
+            f_high = known.get(vctrl_high)
+            if (f_low is not None and f_low < target_ghz) or (f_high is not None and f_high > target_ghz):
+                raise spice.SimulationError(
+                    f"band {band} reaches {known[edge]:.4f} GHz at {edge} V and misses {target_ghz} GHz")
+            continue
+        known[vctrl] = frequency(header, netlist, folder, band, vctrl, **options)
+    raise spice.SimulationError(f"band {band}: vctrl for {target_ghz} GHz not found in {SEARCH_RUNS} runs")

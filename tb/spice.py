@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+FAILURE_SIGNS = ["simulation interrupted", "timestep too small", "fatal", "aborted", "unknown subckt",
+                 "could not find", "cannot open"]
 
 
 class SimulationError(RuntimeError):
@@ -63,11 +65,19 @@ def run(deck_text, folder, name, timeout_s=3600):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    failure = first_failure(text)
+    if failure:
+        raise SimulationError(f"{name}: {failure} (see {log})")
     return text, cpu
+
+
+def first_failure(text):
+    """The first log line that shows a failed run, or None."""
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(sign in lowered for sign in FAILURE_SIGNS):
+            return line.strip()
+    return None
 
 
 def deck_text(template, header, netlist, params=None):
@@ -105,3 +115,16 @@ def measured(text, name):
             except ValueError:
                 break
     raise SimulationError(f"measure {name} did not give a value")
+
+
+def deck_parameters(template):
+    """Numeric values of the .param lines of a plain deck; expressions are left out."""
+    values = {}
+    for line in Path(template).read_text().splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values

@@ -16,12 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = [0, 4, 7, 8, 11, 15]
 VCTRL = [0.5, 0.7, 0.95, 1.2, 1.45, 1.7, 1.9]
 TARGET_GHZ = 2.97
+FASTEST_GHZ = 4.5
 
 
 def sweep(header, netlist, folder, bands, points):
     curves = {}
     for band in bands:
-        curves[band] = [ring.frequency(header, netlist, folder, band, vctrl) for vctrl in points]
+        curves[band] = ring.measure_each(header, netlist, folder, [(band, vctrl) for vctrl in points],
+                                         fastest_ghz=FASTEST_GHZ)
     return curves
 
 

@@ -222,3 +222,177 @@ def test_worst_bad_input():
     for values, kind in (([], "max"), ([1.0, np.nan], "max"), ([1.0], "mean")):
         with pytest.raises(ValueError):
             measure.worst(values, kind)
+
+
+# phase slope
+
+REF_PERIOD = 1 / 120e6
+K_SPREAD_OFF = 11184811
+
+
+def mash_phase(cycles, k=K_SPREAD_OFF):
+    """PFD phase error of an ideal loop from the MASH 1-1-1 ratio sequence, in seconds."""
+    acc1 = acc2 = acc3 = 0
+    carry2 = carry3 = carry3_old = 0
+    swallow = []
+    for _ in range(cycles):
+        sum1 = acc1 + k
+        sum2 = acc2 + sum1 % 2**24
+        sum3 = acc3 + sum2 % 2**24
+        c1, c2, c3 = sum1 >> 24, sum2 >> 24, sum3 >> 24
+        swallow.append(4 + c1 + c2 - carry2 + c3 - 2 * carry3 + carry3_old)
+        acc1, acc2, acc3 = sum1 % 2**24, sum2 % 2**24, sum3 % 2**24
+        carry2, carry3, carry3_old = c2, c3, carry3
+    mean_ratio = 24.5 + 0.375 * k / 2**24
+    ratios = 23 + 0.375 * np.array(swallow)
+    return np.concatenate([[0.0], np.cumsum((ratios - mean_ratio) * REF_PERIOD / mean_ratio)])[:-1]
+
+
+def lock_sequence(slope, cycles=240, offset=0.0):
+    times = 2e-6 + REF_PERIOD * np.arange(cycles)
+    return times, offset + slope * (times - times[0]) + mash_phase(cycles)
+
+
+def test_mash_phase_is_shaped():
+    # the sequence spans over 100 ps, so the end points alone would read tens of ppm
+    noise = mash_phase(240)
+    assert np.ptp(noise) > 100 * PS
+    assert abs(noise[-1] - noise[120]) / (119 * REF_PERIOD) > 5e-6
+
+
+@pytest.mark.parametrize("slope", [3e-6, -3e-6, 12e-6, -12e-6])
+def test_phase_slope_under_modulator_noise(slope):
+    times, errors = lock_sequence(slope)
+    found, _ = measure.phase_slope(times, errors, times[120], times[-1])
+    assert found == pytest.approx(slope, abs=0.3e-6)
+
+
+def test_phase_slope_zero():
+    times, errors = lock_sequence(0.0)
+    found, _ = measure.phase_slope(times, errors, times[120], times[-1])
+    assert abs(found) < 0.3e-6
+    flat, mean = measure.phase_slope(times, np.full(times.size, -40 * PS), times[0], times[-1])
+    assert flat == 0.0
+    assert mean == pytest.approx(-40 * PS, abs=1e-18)
+
+
+def test_phase_slope_keeps_to_its_window():
+    # a settling ramp of 1000 ppm ahead of the window must not leak into it
+    times, errors = lock_sequence(2e-6, offset=25 * PS)
+    errors = errors.copy()
+    errors[:120] += 1e-3 * (times[120] - times[:120])
+    found, mean = measure.phase_slope(times, errors, times[120], times[-1])
+    assert found == pytest.approx(2e-6, abs=0.3e-6)
+    assert mean == pytest.approx(np.mean(errors[120:]), abs=1e-18)
+    assert abs(mean - 25 * PS) < 200 * PS
+
+
+def test_phase_slope_too_few_points():
+    times, errors = lock_sequence(3e-6)
+    with pytest.raises(ValueError):
+        measure.phase_slope(times, errors, times[120], times[-1], minimum_points=121)
+    with pytest.raises(ValueError):
+        measure.phase_slope(times, errors, times[-2], times[-1])
+    with pytest.raises(ValueError):
+        measure.phase_slope(times[:2], errors[:2], times[0], times[1], minimum_points=2)
+    with pytest.raises(ValueError):
+        measure.phase_slope(times, errors, times[-1] + 1e-9, times[-1] + 1e-6)
+
+
+@pytest.mark.parametrize(
+    "times, errors, start, stop",
+    [
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], 0.0, 3.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 2.0, 3.0], 0.0, 3.0),
+        ([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 2.0, 3.0], 0.0, 3.0),
+        ([0.0, 1.0, 2.0, 3.0], ["a", "b", "c", "d"], 0.0, 3.0),
+        ([], [], 0.0, 3.0),
+        (None, [0.0, 1.0, 2.0, 3.0], 0.0, 3.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], 3.0, 0.0),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], np.nan, 3.0),
+    ],
+)
+def test_phase_slope_bad_input(times, errors, start, stop):
+    with pytest.raises(ValueError):
+        measure.phase_slope(times, errors, start, stop, minimum_points=3)
+
+
+# ten-cycle run
+
+def test_cycle_ratios():
+    ring = np.arange(200) * 0.3 * NS
+    fdiv = np.array([1.0, 1.0 + 24.5 * 0.3, 1.0 + 49.875 * 0.3]) * NS
+    assert np.allclose(measure.cycle_ratios(fdiv, ring), [24.5, 25.375], rtol=0, atol=1e-9)
+
+
+def test_cycle_ratios_needs_ring_edges():
+    with pytest.raises(ValueError):
+        measure.cycle_ratios([1 * NS, 2 * NS], [1.5 * NS, 3 * NS])
+    with pytest.raises(ValueError):
+        measure.cycle_ratios([2 * NS, 1 * NS], np.arange(10) * NS)
+    with pytest.raises(ValueError):
+        measure.cycle_ratios([1 * NS], np.arange(10) * NS)
+
+
+def test_bus_value():
+    t = np.array([0.0, 1.0, 1.1, 2.0]) * NS
+    bits = [np.array([1.2, 1.2, 0.0, 0.0]), np.array([0.0, 0.0, 1.2, 1.2]), np.array([1.2, 1.2, 1.2, 1.2])]
+    assert measure.bus_value(t, bits, 0.5 * NS, 0.6) == 5
+    assert measure.bus_value(t, bits, 1.5 * NS, 0.6) == 6
+
+
+def test_bus_value_bad_input():
+    t = np.array([0.0, 1.0]) * NS
+    with pytest.raises(ValueError):
+        measure.bus_value(t, [], 0.5 * NS, 0.6)
+    with pytest.raises(ValueError):
+        measure.bus_value(t, [np.array([0.0, 1.2])], 2 * NS, 0.6)
+    with pytest.raises(ValueError):
+        measure.bus_value(t, [np.array([0.0, np.nan])], 0.5 * NS, 0.6)
+
+
+def test_retime_latency():
+    mux = np.array([1.0, 1.3, 1.6, 1.9]) * NS
+    fdmp = np.array([1.45, 1.95]) * NS
+    assert measure.retime_latency(2.4 * NS, mux, fdmp) == pytest.approx(0.5 * NS, abs=1e-15)
+    assert measure.retime_latency(1.9 * NS, mux, fdmp) == pytest.approx(0.6 * NS, abs=1e-15)
+
+
+def test_retime_latency_missing_edges():
+    with pytest.raises(ValueError):
+        measure.retime_latency(1 * NS, [0.5 * NS], [1.5 * NS])
+    with pytest.raises(ValueError):
+        measure.retime_latency(2 * NS, [1.5 * NS], [1 * NS])
+
+
+def test_net_charge_sign():
+    falling = np.array([1.3, 1.29])
+    rising = np.array([1.3, 1.31])
+    assert measure.net_charge([(73e-12, falling), (1e-12, rising)]) == pytest.approx(-0.72e-12, rel=1e-9)
+    assert measure.net_charge([(1e-12, falling), (73e-12, rising)]) == pytest.approx(0.72e-12, rel=1e-9)
+
+
+def test_net_charge_bad_input():
+    with pytest.raises(ValueError):
+        measure.net_charge([])
+    with pytest.raises(ValueError):
+        measure.net_charge([(-1e-12, np.array([1.0, 1.1]))])
+    with pytest.raises(ValueError):
+        measure.net_charge([(1e-12, np.array([1.0]))])
+
+
+def test_pair_edges_both_signs_and_missing():
+    ref = np.array([10.0, 18.0, 26.0, 34.0]) * NS
+    fdiv = np.array([2.0, 10.4, 17.7, 34.2]) * NS
+    paired = measure.pair_edges(fdiv, ref, 4 * NS)
+    assert np.allclose(paired[[0, 1, 3]], np.array([10.4, 17.7, 34.2]) * NS, rtol=0, atol=1e-15)
+    assert np.isnan(paired[2])
+
+
+def test_pair_edges_bad_input():
+    with pytest.raises(ValueError):
+        measure.pair_edges([9.0 * NS, 11.0 * NS], [10.0 * NS], 4 * NS)
+    with pytest.raises(ValueError):
+        measure.pair_edges([10.0 * NS], [10.0 * NS], 0.0)
+    with pytest.raises(ValueError):
+        measure.pair_edges([10.0 * NS], [], 4 * NS)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tb import settle
+from tb import settle, spice
 
 
 def test_ratio_and_target():
@@ -49,9 +49,10 @@ def test_settling_time_of_a_decay():
     error = 1e-9 * np.exp(-(reference - reference[0]) / 0.5e-6)
     stop = reference[-1]
     at, final = settle.settling_time(reference, error, stop)
-    # 1 ns decays to the 20 ps band after 0.5 us ln(50), and the average lags 3.5 cycles
+    # 1 ns decays to the 20 ps band after 0.5 us ln(50), and the average lags half its length
     expected = reference[0] + 0.5e-6 * np.log(1e-9 / settle.SETTLE_BAND)
-    assert at == pytest.approx(expected + 3.5 * settle.REF_PERIOD, abs=2 * settle.REF_PERIOD)
+    lag = (settle.SETTLE_AVERAGE - 1) / 2 * settle.REF_PERIOD
+    assert at == pytest.approx(expected + lag, abs=2 * settle.REF_PERIOD)
     assert abs(final) < 1e-12
 
 
@@ -62,18 +63,65 @@ def test_settling_time_none_when_still_moving():
     assert at is None
 
 
-def test_read_lock_ppm(tmp_path):
-    good = tmp_path / "lock.txt"
-    good.write_text("ppm_mean = -3.2500000000e+00\n")
-    assert settle.read_lock_ppm(good) == -3.25
-    with pytest.raises(RuntimeError):
-        settle.read_lock_ppm(tmp_path / "missing.txt")
-    bad = tmp_path / "bad.txt"
-    bad.write_text("nothing here\n")
-    with pytest.raises(RuntimeError):
-        settle.read_lock_ppm(bad)
-
-
 def test_first_edge_must_follow_hold():
     with pytest.raises(ValueError):
-        settle._initial_phase(2.97e9, 1.2, -0.45e9, 0.6e-9, 1.2, -4.5e-9)
+        settle.initial_phase(2.97e9, 1.2, -0.45e9, 0.6e-9, 1.2, -4.5e-9)
+
+
+def test_initial_phase_places_the_first_edge():
+    f0, v0, kvco, latency = 3.05e9, 1.19, -0.99e9, 443e-12
+    degrees = settle.initial_phase(f0, v0, kvco, latency, v0, 1.5e-9)
+    rate = f0 / (23 + 0.375 * settle.S_FIRST)
+    rising = (0.5 - degrees / 360) / rate
+    assert rising + latency + settle.FDIV_EDGE / 2 == pytest.approx(settle.FIRST_REF_EDGE + 1.5e-9, abs=1e-15)
+    earlier = settle.initial_phase(f0, v0, kvco, latency, v0, 1.2e-9)
+    assert earlier - degrees == pytest.approx(360 * 0.3e-9 * rate, rel=1e-9)
+
+
+def test_timing_comes_from_the_deck():
+    assert settle.REF_PERIOD == pytest.approx(1 / 120e6, rel=1e-12)
+    assert settle.FIRST_REF_EDGE > settle.HOLD_RELEASE > 0
+    assert 0 < settle.FDIV_EDGE < 100e-12
+
+
+def test_deck_takes_every_run_parameter(tmp_path):
+    params = {"f0": 3.05e9, "v0": 1.19, "kvco": -0.99e9, "latency": 443e-12, "vctrl_start": 1.19,
+              "code": 2, "stop": 2.5e-6, "max_step": 1e-9, "init_phase": 12.5, "step_time": 25e-6}
+    text = spice.deck_text(settle.DECK, tmp_path / "header.spice", tmp_path / "netlist.spice", params)
+    lines = text.splitlines()
+    assert lines[0].startswith("gimbalclock loop settling run")
+    assert ".param code = 2" in lines and ".param init_phase = 12.5" in lines
+    assert f'sim_args=["{settle.IMAGE}"]' in text
+
+
+def lock_run(slope, settle_at=0.8e-6, stop=2.5e-6, offset=30e-12):
+    reference = settle.FIRST_REF_EDGE + np.arange(int(stop / settle.REF_PERIOD)) * settle.REF_PERIOD
+    reference = reference[reference <= stop]
+    error = offset + slope * (reference - reference[-1])
+    early = reference < settle_at
+    error[early] += 1e-9 * (settle_at - reference[early]) / settle_at
+    return reference, error
+
+
+@pytest.mark.parametrize("slope", [4e-6, -4e-6])
+def test_lock_figures_sign_and_size(slope):
+    reference, error = lock_run(slope)
+    figures = settle.lock_figures(reference, error, 2.5e-6)
+    assert figures["phase_slope_ppm"] == pytest.approx(1e6 * slope, abs=0.05)
+    assert figures["lock_ppm"] == pytest.approx(4.0, abs=0.05)
+    assert figures["final_phase_error"] == pytest.approx(30e-12 - slope * 0.5e-6, abs=0.5e-12)
+    assert figures["settled"]
+    assert figures["settling_time"] < 1.0e-6
+
+
+def test_lock_figures_not_settled_when_the_window_holds_the_transient():
+    reference, error = lock_run(0.0, settle_at=2.2e-6)
+    figures = settle.lock_figures(reference, error, 2.5e-6)
+    assert not figures["settled"]
+    assert figures["lock_ppm"] > 100
+
+
+def test_lock_figures_fail_on_a_short_run():
+    reference, error = lock_run(0.0, stop=1.2e-6)
+    with pytest.raises(ValueError):
+        settle.lock_figures(reference[:60], error[:60], 1.2e-6)

@@ -34,3 +34,33 @@ def test_deck_without_title_fails(tmp_path):
     deck = write(tmp_path, ".param band = 3\n.end\n")
     with pytest.raises(spice.SimulationError, match="title"):
         spice.deck_text(deck, "h", "n")
+
+
+def test_deck_parameters_reads_numbers_only(tmp_path):
+    deck = write(tmp_path, "bench\n.param period = 8.5e-9\n.param edge = 50e-12\n"
+                           ".param half = {period / 2}\n.PARAM code = 2\nr1 a 0 1k\n.end\n")
+    assert spice.deck_parameters(deck) == {"period": 8.5e-9, "edge": 50e-12, "code": 2.0}
+
+
+def test_deck_parameters_of_a_missing_deck_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.deck_parameters(tmp_path / "none.sp")
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: unknown subckt: xcp vdd vdd_logic cp",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-20: trouble with node xcp.vcp",
+        "tran simulation(s) aborted",
+        "Could not find include file header.spice",
+        "cosim: cannot open mash111_cosim.vvp",
+    ],
+)
+def test_failures_are_found(line):
+    assert spice.first_failure(f"Circuit: bench\n{line}\nNote: done\n") == line
+
+
+def test_clean_log_has_no_failure():
+    assert spice.first_failure("Circuit: bench\nNote: Starting dynamic gmin stepping\n"
+                               "Note: Dynamic gmin stepping completed\nv(vpreset) = 1.19\n") is None

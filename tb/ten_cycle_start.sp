@@ -1,0 +1,93 @@
+gimbalclock ten-cycle run, power-up into the held state
+.param band_code = 7
+.param vctrl_lock = 1.282
+.param code = 1
+.param s_hold = 4
+.param t_release = 1e-6
+.param t_stop = 20e-9
+.param t_keep = 19.9e-9
+.param step_max = 100e-12
+.param t_ramp = 2e-9
+
+.param band_bit0 = {band_code - 2 * floor(band_code / 2)}
+.param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
+.param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
+.param band_bit3 = {floor(band_code / 8)}
+.param code_bit0 = {code - 2 * floor(code / 2)}
+.param code_bit1 = {floor(code / 2)}
+.param s_bit0 = {s_hold - 2 * floor(s_hold / 2)}
+.param s_bit1 = {floor(s_hold / 2) - 2 * floor(s_hold / 4)}
+.param s_bit2 = {floor(s_hold / 4) - 2 * floor(s_hold / 8)}
+.param s_bit3 = {floor(s_hold / 8)}
+
+.include $ROOT/cells/gimbalclock.spice
+
+* supplies
+vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
+vlog vdd_logic 0 pwl(0 0 {t_ramp} {vdd_logic})
+
+* controls through a source impedance
+ven en_drive 0 {vdd_logic}
+ren en_drive en 1k
+vosc en_osc_drive 0 {vdd_logic}
+rosc en_osc_drive en_osc 1k
+vcp en_cp_drive 0 {vdd_logic}
+rcp en_cp_drive en_cp 1k
+vpreset preset_drive 0 0
+rpreset preset_drive preset 1k
+vband0 band0_drive 0 {band_bit0 * vdd_logic}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band_bit1 * vdd_logic}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {band_bit2 * vdd_logic}
+rband2 band2_drive band2 1k
+vband3 band3_drive 0 {band_bit3 * vdd_logic}
+rband3 band3_drive band3 1k
+vcode0 code0_drive 0 {code_bit0 * vdd_logic}
+rcode0 code0_drive code0 1k
+vcode1 code1_drive 0 {code_bit1 * vdd_logic}
+rcode1 code1_drive code1 1k
+
+* swallow count as the modulator's reset state presents it
+vs0 s0_drive 0 {s_bit0 * vdd_logic}
+rs0 s0_drive s0 500
+vs1 s1_drive 0 {s_bit1 * vdd_logic}
+rs1 s1_drive s1 500
+vs2 s2_drive 0 {s_bit2 * vdd_logic}
+rs2 s2_drive s2 500
+vs3 s3_drive 0 {s_bit3 * vdd_logic}
+rs3 s3_drive s3 500
+
+* the reference stays low and the pfd held; the dividers leave hold at t_release
+vref ref_drive 0 0
+rref ref_drive refclk 200
+vholddiv hold_div_drive 0 pwl(0 {vdd_logic} {t_release} {vdd_logic} {t_release + 50e-12} 0)
+rholddiv hold_div_drive hold_div 1k
+vholdpfd hold_pfd_drive 0 {vdd_logic}
+rholdpfd hold_pfd_drive hold_pfd 1k
+
+* output load
+cloadp clkout_p 0 150f
+cloadn clkout_n 0 150f
+
+xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 band2 band3
++ code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock
+
+* the kit's cap_cmim keeps its charge on the internal node 1, so the filter is preset there
+.ic v(vctrl)={vctrl_lock} v(xip.vcp)={vctrl_lock} v(xip.xfilter.nz)={vctrl_lock}
+.ic v(xip.xfilter.xc1a.1)={vctrl_lock} v(xip.xfilter.xc1b.1)={vctrl_lock} v(xip.xfilter.xc1c.1)={vctrl_lock}
+.ic v(xip.xfilter.xc1d.1)={vctrl_lock} v(xip.xfilter.xc1e.1)={vctrl_lock} v(xip.xfilter.xc1f.1)={vctrl_lock}
+.ic v(xip.xfilter.xc1g.1)={vctrl_lock} v(xip.xfilter.xc1h.1)={vctrl_lock} v(xip.xfilter.xc1i.1)={vctrl_lock}
+.ic v(xip.xfilter.xc1j.1)={vctrl_lock} v(xip.xfilter.xc2.1)={vctrl_lock} v(xip.xfilter.xc3.1)={vctrl_lock}
+
+
+.options klu method=trap
+.tran 2e-12 {t_stop} {t_keep} {step_max} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ten_cycle_state.txt all
+.endc
+.end
