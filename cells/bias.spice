@@ -32,10 +32,34 @@ xq2g pg n1 e2 vss npn13G2 Nx=1
 xq2h pg n1 e2 vss npn13G2 Nx=1
 xrptat e2 vss vss rppd w=1u l=8.45u ; kT/q ln8 over this sets 25 uA
 
-* start-up
-xsu_wk ns vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; under 1 uA pull-up
+* ptat core start-up
+* each kick below is released by a small copy of the current it starts, which responds within a
+* nanosecond, and a detector on the settled node holds it off afterwards
+xsu_wk ns off vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 12 uA, none in power-down
 xsu_det ns nb vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsu_kick pg ns vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsu_sen sd pg vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a fifth of the core unit
+xsu_sd sd sd vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsu_dr ns sd vss vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; releases at about a third of the core current
+xsu_kick pg ns ks vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsu_kr ks vss vss rppd w=1u l=31u ; 8 kohm sets the kick alike at every corner
+
+* v/r amplifier start-up
+xsu_rw nsr off vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 12 uA, none in power-down
+xsu_rd nsr vth_hi vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsu_rsen sr vrg vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a tenth of xmvr
+xsu_rsd sr sr vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsu_rr nsr sr vss vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; releases at about a third of the v/r current
+xsu_rk vrg nsr rks vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsu_rkr rks vss vss rppd w=1u l=15u ; 4 kohm, the amplifier's tail alone slews vrg at 10 V/us
+xpd_nsr nsr off vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail reference start-up
+xsu_bw nsb off vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 6 uA, none in power-down
+xsu_bd nsb vbn vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clears once vbn passes about 0.7 V
+xsu_bip bon nsb vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu_bin bon nsb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu_bk vbc bon vdd vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 1 mA, the reference alone takes 50 ns to charge vbc
+xpd_nsb nsb off vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * nmos bias and iptat sink
 xm3 nb pg vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -96,9 +120,11 @@ xrt17 rt16 vss vss rppd w=1u l=8u
 * the follower supplies the base current of every tail, so the reference collector carries the
 * whole mirror current whatever the number of tails on vbn
 xmbn vbc vrg vdd vdd sg13_hv_pmos w=10.7u l=2u m=16 as=3.64p ad=3.64p ps=22.08u pd=22.08u ; 200 uA
-xqbn vbc vbn ebn vss npn13G2 Nx=1
+xqbn cbn vbn ebn vss npn13G2 Nx=1
+xrcbn vbc cbn vss rppd w=1u l=6u ; 0.3 V off the collector, which had 1.59 V at typical against the model's 1.6 V
 xrbn ebn vss vss rppd w=1u l=4u
-xqbf vdd vbc vbn vss npn13G2 Nx=1
+xqbf cbf vbc vbn vss npn13G2 Nx=1
+xdbf vdd vdd cbf vss npn13G2 Nx=1 ; one vbe off the follower, which had 1.54 V at fast
 xmbf vbn nb vss vss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 25 uA floor for the follower
 xcbc vbc vss cap_cmim w=58u l=58u ; 5 pF dominant pole, vbn carries a few pF of tails
 

@@ -220,10 +220,21 @@ Ring and divider benches
      - The trapezoidal rule's phase error, which falls as the square of the step.
      - None. Every 50-step figure shares the bias, so the lock vctrl reads about 5 mV high and the
        gain is unchanged. The div bench counts against the ring period of its own run.
-   * - The div run at 50 steps a ring cycle stopped with a time step too small, at 5.1 ns in hold
-       and, with a shorter hold, 0.75 ns after release, in the tail HBT of cmos2cml.
-     - A NaN in the self-heating HBT model while that tail sits in saturation (collector 0.35 V,
-       base 0.97 V), and during hold the cascode divider, 60 kohm on a 150 fF cap_cmim, had not
-       charged, so the tail saturated fully.
-     - The div deck presets the cascode node and its capacitor's internal node, and sets gmin to
-       10 pS. The tail's saturation is a design margin of cmos2cml and is not fixed.
+   * - Div runs at 50 steps a ring cycle stopped with a time step too small in the tail HBT of
+       cmos2cml, at 3.4 to 6.6 ns into the run (in hold or just after release), in nine of
+       eighteen runs that differed in hold, vctrl, step or solver options, after the self-heating
+       model reported a NaN. Not fixed.
+     - Not found. The point moves with the step and the run's parameters, and a deck with gear,
+       without KLU, with gmin at 10 pS, with rshunt or with a wider cmos2cml pair still stopped.
+       That tail sits in saturation (collector 0.35 to 0.39 V, base 0.95 V) at typical.
+     - Open. The div bench repeats such a run at 0.95 and then 0.9 of the step.
+   * - The cmos2cml tail saturated fully (collector 0.04 V) through the whole hold, and the run
+       stopped there once.
+     - Its cascode divider, 60 kohm on a 150 fF cap_cmim, takes about 10 ns to charge from a cold
+       start.
+     - The div deck presets the cascode node and the capacitor's internal node.
+   * - With hold shortened from 6 to 3 ns the one-hot select was lost at slow and 125 C: every
+       select went low after release and every FDMP period came out 3.0 ring periods.
+     - Not found; the reset reaches the select registers about 0.6 ns after hold falls while FDMP
+       edges still run, and the outcome depends on that timing.
+     - Hold stays at 6 ns, where the selects run. A restart hazard for the wake run.

@@ -26,18 +26,25 @@ TAIL_NS = 1.0
 # the count only needs the ring near the target, so vctrl is the band search's first estimate
 SEARCH_TOLERANCE_GHZ = 3e-3
 
+# at 50 steps a ring cycle some runs stop on a time step too small in the tail HBT of cmos2cml,
+# in every case seen within the first 7 ns and at a point that moves with the step, so such a run
+# is repeated once or twice at a slightly shorter step
+STEP_SCALES = (1.0, 0.95, 0.9)
+
 
 def stop_ns(sequence, ghz=TARGET_GHZ):
     periods = sum(float(fdmp.ratio(s)) for s in [RESTART_S] + list(sequence))
     return HOLD_NS + LEAD_NS + periods / ghz + TAIL_NS
 
 
-def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ):
+def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=1.0):
     if len(sequence) != 10:
         raise ValueError(f"the deck holds ten counted cycles, not {len(sequence)}")
+    if not 0 < step_scale <= 1:
+        raise ValueError(f"step scale {step_scale!r} would leave fewer than 50 steps a cycle")
     ring.band_bits(band)
     params = {"band": int(band), "vctrl": float(vctrl), "hold_ns": HOLD_NS, "stop_ns": float(stop),
-              "max_step_ps": ring.max_step_ps(ghz)}
+              "max_step_ps": ring.max_step_ps(ghz) * step_scale}
     for k, s in enumerate([RESTART_S] + list(sequence)):
         fdmp.ratio(s)
         params[f"s{k}"] = int(s)
@@ -97,9 +104,21 @@ def main():
     print(f"vctrl = {vctrl:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
 
-    params = parameters(band, vctrl, stop_ns(SEQUENCE))
-    _, cpu = spice.run_deck(DECK, header, netlist, folder, f"div_{corner}", params)
-    print(f"sequence_cpu_s = {cpu:.1f}")
+    name = f"div_{corner}"
+    for attempt, scale in enumerate(STEP_SCALES, start=1):
+        params = parameters(band, vctrl, stop_ns(SEQUENCE), step_scale=scale)
+        try:
+            spice.run_deck(DECK, header, netlist, folder, name, params)
+            break
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt == len(STEP_SCALES):
+                raise
+            print(f"note: sequence run {attempt} stopped on a time step too small, repeated at a shorter step")
+    print(f"sequence_runs = {attempt}")
+    print(f"max_step_ps = {params['max_step_ps']:.3f}")
+    print(f"sequence_cpu_s = {spice.children_cpu() - search_cpu:.1f}")
     ring_period, measured, errors, fdmp_periods, narrowest = analyse(folder / "div.dat", SEQUENCE,
                                                                      vdd_logic=vdd_logic)
 

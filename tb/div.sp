@@ -108,9 +108,7 @@ rs3 s3_src s3 1k
 * known start: vctrl and the cascode bias of cmos2cml are preset on their capacitors, because the
 * cascode divider takes about 10 ns to charge its capacitor and its tail saturates meanwhile
 .ic v(vctrl)={vctrl} v(xcmos2cml.vcas)={0.62*vdd} v(xcmos2cml.xc_cas.1)={0.62*vdd}
-* gmin of 10 pS keeps Newton off a NaN in the self-heating HBT models at 50 steps a ring cycle, seen
-* in the saturated tail of cmos2cml after hold release
-.options method=trap klu gmin=1e-11
+.options method=trap klu
 .tran 1p {stop_ns*1e-9} 0 {max_step_ps*1e-12} uic
 .save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
 

@@ -24,8 +24,8 @@ PARALLEL = 2
 FIRST_SETTLE_NS = 2.0
 WINDOW_NS = 2.7
 
-# a band step takes several ns to settle (slow level shifters and the parked plates) and a vctrl
-# step moves the self-heating, so later steps wait longer than the first
+# a vctrl step moves the self-heating, which follows with about 5 ns, and a band step takes longer
+# still (slow level shifters and parked plates), so figures come from single-step runs
 STEP_SETTLE_NS = 4.0
 
 # binary law from two bands either side of the middle of the bank

@@ -12,6 +12,7 @@ from tb import cosim, ring, spice  # noqa: E402
 
 BIAS_DECK = spice.ROOT / "tb" / "ten_cycle_bias.sp"
 START_DECK = spice.ROOT / "tb" / "ten_cycle_start.sp"
+HOLD_DECK = spice.ROOT / "tb" / "ten_cycle_hold.sp"
 LOOP_DECK = spice.ROOT / "tb" / "ten_cycle.sp"
 RUN = "ten-cycle run, every analog block as transistors"
 
@@ -22,15 +23,16 @@ S_HOLD = 4
 CYCLES = 10
 PUMP_CODE = 1
 
-# The power-up run stops just after the tails begin to conduct, some 10 ns before the NaN that the
-# self-heating HBT model meets as they switch fully on (120 to 180 ns from fast to slow). The bias
-# block's own power-up gives that time at the corner.
-VBN_ON_V = 0.4
-START_LEAD_S = 4e-9
-START_KEEP_S = 0.05e-9
+# The power-up run stops before the tails conduct. The ring then starts in a run with the tail line
+# held at the bias block's operating point, because vbn rising through the tails' switch-on ends in
+# the HBT model's NaN at every corner, and the loop run starts from that run's end.
+START_STOP_S = 5e-9
+HOLD_STOP_S = 8e-9
+KEEP_S = 0.05e-9
+KICK_V = 0.2
 
 # loop run
-RING_SETTLE_S = 3e-9
+RELEASE_S = 1e-9
 FIRST_EDGE_S = 1.5e-9
 PRESET_ERROR_S = 400e-12
 TAIL_S = 0.8e-9
@@ -41,6 +43,7 @@ FILTER = [("v(xip.xfilter.nz)", 73e-12), ("v(xip.vcp)", 3.9e-12), ("v(vctrl)", 1
 
 BENCH_NODES = ("vdd", "vdd_logic")
 RESISTORS = {"rppd", "rhigh", "rsil"}
+BIAS_OUTPUTS = ("vbn", "iptat", "vpreset", "vth_lo", "vth_hi")
 TOP_CELL = spice.ROOT / "cells" / "gimbalclock.spice"
 
 
@@ -48,20 +51,24 @@ def ratio(s):
     return 23 + 0.375 * s
 
 
-def bias_timing(header, netlist, folder):
-    """When the bias block's vbn starts its last rise and when it comes within 3% of its final
-    value, in a power-up of the block alone; and the CPU seconds."""
-    _, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, "ten_cycle_bias")
-    wave = read_wrdata(folder / "ten_cycle_bias.txt")
-    t, vbn = wave["time"], wave["v(vbn)"]
-    final = float(vbn[-1])
-    if final < VBN_ON_V:
-        raise spice.SimulationError(f"vbn ends at {final:.3f} V, so the bias never started")
-    starts = measure.crossings(t, vbn, VBN_ON_V, "rise")
-    settled = measure.crossings(t, vbn, 0.97 * final, "rise")
-    if starts.size == 0 or settled.size == 0:
-        raise spice.SimulationError("vbn crosses neither its start nor its settled level")
-    return float(starts[-1]), float(settled[-1]), cpu
+def bias_state(header, netlist, folder):
+    """Node voltages of the bias block at its operating point, named as inside the chip."""
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, "ten_cycle_bias")
+    state = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) != 2 or "#" in parts[0]:
+            continue
+        name = parts[0].strip()
+        try:
+            value = float(parts[1])
+        except ValueError:
+            continue
+        if name.startswith("xbias.") or name in BIAS_OUTPUTS:
+            state["xip." + name] = value
+    if "xip.vbn" not in state or len(state) < 20:
+        raise spice.SimulationError("the bias operating point printed too few nodes")
+    return state, cpu
 
 
 def filter_node(name):
@@ -129,15 +136,16 @@ def resistor_nodes(netlist):
     return {node for node, models in touched.items() if models <= RESISTORS}
 
 
-def state_lines(path, vctrl_lock, skip=()):
+def state_lines(path, vctrl_lock, skip=(), overrides=None):
     """.ic lines for every node at the last time point of a wrdata file of all vectors, with the
-    filter's capacitors at vctrl_lock and none for the nodes in skip."""
+    filter's capacitors at vctrl_lock, the nodes in overrides set and none for the nodes in skip."""
+    overrides = overrides or {}
     wave = last_point(path)
     lines = []
     for name, last in wave.items():
         if name == "time" or "#" in name or name in BENCH_NODES or name.endswith("_drive") or name in skip:
             continue
-        value = vctrl_lock if filter_node(name) else last
+        value = vctrl_lock if filter_node(name) else overrides.get(name, last)
         lines.append(f".ic v({name})={value:.9g}")
     if len(lines) < 100:
         raise spice.SimulationError(f"{path} holds only {len(lines)} node voltages")
@@ -145,19 +153,25 @@ def state_lines(path, vctrl_lock, skip=()):
 
 
 def start(header, netlist, folder, band, vctrl_lock, code):
-    """Power-up into the held state; writes ten_cycle_state.ic into folder and returns the time the
-    loop run must wait for the bias and the ring, and the CPU seconds of each run."""
-    bias_on, bias_settled, cpu_bias = bias_timing(header, netlist, folder)
-    t_stop = bias_on + START_LEAD_S
+    """The held state: writes ten_cycle_state.ic into folder and returns the CPU seconds of each run."""
+    bias, cpu_bias = bias_state(header, netlist, folder)
     params = {"band_code": band, "vctrl_lock": vctrl_lock, "code": code, "s_hold": S_HOLD,
-              "t_stop": t_stop, "t_keep": t_stop - START_KEEP_S}
+              "t_stop": START_STOP_S, "t_keep": START_STOP_S - KEEP_S}
     _, cpu_start = spice.run_deck(START_DECK, header, netlist, folder, "ten_cycle_start", params)
 
     # KLU holds no matrix element for a node between kit resistors alone, so such a node takes no .ic
-    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, resistor_nodes(netlist))
+    resistors = resistor_nodes(netlist)
+    powered = last_point(folder / "ten_cycle_state.txt")
+    kick = {"xip.ph4": powered["xip.ph4"] - KICK_V}
+    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, resistors | {"xip.vbn"}, {**bias, **kick})
+    (folder / "ten_cycle_hold.ic").write_text("\n".join(lines) + "\n")
+    params = {"band_code": band, "code": code, "s_hold": S_HOLD, "vbn_hold": bias["xip.vbn"],
+              "t_stop": HOLD_STOP_S, "t_keep": HOLD_STOP_S - KEEP_S}
+    _, cpu_hold = spice.run_deck(HOLD_DECK, header, netlist, folder, "ten_cycle_hold", params)
+
+    lines = state_lines(folder / "ten_cycle_held.txt", vctrl_lock, resistors)
     (folder / "ten_cycle_state.ic").write_text("\n".join(lines) + "\n")
-    wait = max(bias_settled - t_stop, 0.0) + RING_SETTLE_S
-    return wait, {"ten_cycle_bias": cpu_bias, "ten_cycle_start": cpu_start}
+    return {"ten_cycle_bias": cpu_bias, "ten_cycle_start": cpu_start, "ten_cycle_hold": cpu_hold}
 
 
 def loop(header, netlist, folder, band, code, t_release):
@@ -222,8 +236,8 @@ def run(header, netlist, folder, band, vctrl_lock, vdd, vdd_logic, code=PUMP_COD
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_HOLD)
-    t_release, cpu = start(header, netlist, folder, band, vctrl_lock, code)
-    wave, cpu["ten_cycle"] = loop(header, netlist, folder, band, code, t_release)
+    cpu = start(header, netlist, folder, band, vctrl_lock, code)
+    wave, cpu["ten_cycle"] = loop(header, netlist, folder, band, code, RELEASE_S)
     result = analyse(wave, vdd, vdd_logic)
     result["cpu_s"] = cpu
     return result
