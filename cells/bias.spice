@@ -33,8 +33,8 @@ xq2h pg n1 e2 vss npn13G2 Nx=1
 xrptat e2 vss vss rppd w=1u l=8.45u ; kT/q ln8 over this sets 25 uA
 
 * ptat core start-up
-* each kick below is released by a small copy of the current it starts, which responds within a
-* nanosecond, and a detector on the settled node holds it off afterwards
+* the kicks on pg and vrg are released by a small copy of the current they start, which responds
+* within a nanosecond, and a detector on the settled node holds them off afterwards
 xsu_wk ns off vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 12 uA, none in power-down
 xsu_det ns nb vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsu_sen sd pg vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a fifth of the core unit
@@ -121,7 +121,7 @@ xrt17 rt16 vss vss rppd w=1u l=8u
 * whole mirror current whatever the number of tails on vbn
 xmbn vbc vrg vdd vdd sg13_hv_pmos w=10.7u l=2u m=16 as=3.64p ad=3.64p ps=22.08u pd=22.08u ; 200 uA
 xqbn cbn vbn ebn vss npn13G2 Nx=1
-xrcbn vbc cbn vss rppd w=1u l=6u ; 0.3 V off the collector, which had 1.59 V at typical against the model's 1.6 V
+xrcbn vbc cbn vss rppd w=1u l=6u ; 0.3 V off the collector, which had 1.69 V at fast against the model's 1.6 V
 xrbn ebn vss vss rppd w=1u l=4u
 xqbf cbf vbc vbn vss npn13G2 Nx=1
 xdbf vdd vdd cbf vss npn13G2 Nx=1 ; one vbe off the follower, which had 1.54 V at fast

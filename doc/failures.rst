@@ -238,3 +238,48 @@ Ring and divider benches
      - Not found; the reset reaches the select registers about 0.6 ns after hold falls while FDMP
        edges still run, and the outcome depends on that timing.
      - Hold stays at 6 ns, where the selects run. A restart hazard for the wake run.
+
+Bias start-up
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vbn reached 0.98 V only 158 ns after a 2 ns supply ramp at typical.
+     - Three slow stages in series: the core's kick gate charged by a pull-up under 1 uA (core
+       at 25 ns), the V/R amplifier's tail slewing about 2 pF on vrg by 1 V, then the 200 uA
+       reference charging the 5 pF on vbc.
+     - A kick on each of pg, vrg and vbc. vbn is within 2% at 20, 40 and 30 ns (typical, slow,
+       fast) with the tails of the chip on vbn.
+   * - With the kicks released by detectors on nb and vth_hi, pg fell 0.14 V below its final value
+       and vr overshot to 1.7 V, and the core then took 40 ns more to settle.
+     - Those nodes respond only once the current is well past its final value, and the core
+       relaxes with a time constant of about 20 ns.
+     - Each kick is released by a small mirror of the current it starts and limited by a
+       resistor, and the slow detectors only hold it off afterwards.
+   * - The tail reference HBT had 1.59 V vce at typical and 1.69 V at fast, against 1.6 V in the
+       model card. The follower had 1.54 V at fast.
+     - vbc sits one vbe above vbn.
+     - 1.5 kohm in the reference collector and one vbe in the follower's collector. vbn moved
+       by 1 mV at each corner.
+   * - During start-up vce rises above 1.6 V while the transistor conducts: the core pair during
+       the supply ramp (2.4 V at up to 21 uA at fast), the window comparator's bias HBT as vbn
+       rises (2.5 V at a few uA), the follower (1.8 V). Not fixed.
+     - The collectors sit near vdd before their currents flow.
+     - Open. A vbe in the window comparator's collector cut the transient to 1.9 V but left
+       0.40 V vce settled at slow, at the bottom of the model's range, and was taken out.
+   * - Whole-chip power-ups with uic stopped with a time step too small after the self-heating
+       model reported a NaN, naming the window comparator's bias HBT: at 151 ns with the old
+       bias, and with the new one at 15.9, 18.3 and 79.6 ns with step limits of 20, 10 and 5 ps,
+       the last with the ring running and vbn settled. Not fixed.
+     - The solver. The run names the first HBT in ngspice's list, which is the last npn13G2 of
+       the netlist: with the window comparator moved first, the run stopped at the same
+       151.07 ns naming the cmos2cml tail. That HBT sat at 0.71 V vbe, 1.67 V vce and 0.03 K
+       rise. The bias and the ring alone stop the same way at 28 ns with a 20 ps step limit and
+       run through 40 ns at 10 and 5 ps. Gear, reltol 1e-4, itl4 100, trtol 1 and KLU do not
+       help, and with self-heating off the run still stops, without the NaN.
+     - Open. A smaller step limit only moves the stop later.

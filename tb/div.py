@@ -56,6 +56,22 @@ def deck(header, netlist, band, vctrl, vdd_logic=None, stop=None):
     return spice.deck_text(DECK, header, netlist, parameters(band, vctrl, stop or stop_ns(SEQUENCE)))
 
 
+def run(header, netlist, folder, name, band, vctrl, stop):
+    """The div deck at the corner, repeated at a shorter step when it stalls; its parameters and the
+    number of runs. The waveforms are in folder/div.dat."""
+    for attempt, scale in enumerate(STEP_SCALES, start=1):
+        params = parameters(band, vctrl, stop, step_scale=scale)
+        try:
+            spice.run_deck(DECK, header, netlist, folder, name, params)
+            return params, attempt
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt == len(STEP_SCALES):
+                raise
+            print(f"note: {name} run {attempt} stopped on a time step too small, repeated at a shorter step")
+
+
 def analyse(path, sequence, hold_ns=HOLD_NS, vdd_logic=None):
     data = read_wrdata(path)
     t = data["time"]
@@ -104,18 +120,7 @@ def main():
     print(f"vctrl = {vctrl:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
 
-    name = f"div_{corner}"
-    for attempt, scale in enumerate(STEP_SCALES, start=1):
-        params = parameters(band, vctrl, stop_ns(SEQUENCE), step_scale=scale)
-        try:
-            spice.run_deck(DECK, header, netlist, folder, name, params)
-            break
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(STEP_SCALES):
-                raise
-            print(f"note: sequence run {attempt} stopped on a time step too small, repeated at a shorter step")
+    params, attempt = run(header, netlist, folder, f"div_{corner}", band, vctrl, stop_ns(SEQUENCE))
     print(f"sequence_runs = {attempt}")
     print(f"max_step_ps = {params['max_step_ps']:.3f}")
     print(f"sequence_cpu_s = {spice.children_cpu() - search_cpu:.1f}")

@@ -46,7 +46,9 @@ def divider_latency(header, netlist, folder, band, vctrl, vdd_logic):
     Stands in for the ten-cycle run's latency while that run is not there.
     """
     stop_ns = div.HOLD_NS + 2.2 * 26 / div.TARGET_GHZ
-    _, cpu = spice.run(div.deck(header, netlist, band, vctrl, vdd_logic, stop_ns), folder, "latency")
+    before = spice.children_cpu()
+    div.run(header, netlist, folder, "latency", band, vctrl, stop_ns)
+    cpu = spice.children_cpu() - before
     wave = read_wrdata(folder / "div.dat")
     t = wave["time"]
     fdiv = measure.crossings(t, wave["v(fdiv)"], vdd_logic / 2, "rise")

@@ -27,9 +27,14 @@ PUMP_CODE = 1
 # held at the bias block's operating point, because vbn rising through the tails' switch-on ends in
 # the HBT model's NaN at every corner, and the loop run starts from that run's end.
 START_STOP_S = 5e-9
-HOLD_STOP_S = 8e-9
+HOLD_STOP_S = 12e-9
 KEEP_S = 0.05e-9
 KICK_V = 0.2
+
+# The self-heating HBT model stops some runs with a NaN at a point that moves with the step, so
+# such a run is repeated at a smaller step, a bounded number of times.
+STEP_S = 4e-12
+STEP_FACTORS = (1.0, 0.9, 0.8)
 
 # loop run
 RELEASE_S = 1e-9
@@ -51,9 +56,28 @@ def ratio(s):
     return 23 + 0.375 * s
 
 
-def bias_state(header, netlist, folder):
-    """Node voltages of the bias block at its operating point, named as inside the chip."""
-    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, "ten_cycle_bias")
+def run_stepped(template, header, netlist, folder, name, params):
+    """run_deck at STEP_S, and again at a smaller step after a time step too small."""
+    cpu = 0.0
+    for factor in STEP_FACTORS:
+        before = spice.children_cpu()
+        try:
+            spice.run_deck(template, header, netlist, folder, name, {**params, "step_max": STEP_S * factor})
+            return cpu + spice.children_cpu() - before, STEP_S * factor
+        except spice.SimulationError:
+            cpu += spice.children_cpu() - before
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+    raise spice.SimulationError(f"{name}: time step too small at every step tried, see {log}")
+
+
+def block_state(header, netlist, folder, vctrl_lock, code):
+    """Node voltages of the bias block and the pump at their operating point with the pfd held,
+    named as inside the chip. Both settle over hundreds of nanoseconds (the bias start-up, the
+    pump's 5 pF replica loop), far longer than the held run."""
+    params = {"vctrl_lock": vctrl_lock, "code": code}
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, "ten_cycle_bias", params)
     state = {}
     for line in text.splitlines():
         parts = line.split(" = ")
@@ -64,10 +88,10 @@ def bias_state(header, netlist, folder):
             value = float(parts[1])
         except ValueError:
             continue
-        if name.startswith("xbias.") or name in BIAS_OUTPUTS:
+        if name.startswith(("xbias.", "xcp.")) or name in BIAS_OUTPUTS:
             state["xip." + name] = value
-    if "xip.vbn" not in state or len(state) < 20:
-        raise spice.SimulationError("the bias operating point printed too few nodes")
+    if "xip.vbn" not in state or "xip.xcp.vo" not in state:
+        raise spice.SimulationError("the bias and pump operating point printed no vbn or pump output")
     return state, cpu
 
 
@@ -154,36 +178,36 @@ def state_lines(path, vctrl_lock, skip=(), overrides=None):
 
 def start(header, netlist, folder, band, vctrl_lock, code):
     """The held state: writes ten_cycle_state.ic into folder and returns the CPU seconds of each run."""
-    bias, cpu_bias = bias_state(header, netlist, folder)
-    params = {"band_code": band, "vctrl_lock": vctrl_lock, "code": code, "s_hold": S_HOLD,
-              "t_stop": START_STOP_S, "t_keep": START_STOP_S - KEEP_S}
+    blocks, cpu_blocks = block_state(header, netlist, folder, vctrl_lock, code)
+    params = {"band_code": band, "code": code, "s_hold": S_HOLD, "t_stop": START_STOP_S,
+              "t_keep": START_STOP_S - KEEP_S}
     _, cpu_start = spice.run_deck(START_DECK, header, netlist, folder, "ten_cycle_start", params)
 
     # KLU holds no matrix element for a node between kit resistors alone, so such a node takes no .ic
     resistors = resistor_nodes(netlist)
     powered = last_point(folder / "ten_cycle_state.txt")
     kick = {"xip.ph4": powered["xip.ph4"] - KICK_V}
-    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, resistors | {"xip.vbn"}, {**bias, **kick})
+    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, resistors | {"xip.vbn"}, {**blocks, **kick})
     (folder / "ten_cycle_hold.ic").write_text("\n".join(lines) + "\n")
-    params = {"band_code": band, "code": code, "s_hold": S_HOLD, "vbn_hold": bias["xip.vbn"],
+    params = {"band_code": band, "code": code, "s_hold": S_HOLD, "vbn_hold": blocks["xip.vbn"],
               "t_stop": HOLD_STOP_S, "t_keep": HOLD_STOP_S - KEEP_S}
-    _, cpu_hold = spice.run_deck(HOLD_DECK, header, netlist, folder, "ten_cycle_hold", params)
+    cpu_hold, _ = run_stepped(HOLD_DECK, header, netlist, folder, "ten_cycle_hold", params)
 
     lines = state_lines(folder / "ten_cycle_held.txt", vctrl_lock, resistors)
     (folder / "ten_cycle_state.ic").write_text("\n".join(lines) + "\n")
-    return {"ten_cycle_bias": cpu_bias, "ten_cycle_start": cpu_start, "ten_cycle_hold": cpu_hold}
+    return {"ten_cycle_bias": cpu_blocks, "ten_cycle_start": cpu_start, "ten_cycle_hold": cpu_hold}
 
 
 def loop(header, netlist, folder, band, code, t_release):
-    """The ten cycles from the held state; returns the waveform and CPU seconds."""
+    """The ten cycles from the held state; returns the waveform, the CPU seconds and the step used."""
     ring_period = 1 / (REF_HZ * (24.5 + 0.375 * K_SPREAD_OFF / 2**24))
     first_ratio = ratio(S_HOLD)
     t_stop = t_release + FIRST_EDGE_S + first_ratio * ring_period + CYCLES * REF_PERIOD + TAIL_S
     params = {"band_code": band, "code": code, "t_release": t_release, "ref_hz": REF_HZ,
               "first_ratio": first_ratio, "ring_period": ring_period, "preset_error": PRESET_ERROR_S,
               "t_stop": t_stop}
-    _, cpu = spice.run_deck(LOOP_DECK, header, netlist, folder, "ten_cycle", params)
-    return read_wrdata(folder / "ten_cycle.txt"), cpu
+    cpu, step = run_stepped(LOOP_DECK, header, netlist, folder, "ten_cycle", params)
+    return read_wrdata(folder / "ten_cycle.txt"), cpu, step
 
 
 def analyse(wave, vdd, vdd_logic):
@@ -237,9 +261,10 @@ def run(header, netlist, folder, band, vctrl_lock, vdd, vdd_logic, code=PUMP_COD
     folder.mkdir(parents=True, exist_ok=True)
     cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_HOLD)
     cpu = start(header, netlist, folder, band, vctrl_lock, code)
-    wave, cpu["ten_cycle"] = loop(header, netlist, folder, band, code, RELEASE_S)
+    wave, cpu["ten_cycle"], step = loop(header, netlist, folder, band, code, RELEASE_S)
     result = analyse(wave, vdd, vdd_logic)
     result["cpu_s"] = cpu
+    result["step_s"] = step
     return result
 
 
@@ -259,6 +284,7 @@ def report(result, run_name=RUN):
     say("power_mw", result["power_mw"])
     say("divider_latency_ps", result["latency_s"] * 1e12)
     say("divider_latency_spread_ps", result["latency_spread_s"] * 1e12)
+    say("step_ps", result["step_s"] * 1e12)
     for name, seconds in result["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 

@@ -45,9 +45,10 @@ vcode0 code0_drive 0 {code_bit0 * vdd_logic}
 rcode0 code0_drive code0 1k
 vcode1 code1_drive 0 {code_bit1 * vdd_logic}
 rcode1 code1_drive code1 1k
+
+* reference low, dividers and pfd held
 vholddiv hold_div_drive 0 {vdd_logic}
 rholddiv hold_div_drive hold_div 1k
-
 vholdpfd hold_pfd_drive 0 {vdd_logic}
 rholdpfd hold_pfd_drive hold_pfd 1k
 vref ref_drive 0 0
@@ -74,7 +75,7 @@ xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 
 * starts, because a free vbn rising through that switch-on ends in the HBT model's NaN.
 vbnhold xip.vbn 0 {vbn_hold}
 
-* the power-up state with the bias block at its operating point and a kicked ring
+* the power-up state with the bias block and the pump at their operating point and a kicked ring
 .include ten_cycle_hold.ic
 
 .options klu method=trap

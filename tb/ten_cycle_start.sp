@@ -1,11 +1,9 @@
 gimbalclock ten-cycle run, power-up into the held state
 .param band_code = 7
-.param vctrl_lock = 1.282
 .param code = 1
 .param s_hold = 4
-.param t_release = 1e-6
-.param t_stop = 20e-9
-.param t_keep = 19.9e-9
+.param t_stop = 5e-9
+.param t_keep = 4.95e-9
 .param step_max = 100e-12
 .param t_ramp = 2e-9
 
@@ -58,10 +56,10 @@ rs2 s2_drive s2 500
 vs3 s3_drive 0 {s_bit3 * vdd_logic}
 rs3 s3_drive s3 500
 
-* the reference stays low and the pfd held; the dividers leave hold at t_release
+* reference low, dividers and pfd held
 vref ref_drive 0 0
 rref ref_drive refclk 200
-vholddiv hold_div_drive 0 pwl(0 {vdd_logic} {t_release} {vdd_logic} {t_release + 50e-12} 0)
+vholddiv hold_div_drive 0 {vdd_logic}
 rholddiv hold_div_drive hold_div 1k
 vholdpfd hold_pfd_drive 0 {vdd_logic}
 rholdpfd hold_pfd_drive hold_pfd 1k
@@ -72,14 +70,6 @@ cloadn clkout_n 0 150f
 
 xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 band2 band3
 + code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock
-
-* the kit's cap_cmim keeps its charge on the internal node 1, so the filter is preset there
-.ic v(vctrl)={vctrl_lock} v(xip.vcp)={vctrl_lock} v(xip.xfilter.nz)={vctrl_lock}
-.ic v(xip.xfilter.xc1a.1)={vctrl_lock} v(xip.xfilter.xc1b.1)={vctrl_lock} v(xip.xfilter.xc1c.1)={vctrl_lock}
-.ic v(xip.xfilter.xc1d.1)={vctrl_lock} v(xip.xfilter.xc1e.1)={vctrl_lock} v(xip.xfilter.xc1f.1)={vctrl_lock}
-.ic v(xip.xfilter.xc1g.1)={vctrl_lock} v(xip.xfilter.xc1h.1)={vctrl_lock} v(xip.xfilter.xc1i.1)={vctrl_lock}
-.ic v(xip.xfilter.xc1j.1)={vctrl_lock} v(xip.xfilter.xc2.1)={vctrl_lock} v(xip.xfilter.xc3.1)={vctrl_lock}
-
 
 .options klu method=trap
 .tran 2e-12 {t_stop} {t_keep} {step_max} uic

@@ -97,3 +97,40 @@ def test_stop_time_covers_the_sequence():
     periods = 24.5 + sum(23 + 0.375 * s for s in div.SEQUENCE)
     assert div.stop_ns(div.SEQUENCE) > div.HOLD_NS + periods / div.TARGET_GHZ
     assert div.stop_ns(div.SEQUENCE) < div.HOLD_NS + (periods + 26) / div.TARGET_GHZ
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """run_deck stand-in that writes the next log and fails unless that log is clean."""
+    steps = []
+
+    def run_deck(template, header, netlist, folder, name, params):
+        steps.append(params["max_step_ps"])
+        log = logs[len(steps) - 1]
+        (tmp_path / f"{name}.log").write_text(log)
+        if log:
+            raise div.spice.SimulationError(f"{name}: ngspice exit 1")
+        return "", 1.0
+
+    monkeypatch.setattr(div.spice, "run_deck", run_deck)
+    return steps
+
+
+def test_a_stalled_run_is_repeated_at_a_shorter_step(monkeypatch, tmp_path):
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\n"
+    steps = fake_runs(monkeypatch, tmp_path, [stall, ""])
+    params, runs = div.run("h", "n", tmp_path, "div_tt", 7, 1.28, 97.0)
+    assert runs == 2
+    assert steps[1] == pytest.approx(0.95 * steps[0])
+    assert params["max_step_ps"] == steps[1]
+
+
+def test_other_failures_and_the_last_stall_are_not_repeated(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt\n"])
+    with pytest.raises(div.spice.SimulationError):
+        div.run("h", "n", tmp_path, "div_tt", 7, 1.28, 97.0)
+    assert len(steps) == 1
+    stall = "Timestep too small\n"
+    steps = fake_runs(monkeypatch, tmp_path, [stall] * len(div.STEP_SCALES))
+    with pytest.raises(div.spice.SimulationError):
+        div.run("h", "n", tmp_path, "div_tt", 7, 1.28, 97.0)
+    assert len(steps) == len(div.STEP_SCALES)
