@@ -283,3 +283,38 @@ Bias start-up
        run through 40 ns at 10 and 5 ps. Gear, reltol 1e-4, itl4 100, trtol 1 and KLU do not
        help, and with self-heating off the run still stops, without the NaN.
      - Open. A smaller step limit only moves the stop later.
+
+Settling run
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lock figure, the mean ring frequency over the last microsecond against 24.75 times
+       120 MHz, read 14.1 ppm at typical, 1.4 ppm at slow and 33.8 ppm at fast, while the PFD
+       phase error over the same microsecond had a least-squares slope of 0.95, 0.15 and 4.9 ppm.
+     - A fixed window's mean frequency takes in the modulator's phase at the window's two ends,
+       which moves it by tens of ppm. The behavioural oscillator was not at fault, so the Loop
+       row above that blames its integration names the wrong cause.
+     - lock_ppm is the least-squares slope of the PFD phase error over the last microsecond, and
+       the deck has no ppm node.
+   * - The settling time read the end of the run although the loop had settled.
+     - The modulator moves an 8-cycle mean of the phase error by about 20 ps, the width of the
+       settling band.
+     - The mean is taken over 16 cycles, which the modulator moves by about 8 ps.
+   * - Started at vpreset, the loop read a slope of 11 to 19 ppm over the microsecond ending at
+       2.5 us, although its phase error was inside 20 ps from 1.4 to 1.5 us.
+     - The 3% frequency step from vpreset to the lock point leaves a slow tail from the filter's
+       zero, and a slope taken on that tail is large while its phase error is small. The slope
+       fell to the loop's own spread (about 3 ppm rms) only in windows ending after about 3 us.
+     - The run starts at the lock point of the fitted ring with a 1.5 ns phase error. It is then
+       inside the band by 0.86 us at typical and reads 1.1 ppm at 2.5 us.
+   * - The settling run took 950 to 980 CPU s for 5 us.
+     - The PFD and pump edges set the time step (about 175 time points a reference cycle), so the
+       step limit was not what it cost, and the run was twice as long as the figure needs.
+     - The run stops at 2.5 us with reltol 2e-3 and a 2 ns step limit, 253 CPU s at typical. Its
+       phase errors stay within 5.3 ps of a run at reltol 1e-4 with a 0.25 ns step limit.

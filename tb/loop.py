@@ -128,7 +128,7 @@ def main():
         say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
 
     # settling run from a preset phase error at the fitted ring's lock point, because a start at
-    # vpreset leaves a slow tail that still reads 16 to 19 ppm over a microsecond ending at 2.5 us
+    # vpreset leaves a slow tail that still reads 11 to 19 ppm over a microsecond ending at 2.5 us
     vctrl_start = settle.lock_vctrl(K_SPREAD_OFF, f0 * 1e9, vpreset, kvco * 1e9)
     outcome = settle.settle(header, netlist, folder / "settle", f0 * 1e9, vpreset, kvco * 1e9, td,
                             K_SPREAD_OFF, vctrl_start, SETTLE_PHASE_ERROR_S, code=code)
