@@ -318,3 +318,61 @@ Settling run
        step limit was not what it cost, and the run was twice as long as the figure needs.
      - The run stops at 2.5 us with reltol 2e-3 and a 2 ns step limit, 253 CPU s at typical. Its
        phase errors stay within 5.3 ps of a run at reltol 1e-4 with a 0.25 ns step limit.
+
+Ten-cycle loop run
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A power-up with uic stopped at its first time point, with a NaN in the self-heating HBT
+       model, whenever a node at an HBT was preset (the bias block at its operating point, or a
+       kick on ph0 and ph4).
+     - The VBIC model's internal nodes start at 0 V under uic, and no .ic reaches them, because
+       ngspice lower-cases the .ic line while their names carry capitals (collCI).
+     - The power-up presets no HBT node and ramps both supplies from 0 V over 2 ns. The bias
+       and the kick go into the held state instead.
+   * - Every transient in which vbn rose freely through the tails' switch-on stopped with the
+       self-heating model's NaN: in the power-up at 148, 120 and 181 ns (typical, fast, slow),
+       and after a held operating point at 60, 140 or 147 ns, at steps from 100 ps down to
+       6.7 ps, with trap or gear, rshunt, gmin of 1 nS or itl4 of 100. Not fixed.
+     - The solver (see Bias start-up). The bias block and the ring alone do it.
+     - Open. The ring starts in a run with vbn held at the bias block's operating point by a
+       bench source, and the loop run starts from that run's end without the source.
+   * - With the bias nodes set to their operating point in the held state and vbn free, the run
+       stopped with the NaN 1.7 ns after the start.
+     - The tails then switch on at once against collector and emitter nodes that still hold
+       their unbiased voltages.
+     - vbn is held by the bench source while the ring starts (row above).
+   * - The held-bias run stopped with the NaN at 1.2 ns with a 5 ps step and at 3.2 ns with
+       6.7 ps, and ran its 12 ns at 4 ps.
+     - As above; the point moves with the step.
+     - 4 ps steps, and a run that stops with a time step too small is repeated at 0.9 and then
+       0.8 of the step.
+   * - With the pfd held, the pump sank about 30 uA at the start of the loop run, and vctrl fell
+       170 mV in 20 ns.
+     - The pump's replica loop (two 5 pF nodes) had not settled in the 12 ns held run.
+     - The held state takes the bias block's and the pump's nodes from their joint operating
+       point with the pfd held and vcp at the lock voltage.
+   * - KLU refused the held state (it cannot create a new matrix element for an .ic).
+     - A node between kit resistors alone (the bias block's resistor strings, the ring's load
+       taps) has no diagonal element under KLU.
+     - Those nodes take no .ic. The run finds them by flattening the netlist.
+   * - The filter lost 37 mV (2.7 pC) over a 150 ns power-up with the pump enabled and the pfd
+       held.
+     - Not examined.
+     - The held state sets every filter capacitor's node at the lock voltage.
+   * - A reference placed from the release time could not hold a preset error of a few hundred
+       picoseconds.
+     - The first fdiv edge after hold comes at the first FDMP edge, anywhere within an FDMP
+       period (about 1 ns).
+     - An fdiv edge starts a gated digital oscillator that places the reference.
+   * - With the reference started by the first fdiv edge after hold, the preset error came out
+       16 ps at typical instead of 400 ps.
+     - The first cycle after hold ran 23.23, 24.25 and 23.25 ring periods (typical, slow, fast)
+       instead of 24.5, as the prescaler restarts.
+     - The second fdiv edge starts the reference, and the restart cycle is not counted.

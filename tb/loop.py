@@ -15,6 +15,7 @@ BIAS_DECK = Path(__file__).resolve().parent / "bias_op.sp"
 
 # settling run
 SETTLE_PHASE_ERROR_S = 1.5e-9
+SETTLE_STOP_S = 3.5e-6
 
 # pump code: Icp = 100 + 50 code uA, chosen as the sequencer will, to hold Icp |Kvco| at the design point
 ICP_KVCO = 150e-6 * 0.45e9
@@ -127,11 +128,10 @@ def main():
         say("power_mw", result["power_mw"], TEN_CYCLE_RUN)
         say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
 
-    # settling run from a preset phase error at the fitted ring's lock point, because a start at
-    # vpreset leaves a slow tail that still reads 11 to 19 ppm over a microsecond ending at 2.5 us
-    vctrl_start = settle.lock_vctrl(K_SPREAD_OFF, f0 * 1e9, vpreset, kvco * 1e9)
+    # settling run from the preset band and vpreset, 1.5 ns off in phase; from there the loop pulls in
+    # by about 2.7 us at typical, so the last microsecond ends at 3.5 us
     outcome = settle.settle(header, netlist, folder / "settle", f0 * 1e9, vpreset, kvco * 1e9, td,
-                            K_SPREAD_OFF, vctrl_start, SETTLE_PHASE_ERROR_S, code=code)
+                            K_SPREAD_OFF, vpreset, SETTLE_PHASE_ERROR_S, stop=SETTLE_STOP_S, code=code)
     cpu["settling"] = outcome["cpu_seconds"]
     say("lock_ppm", outcome["lock_ppm"], SETTLE_RUN + ", magnitude of phase_slope_ppm")
     say("phase_slope_ppm", outcome["phase_slope_ppm"], SETTLE_RUN + ", positive when fdiv falls behind")

@@ -20,6 +20,8 @@ REF_HZ = 120e6
 REF_PERIOD = 1 / REF_HZ
 K_SPREAD_OFF = cosim.K_SPREAD_OFF
 S_HOLD = 4
+# the modulator's first S from its reset state at K_SPREAD_OFF, which sets the cycle after the restart
+S_FIRST = 4
 CYCLES = 10
 PUMP_CODE = 1
 
@@ -201,8 +203,9 @@ def start(header, netlist, folder, band, vctrl_lock, code):
 def loop(header, netlist, folder, band, code, t_release):
     """The ten cycles from the held state; returns the waveform, the CPU seconds and the step used."""
     ring_period = 1 / (REF_HZ * (24.5 + 0.375 * K_SPREAD_OFF / 2**24))
-    first_ratio = ratio(S_HOLD)
-    t_stop = t_release + FIRST_EDGE_S + first_ratio * ring_period + CYCLES * REF_PERIOD + TAIL_S
+    first_ratio = ratio(S_FIRST)
+    restart = ratio(S_HOLD) + 1
+    t_stop = t_release + FIRST_EDGE_S + (restart + first_ratio) * ring_period + CYCLES * REF_PERIOD + TAIL_S
     params = {"band_code": band, "code": code, "t_release": t_release, "ref_hz": REF_HZ,
               "first_ratio": first_ratio, "ring_period": ring_period, "preset_error": PRESET_ERROR_S,
               "t_stop": t_stop}
@@ -243,7 +246,7 @@ def analyse(wave, vdd, vdd_logic):
     power = measure.average_power_mw(
         t[span], [(vdd, -wave["i(vsup)"][span]), (vdd_logic, -wave["i(vlog)"][span])])
 
-    # multiplexer edge to fdiv edge, leaving out the first edge after hold
+    # multiplexer edge to fdiv edge, from the third fdiv edge after hold on
     mux = measure.differential_crossings(t, wave["v(xip.mux_p)"], wave["v(xip.mux_n)"], "rise")
     fdmp = measure.differential_crossings(t, wave["v(xip.fdmp_p)"], wave["v(xip.fdmp_n)"], "rise")
     latencies = [measure.retime_latency(edge, mux, fdmp) for edge in paired[np.isfinite(paired)]]

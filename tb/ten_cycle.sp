@@ -48,14 +48,16 @@ vholddiv hold_div_drive 0 pwl(0 {vdd_logic} {t_release} {vdd_logic} {t_release +
 rholddiv hold_div_drive hold_div 1k
 
 * reference
-* The first fdiv edge after the dividers leave hold starts a gated digital oscillator, so the
-* reference lands preset_error ahead of the next fdiv edge whatever the ring's phase at release.
+* The second fdiv edge after the dividers leave hold starts a gated digital oscillator, so the
+* reference lands preset_error ahead of the third whatever the ring's phase at release. The first
+* cycle after hold is not used, because the prescaler's restart makes it 23.2 to 24.3 ring periods.
 * The pfd leaves hold when the oscillator starts, half a reference period before its first edge.
 afdivsense [fdiv] [fdiv_sensed] ref_sense
 .model ref_sense adc_bridge in_low={vdd_logic / 2} in_high={vdd_logic / 2} rise_delay=1e-12 fall_delay=1e-12
 arefhigh ref_high ref_pullup
 .model ref_pullup d_pullup
-arefarm ref_high fdiv_sensed null null ref_armed ref_armed_n ref_flop
+arefcount ref_high fdiv_sensed null null ref_counted ref_counted_n ref_flop
+arefarm ref_counted fdiv_sensed null null ref_armed ref_armed_n ref_flop
 .model ref_flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12
 arefstart ref_armed ref_start ref_wait
 .model ref_wait d_buffer rise_delay={first_ratio * ring_period - preset_error - ref_period / 2 - 29e-12}
