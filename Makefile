@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 
-.PHONY: all venv rtl test loop div ten-cycle tuning signoff clean
+.PHONY: all venv rtl test loop div bias-startup tuning signoff clean
 
 all: rtl
 
@@ -26,9 +26,8 @@ loop: rtl
 div: rtl
 	signoff sim $(CONFIG) div --corner tt
 
-# every analog block as transistors, started in lock; see signoff/pending for its state
-ten-cycle: rtl
-	signoff sim $(CONFIG) ten_cycle --corner tt
+bias-startup:
+	signoff sim $(CONFIG) bias_startup --corner tt
 
 tuning: venv
 	$(PYTHON) tb/tuning.py
