@@ -311,13 +311,14 @@ Settling run
      - The 3% frequency step from vpreset to the lock point leaves a slow tail from the filter's
        zero, and a slope taken on that tail is large while its phase error is small. The slope
        fell to the loop's own spread (about 3 ppm rms) only in windows ending after about 3 us.
-     - The run starts at the lock point of the fitted ring with a 1.5 ns phase error. It is then
-       inside the band by 0.86 us at typical and reads 1.1 ppm at 2.5 us.
+     - The run still starts at vpreset, 1.5 ns off in phase, and stops at 3.5 us. A 4 us run at
+       typical read 0.5 ppm over the microsecond ending at 3.5 us.
    * - The settling run took 950 to 980 CPU s for 5 us.
      - The PFD and pump edges set the time step (about 175 time points a reference cycle), so the
        step limit was not what it cost, and the run was twice as long as the figure needs.
-     - The run stops at 2.5 us with reltol 2e-3 and a 2 ns step limit, 253 CPU s at typical. Its
-       phase errors stay within 5.3 ps of a run at reltol 1e-4 with a 0.25 ns step limit.
+     - reltol 2e-3 and a 2 ns step limit (253 CPU s for 2.5 us at typical), and a run no longer
+       than the lock figure needs. Its phase errors stay within 5.3 ps of a run at reltol 1e-4
+       with a 0.25 ns step limit.
 
 Ten-cycle loop run
 ------------------
