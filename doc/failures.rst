@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first loop was built, with its cause and fix. Runs are schematic runs
+Each failure met while the loop was built, with its cause and fix. Runs are schematic runs
 at the typical corner unless a corner is named.
 
 Ring and output buffer
@@ -165,22 +165,23 @@ Loop
      - Fix
    * - The operating point of the whole chip does not converge (direct Newton, gmin and source
        stepping all fail, with rshunt, with a nodeset of every node and with more gmin steps).
-       Not fixed.
      - The loop filter has no DC path with the pump idle, the TSPC nodes float with the clock
        high, and the CML latches sit metastable with the prescaler attached. Each group of
        blocks converges alone.
-     - Open, so the ten-cycle run does not start and count, sign and power are not measured.
+     - Open for the operating point. The ten-cycle run now starts without one, from a held
+       state (see Ten-cycle loop run).
    * - A transient with uic from the group operating points fails at its first time point,
-       blaming an HBT of the bias. Not fixed.
+       blaming an HBT of the bias.
      - The self-heating VBIC model's internal nodes start at 0 V under uic, which no .ic can
        reach, and the temperature goes to NaN.
-     - Open. Holding every node through the operating point works block by block but costs
-       about 1 s an iteration on the whole chip.
+     - The power-up presets no HBT node, and the ten-cycle run starts from a held state (see
+       Ten-cycle loop run).
    * - The settling run's figure reads 13 to 25 ppm low while its fdiv edges hold lock to 2 to
-       4 ppm. Not fixed.
+       4 ppm.
      - The behavioural oscillator integrates the ring frequency over the ratio in use, and the
        integration is off by that much across ratio steps.
-     - Open. lock_tt stays unmet until the oscillator model is mended.
+     - The cause given here was wrong (see Settling run). lock_ppm is now the slope of the PFD
+       phase error.
    * - With the pump at 150 uA the settling run rang and read -17 ppm after 3 us.
      - The ring's gain is twice the design point, so the loop ran near 4 MHz.
      - The bench chooses the pump code from the measured gain, as the sequencer will (code 00),
