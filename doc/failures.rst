@@ -378,3 +378,10 @@ Ten-cycle loop run
      - The first cycle after hold ran 23.23, 24.25 and 23.25 ring periods (typical, slow, fast)
        instead of 24.5, as the prescaler restarts.
      - The second fdiv edge starts the reference, and the restart cycle is not counted.
+   * - At slow and 125 C the ten-cycle run counted 6 wrong cycles of 10: the first three
+       counted cycles came out 3, 2 and 1 ring periods long (28.26 for 25.25, 26.51 for 24.5,
+       25.89 for 24.875), and three later ones short by one step of S (0.37 to 0.39). The
+       phase error rose to 2.3 ns and came back to 10 ps by the tenth cycle. Not fixed.
+     - Not examined here. Whole-period errors are those of the prescaler's retiming window at
+       slow (design review F2), and the short cycles point at the swallow count's load.
+     - Open, with the prescaler and the counters.
