@@ -22,35 +22,35 @@ bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) 
 
 ## Results
 
-Figures at the typical corner (tt, 2.5 V and 1.2 V, 27 C) from schematic runs, each naming the run
-that made it. The loop bench prints every one of them; `make loop` runs it.
+Figures from schematic runs, each naming the run that made it. The loop bench prints every loop
+figure; `make loop` runs it at typical. "CI run" is one whole `.ci/run` on a clean clone of this
+revision (RUNDATE), which ran every bench at tt, slow and fast.
 
-| Row or figure | Limit | Value | Run | Source | State |
-|---|---|---|---|---|---|
-| div_count: wrong or missing cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | div bench, tt | schematic | met at tt; slow and fast time out |
-| cycle ratios of that sequence (ring periods) | 23 + 0.375 S | 25.966, 23.377, 25.997, 25.997, 23.385, 23.370, 24.500, 25.994, 23.379, 24.500 | div bench, tt | schematic | |
-| narrowest multiplexer output pulse | | 112.7 ps | div bench, tt | schematic | |
-| lock_tt: mean output frequency error over the last microsecond | 10 ppm | 14.1 ppm (13 to 25 in three earlier runs) | loop bench, settling run, tt | behavioural ring and dividers; pfd, cp, loop_filter and bias as transistors | unmet |
-| count_tt, sign_tt, power | 0, +1, 120 mW | not measured | loop bench, ten-cycle run | all transistors | the run does not start |
-| ring band and vctrl for 2.970 GHz | 0.7 to 1.7 V | band 7, 1.282 V | loop bench, ring runs, tt | schematic | |
-| ring gain at the preset band and vpreset | -0.45 GHz/V design point | -0.99 GHz/V | loop bench, ring runs, tt | schematic | twice the design point |
-| vpreset | | 1.1905 V | loop bench, bias operating point, tt | schematic | |
-| divider latency, multiplexer edge to fdiv | | 443 ps | loop bench, ring and dividers as transistors, tt | schematic | |
-| pump code chosen from the gain | | 00 (100 uA) | loop bench, tt | | |
+RESULTS_TABLE
 
 The div bench counts the ten cycles that follow the restart cycle. The cycle that starts at hold
 release carries the prescaler's own start-up, so it runs at S = 4 and is not counted, and each
 counted cycle is measured against the ring period inside it, because self-heating still moves the
-ring for some nanoseconds after release. The slow and fast corners of these rows are run by every
-sign-off and are not closed yet. The
-tuning curves at typical are in `doc/plots/tuning_tt.png` (made by `make tuning` from ring runs,
-schematic) and the settling run's frequency and phase error in `doc/plots/lock_tt.png` (made by
-`make loop`, behavioural ring and dividers with transistor pfd, cp, loop_filter and bias). The
-block currents measured one block at a time add up to about 72 mW at typical (a sum of separate
-schematic runs, not the power row's figure).
+ring for some nanoseconds after release. The ten-cycle run leaves the restart cycle out the same
+way and places the reference from the second fdiv edge.
+
+The ten-cycle run starts from a held state, because no operating point of the whole chip converges
+and every transient in which vbn rises freely through the tails' switch-on stops on a NaN in the
+HBT self-heating model (the solver, see `doc/failures.rst`). A 2 ns power-up with `uic` sets the
+logic, the held operating point of the bias block and pump places vctrl and the pump's replica loop,
+the ring then starts for 12 ns with vbn held by a bench source, and the loop run starts from the
+last point of that run without the source. The run steps at 4 ps and is repeated at a smaller step
+where it stops on a time step too small. The ring on the whole chip runs 0.3 to 2% below the ring
+bench's frequency at the lock vctrl, so the phase error also grows from that offset in the first
+cycles. Both that drift and the preset error lag, so correction_sign does not tell the two apart,
+and a run with the opposite preset error has not been made.
+
+The tuning curves at typical are in `doc/plots/tuning_tt.png` (`make tuning`, ring runs with their
+loads, schematic) and the settling run's phase error and control voltage in `doc/plots/lock_tt.png`
+(from the CI run's settling run at typical).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
-`signoff/pending` with their reasons; CI prints that file after the sign-off run.
+`signoff/pending` with their reasons. CI prints that file after the sign-off runs.
 
 ## Set-up
 
