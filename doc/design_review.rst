@@ -160,7 +160,11 @@ run time, F6 to the form of the benches and F7 to start-up.
        The whole chip has no operating point that ngspice finds, and a ``uic`` start from
        stitched group operating points gives NaN in the self-heating HBT model.
      - breaks count, sign, power
-     - STATUS_F1
+     - The ten-cycle run starts from a held state: a 2 ns power-up with ``uic`` that presets
+       no HBT node, the bias block's and pump's operating point with the filter capacitors'
+       internal nodes at the lock voltage, 12 ns with vbn held while the ring starts, then the
+       loop run from that state. The NaN itself is the solver's (F7), so the run steps at 4 ps
+       and repeats a run that stops at a smaller step.
      - loop bench, ten-cycle run (count_tt, sign_tt, power at typical; count and sign at every
        corner)
    * - F2
@@ -178,7 +182,12 @@ run time, F6 to the form of the benches and F7 to start-up.
        eight such runs one after another, and the div bench at fast passed its 30 minutes. A
        2-core machine could not finish CI inside its 120 minutes.
      - breaks CI time
-     - STATUS_F3
+     - m on parallel npn13G2 and rppd units (the ring's switching pairs stay split), KLU,
+       balanced operating points with a charge kick, a band search from two runs and the
+       binary bank's law, ring runs two at a time, the div sequence stopped after its last
+       counted edge, the settling run at reltol 2e-3 with a 2 ns step limit. The div bench
+       and the loop bench are still over their per-run budgets (see the README's benchmark
+       table).
      - every bench prints cpu_s; the README's benchmark table
    * - F4
      - lock_ppm compared the ring's mean frequency over a fixed microsecond with 24.75 x 120 MHz,
@@ -200,14 +209,23 @@ run time, F6 to the form of the benches and F7 to start-up.
    * - F6
      - The benches were Python strings that wrote decks.
      - style
-     - STATUS_F6
+     - Every bench is a plain ngspice deck in ``tb/`` with its parameters as ``.param`` lines at
+       its top. The bias start-up is a deck that signoff runs itself, and the command benches
+       (div, loop) run decks through ``tb/spice.py``, which sets those parameters and includes
+       the corner's header and netlist.
      - reading
    * - F7
      - A whole-chip power-up found the bias block's vbn settling only at about 158 ns at typical,
        and the simulation failing at 148 to 153 ns with NaN in the window comparator's HBT.
      - erodes wake and start-up
-     - STATUS_F7
-     - STATUS_F7_RUN
+     - Kicks on the PTAT core, the V/R amplifier and the tail reference, each released by a
+       mirror of the current it starts: vbn is within 2% at 20, 40 and 30 ns (tt, slow, fast).
+       The NaN is the solver's. It names the last HBT of the netlist, not a faulty one, and the
+       bias block with the ring alone shows it at 28 ns with a 20 ps step limit. During
+       power-up, conducting HBTs of the bias and the window comparator see up to 2.5 V
+       collector-emitter against the model's 1.6 V, which is open.
+     - bias_startup bench at every corner (rows bias_startup and bias_hbt_vce, the
+       latter in ``signoff/pending``); the model's cold start is not built yet
 
 Review of the changed plan
 --------------------------
