@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from model import mash
+
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = 1 << 18
 CASE = re.compile(r"^case k=(\d+) cycles=(\d+) total=(\d+) histogram=([\d,]+)$")
@@ -65,18 +67,7 @@ def test_zero_k_holds_four(cases):
 
 def reference_sequence(k_values, acc=(0, 0, 0), carries=(0, 0, 0), s=4):
     """S after each fdiv edge, from the MASH 1-1-1 equations."""
-    acc1, acc2, acc3 = acc
-    c2_d, c3_d, c3_dd = carries
-    out = []
-    for k in k_values:
-        sum1 = acc1 + k
-        sum2 = acc2 + sum1 % 2**24
-        sum3 = acc3 + sum2 % 2**24
-        c1, c2, c3 = sum1 >> 24, sum2 >> 24, sum3 >> 24
-        out.append(4 + c1 + c2 - c2_d + c3 - 2 * c3_d + c3_dd)
-        acc1, acc2, acc3 = sum1 % 2**24, sum2 % 2**24, sum3 % 2**24
-        c2_d, c3_d, c3_dd = c2, c3, c3_d
-    return out
+    return mash.swallow_sequence(k_values, acc, carries)
 
 
 def test_reference_model_mean():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from model import mash, measure
 
 NS = 1e-9
 PS = 1e-12
@@ -232,17 +232,7 @@ K_SPREAD_OFF = 11184811
 
 def mash_phase(cycles, k=K_SPREAD_OFF):
     """PFD phase error of an ideal loop from the MASH 1-1-1 ratio sequence, in seconds."""
-    acc1 = acc2 = acc3 = 0
-    carry2 = carry3 = carry3_old = 0
-    swallow = []
-    for _ in range(cycles):
-        sum1 = acc1 + k
-        sum2 = acc2 + sum1 % 2**24
-        sum3 = acc3 + sum2 % 2**24
-        c1, c2, c3 = sum1 >> 24, sum2 >> 24, sum3 >> 24
-        swallow.append(4 + c1 + c2 - carry2 + c3 - 2 * carry3 + carry3_old)
-        acc1, acc2, acc3 = sum1 % 2**24, sum2 % 2**24, sum3 % 2**24
-        carry2, carry3, carry3_old = c2, c3, carry3
+    swallow = mash.swallow_sequence([k] * cycles)
     mean_ratio = 24.5 + 0.375 * k / 2**24
     ratios = 23 + 0.375 * np.array(swallow)
     return np.concatenate([[0.0], np.cumsum((ratios - mean_ratio) * REF_PERIOD / mean_ratio)])[:-1]
