@@ -54,12 +54,13 @@ Rows not met yet, and every part of the specification not built yet, are listed 
 
 ## Set-up
 
-The loop at typical (the settling run and the ten-cycle transistor run), printing its figures and
+The loop at typical (the ten-cycle transistor run and the settling run), printing its figures and
 writing `doc/plots/lock_tt.png`:
 
     make loop
 
-The tests (measurement code, the FDMP reference and the modulator's Icarus test):
+The tests (measurement code, the deck runner, the bias start-up deck's measures, the FDMP
+reference and the modulator's Icarus test):
 
     make test
 
@@ -78,8 +79,8 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `gimbalclock.spice` that the benches include |
 | rtl/ | the MASH 1-1-1 modulator and its d_cosim wrapper |
-| tb/ | the benches: `loop.py`, `div.py`, the ring measurement, the settling run and the tuning sweep |
-| model/ | measurement code, waveform reader, FDMP reference and plots |
+| tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, the ring measurement and the tuning sweep |
+| model/ | measurement code, waveform reader, FDMP and MASH references and plots |
 | signoff/ | the locked limits (an equal copy), the configuration and the pending list |
 | doc/ | the design review table, design failures and plots |
 | tests/ | pytest tests, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
