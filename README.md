@@ -24,9 +24,30 @@ bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) 
 
 Figures from schematic runs, each naming the run that made it. The loop bench prints every loop
 figure; `make loop` runs it at typical. "CI run" is one whole `.ci/run` on a clean clone of this
-revision (RUNDATE), which ran every bench at tt, slow and fast.
+revision on 20 December 2026, which ran every bench at tt, slow and fast. Corners: tt is
+2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff, 2.625 V, 1.26 V and -40 C.
 
-RESULTS_TABLE
+| Row or figure | Limit | tt | slow | fast | Run | Source | State |
+|---|---|---|---|---|---|---|---|
+| lock_tt, lock: slope of the PFD phase error over the last microsecond | 10 ppm | 0.39 ppm | 0.58 ppm | 2.86 ppm | loop bench, settling run (3.5 us from vpreset, 1.5 ns off in phase), CI run | behavioural ring and dividers, pfd, cp, loop_filter and bias as schematic transistors | met at every corner |
+| mean phase error over that microsecond | | 4.1 ps | 15.3 ps | 8.1 ps | same | same | |
+| settling time (16-cycle mean inside 20 ps of its final value) | | 1.54 us | 2.06 us | 1.33 us | same | same | |
+| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 6 | 0 | loop bench, ten-cycle run, CI run | all fourteen blocks as schematic transistors, mash111 in d_cosim | met at tt and fast, open at slow |
+| sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met at every corner |
+| power: both supplies, every analog block | 120 mW | 77.2 mW | 61.2 mW | 92.0 mW | same | same | met (row at tt) |
+| divider latency, multiplexer edge to fdiv | | 416 ps | 576 ps | 308 ps | same | same | |
+| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 6 | 0 | div bench, CI run | ring, prescaler and counters as schematic transistors | met at tt and fast, open at slow |
+| narrowest multiplexer output pulse | | 112.6 ps | 9.8 ps | 126.1 ps | same | same | a runt at slow |
+| bias_startup: vbn within 2% after a 2 ns supply ramp | 50 ns | 19.6 ns | 39.7 ns | 29.6 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors, tails on vbn as HBT units | met |
+| bias_hbt_vce: largest vce of a conducting HBT during power-up | 1.6 V | 2.35 V | 1.30 V | 2.49 V | same | same | open at tt and fast |
+| band and lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.285 V | 3, 1.219 V | 13, 1.155 V | loop bench, ring runs with their loads, CI run | schematic | |
+| ring gain at the preset band and vpreset | | -0.99 GHz/V | -0.62 GHz/V | -1.17 GHz/V | same | schematic | twice the -0.45 GHz/V design point at tt |
+| vpreset | | 1.191 V | 1.000 V | 1.317 V | loop bench, bias operating point, CI run | schematic | |
+| pump code chosen from the gain | | 00 | 00 | 00 | loop bench | | |
+
+The bias_startup and bias_hbt_vce rows are the project's own. The ring frequency figures come
+from runs at 50 time steps a ring cycle, which read about 0.17% above the small-step limit, so the
+lock vctrl reads about 5 mV high.
 
 The div bench counts the ten cycles that follow the restart cycle. The cycle that starts at hold
 release carries the prescaler's own start-up, so it runs at S = 4 and is not counted, and each
@@ -46,7 +67,7 @@ cycles. Both that drift and the preset error lag, so correction_sign does not te
 and a run with the opposite preset error has not been made.
 
 The tuning curves at typical are in `doc/plots/tuning_tt.png` (`make tuning`, ring runs with their
-loads, schematic) and the settling run's phase error and control voltage in `doc/plots/lock_tt.png`
+loads, schematic) and the settling run's ring frequency and phase error in `doc/plots/lock_tt.png`
 (from the CI run's settling run at typical).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
@@ -87,11 +108,25 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
 ## Benchmark
 
-CPU and wall time on this 8-core machine, one ngspice thread a run, with other work running beside.
+CPU seconds of one ngspice thread a run, from the CI run above on this 8-core machine, where all
+nine bench runs went side by side.
 
-| Run | CPU | Wall |
-|---|---|---|
-| div bench at typical (band search, then the sequence on transistors) | 1717 s | about 29 min |
-| loop bench at typical (bias, ring runs, latency, settling run of 5 us) | 1590 s | about 29 min |
-| settling run of 5 us alone | 950 to 980 s | about 16 min |
-| one whole `.ci/run` (tests and `signoff run`, benches at three corners side by side) | | 1994 s (33 min) |
+| Bench and run | tt | slow | fast |
+|---|---|---|---|
+| loop: bias operating point | 0.5 | 1.3 | 1.2 |
+| loop: ring search, frequency and gain at vpreset | 69 | 63 | 80 |
+| loop: ten-cycle run, bias and pump operating point | 2.1 | 2.5 | 1.9 |
+| loop: ten-cycle run, 2 ns power-up | 6.6 | 6.1 | 5.9 |
+| loop: ten-cycle run, held state and 12 ns ring start | 301 | 291 | 194 |
+| loop: ten-cycle run, ten cycles (about 104 ns at 4 ps) | 1458 | 1380 | 1765 |
+| loop: settling run, 3.5 us | 482 | 525 | 496 |
+| loop: whole bench | 2318 | 2268 | 2543 |
+| div: band search | 42 | 33 | 30 |
+| div: S sequence on transistors | 892 | 547 | 597 |
+| div: whole bench | 934 | 580 | 627 |
+| bias_startup deck (300 ns) | about 40 | about 40 | about 50 |
+
+The loop bench is over its budget of 20 CPU minutes a run and the div bench over its 11 minutes at
+tt, where a run that stopped on a time step too small was repeated at a smaller step. The whole
+CI run (tests and `signoff run`) took 2603 s of wall time and 158 CPU minutes, inside the
+180 CPU minutes that let a 2-core machine finish CI within its 120 minutes.
