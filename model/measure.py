@@ -245,3 +245,17 @@ def pair_edges(edges, references, window):
         if near.size:
             paired[index] = near[0]
     return paired
+
+
+def analysis_seconds(log_text):
+    """Sum of the 'Total analysis time' lines that ngspice's rusage prints in a run's log."""
+    values = []
+    for line in log_text.splitlines():
+        if line.strip().startswith("Total analysis time (seconds)"):
+            try:
+                values.append(float(line.split("=")[1]))
+            except (IndexError, ValueError):
+                raise ValueError(f"unreadable analysis time line: {line.strip()}") from None
+    if not values:
+        raise ValueError("no analysis time in the log")
+    return sum(values)

@@ -132,5 +132,6 @@ let vth_hi_v = v(vth_hi)[n]
 let bias_ma = i(vbias)[n] * 1e3
 let window_ma = i(vwin)[n] * 1e3
 print iptat_ua vpreset_v vth_lo_v vth_hi_v bias_ma window_ma
+rusage time
 .endc
 .end

@@ -386,3 +386,18 @@ def test_pair_edges_bad_input():
         measure.pair_edges([10.0 * NS], [10.0 * NS], 0.0)
     with pytest.raises(ValueError):
         measure.pair_edges([10.0 * NS], [], 4 * NS)
+
+
+def test_analysis_seconds_reads_and_adds_rusage_lines():
+    log = "Note: x\nTotal analysis time (seconds) = 37.5\nother\nTotal analysis time (seconds) = 2.5 \n"
+    assert measure.analysis_seconds(log) == pytest.approx(40.0)
+
+
+def test_analysis_seconds_without_a_line_fails():
+    with pytest.raises(ValueError, match="no analysis time"):
+        measure.analysis_seconds("Total elapsed time (seconds) = 3\n")
+
+
+def test_analysis_seconds_garbled_line_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        measure.analysis_seconds("Total analysis time (seconds) = lots\n")
