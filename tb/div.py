@@ -51,11 +51,6 @@ def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=
     return params
 
 
-def deck(header, netlist, band, vctrl, vdd_logic=None, stop=None):
-    """The div deck at the corner with its parameters set, for runs that take the chain's timing."""
-    return spice.deck_text(DECK, header, netlist, parameters(band, vctrl, stop or stop_ns(SEQUENCE)))
-
-
 def run(header, netlist, folder, name, band, vctrl, stop):
     """The div deck at the corner, repeated at a shorter step when it stalls; its parameters and the
     number of runs. The waveforms are in folder/div.dat."""

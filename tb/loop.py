@@ -4,9 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
-from model.waveform import read_wrdata  # noqa: E402
-from tb import div, ring, settle, spice  # noqa: E402
+from tb import ring, settle, spice, ten_cycle  # noqa: E402
 
 REF_HZ = 120e6
 REF_PERIOD = 1 / REF_HZ
@@ -20,10 +18,8 @@ SETTLE_STOP_S = 3.5e-6
 # pump code: Icp = 100 + 50 code uA, chosen as the sequencer will, to hold Icp |Kvco| at the design point
 ICP_KVCO = 150e-6 * 0.45e9
 
-SCHEMATIC = "schematic"
 RING_RUN = "ring runs with their loads, schematic"
 TEN_CYCLE_RUN = "ten-cycle run, all transistors, schematic"
-LATENCY_RUN = "latency run, ring, prescaler and counters as transistors, schematic"
 SETTLE_RUN = "settling run, behavioural ring and dividers, pfd cp loop_filter bias as transistors, schematic"
 
 
@@ -39,53 +35,6 @@ def preset_voltage(header, netlist, folder):
     """vpreset of the bias block at the corner, from an operating point."""
     text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder)
     return spice.measured(text, "vpreset_v"), cpu
-
-
-def divider_latency(header, netlist, folder, band, vctrl, vdd_logic):
-    """Ring, prescaler and counters as transistors: multiplexer edge to fdiv edge, and the CPU time.
-
-    Stands in for the ten-cycle run's latency while that run is not there.
-    """
-    stop_ns = div.HOLD_NS + 2.2 * 26 / div.TARGET_GHZ
-    before = spice.children_cpu()
-    div.run(header, netlist, folder, "latency", band, vctrl, stop_ns)
-    cpu = spice.children_cpu() - before
-    wave = read_wrdata(folder / "div.dat")
-    t = wave["time"]
-    fdiv = measure.crossings(t, wave["v(fdiv)"], vdd_logic / 2, "rise")
-    fdiv = fdiv[fdiv > div.HOLD_NS * 1e-9]
-    if fdiv.size < 2:
-        raise spice.SimulationError(f"{fdiv.size} fdiv edges after the dividers left hold, 2 needed")
-    mux = measure.differential_crossings(t, wave["v(mux_p)"], wave["v(mux_n)"], "rise")
-    fdmp = measure.differential_crossings(t, wave["v(fdmp_p)"], wave["v(fdmp_n)"], "rise")
-
-    # the second edge, because the first one holds the prescaler's start-up
-    return latency(fdiv[1], mux, fdmp), cpu
-
-
-def latency(edge, mux, fdmp):
-    """Time from the multiplexer edge that retimes the terminal count to the fdiv edge at edge."""
-    cause = fdmp[fdmp < edge]
-    if cause.size == 0:
-        raise spice.SimulationError("no FDMP edge before the first fdiv edge")
-    clock = mux[mux < cause[-1]]
-    if clock.size == 0:
-        raise spice.SimulationError("no multiplexer edge before the FDMP edge")
-    return float(edge - clock[-1])
-
-
-def ten_cycle_runner():
-    """tb/ten_cycle.py's run, or None while it has none."""
-    from tb import ten_cycle
-    return getattr(ten_cycle, "run", None)
-
-
-def run_cpu(result):
-    """CPU seconds of a run's result, by run where it gives them so."""
-    cpu = result.get("cpu", result.get("cpu_s"))
-    if cpu is None:
-        raise spice.SimulationError("the ten-cycle run gave no CPU time")
-    return cpu if isinstance(cpu, dict) else {"ten_cycle": cpu}
 
 
 def main():
@@ -114,19 +63,14 @@ def main():
     say("pump_code", code, "chosen from the measured gain")
 
     # ten transistor cycles started in lock
-    ten_cycle = ten_cycle_runner()
-    if ten_cycle is None:
-        td, cpu["latency"] = divider_latency(header, netlist, folder / "latency", band, vctrl_lock, vdd_logic)
-        say("divider_latency_ps", td * 1e12, LATENCY_RUN)
-    else:
-        result = ten_cycle(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code=code)
-        for name, seconds in run_cpu(result).items():
-            cpu[name if name.startswith("ten_cycle") else f"ten_cycle_{name}"] = seconds
-        td = result["latency_s"]
-        say("count_errors", result["count_errors"], TEN_CYCLE_RUN)
-        say("correction_sign", result["correction_sign"], TEN_CYCLE_RUN)
-        say("power_mw", result["power_mw"], TEN_CYCLE_RUN)
-        say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
+    result = ten_cycle.run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code=code)
+    for name, seconds in result["cpu_s"].items():
+        cpu[name] = seconds
+    td = result["latency_s"]
+    say("count_errors", result["count_errors"], TEN_CYCLE_RUN)
+    say("correction_sign", result["correction_sign"], TEN_CYCLE_RUN)
+    say("power_mw", result["power_mw"], TEN_CYCLE_RUN)
+    say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
 
     # settling run from the preset band and vpreset, 1.5 ns off in phase; from there the loop pulls in
     # by about 2.7 us at typical, so the last microsecond ends at 3.5 us
