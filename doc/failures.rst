@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the loop was built, with its cause and fix. Runs are schematic runs
-at the typical corner unless a corner is named.
+Each failure met while the loop was built, with its cause and fix. Figures come from the
+development runs of the named bench or deck on the schematic, at the typical corner unless a corner
+is named, and not from a CI run.
 
 Ring and output buffer
 ----------------------
