@@ -129,6 +129,6 @@ nine bench runs went side by side.
 The loop bench is over its budget of 20 CPU minutes a run and the div bench over its 11 minutes at
 tt, where a run that stopped on a time step too small was repeated at a smaller step. The whole
 CI run (tests and `signoff run`) took 2603 s (43 minutes) of wall time and 158 CPU minutes. A second CI run on
-a clean clone of the final code gave the same figures in 2847 s (47 minutes) and 167 CPU minutes, with the loop
+a clean clone (before the last removal of unused code from the loop and div benches) gave the same figures in 2847 s (47 minutes) and 167 CPU minutes, with the loop
 bench at 2473, 2293 and 2777 CPU s (tt, slow, fast). Both are inside the 180 CPU minutes that let a
 2-core machine finish CI within its 120 minutes, but with little room for the benches to come.
