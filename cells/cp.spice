@@ -39,16 +39,58 @@ xlse_n2 enh_p enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u p
 xlse_p1 enh_n enh_p vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlse_p2 enh_p enh_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* vbe over r
+xpc qc iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; iptat into the vbe diode
+xqc1 qc qb vss vss npn13G2 Nx=1
+xqc2 ictat qc qb vss npn13G2 Nx=1
+xrc qb vss vss rppd w=1u l=113u ; 26 uA at 27 C
+xcc qc vss cap_cmim w=10u l=10u ; 0.15 pF damps the loop, which rings slightly without it
+xpct ictat ictat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+
+* vbe current as a sink
+xpcs ctn ictat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xncd ctn ctn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xncs tlm ctn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* iptat squared over the vbe current
+* the ring's gain at the lock point falls 1.9 to 2.6 times from -40 to 125 C, so icp must rise 2.1
+* to 2.3 times to hold icp |kvco| within 0.8 to 1.25 there. the loop gives T^2.5, and icp is 30% of
+* it and 70% iptat, which rises 2.2 times
+* each device is four instances, because the kit draws hbt area mismatch once an instance
+xps tlb iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xtl2a tlb tlb tla vss npn13G2 Nx=1
+xtl2b tlb tlb tla vss npn13G2 Nx=1
+xtl2c tlb tlb tla vss npn13G2 Nx=1
+xtl2d tlb tlb tla vss npn13G2 Nx=1
+xtl1a tla tla vss vss npn13G2 Nx=1
+xtl1b tla tla vss vss npn13G2 Nx=1
+xtl1c tla tla vss vss npn13G2 Nx=1
+xtl1d tla tla vss vss npn13G2 Nx=1
+xtl3a vdd tlb tlm vss npn13G2 Nx=1
+xtl3b vdd tlb tlm vss npn13G2 Nx=1
+xtl3c vdd tlb tlm vss npn13G2 Nx=1
+xtl3d vdd tlb tlm vss npn13G2 Nx=1
+xtl4a isq tlm vss vss npn13G2 Nx=1
+xtl4b isq tlm vss vss npn13G2 Nx=1
+xtl4c isq tlm vss vss npn13G2 Nx=1
+xtl4d isq tlm vss vss npn13G2 Nx=1
+xpsq isq isq vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; same unit as xpin
+
 * code-scaled reference, a quarter of icp
-xpin iptat iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same unit as the bias block mirror
-xpr0 nref iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 25 uA, icp 100 uA
-xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; icp step of 50 uA
+* icp is 92, 110, 129 and 147 uA for codes 0 to 3 at tt and 27 C, steps of about 1.19 around the
+* 110 uA that puts the loop at 2 MHz with the ring gain at the typical lock point
+xpin iptat iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; same unit as the bias block mirror
+xpr0 nref iptat vdd vdd sg13_hv_pmos w=12.84u l=2u as=4.37p ad=4.37p ps=26.36u pd=26.36u
+xpr0s nref isq vdd vdd sg13_hv_pmos w=5.5u l=2u as=1.87p ad=1.87p ps=11.68u pd=11.68u
+xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=2.36u l=2u as=0.8p ad=0.8p ps=5.4u pd=5.4u
+xpr1s pc0 isq vdd vdd sg13_hv_pmos w=1.01u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xsw0 nref c0h_n pc0 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; icp step of 100 uA
+xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=5.08u l=2u as=1.73p ad=1.73p ps=10.84u pd=10.84u
+xpr2s pc1 isq vdd vdd sg13_hv_pmos w=2.18u l=2u as=0.74p ad=0.74p ps=4.04u pd=4.04u
 xsw1 nref c1h_n pc1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos cascode bias
-xpcn vcn iptat vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpcn vcn iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xncn vcn vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xncp vcpb vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcp vcpb vcpb vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
@@ -64,29 +106,29 @@ xnx nsx nref vss vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.6
 xnxs pref vdd_logic nsx vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpr psr pref vdd vdd sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u
 xprc pref vcpb psr vdd sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.68u pd=160.68u
-xpo pso pref vdd vdd sg13_hv_pmos w=80u l=1u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; icp into vcp
-xpoc vo vcpb pso vdd sg13_hv_pmos w=80u l=0.5u m=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xpo pso pref vdd vdd sg13_hv_pmos w=320u l=1u ng=4 as=108.8p ad=108.8p ps=642.72u pd=642.72u ; icp into vcp
+xpoc vo vcpb pso vdd sg13_hv_pmos w=320u l=0.5u ng=4 as=108.8p ad=108.8p ps=642.72u pd=642.72u
 
 * two nmos sinks of icp
 * the dn sink cancels the source while dn is low, and the up sink adds a second icp while up
 * is high, so up sinks icp, dn sources icp and both together net zero
-xna nsa nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u ; 4x the reference, 0.45 % up to match the source
+xna nsa nref vss vss sg13_hv_nmos w=160.72u l=1u ng=4 as=54.64p ad=54.64p ps=324.16u pd=324.16u ; 4x the reference, 0.45 % up to match the source
 xsao vo dnn nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; wide, so a 1.2 V gate leaves 0.3 V on the mirror
 xsad vrep dnp nsa vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xnb nsb nref vss vss sg13_hv_nmos w=40.18u l=1u m=4 as=13.66p ad=13.66p ps=81.04u pd=81.04u
+xnb nsb nref vss vss sg13_hv_nmos w=160.72u l=1u ng=4 as=54.64p ad=54.64p ps=324.16u pd=324.16u
 xsbo vo upp nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xsbd vrep upn nsb vss sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * dummy drains follow vcp
 * the dummy and output switches then split the current alike during each handover, so up and
 * dn carry the same edge charge
-xbt bt vcn vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 50 uA tail
+xbt bt vcn vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 50 uA tail
 xba ba vrep bt vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; weak inversion keeps the tail alive at 0.7 V
 xbb bb vcp bt vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xbpa ba ba vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbpb bb ba vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbcc bb vdd cap_cmim w=58u l=58u ; 5 pF dominant pole
-xbo vrep bb vdd vdd sg13_hv_pmos w=40u l=0.45u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; sources up to two sinks
+xbo vrep bb vdd vdd sg13_hv_pmos w=80u l=0.45u ng=2 as=27.2p ad=27.2p ps=161.36u pd=161.36u ; sources up to two sinks
 xbl vrep vcn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 uA floor
 xbc vrep vss cap_cmim w=58u l=58u ; 5 pF holds vrep through a handover
 

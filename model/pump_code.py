@@ -5,11 +5,12 @@ N_SEARCH = 24.5
 GAIN_STEP_V = 0.25
 GAIN_PERIODS = 1024
 
-# nominal pump current of each code at 27 C
-CODE_CURRENTS_A = (100e-6, 150e-6, 200e-6, 250e-6)
+# pump current of each code at tt and 27 C, from tb/pump_current.sp
+CODE_CURRENTS_A = (92.0e-6, 109.7e-6, 129.0e-6, 146.6e-6)
 
-# Icp |Kvco| that puts the crossover at 2 MHz with R1 = 4.85 kOhm and b = 20
-ICP_KVCO = 150e-6 * 0.45e9
+# Icp |Kvco| (A Hz/V) for a 2 MHz crossover at N = 24.75 with the whole filter impedance (R1 = 4.85 kOhm,
+# C1 = 73 pF, C2 = 3.9 pF, and R3 = 4 kOhm to C3 = 1 pF with 0.2 pF of ring gate load)
+ICP_KVCO = 7.0e4
 
 
 def pick(kvco_hz_per_v):

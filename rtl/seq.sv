@@ -10,9 +10,9 @@ module seq #(
     parameter int GAIN_PERIODS = 1024,
     parameter int BAND_TARGET = 258,
     parameter int BAND_TOLERANCE = 13,
-    parameter int GAIN_THRESHOLD_LOW = 126,
-    parameter int GAIN_THRESHOLD_MID = 145,
-    parameter int GAIN_THRESHOLD_HIGH = 172
+    parameter int GAIN_THRESHOLD_LOW = 89,
+    parameter int GAIN_THRESHOLD_MID = 103,
+    parameter int GAIN_THRESHOLD_HIGH = 122
 ) (
     input  logic             refclk,
     input  logic             rst_n,

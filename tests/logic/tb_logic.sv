@@ -1,9 +1,9 @@
 `timescale 1ps/1fs
 
 module tb_logic #(
-    parameter int GAIN_THRESHOLD_LOW = 126,
-    parameter int GAIN_THRESHOLD_MID = 145,
-    parameter int GAIN_THRESHOLD_HIGH = 172
+    parameter int GAIN_THRESHOLD_LOW = 89,
+    parameter int GAIN_THRESHOLD_MID = 103,
+    parameter int GAIN_THRESHOLD_HIGH = 122
 ) (
     input  logic        refclk,
     input  logic        rst_n,
