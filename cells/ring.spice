@@ -36,9 +36,27 @@ xml_band3b band3_hv band3_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0
 xml_band3c band3_hvb band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xml_band3d band3_hv band3_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* bank gate drivers
+* the level shifters' weak pull-ups took tens of ns to charge the bank's switch gates
+xmd0p band0_sw band0_hvb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; scaled with the bit's switch width
+xmd0n band0_sw band0_hvb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd1p band1_sw band1_hvb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd1n band1_sw band1_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd2p band2_sw band2_hvb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd2n band2_sw band2_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd3p band3_sw band3_hvb vdd vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmd3n band3_sw band3_hvb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * tail enable
 xmen_pass vbn en_hv vbn_on vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries base current only
 xmen_off vbn_on en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tails off
+
+* tuning gate follower
+* the pmos loads take vctrl about 0.45 v lower, so they stay in strong inversion up to 1.7 v at every corner
+xmtc vdd vdd tfd vss sg13_hv_nmos w=20u l=0.45u ng=4 as=4.2p ad=3.6p ps=24.4u pd=21.6u ; cascode holds the lv follower's vds near 1.3 v
+xmtf tfd vctrl vtune vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=9.52u pd=17.44u ; thin oxide for its 0.4 v threshold
+xrtf vtune tfs vss rppd w=1u l=37u ; 10 kohm, 30 to 110 ua, so the gates settle in about 1.5 ns
+xmten tfs en_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stage 0
 xq0m0p ph4 ph7 tm0 vss npn13G2 Nx=1 ; split in 2 for area matching
@@ -49,10 +67,10 @@ xq0lp ph4 ph0 tl0 vss npn13G2 Nx=1 ; latch pair sets the delay
 xq0ln ph0 ph4 tl0 vss npn13G2 Nx=1
 xrhph0 vdd lhph0 vss rhigh w=20u l=0.96u m=2 ; 37 ohm, 8% of the load, cancels the rppd tc
 xrpph0 lhph0 ph0 vss rppd w=4u l=6.35u ; 430 ohm, 470 ohm with the rhigh section, 0.3 to 0.45 v swing
-xmpph0 ph0 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; tuning load at minimum length, its gate capacitance at 0.8u reversed the gain
+xmpph0 ph0 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; tuning load at minimum length, its gate capacitance at 0.8u reversed the gain
 xrhph4 vdd lhph4 vss rhigh w=20u l=0.96u m=2
 xrpph4 lhph4 ph4 vss rppd w=4u l=6.35u
-xmpph4 ph4 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph4 ph4 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xq0tm tm0 vbn_on e0tm vss npn13G2 Nx=1 m=4 ; 4 units, 0.8 ma
 xr0tm e0tm vss vss rppd w=1u l=4u m=4
 xq0tl tl0 vbn_on e0tl vss npn13G2 Nx=1 m=2 ; 2 units, 0.4 ma
@@ -67,10 +85,10 @@ xq1lp ph5 ph1 tl1 vss npn13G2 Nx=1
 xq1ln ph1 ph5 tl1 vss npn13G2 Nx=1
 xrhph1 vdd lhph1 vss rhigh w=20u l=0.96u m=2
 xrpph1 lhph1 ph1 vss rppd w=4u l=6.35u
-xmpph1 ph1 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph1 ph1 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrhph5 vdd lhph5 vss rhigh w=20u l=0.96u m=2
 xrpph5 lhph5 ph5 vss rppd w=4u l=6.35u
-xmpph5 ph5 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph5 ph5 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xq1tm tm1 vbn_on e1tm vss npn13G2 Nx=1 m=4
 xr1tm e1tm vss vss rppd w=1u l=4u m=4
 xq1tl tl1 vbn_on e1tl vss npn13G2 Nx=1 m=2
@@ -85,10 +103,10 @@ xq2lp ph6 ph2 tl2 vss npn13G2 Nx=1
 xq2ln ph2 ph6 tl2 vss npn13G2 Nx=1
 xrhph2 vdd lhph2 vss rhigh w=20u l=0.96u m=2
 xrpph2 lhph2 ph2 vss rppd w=4u l=6.35u
-xmpph2 ph2 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph2 ph2 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrhph6 vdd lhph6 vss rhigh w=20u l=0.96u m=2
 xrpph6 lhph6 ph6 vss rppd w=4u l=6.35u
-xmpph6 ph6 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph6 ph6 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xq2tm tm2 vbn_on e2tm vss npn13G2 Nx=1 m=4
 xr2tm e2tm vss vss rppd w=1u l=4u m=4
 xq2tl tl2 vbn_on e2tl vss npn13G2 Nx=1 m=2
@@ -103,10 +121,10 @@ xq3lp ph7 ph3 tl3 vss npn13G2 Nx=1
 xq3ln ph3 ph7 tl3 vss npn13G2 Nx=1
 xrhph3 vdd lhph3 vss rhigh w=20u l=0.96u m=2
 xrpph3 lhph3 ph3 vss rppd w=4u l=6.35u
-xmpph3 ph3 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph3 ph3 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrhph7 vdd lhph7 vss rhigh w=20u l=0.96u m=2
 xrpph7 lhph7 ph7 vss rppd w=4u l=6.35u
-xmpph7 ph7 vctrl vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpph7 ph7 vtune vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xq3tm tm3 vbn_on e3tm vss npn13G2 Nx=1 m=4
 xr3tm e3tm vss vss rppd w=1u l=4u m=4
 xq3tl tl3 vbn_on e3tl vss npn13G2 Nx=1 m=2
@@ -165,101 +183,101 @@ xrdo3t edo3t vss vss rppd w=1u l=4u m=5
 
 * band bank
 xcb0ph0 ph0 bk0ph0 cap_cmim w=1.84u l=1.84u ; 1 x 5.4 ff
-xmb0ph0 bk0ph0 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 1.2u per unit cap, ron c about 8 ps
-xmu0ph0 bk0ph0 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xmb0ph0 bk0ph0 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 1.2u per unit cap, ron c about 8 ps
+xmu0ph0 bk0ph0 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
 xcb0ph1 ph1 bk0ph1 cap_cmim w=1.84u l=1.84u
-xmb0ph1 bk0ph1 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph1 bk0ph1 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph1 bk0ph1 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph1 bk0ph1 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph2 ph2 bk0ph2 cap_cmim w=1.84u l=1.84u
-xmb0ph2 bk0ph2 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph2 bk0ph2 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph2 bk0ph2 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph2 bk0ph2 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph3 ph3 bk0ph3 cap_cmim w=1.84u l=1.84u
-xmb0ph3 bk0ph3 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph3 bk0ph3 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph3 bk0ph3 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph3 bk0ph3 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph4 ph4 bk0ph4 cap_cmim w=1.84u l=1.84u
-xmb0ph4 bk0ph4 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph4 bk0ph4 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph4 bk0ph4 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph4 bk0ph4 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph5 ph5 bk0ph5 cap_cmim w=1.84u l=1.84u
-xmb0ph5 bk0ph5 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph5 bk0ph5 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph5 bk0ph5 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph5 bk0ph5 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph6 ph6 bk0ph6 cap_cmim w=1.84u l=1.84u
-xmb0ph6 bk0ph6 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph6 bk0ph6 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph6 bk0ph6 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph6 bk0ph6 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb0ph7 ph7 bk0ph7 cap_cmim w=1.84u l=1.84u
-xmb0ph7 bk0ph7 band0_hv vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmu0ph7 bk0ph7 band0_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb0ph7 bk0ph7 band0_sw vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmu0ph7 bk0ph7 band0_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph0 ph0 bk1ph0 cap_cmim w=2.602u l=2.602u ; 2 x 5.4 ff
-xmb1ph0 bk1ph0 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 1.2u per unit cap, ron c about 8 ps
-xmu1ph0 bk1ph0 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xmb1ph0 bk1ph0 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 1.2u per unit cap, ron c about 8 ps
+xmu1ph0 bk1ph0 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
 xcb1ph1 ph1 bk1ph1 cap_cmim w=2.602u l=2.602u
-xmb1ph1 bk1ph1 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph1 bk1ph1 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph1 bk1ph1 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph1 bk1ph1 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph2 ph2 bk1ph2 cap_cmim w=2.602u l=2.602u
-xmb1ph2 bk1ph2 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph2 bk1ph2 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph2 bk1ph2 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph2 bk1ph2 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph3 ph3 bk1ph3 cap_cmim w=2.602u l=2.602u
-xmb1ph3 bk1ph3 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph3 bk1ph3 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph3 bk1ph3 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph3 bk1ph3 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph4 ph4 bk1ph4 cap_cmim w=2.602u l=2.602u
-xmb1ph4 bk1ph4 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph4 bk1ph4 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph4 bk1ph4 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph4 bk1ph4 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph5 ph5 bk1ph5 cap_cmim w=2.602u l=2.602u
-xmb1ph5 bk1ph5 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph5 bk1ph5 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph5 bk1ph5 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph5 bk1ph5 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph6 ph6 bk1ph6 cap_cmim w=2.602u l=2.602u
-xmb1ph6 bk1ph6 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph6 bk1ph6 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph6 bk1ph6 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph6 bk1ph6 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb1ph7 ph7 bk1ph7 cap_cmim w=2.602u l=2.602u
-xmb1ph7 bk1ph7 band1_hv vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmu1ph7 bk1ph7 band1_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb1ph7 bk1ph7 band1_sw vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmu1ph7 bk1ph7 band1_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph0 ph0 bk2ph0 cap_cmim w=3.68u l=3.68u ; 4 x 5.4 ff
-xmb2ph0 bk2ph0 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 1.2u per unit cap, ron c about 8 ps
-xmu2ph0 bk2ph0 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xmb2ph0 bk2ph0 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 1.2u per unit cap, ron c about 8 ps
+xmu2ph0 bk2ph0 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
 xcb2ph1 ph1 bk2ph1 cap_cmim w=3.68u l=3.68u
-xmb2ph1 bk2ph1 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph1 bk2ph1 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph1 bk2ph1 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph1 bk2ph1 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph2 ph2 bk2ph2 cap_cmim w=3.68u l=3.68u
-xmb2ph2 bk2ph2 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph2 bk2ph2 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph2 bk2ph2 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph2 bk2ph2 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph3 ph3 bk2ph3 cap_cmim w=3.68u l=3.68u
-xmb2ph3 bk2ph3 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph3 bk2ph3 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph3 bk2ph3 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph3 bk2ph3 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph4 ph4 bk2ph4 cap_cmim w=3.68u l=3.68u
-xmb2ph4 bk2ph4 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph4 bk2ph4 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph4 bk2ph4 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph4 bk2ph4 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph5 ph5 bk2ph5 cap_cmim w=3.68u l=3.68u
-xmb2ph5 bk2ph5 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph5 bk2ph5 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph5 bk2ph5 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph5 bk2ph5 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph6 ph6 bk2ph6 cap_cmim w=3.68u l=3.68u
-xmb2ph6 bk2ph6 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph6 bk2ph6 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph6 bk2ph6 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph6 bk2ph6 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb2ph7 ph7 bk2ph7 cap_cmim w=3.68u l=3.68u
-xmb2ph7 bk2ph7 band2_hv vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xmu2ph7 bk2ph7 band2_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb2ph7 bk2ph7 band2_sw vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmu2ph7 bk2ph7 band2_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph0 ph0 bk3ph0 cap_cmim w=5.204u l=5.204u ; 8 x 5.4 ff
-xmb3ph0 bk3ph0 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u ; 1.2u per unit cap, ron c about 8 ps
-xmu3ph0 bk3ph0 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
+xmb3ph0 bk3ph0 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u ; 1.2u per unit cap, ron c about 8 ps
+xmu3ph0 bk3ph0 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the off plate high
 xcb3ph1 ph1 bk3ph1 cap_cmim w=5.204u l=5.204u
-xmb3ph1 bk3ph1 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph1 bk3ph1 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph1 bk3ph1 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph1 bk3ph1 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph2 ph2 bk3ph2 cap_cmim w=5.204u l=5.204u
-xmb3ph2 bk3ph2 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph2 bk3ph2 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph2 bk3ph2 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph2 bk3ph2 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph3 ph3 bk3ph3 cap_cmim w=5.204u l=5.204u
-xmb3ph3 bk3ph3 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph3 bk3ph3 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph3 bk3ph3 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph3 bk3ph3 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph4 ph4 bk3ph4 cap_cmim w=5.204u l=5.204u
-xmb3ph4 bk3ph4 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph4 bk3ph4 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph4 bk3ph4 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph4 bk3ph4 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph5 ph5 bk3ph5 cap_cmim w=5.204u l=5.204u
-xmb3ph5 bk3ph5 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph5 bk3ph5 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph5 bk3ph5 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph5 bk3ph5 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph6 ph6 bk3ph6 cap_cmim w=5.204u l=5.204u
-xmb3ph6 bk3ph6 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph6 bk3ph6 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph6 bk3ph6 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph6 bk3ph6 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcb3ph7 ph7 bk3ph7 cap_cmim w=5.204u l=5.204u
-xmb3ph7 bk3ph7 band3_hv vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xmu3ph7 bk3ph7 band3_hv vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmb3ph7 bk3ph7 band3_sw vss vss sg13_hv_nmos w=9.6u l=0.45u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xmu3ph7 bk3ph7 band3_sw vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wiring
 cwph0 ph0 vss 10f ; wire estimate

@@ -24,13 +24,13 @@ PARALLEL = 2
 FIRST_SETTLE_NS = 2.0
 WINDOW_NS = 2.7
 
-# a vctrl step moves the self-heating, which follows with about 5 ns, and a band step takes longer
-# still (slow level shifters and parked plates), so figures come from single-step runs
+# a vctrl step moves the self-heating, which follows with about 5 ns, so figures come from
+# single-step runs
 STEP_SETTLE_NS = 4.0
 
 # binary law from two bands either side of the middle of the bank
 LAW_BANDS = (4, 11)
-NOMINAL_GAIN = -1.0
+NOMINAL_GAIN = -0.7
 TOLERANCE_GHZ = 3e-4
 SEARCH_RUNS = 6
 

@@ -1,0 +1,223 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure as waves  # noqa: E402
+from model.waveform import read_wrdata  # noqa: E402
+from tb import spice  # noqa: E402
+
+DECK = Path(__file__).resolve().with_name("osc.sp")
+BANDS = 16
+GROUP = 4
+PARALLEL = 2
+STEPS_PER_CYCLE = 50
+WINDOW = (0.7, 1.2, 1.7)
+
+START_NS = 1.5
+SETTLE_NS = 1.5
+HOLD_NS = 3.0
+MEASURE_NS = 1.5
+
+# a short pilot run reads band 0 at the window's low end, the top frequency of the corner; the
+# other groups' tops follow from the binary law 1/f = a + b code fitted at typical, whose shape
+# moved up to 6% between corners, and a group that outruns its top is run again
+LAW_NS = (0.178, 0.0132)
+PILOT_GHZ = 9.0
+PILOT_STEPS_PER_CYCLE = 25
+PILOT_MARGIN = 1.03
+LAW_MARGIN = 1.08
+RETRIES = 1
+
+
+def group_levels(k):
+    """Control voltages of band k of a group, in the order the deck visits them."""
+    return list(WINDOW) if k % 2 == 0 else list(reversed(WINDOW))
+
+
+def schedule():
+    """Measuring window (start, stop) in ns of each point of each band of a group, in visiting order."""
+    band_ns = SETTLE_NS + 3 * HOLD_NS
+    windows = []
+    for k in range(GROUP):
+        begin = START_NS + k * band_ns + SETTLE_NS
+        ends = [begin + HOLD_NS * (p + 1) for p in range(3)]
+        windows.append([(end - MEASURE_NS, end) for end in ends])
+    return windows, START_NS + GROUP * band_ns
+
+
+def window_frequency(t, vp, vn, start, stop):
+    """Mean frequency (Hz) of the whole cycles of vp - vn that rise inside [start, stop]."""
+    if not stop > start:
+        raise ValueError("stop must be after start")
+    if t[0] > start + 1e-12 or t[-1] < stop - 1e-12:
+        raise ValueError(f"the waveform spans {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    edges = waves.differential_crossings(t, vp, vn, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings between {start:.4g} and {stop:.4g} s, 2 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def group_frequencies(path):
+    """Frequency (GHz) of each band of a group at 0.7, 1.2 and 1.7 V, window order."""
+    data = read_wrdata(path)
+    t = data["time"]
+    windows, stop_ns = schedule()
+    if t[-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise ValueError(f"{path}: the run stops at {t[-1] * 1e9:.3f} ns, before {stop_ns:.3f} ns")
+    result = []
+    for k, band_windows in enumerate(windows):
+        measured = {}
+        for level, (start, stop) in zip(group_levels(k), band_windows):
+            measured[level] = window_frequency(t, data["v(ph0)"], data["v(ph4)"], start * 1e-9, stop * 1e-9) / 1e9
+        result.append([measured[level] for level in WINDOW])
+    return result
+
+
+def gains(ghz, window=WINDOW):
+    """Gain (GHz/V) at the window's low end, middle and high end from the parabola through three
+    equally spaced points."""
+    low, mid, high = (float(value) for value in ghz)
+    v_low, v_mid, v_high = window
+    step = v_mid - v_low
+    if not step > 0 or abs((v_high - v_mid) - step) > 1e-9:
+        raise ValueError(f"window points {window} are not equally spaced and rising")
+    return ((-3 * low + 4 * mid - high) / (2 * step),
+            (high - low) / (2 * step),
+            (low - 4 * mid + 3 * high) / (2 * step))
+
+
+def overlap_pct(upper, lower):
+    """Overlap of two bands' ranges, as a share of the narrower range; each band is (f at the window's
+    low end, f at its high end), so the first value is the larger."""
+    ranges = []
+    for band in (upper, lower):
+        top, bottom = float(band[0]), float(band[1])
+        if not top > bottom:
+            raise ValueError(f"band range {band} does not fall with vctrl")
+        ranges.append((bottom, top))
+    (b1, t1), (b2, t2) = ranges
+    shared = min(t1, t2) - max(b1, b2)
+    return 100 * max(shared, 0.0) / min(t1 - b1, t2 - b2)
+
+
+def figures(curves):
+    """Band plan figures from the frequencies (GHz) of every band at the window's three points."""
+    if len(curves) != BANDS:
+        raise ValueError(f"{len(curves)} bands measured, {BANDS} expected")
+    curves = np.array(curves, dtype=float)
+    if curves.shape != (BANDS, 3) or not np.all(np.isfinite(curves)) or np.any(curves <= 0):
+        raise ValueError("band frequencies must be 16 rows of three positive numbers")
+    slopes = np.array([gains(row) for row in curves])
+    if np.any(slopes[:, 1] >= 0):
+        worst = int(np.argmax(slopes[:, 1]))
+        raise ValueError(f"band {worst} has a mid-window gain of {slopes[worst, 1]:+.3f} GHz/V, not negative")
+    ratios = np.concatenate([slopes[:, 0] / slopes[:, 1], slopes[:, 2] / slopes[:, 1]])
+    overlaps = [overlap_pct((curves[b, 0], curves[b, 2]), (curves[b + 1, 0], curves[b + 1, 2]))
+                for b in range(BANDS - 1)]
+    tuning = 100 * (curves[:, 0] - curves[:, 2]) / curves[:, 1]
+    return {
+        "f_lo_ghz": float(curves.min()),
+        "f_hi_ghz": float(curves.max()),
+        "overlap_pct": float(min(overlaps)),
+        "overlap_pair": int(np.argmin(overlaps)),
+        "gain_ratio_min": float(ratios.min()),
+        "gain_ratio_max": float(ratios.max()),
+        "tuning_min_pct": float(tuning.min()),
+        "tuning_band": int(np.argmin(tuning)),
+        "gains": slopes,
+    }
+
+
+def expected_top_ghz(first, band0_ghz):
+    """Highest frequency of bands first to first + 3, from the pilot's band 0."""
+    if not band0_ghz > 0:
+        raise ValueError(f"pilot frequency {band0_ghz!r} is not positive")
+    if first == 0:
+        return PILOT_MARGIN * band0_ghz
+    return LAW_MARGIN * band0_ghz * LAW_NS[0] / (LAW_NS[0] + LAW_NS[1] * first)
+
+
+def pilot(header, netlist, folder):
+    """Band 0 at the window's low end (GHz), from a short run at 25 steps a cycle of PILOT_GHZ, and its CPU."""
+    params = {"first": 0, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
+              "stop_ns": START_NS + SETTLE_NS + HOLD_NS,
+              "max_step_ps": 1e3 / (PILOT_STEPS_PER_CYCLE * PILOT_GHZ)}
+    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / "osc_pilot", "osc", params)
+    data = read_wrdata(Path(folder) / "osc_pilot" / "osc.dat")
+    start, stop = schedule()[0][0][0]
+    try:
+        ghz = window_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start * 1e-9, stop * 1e-9) / 1e9
+    except ValueError as failure:
+        raise spice.SimulationError(f"osc_pilot: {failure}") from None
+    if ghz > PILOT_GHZ:
+        raise spice.SimulationError(f"osc_pilot: band 0 runs at {ghz:.3f} GHz, above the pilot's {PILOT_GHZ} GHz")
+    return ghz, cpu
+
+
+def max_step_ps(top_ghz):
+    if not top_ghz > 0:
+        raise ValueError(f"frequency {top_ghz!r} is not positive")
+    return 1e3 / (STEPS_PER_CYCLE * top_ghz)
+
+
+def run_group(header, netlist, folder, first, band0_ghz):
+    """Frequencies of bands first to first + 3 and the CPU of every run made for them."""
+    top = expected_top_ghz(first, band0_ghz)
+    cpu = 0.0
+    for attempt in range(RETRIES + 1):
+        step = max_step_ps(top)
+        name = f"osc_b{first}" + (f"_r{attempt}" if attempt else "")
+        params = {"first": first, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
+                  "max_step_ps": step, "vlow": WINDOW[0], "vmid": WINDOW[1], "vhigh": WINDOW[2]}
+        _, used = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
+        cpu += used
+        try:
+            curves = group_frequencies(Path(folder) / name / "osc.dat")
+        except ValueError as failure:
+            raise spice.SimulationError(f"{name}: {failure}") from None
+        fastest = max(max(row) for row in curves)
+        if fastest <= top:
+            return curves, cpu
+        top = fastest * 1.02
+    raise spice.SimulationError(f"bands {first} to {first + GROUP - 1} reach {fastest:.3f} GHz, above "
+                                f"the {STEPS_PER_CYCLE} steps a cycle of the run's time step")
+
+
+def main():
+    try:
+        header, netlist, folder = spice.bench_environment()
+        band0_ghz, cpu = pilot(header, netlist, folder)
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            results = list(pool.map(lambda first: run_group(header, netlist, folder, first, band0_ghz),
+                                    range(0, BANDS, GROUP)))
+        curves = [row for group, _ in results for row in group]
+        cpu += sum(used for _, used in results)
+        result = figures(curves)
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"error: {failure}")
+        return 1
+
+    temp = os.environ.get("SIGNOFF_TEMP", "")
+    print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp} C")
+    print("# band   f 0.7 V  f 1.2 V  f 1.7 V (GHz)   gain 0.7 V  1.2 V  1.7 V (GHz/V)   tuning")
+    for band, (row, slope) in enumerate(zip(curves, result["gains"])):
+        tuning = 100 * (row[0] - row[2]) / row[1]
+        print(f"# {band:4d}  {row[0]:8.4f} {row[1]:8.4f} {row[2]:8.4f}      "
+              f"{slope[0]:7.3f} {slope[1]:7.3f} {slope[2]:7.3f}      {tuning:5.1f} %")
+    for name in ("f_lo_ghz", "f_hi_ghz", "overlap_pct", "gain_ratio_min", "gain_ratio_max", "tuning_min_pct"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"overlap_pair = {result['overlap_pair']}")
+    print(f"tuning_band = {result['tuning_band']}")
+    print(f"pilot_ghz = {band0_ghz:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+import numpy as np
+import pytest
+
+from tb import osc, spice
+
+
+def bank(intercept=0.178, slope=0.0132, gain_per_v=-0.16):
+    """Frequencies of 16 bands at 0.7, 1.2 and 1.7 V: a binary law and a fixed relative gain."""
+    rows = []
+    for band in range(osc.BANDS):
+        centre = 1 / (intercept + slope * band)
+        rows.append([centre * (1 + gain_per_v * (v - 1.2)) for v in osc.WINDOW])
+    return rows
+
+
+def tone(segments, step_s=2e-12):
+    """Differential sine whose frequency is held at each (stop_s, f_hz) in turn."""
+    stop = segments[-1][0]
+    t = np.arange(0.0, stop, step_s)
+    f = np.zeros_like(t)
+    begin = 0.0
+    for end, f_hz in segments:
+        f[(t >= begin) & (t < end)] = f_hz
+        begin = end
+    v = 0.2 * np.sin(2 * np.pi * np.cumsum(f) * step_s)
+    return t, 2.3 + v, 2.3 - v
+
+
+def test_gains_of_a_line_and_a_parabola():
+    assert osc.gains([3.5, 3.0, 2.5]) == pytest.approx((-1.0, -1.0, -1.0))
+    # f = 3 - (v - 1.2) - (v - 1.2)^2: slopes 0, -1, -2 at 0.7, 1.2, 1.7
+    f = [3 - (v - 1.2) - (v - 1.2) ** 2 for v in osc.WINDOW]
+    assert osc.gains(f) == pytest.approx((0.0, -1.0, -2.0))
+
+
+def test_gains_reject_uneven_points():
+    with pytest.raises(ValueError, match="equally spaced"):
+        osc.gains([3.5, 3.0, 2.5], window=(0.7, 1.0, 1.7))
+    with pytest.raises(ValueError):
+        osc.gains([3.5, 3.0])
+
+
+def test_overlap_of_nested_shifted_and_apart_bands():
+    assert osc.overlap_pct((3.2, 2.8), (3.0, 2.6)) == pytest.approx(50.0)
+    assert osc.overlap_pct((3.0, 2.6), (3.2, 2.8)) == pytest.approx(50.0)
+    # the narrower band sets the share
+    assert osc.overlap_pct((3.3, 2.7), (3.1, 2.9)) == pytest.approx(100.0)
+    assert osc.overlap_pct((3.2, 3.0), (2.9, 2.6)) == 0.0
+
+
+def test_overlap_rejects_a_rising_band():
+    with pytest.raises(ValueError, match="does not fall"):
+        osc.overlap_pct((2.8, 3.2), (3.0, 2.6))
+
+
+def test_figures_of_a_known_bank():
+    rows = bank()
+    result = osc.figures(rows)
+    assert result["f_hi_ghz"] == pytest.approx(rows[0][0])
+    assert result["f_lo_ghz"] == pytest.approx(rows[15][2])
+    assert result["gain_ratio_min"] == pytest.approx(1.0)
+    assert result["gain_ratio_max"] == pytest.approx(1.0)
+    assert result["tuning_min_pct"] == pytest.approx(16.0)
+    top = [(r[0], r[2]) for r in rows]
+    expected = min(osc.overlap_pct(top[b], top[b + 1]) for b in range(15))
+    assert result["overlap_pct"] == pytest.approx(expected)
+    assert 30 < expected < 90
+
+
+def test_figures_find_a_flat_top_and_a_steep_end_in_either_band():
+    rows = bank()
+    rows[3][2] = rows[3][1] - 0.02 * (rows[3][0] - rows[3][1])
+    rows[9][0] = rows[9][1] + 3.0 * (rows[9][1] - rows[9][2])
+    result = osc.figures(rows)
+    assert result["gain_ratio_min"] < 0.5
+    assert result["gain_ratio_max"] > 2.0
+    swapped = bank()
+    swapped[9][2] = swapped[9][1] - 0.02 * (swapped[9][0] - swapped[9][1])
+    swapped[3][0] = swapped[3][1] + 3.0 * (swapped[3][1] - swapped[3][2])
+    again = osc.figures(swapped)
+    assert again["gain_ratio_min"] == pytest.approx(result["gain_ratio_min"], rel=0.05)
+    assert again["gain_ratio_max"] == pytest.approx(result["gain_ratio_max"], rel=0.05)
+
+
+def test_figures_pick_the_least_overlap_wherever_it_is():
+    for pair in (2, 12):
+        rows = bank()
+        for band in range(pair + 1, osc.BANDS):
+            rows[band] = [f * 0.96 for f in rows[band]]
+        result = osc.figures(rows)
+        assert result["overlap_pair"] == pair
+
+
+def test_figures_reject_a_positive_gain_and_garbled_input():
+    rows = bank()
+    rows[5] = rows[5][::-1]
+    with pytest.raises(ValueError):
+        osc.figures(rows)
+    with pytest.raises(ValueError, match="15 bands"):
+        osc.figures(bank()[:15])
+    garbled = bank()
+    garbled[7][1] = float("nan")
+    with pytest.raises(ValueError):
+        osc.figures(garbled)
+
+
+def test_window_frequency_reads_each_hold():
+    t, vp, vn = tone([(3e-9, 2.5e9), (6e-9, 3.1e9)])
+    assert osc.window_frequency(t, vp, vn, 1.2e-9, 2.9e-9) == pytest.approx(2.5e9, rel=2e-3)
+    assert osc.window_frequency(t, vp, vn, 4.2e-9, 5.9e-9) == pytest.approx(3.1e9, rel=2e-3)
+    with pytest.raises(ValueError, match="spans"):
+        osc.window_frequency(t, vp, vn, 4.2e-9, 7e-9)
+    with pytest.raises(ValueError, match="crossings"):
+        osc.window_frequency(t, vp, vp, 1e-9, 2e-9)
+
+
+def test_schedule_and_visiting_order_follow_the_deck():
+    windows, stop_ns = osc.schedule()
+    assert stop_ns == pytest.approx(osc.START_NS + 4 * (osc.SETTLE_NS + 3 * osc.HOLD_NS))
+    assert windows[0][0] == pytest.approx((osc.START_NS + osc.SETTLE_NS + osc.HOLD_NS - osc.MEASURE_NS,
+                                           osc.START_NS + osc.SETTLE_NS + osc.HOLD_NS))
+    assert windows[3][2][1] == pytest.approx(stop_ns)
+    assert osc.group_levels(0) == [0.7, 1.2, 1.7]
+    assert osc.group_levels(1) == [1.7, 1.2, 0.7]
+    parameters = spice.deck_parameters(osc.DECK)
+    assert (parameters["vlow"], parameters["vmid"], parameters["vhigh"]) == osc.WINDOW
+
+
+def test_group_frequencies_from_a_written_run(tmp_path):
+    windows, stop_ns = osc.schedule()
+    segments, expected = [], []
+    for k, band_windows in enumerate(windows):
+        row = {}
+        for level, (_, end) in zip(osc.group_levels(k), band_windows):
+            f = 3.0e9 * (1 - 0.2 * (level - 1.2)) * (1 - 0.05 * k)
+            segments.append((end * 1e-9, f))
+            row[level] = f / 1e9
+        expected.append([row[v] for v in osc.WINDOW])
+    t, vp, vn = tone(segments)
+    path = tmp_path / "osc.dat"
+    rows = np.column_stack([t, vp, vn, np.full_like(t, 1.2)])
+    np.savetxt(path, rows, header="time v(ph0) v(ph4) v(vctrl)", comments="")
+    measured = osc.group_frequencies(path)
+    assert np.allclose(measured, expected, rtol=3e-3)
+    np.savetxt(path, rows[: len(rows) // 2], header="time v(ph0) v(ph4) v(vctrl)", comments="")
+    with pytest.raises(ValueError, match="stops"):
+        osc.group_frequencies(path)
+
+
+def test_time_step_serves_fifty_steps_a_cycle():
+    assert osc.max_step_ps(4.0) == pytest.approx(5.0)
+    assert osc.expected_top_ghz(0, 5.0) > osc.expected_top_ghz(12, 5.0)
+    with pytest.raises(ValueError):
+        osc.max_step_ps(0.0)
+
+
+def test_group_tops_follow_the_pilot():
+    assert osc.expected_top_ghz(0, 4.0) == pytest.approx(osc.PILOT_MARGIN * 4.0)
+    law = osc.LAW_NS[0] / (osc.LAW_NS[0] + osc.LAW_NS[1] * 12)
+    assert osc.expected_top_ghz(12, 4.0) == pytest.approx(osc.LAW_MARGIN * 4.0 * law)
+    assert osc.expected_top_ghz(12, 6.0) > osc.expected_top_ghz(12, 4.0)
+    with pytest.raises(ValueError):
+        osc.expected_top_ghz(4, 0.0)
