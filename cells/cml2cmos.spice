@@ -8,16 +8,16 @@ Xn_ref ref ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.45p ad=1.45p ps=10.58u
 * the shift is a diode drop at a fixed current, so the gate levels hold at every duty cycle
 Xq_follow_p vdd fdmp_p follow_p vss npn13G2 Nx=1
 Xp_shift_p shift_p shift_p follow_p follow_p sg13_lv_pmos w=14u l=0.13u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; about 0.6 V drop at 300 uA, low impedance
-Xn_sink_p shift_p ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=3 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; three units, 300 uA
+Xn_sink_p shift_p ref vss vss sg13_lv_nmos w=15u l=0.3u ng=3 as=4.35p ad=4.35p ps=31.74u pd=31.74u ; three units, 300 uA
 Xq_follow_n vdd fdmp_n follow_n vss npn13G2 Nx=1
 Xp_shift_n shift_n shift_n follow_n follow_n sg13_lv_pmos w=14u l=0.13u ng=1 as=4.06p ad=4.06p ps=28.58u pd=28.58u
-Xn_sink_n shift_n ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=3 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+Xn_sink_n shift_n ref vss vss sg13_lv_nmos w=15u l=0.3u ng=3 as=4.35p ad=4.35p ps=31.74u pd=31.74u
 
 * nmos pair into a pmos mirror
 * the nmos tail and the mirror give amp a swing from near vss to vdd_logic
 Xn_pair_p mirror shift_p tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u ; switches 500 uA with 0.3 V between the gates
 Xn_pair_n amp shift_n tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
-Xn_tail tail ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 m=5 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; five units, 500 uA
+Xn_tail tail ref vss vss sg13_lv_nmos w=25u l=0.3u ng=5 as=7.25p ad=7.25p ps=52.9u pd=52.9u ; five units, 500 uA
 Xp_mirror mirror mirror vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 Xp_amp amp mirror vdd_logic vdd_logic sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 

@@ -1,6 +1,6 @@
-.subckt fdmp_counter vdd vss vbn ph2 ph6 sel0 sel0_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n
+.subckt fdmp_counter vdd vss vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n
 * clock followers on the fixed phase pair
-Xfp vdd ph2 c2l vss npn13G2 Nx=1 ; one unit, six clock bases
+Xfp vdd ph2 c2l vss npn13G2 Nx=1 ; one unit, nine clock bases
 Xfptq0 c2l vbn fpte0 vss npn13G2 Nx=1
 Xfptr0 fpte0 vss vss rppd w=1u l=4u
 Xfn vdd ph6 c6l vss npn13G2 Nx=1
@@ -165,19 +165,65 @@ Xgmbb2 db_p y0_n gmbeb vss npn13G2 Nx=1
 Xgmbiq0 gmbt vbn gmbie0 vss npn13G2 Nx=1
 Xgmbir0 gmbie0 vss vss rppd w=1u l=4u
 
-* tc buffers, their delay centres the window on the eight sampling edges
-Xbt0lp vdd t0_p vss rppd w=1u l=7.51u ; 110 uA into 2 kohm, the slow stage of the window delay
-Xbt0ln vdd t0_n vss rppd w=1u l=7.51u
-Xbt01 t0_n a_p bt0t vss npn13G2 Nx=1
-Xbt02 t0_p a_n bt0t vss npn13G2 Nx=1
-Xbt0iq bt0t vbn bt0ie vss npn13G2 Nx=1
-Xbt0ir bt0ie vss vss rppd w=1u l=8u
-Xbt1lp vdd tc_p vss rppd w=1u l=7.51u ; one unit, sharp tc edges
-Xbt1ln vdd tc_n vss rppd w=1u l=7.51u
-Xbt11 tc_n t0_p bt1t vss npn13G2 Nx=1
-Xbt12 tc_p t0_n bt1t vss npn13G2 Nx=1
-Xbt1iq0 bt1t vbn bt1ie0 vss npn13G2 Nx=1
-Xbt1ir0 bt1ie0 vss vss rppd w=1u l=4u
+* terminal count copies, lightly loaded so they switch faster than the state flop
+* t is a second slave on the state master and changes with a on the ph6 rise
+Xftlp vdd t_p vss rppd w=1u l=3.62u ; 0.4 mA into 1 kohm, one load pair and the re-latch
+Xftln vdd t_n vss rppd w=1u l=3.62u
+Xftd1 t_n fam_p ftsd vss npn13G2 Nx=1
+Xftd2 t_p fam_n ftsd vss npn13G2 Nx=1
+Xfth1 t_n t_p ftsh vss npn13G2 Nx=1
+Xfth2 t_p t_n ftsh vss npn13G2 Nx=1
+Xftc1 ftsd c6l ftt vss npn13G2 Nx=1
+Xftc2 ftsh c2l ftt vss npn13G2 Nx=1
+Xftiq ftt vbn ftie vss npn13G2 Nx=1 m=2
+Xftir ftie vss vss rppd w=1u l=4u m=2
+Cw_t_p t_p vss 3f ; wire estimate
+Cw_t_n t_n vss 3f ; wire estimate
+
+* re-latch of t on the ph2 rise, half a period after it changes, for phases 4 to 7
+Xflalp vdd lm_p vss rppd w=1u l=7.51u ; one unit, 0.4 V into 2 kohm, four steps to settle
+Xflaln vdd lm_n vss rppd w=1u l=7.51u
+Xflad1 lm_n t_p flasd vss npn13G2 Nx=1
+Xflad2 lm_p t_n flasd vss npn13G2 Nx=1
+Xflah1 lm_n lm_p flash vss npn13G2 Nx=1
+Xflah2 lm_p lm_n flash vss npn13G2 Nx=1
+Xflac1 flasd c6l flat vss npn13G2 Nx=1
+Xflac2 flash c2l flat vss npn13G2 Nx=1
+Xflaiq0 flat vbn flaie0 vss npn13G2 Nx=1
+Xflair0 flaie0 vss vss rppd w=1u l=4u
+Xflblp vdd l_p vss rppd w=1u l=3.62u ; same as t, so the copy lags t by half a period
+Xflbln vdd l_n vss rppd w=1u l=3.62u
+Xflbd1 l_n lm_p flbsd vss npn13G2 Nx=1
+Xflbd2 l_p lm_n flbsd vss npn13G2 Nx=1
+Xflbh1 l_n l_p flbsh vss npn13G2 Nx=1
+Xflbh2 l_p l_n flbsh vss npn13G2 Nx=1
+Xflbc1 flbsd c2l flbt vss npn13G2 Nx=1
+Xflbc2 flbsh c6l flbt vss npn13G2 Nx=1
+Xflbiq flbt vbn flbie vss npn13G2 Nx=1 m=2
+Xflbir flbie vss vss rppd w=1u l=4u m=2
+Cw_l_p l_p vss 3f ; wire estimate
+Cw_l_n l_n vss 3f ; wire estimate
+
+* lower level half select
+Xja vdd hi_p hl_p vss npn13G2 Nx=1 ; 110 uA, one select base
+Xjatq hl_p vbn jate vss npn13G2 Nx=1
+Xjatr jate vss vss rppd w=1u l=8u
+Xjb vdd hi_n hl_n vss npn13G2 Nx=1
+Xjbtq hl_n vbn jbte vss npn13G2 Nx=1
+Xjbtr jbte vss vss rppd w=1u l=8u
+
+* tc is t for phases 0 to 3 and the re-latched copy for phases 4 to 7
+* the half select moves only while both are high, so tc has no edge then
+Xtclp vdd tc_p vss rppd w=1u l=3.62u ; 0.4 mA into 1 kohm, the one stage between the copies and the fdmp flop
+Xtcln vdd tc_n vss rppd w=1u l=3.62u
+Xtcsa tcea hl_n tct vss npn13G2 Nx=1
+Xtca1 tc_n t_p tcea vss npn13G2 Nx=1
+Xtca2 tc_p t_n tcea vss npn13G2 Nx=1
+Xtcsb tceb hl_p tct vss npn13G2 Nx=1
+Xtcb1 tc_n l_p tceb vss npn13G2 Nx=1
+Xtcb2 tc_p l_n tceb vss npn13G2 Nx=1
+Xtciq tct vbn tcie vss npn13G2 Nx=1 m=2
+Xtcir tcie vss vss rppd w=1u l=4u m=2
 Cw_tc_p tc_p vss 10f ; wire estimate
 Cw_tc_n tc_n vss 10f ; wire estimate
 .ends fdmp_counter

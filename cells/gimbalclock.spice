@@ -10,9 +10,9 @@ xoutbuf vdd vdd_logic vss vbn en_osc ph0 ph4 clkout_p clkout_n outbuf
 
 * prescaler
 xmux vdd vss vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
-xcounter vdd vss vbn ph2 ph6 sel0 sel0_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
+xcounter vdd vss vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
 xacc vdd vdd_logic vss vbn hold_div fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ sel0_n mcs_p mcs_n carry_p carry_n phase_acc
++ sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n phase_acc
 xretime vdd vss vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
 
 * counters

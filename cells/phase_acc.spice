@@ -1,4 +1,4 @@
-.subckt phase_acc vdd vdd_logic vss vbn hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel0_n mcs_lo_p mcs_lo_n carry_p carry_n
+.subckt phase_acc vdd vdd_logic vss vbn hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel0_n hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n
 * hold level shifter, rst swings 0 to vdd
 Xli holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xlp holdb hold vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -332,6 +332,23 @@ Xs7b2 sel7 r5_n s7eb vss npn13G2 Nx=1
 Xs7iq0 s7t vbn s7ie0 vss npn13G2 Nx=1
 Xs7ir0 s7ie0 vss vss rppd w=1u l=4u
 Cw_sel7 sel7 vss 10f ; wire estimate
+
+* half select, high for phases 4 to 7
+* one base on every select, so the eight selects stay equally loaded
+Xhp vdd hi_p vss rppd w=1u l=7.51u ; one unit, 0.4 V into 2 kohm
+Xhn vdd hi_n vss rppd w=1u l=7.51u
+Xh0 hi_p sel0 ht vss npn13G2 Nx=1
+Xh1 hi_p sel1 ht vss npn13G2 Nx=1
+Xh2 hi_p sel2 ht vss npn13G2 Nx=1
+Xh3 hi_p sel3 ht vss npn13G2 Nx=1
+Xh4 hi_n sel4 ht vss npn13G2 Nx=1
+Xh5 hi_n sel5 ht vss npn13G2 Nx=1
+Xh6 hi_n sel6 ht vss npn13G2 Nx=1
+Xh7 hi_n sel7 ht vss npn13G2 Nx=1
+Xhiq0 ht vbn hie0 vss npn13G2 Nx=1
+Xhir0 hie0 vss vss rppd w=1u l=4u
+Cw_hi_p hi_p vss 10f ; wire estimate
+Cw_hi_n hi_n vss 10f ; wire estimate
 
 * carry: p >= 1 for d = 7, p >= 6 for d = 2
 Xcp vdd carry_p vss rppd w=1u l=7.51u ; one unit, 2 kohm

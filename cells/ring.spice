@@ -135,19 +135,19 @@ xr3tl e3tl vss vss rppd w=1u l=4u m=2
 xqdc0p vdd ph0 dfc0p vss npn13G2 Nx=1 ; counter clock follower
 xqdc0pt dfc0p vbn_on edc0p vss npn13G2 Nx=1 ; 1 unit, 0.2 ma
 xrdc0pt edc0p vss vss rppd w=1u l=4u
-xcdc0p dfc0p vss cap_cmim w=4u l=4u ; stands for the six clock bases on the follower
+xcdc0p dfc0p vss cap_cmim w=4.9u l=4.9u ; stands for the nine clock bases on the follower
 xqdc0n vdd ph4 dfc0n vss npn13G2 Nx=1
 xqdc0nt dfc0n vbn_on edc0n vss npn13G2 Nx=1
 xrdc0nt edc0n vss vss rppd w=1u l=4u
-xcdc0n dfc0n vss cap_cmim w=4u l=4u
+xcdc0n dfc0n vss cap_cmim w=4.9u l=4.9u
 xqdc1p vdd ph1 dfc1p vss npn13G2 Nx=1
 xqdc1pt dfc1p vbn_on edc1p vss npn13G2 Nx=1
 xrdc1pt edc1p vss vss rppd w=1u l=4u
-xcdc1p dfc1p vss cap_cmim w=4u l=4u
+xcdc1p dfc1p vss cap_cmim w=4.9u l=4.9u
 xqdc1n vdd ph5 dfc1n vss npn13G2 Nx=1
 xqdc1nt dfc1n vbn_on edc1n vss npn13G2 Nx=1
 xrdc1nt edc1n vss vss rppd w=1u l=4u
-xcdc1n dfc1n vss cap_cmim w=4u l=4u
+xcdc1n dfc1n vss cap_cmim w=4.9u l=4.9u
 xqdo1p dco1n ph1 deo1 vss npn13G2 Nx=1 ; outbuf input stage
 xqdo1n dco1p ph5 deo1 vss npn13G2 Nx=1
 xrdo1p vdd dco1p vss rppd w=2u l=2.8u
@@ -167,11 +167,11 @@ xrdo2t edo2t vss vss rppd w=1u l=4u m=5
 xqdc3p vdd ph3 dfc3p vss npn13G2 Nx=1
 xqdc3pt dfc3p vbn_on edc3p vss npn13G2 Nx=1
 xrdc3pt edc3p vss vss rppd w=1u l=4u
-xcdc3p dfc3p vss cap_cmim w=4u l=4u
+xcdc3p dfc3p vss cap_cmim w=4.9u l=4.9u
 xqdc3n vdd ph7 dfc3n vss npn13G2 Nx=1
 xqdc3nt dfc3n vbn_on edc3n vss npn13G2 Nx=1
 xrdc3nt edc3n vss vss rppd w=1u l=4u
-xcdc3n dfc3n vss cap_cmim w=4u l=4u
+xcdc3n dfc3n vss cap_cmim w=4.9u l=4.9u
 xqdo3p dco3n ph3 deo3 vss npn13G2 Nx=1
 xqdo3n dco3p ph7 deo3 vss npn13G2 Nx=1
 xrdo3p vdd dco3p vss rppd w=2u l=2.8u

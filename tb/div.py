@@ -3,6 +3,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import fdmp, measure  # noqa: E402
@@ -23,6 +25,10 @@ HOLD_NS = 6.0
 LEAD_NS = 0.8
 TAIL_NS = 1.0
 
+# the vctrl estimate is made on the ring with dummy loads, and in this deck the ring ran 2.2 to 2.5%
+# below it at slow and 125 C, so the stop time allows a ring this much below the target
+SLOW_RING = 0.04
+
 # the count only needs the ring near the target, so vctrl is the band search's first estimate
 SEARCH_TOLERANCE_GHZ = 3e-3
 
@@ -34,7 +40,7 @@ STEP_SCALES = (1.0, 0.95, 0.9)
 
 def stop_ns(sequence, ghz=TARGET_GHZ):
     periods = sum(float(fdmp.ratio(s)) for s in [RESTART_S] + list(sequence))
-    return HOLD_NS + LEAD_NS + periods / ghz + TAIL_NS
+    return HOLD_NS + LEAD_NS + periods / (ghz * (1 - SLOW_RING)) + TAIL_NS
 
 
 def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=1.0):
@@ -65,6 +71,63 @@ def run(header, netlist, folder, name, band, vctrl, stop):
             if not stalled or attempt == len(STEP_SCALES):
                 raise
             print(f"note: {name} run {attempt} stopped on a time step too small, repeated at a shorter step")
+
+
+RETIME_NODES = ["time", "v(ph2)", "v(ph6)", "v(xcnt.t_p)", "v(xcnt.t_n)", "v(tc_p)", "v(tc_n)", "v(mux_p)",
+                "v(mux_n)"] + [f"v(sel{k})" for k in range(fdmp.PHASES)]
+
+
+def least_separation(data_edges, clock_edges):
+    """Distance from each data edge to the nearest clock edge on either side."""
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    if data_edges.ndim != 1 or clock_edges.ndim != 1 or data_edges.size == 0 or clock_edges.size < 2:
+        raise ValueError("no data edge or fewer than two clock edges")
+    if not (np.all(np.isfinite(data_edges)) and np.all(np.isfinite(clock_edges))):
+        raise ValueError("edge times hold NaN or infinite values")
+    if data_edges.min() <= clock_edges[0] or data_edges.max() >= clock_edges[-1]:
+        raise ValueError("a data edge has no clock edge on one side")
+    after = np.searchsorted(clock_edges, data_edges)
+    return np.minimum(data_edges - clock_edges[after - 1], clock_edges[after] - data_edges)
+
+
+def selected_phase(t, selects, at):
+    """Index of the highest of the one-hot select waveforms at time at."""
+    levels = [float(np.interp(at, t, select)) for select in selects]
+    ordered = sorted(levels)
+    if ordered[-1] - ordered[-2] < 0.1:
+        raise ValueError(f"no one select stands above the others at {at:.4e} s")
+    return int(np.argmax(levels))
+
+
+def retime_margins(data, start, stop):
+    """Least separation (s) between a rising terminal count and the clock edges around it, at the
+    re-latch (ph2 rise) and at the FDMP flop (multiplexer rise) for each selected phase."""
+    missing = [name for name in RETIME_NODES if name not in data]
+    if missing:
+        raise ValueError(f"the run holds no {', '.join(missing)}")
+    t = data["time"]
+    state = measure.differential_crossings(t, data["v(xcnt.t_p)"], data["v(xcnt.t_n)"], "rise")
+    relatch_clock = measure.differential_crossings(t, data["v(ph2)"], data["v(ph6)"], "rise")
+    state = state[(state > start) & (state < stop)]
+    if state.size == 0:
+        raise ValueError("no terminal count after the start")
+    relatch = float(least_separation(state, relatch_clock).min())
+
+    # a falling terminal count only moves the FDMP fall by a ring period, so rises alone are timed
+    tc = measure.differential_crossings(t, data["v(tc_p)"], data["v(tc_n)"], "rise")
+    mux = measure.differential_crossings(t, data["v(mux_p)"], data["v(mux_n)"], "rise")
+    tc = tc[(tc > start) & (tc < stop)]
+    if tc.size == 0:
+        raise ValueError("no retimed terminal count after the start")
+    separations = least_separation(tc, mux)
+    selects = [data[f"v(sel{k})"] for k in range(fdmp.PHASES)]
+    phases = {}
+    for edge, separation in zip(tc, separations):
+        sampling = mux[np.searchsorted(mux, edge)]
+        phase = selected_phase(t, selects, sampling)
+        phases[phase] = min(phases.get(phase, np.inf), float(separation))
+    return relatch, phases
 
 
 def analyse(path, sequence, hold_ns=HOLD_NS, vdd_logic=None):
@@ -99,7 +162,9 @@ def analyse(path, sequence, hold_ns=HOLD_NS, vdd_logic=None):
     window = t > start
     mux = data["v(mux_p)"] - data["v(mux_n)"]
     narrowest = measure.narrowest_pulse(t[window], mux[window], 0.0)
-    return ring_period, measured[:len(expected)], errors, list(fdmp_periods), narrowest
+    counted = fdiv_edges[1:len(expected) + 2]
+    relatch, phases = retime_margins(data, counted[0] - 1.5e-9 / TARGET_GHZ, counted[-1])
+    return ring_period, measured[:len(expected)], errors, list(fdmp_periods), narrowest, relatch, phases
 
 
 def main():
@@ -119,16 +184,22 @@ def main():
     print(f"sequence_runs = {attempt}")
     print(f"max_step_ps = {params['max_step_ps']:.3f}")
     print(f"sequence_cpu_s = {spice.children_cpu() - search_cpu:.1f}")
-    ring_period, measured, errors, fdmp_periods, narrowest = analyse(folder / "div.dat", SEQUENCE,
-                                                                     vdd_logic=vdd_logic)
+    ring_period, measured, errors, fdmp_periods, narrowest, relatch, phases = analyse(
+        folder / "div.dat", SEQUENCE, vdd_logic=vdd_logic)
 
     print(f"ring_ghz = {1e-9 / ring_period:.4f}")
     for k, value in enumerate(measured):
         print(f"ratio_{k} = {value:.4f}")
     for k, value in enumerate(fdmp_periods):
         print(f"fdmp_period_{k} = {value:.4f}")
-    print(f"narrowest_mux_pulse_ps = {narrowest * 1e12:.1f}")
     print(f"count_errors = {errors}")
+    print(f"narrowest_mux_pulse_ps = {narrowest * 1e12:.1f}")
+    print(f"relatch_margin_ps = {relatch * 1e12:.1f}")
+    for phase in sorted(phases):
+        print(f"retime_margin_phase{phase}_ps = {phases[phase] * 1e12:.1f}")
+    if len(phases) < fdmp.PHASES:
+        raise ValueError(f"phases {sorted(set(range(fdmp.PHASES)) - set(phases))} never selected, so no margin")
+    print(f"retime_margin_ps = {min(relatch, min(phases.values())) * 1e12:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -58,9 +58,9 @@ cloadn clkout_n 0 {load_ff*1f}
 
 * prescaler
 xmux vdd vss vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
-xcnt vdd vss vbn ph2 ph6 sel0 sel0_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n fdmp_counter
+xcnt vdd vss vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n fdmp_counter
 xacc vdd vdd_logic vss vbn hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel0_n
-+ mcs_lo_p mcs_lo_n carry_p carry_n phase_acc
++ hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n phase_acc
 xret vdd vss vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
 
 * counters and the mode control return
@@ -111,11 +111,14 @@ rs3 s3_src s3 1k
 .options method=trap klu
 .tran 1p {stop_ns*1e-9} 0 {max_step_ps*1e-12} uic
 .save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
++ v(ph2) v(ph6) v(xcnt.t_p) v(xcnt.t_n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata div.dat v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
++ v(ph2) v(ph6) v(xcnt.t_p) v(xcnt.t_n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 .endc
 .end
