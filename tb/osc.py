@@ -18,8 +18,10 @@ PARALLEL = 2
 STEPS_PER_CYCLE = 50
 WINDOW = (0.7, 1.2, 1.7)
 
+# a band change settles inside the first hold's unmeasured half as a vctrl step does, so no extra
+# settling time follows it
 START_NS = 1.5
-SETTLE_NS = 1.5
+SETTLE_NS = 0.0
 HOLD_NS = 3.0
 MEASURE_NS = 1.5
 

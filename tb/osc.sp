@@ -1,7 +1,7 @@
 ring with its loads, four bands at three control voltages in one run
 .param first = 0
 .param start_ns = 1.5
-.param settle_ns = 1.5
+.param settle_ns = 0
 .param hold_ns = 3
 .param max_step_ps = 3
 .param stop_ns = 0
@@ -130,7 +130,9 @@ xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
 * a charge kick starts the ring from its balanced operating point, which converges at once
 ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
-.options method=trap klu
+* Newton tolerances above the defaults cut the iterations a time point by a tenth and moved no band
+* frequency by more than 0.01%
+.options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_time} 0 {max_step_ps*1e-12}
 .save v(ph0) v(ph4) v(vctrl)
 
