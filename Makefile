@@ -1,8 +1,9 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
+MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
-.PHONY: all venv rtl test loop div bias-startup tuning signoff clean
+.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift pump logic signoff clean
 
 all: rtl
 
@@ -29,8 +30,27 @@ div: rtl
 bias-startup:
 	signoff sim $(CONFIG) bias_startup --corner tt
 
-tuning: venv
-	$(PYTHON) tb/tuning.py
+model: rtl
+	signoff sim $(CONFIG) model --corner tt
+
+# phase noise by source and tuning curves, both at typical, from the model bench's run folder
+phase-noise: model
+	$(PYTHON) tb/phase_noise_plot.py $(MODEL_RUN) doc/plots/phase_noise_tt.png
+
+tuning: model
+	$(PYTHON) tb/tuning.py $(MODEL_RUN)/header.spice $(MODEL_RUN)/cells.spice --plot doc/plots/tuning_tt.png
+
+osc: venv
+	signoff sim $(CONFIG) osc --corner tt
+
+drift: venv
+	signoff sim $(CONFIG) drift --corner tt
+
+pump: venv
+	signoff sim $(CONFIG) pump --corner tt
+
+logic: venv
+	signoff sim $(CONFIG) logic
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -173,10 +173,10 @@ run time, F6 to the form of the benches and F7 to start-up.
        one ring period late.
      - breaks div_count, count, lock at slow
      - Two-step retiming: phases 0 to 3 sample the counter's terminal count, a copy re-latched
-       half a period later serves phases 4 to 7, and the FDMP edge keeps its timing. Not built
-       yet.
-     - div bench at every corner with the retime margins printed. Until then div_count at slow
-       stands in ``signoff/pending``.
+       on the ph2 rise serves phases 4 to 7, and the FDMP edge keeps its timing. A half-select
+       from the phase accumulator picks the copy.
+     - div bench at every corner: div_count, and the project's row retime_margin (at least 25 ps)
+       from div.retime_margin_ps
    * - F3
      - A ring run with its loads cost 3.2 CPU s per simulated ns, the band search made up to
        eight such runs one after another, and the div bench at fast passed its 30 minutes. A
@@ -202,10 +202,12 @@ run time, F6 to the form of the benches and F7 to start-up.
      - The ring's gain is -0.99 GHz/V at the lock point and near zero from 1.5 to 1.7 V, inside
        the window. The pump's code grid cannot put the typical loop at 2 MHz.
      - breaks bw_typ, bw, relock
-     - The tuning law must cover the window (gain within a factor of two of its mid-window value)
-       or the window narrows, and Icp R1 and the code grid are re-centred on the measured gain.
-       Not done yet.
-     - osc bench and the model rows, neither built yet
+     - The PMOS loads' gates follow vctrl through an NMOS source follower about 0.45 V down, so
+       the loads stay in strong inversion up to 1.7 V and the window is kept. The code grid is
+       re-centred (92 to 147 uA at typical, steps of 1.19) so the code picked from the gain
+       gives 2 MHz at typical.
+     - osc bench (the project's rows gain_flatness_low and gain_flatness_high at both
+       temperature ends of every corner); model rows bw_typ, bw and pm
    * - F6
      - The benches were Python strings that wrote decks.
      - style
@@ -246,16 +248,17 @@ Review of the changed plan
      - breaks div_count, count, lock
      - Phases 0 to 3 sample the counter's own terminal count, one re-latch half a period after
        the counter's edge serves phases 4 to 7, and the FDMP edge stays at its first-cut time.
-       Not built yet (with F2).
-     - div bench at every corner; ``model/fdmp.py`` with the counter's decision edges
+     - div bench at every corner; ``model/fdmp.py`` with the counter's decision edges, whose
+       tests also show the G1 variant's 3.875 and 2.25 periods
    * - G2
      - With a PTAT pump, Icp |Kvco| moves by 1.42 from -40 to 125 C, so a code set at one end
        cannot hold 1.4 to 2.8 MHz at the other.
      - breaks bw, pm
-     - Icp |Kvco| at the hot and cold lock points of one band and code within 0.8 to 1.25 of each
-       other, for example with part of the pump current from an hv-PMOS replica. Not done yet.
-     - drift bench (the ratio D) and the model with the code set at one end and run at the
-       other, neither built yet
+     - 30% of the pump current comes from an HBT translinear loop (the PTAT current squared over
+       a Vbe/R current), so Icp rises about 2.2 times from -40 to 125 C against the new ring's
+       gain, which falls 1.9 to 2.6 times.
+     - drift bench (the project's row icp_kvco_drift on the ratio D) and the model bench's runs
+       with the code set at one end and run at the other (printed, not a row)
    * - G3
      - The div bench's sequence of 246.5 ring periods costs about 1000 CPU s at 12 s per ns.
      - breaks the CPU budget
@@ -270,5 +273,6 @@ Review of the changed plan
    * - G5
      - The osc bench's 48 points at 5 CPU s each leave too little simulated time a point.
      - breaks the CPU budget
-     - One operating point, then one transient stepping band and vctrl; 5 CPU minutes a run.
-     - osc bench, not built yet
+     - One operating point, then transients stepping band and vctrl, four bands a run; 5 CPU
+       minutes a run.
+     - cpu_s of the osc bench; the README's benchmark table

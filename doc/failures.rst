@@ -34,6 +34,33 @@ Ring and output buffer
    * - The ring bench stopped before the last crossing on the low bands, and the measure failed.
      - The stop time was set for the top bands.
      - The stop time is set for 1.4 GHz.
+   * - The gain fell to near zero from 1.45 to 1.7 V at typical (tuning curves of the first
+       loop), and at slow, 2.375 V and -40 C one load carried 0.3 uA at 1.7 V against 180 uA at
+       0.7 V (DC run of one load with 0.25 V across it).
+     - The hv PMOS loads leave strong inversion about 1.05 V below vdd, and near threshold the
+       loss of channel capacitance offsets the loss of conductance.
+     - An lv NMOS follower with an hv cascode drives the load gates about 0.45 V below vctrl. The
+       gain at 0.7 and 1.7 V is now 0.72 to 1.28 of its mid-window value at typical.
+   * - With 1 pF on the follower output a vctrl step down took over 10 ns to settle, a pole near
+       6 MHz in the loop.
+     - The follower can only pull up, and its 26 kOhm load discharged the capacitor.
+     - No capacitor and a 10 kOhm load, so the gates settle in about 1.5 ns.
+   * - A band step took 2.5 ns (bit 0) to tens of ns (bit 3) to reach the bank.
+     - The level shifters' 0.3 um pull-ups charged every switch gate of a bit.
+     - An hv inverter per bit, scaled with the bit, drives the switch and parking gates.
+   * - Runs stepping vctrl sometimes stopped on a time step too small after "The temperature
+       limiting function received NaN", at the same step with the old and the new ring.
+     - The solver, on a 100 ps vctrl edge. Runs that complete repeat time points near the edge.
+     - 200 ps edges, and the osc and drift decks write time with 15 digits.
+   * - Even with 200 ps edges, a vctrl step at 16.5 ns stopped the osc run at slow and 125 C on a
+       time step too small.
+     - The corners of the pwl source at each step.
+     - The osc and drift decks step vctrl with tanh edges of a behavioural bench source.
+   * - The lv follower holds 1.37 V drain to source at fast, 2.625 V and -40 C with vctrl at
+       0.7 V (1.24 V at typical and -40 C, 1.08 V at slow and 125 C). Not fixed.
+     - The cascode gate sits at vdd, so the follower's drain moves with the supply while its
+       source follows vctrl.
+     - Open. A cascode gate that follows vctrl would hold the drop near 0.7 V.
 
 Prescaler
 ---------
@@ -67,6 +94,37 @@ Prescaler
      - The sampling instants spread about 39 ps across the corners, wider than the 37 ps the
        window allows, so no fixed terminal-count delay fits slow and fast.
      - Open: a corner-tracking terminal-count delay or a later-clocked counter pipeline.
+   * - The one-flop retiming above, whose window is one phase step wide at every corner.
+     - A terminal count sampled directly by all eight phases must rise between the phase 7 edge
+       that precedes the window and the phase 0 edge that opens it.
+     - Two-step retiming. Phases 0 to 3 take a copy of the terminal count that changes with the
+       state on the ph6 rise, phases 4 to 7 take that copy re-latched on the ph2 rise, and the
+       half select picks between them while both are high. Every phase then samples two to five
+       steps after its data changed, and the FDMP edge keeps its timing.
+   * - With the re-latch built on the state flop itself, phase 0 kept 19 ps of margin at typical
+       and 2 ps at slow and 125 C, where six of the ten cycles still missed.
+     - The state flop switches about 64 ps after the ph6 rise under its fanout of five bases a
+       side, and the select stage adds a gate, so the terminal count reached the FDMP flop 2.1
+       steps after the ph6 rise while phase 0 samples it 2.8 steps after.
+     - A second slave on the state master drives only the select stage and the re-latch, and
+       both copies and the select stage run at 0.4 mA into 1 kohm. Phase 0 then has 67, 60 and
+       71 ps of margin at typical, slow and fast.
+   * - The slow run counted nine cycles and scored the tenth as missing, with every FDMP period
+       right.
+     - The ring in the div deck ran 2.2% below the vctrl estimate made on the ring with dummy
+       loads, so the last fdiv edge came after the stop time.
+     - The stop time allows a ring 4% slow. A later ring ran 2.5% below its estimate there.
+   * - The div bench took 783 CPU s at typical and 859 to 995 at fast against its 660, after the
+       two-step retiming (656 at slow). Not fixed.
+     - The run sits at the 50-step cap (15,350 time points) with 4.5 Newton iterations a point at
+       typical, 4.0 at slow and 6.3 at fast, through hold as well as the sequence, and each
+       iteration loads about 8 ms of devices (about 510 HBTs and 310 lv MOS, 270 of them in the
+       CMOS counters). The ring deck alone takes 4.0 iterations a point at typical and 5.4 at
+       fast. On a 15 ns run at fast, looser abstol and vntol, reltol 2e-3, bypass, gear, the
+       default trtol for the XSPICE stimulus and a stimulus without XSPICE each moved the
+       iteration count by less than 3%.
+     - Open. The prescaler has no parallel devices left to merge. The levers left are fewer
+       devices in the CMOS counters and fewer iterations in the ring at fast.
 
 CMOS counters, PFD and level converters
 ---------------------------------------
@@ -153,6 +211,36 @@ Pump, filter and bias
    * - vbn lost 13% of its current to the tail base currents.
      - A bare diode-connected reference fed 195 uA to about 180 units.
      - A base-current helper on vbn.
+   * - The code grid of 100 to 250 uA put the typical loop near 4 MHz, and a grid re-centred
+       on the -0.99 GHz/V gain at vpreset (57.8 to 93.3 uA) gave 2.16 MHz at tt with the code
+       that the pick chose.
+     - The ring's gain was twice the plan's -0.45 GHz/V, and at the tt lock point (band 7,
+       1.285 V) it was -0.90 GHz/V, not the -0.99 GHz/V measured at vpreset. The ring's
+       tuning follower then moved the lock-point gain to -0.64 GHz/V.
+     - Grid of 92.0, 109.7, 129.0 and 146.6 uA at tt, centred on the lock-point gain of the
+       present ring (-0.64 GHz/V, band 10 at 1.266 V) with the whole filter impedance, the
+       R3 C3 branch included. R1 and C1 are unchanged.
+   * - Three of thirty mismatch runs of the pump bench found no operating point, and the bias
+       block's tt voltages given as a start to every run then failed the nominal slow run.
+     - The bias block's operating point from zero fails for some mismatch draws.
+     - The bench repeats a run that finds no operating point, with the tt voltages as the start.
+   * - Under mismatch the pump's idle output current reaches about 3 uA (up to 26 fC a
+       reference cycle), so the loop needs up to 210 ps of static phase offset and the spur
+       rises from -70 dBc to -53 dBc.
+     - The source is always on and the dn sink cancels it while dn is low, so a mismatch
+       between source and sink flows for the whole cycle.
+     - Open. The spur stays 18 dB inside the specification's limit.
+   * - With a PTAT pump, Icp |Kvco| at the hot lock point over its value at the cold one (one
+       band and code) came out 0.65 at tt, 0.70 at slow and 0.92 at fast, against 0.8 to 1.25,
+       and a code set at -40 C gave 1.28 MHz at 125 C at tt.
+     - The ring's gain at the lock point falls 2.6 (tt), 2.4 (slow) and 1.9 (fast) times from
+       -40 to 125 C (band 10 at tt goes from -0.90 GHz/V at 1.35 V to -0.34 GHz/V at 0.89 V),
+       while a PTAT current rises only 1.70 times. With the ring's earlier tuning, loads driven
+       by vctrl directly, the gain fell only as T^-0.25 to T^-0.95 at a fixed band and vctrl,
+       and a current flatter than PTAT would have served.
+     - 30% of Icp comes from an HBT translinear loop that gives iptat squared over a Vbe over R
+       current, so Icp rises 2.2 times from -40 to 125 C. The ratio is now 0.83 at tt, 0.88 at
+       slow and 1.19 at fast, and a code set at one end gives 1.47 to 2.57 MHz at the other.
 
 Loop
 ----
@@ -193,6 +281,54 @@ Loop
    * - A measure with its window reversed returned 0 without an error.
      - ngspice does not check from against to.
      - The settling run checks its window and that the samples reach the stop time.
+   * - The loop bench took 2318 to 2777 CPU s a corner against its budget of 1200 s. After the
+       changes in the last column it took 1813, 1826 and 2101 s (typical, slow, fast) with a
+       3 us settling run (ten-cycle run 1052, 1001 and 1285 s, held run 223, 224 and 163 s,
+       settling run 460, 515 and 562 s, ring runs 67, 73 and 82 s). Not fixed.
+     - The ten-cycle run's 15,600 time points at 6.7 ps take about 4.6 Newton iterations each, at
+       about 14 ms an iteration over 9,714 equations, and each run that starts from the held
+       state spends about 120 s in its operating point.
+     - Open. The loop run steps at 6.7 ps (50 steps a ring cycle), the held run lasts 8 ns
+       instead of 12, and both operating points skip direct Newton. The settling run went back
+       to 3.5 us (row below). What remains is the device count of the prescaler cells and the
+       second operating point.
+   * - After a held run of 5 ns the loop run at fast and -40 C stopped at its first time point
+       (time step too small at the tail HBT of cmos2cml) at 6.7, 5.7 and 4.7 ps.
+     - Not examined. After held runs of 8 and 12 ns the same loop run started.
+     - The held run lasts 8 ns.
+   * - The operating point of a run from the held state took 175 to 186 CPU s (256 iterations),
+       while a transient iteration of the same circuit costs about 14 ms.
+     - Direct Newton fails on the held state before dynamic gmin stepping takes over, and an
+       operating-point iteration with about 2,100 nodes held costs about 0.7 s. Not examined
+       further.
+     - noopiter, so the operating point goes straight to gmin stepping (115 to 123 s, 155
+       iterations).
+   * - ngspice's stop and resume, used to write the ten-cycle waveform at 53 ns so that the
+       settling run could start beside the rest of the run with the measured latency, ended the
+       run at the resume point (too many iterations, then a time step too small at the tail HBT
+       of cmos2cml).
+     - Not examined. The resumed analysis is set up again, and ngspice repeats its XSPICE and
+       temperature notes there.
+     - The settling run follows the ten-cycle run, which gives it the latency.
+   * - A loop run at 6.7 ps stopped with a time step too small before 53 ns once at typical, and
+       its log was overwritten by the repeat at 5.7 ps, which ran.
+     - The self-heating NaN (see Ten-cycle loop run), not confirmed from the lost log.
+     - The log of a run that stops is kept under the step it used. Later loop runs at 6.7 ps ran
+       at every corner.
+   * - The settling run read 10.4 ppm over the microsecond ending at 2.5 us at typical (with the
+       earlier pump's code 0).
+     - The slow tail after the step from vpreset (see Settling run).
+     - A 3 us run read 5.6 and 2.8 ppm at typical and fast, but 10.3 ppm at slow, where the
+       ring's gain at vpreset is now -0.32 GHz/V and the mean phase error still rose from 54 to
+       76 ps between 1.5 and 3 us. The run stops at 3.5 us again, which was not rerun on the
+       present cells.
+   * - At slow and 125 C every counted cycle of the ten-cycle run measured 24.00 ring periods
+       whatever S (24.5 to 25.25 expected), so fdiv ran 2.4 ns ahead after ten cycles and the
+       sign came out -1.
+     - Not examined here. A fixed 24.0 is eight FDMP periods of 3.0, so the phase step did not
+       act. The prescaler's cells were being changed while the run was made.
+     - None in the loop bench. A later run with the prescaler's cells as since changed counted no
+       wrong cycle, with sign +1.
 
 Ring and divider benches
 ------------------------
@@ -386,3 +522,28 @@ Ten-cycle loop run
      - Not examined here. Whole-period errors are those of the prescaler's retiming window at
        slow (design review F2), and the short cycles point at the swallow count's load.
      - Open, with the prescaler and the counters.
+
+Phase-domain model
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench put the typical loop at 1.80 MHz with code 1 (69.1 uA) in band 7, and at
+       1.86 MHz with code 3 (101 uA) in band 10 once the ring changed, both below the 1.9 MHz
+       edge of bw_typ.
+     - The code grid aimed Icp |Kvco| at a gain seen at vpreset, but the loop runs at the gain of
+       its lock point, and the sequencer's own reading from vpreset - 0.25 V to vpreset + 0.25 V
+       differs from both (-0.93, -0.99 and -0.90 GHz/V in band 7). In band 10 the gain is
+       -0.64 GHz/V and even the top code fell short.
+     - The pump's code grid was re-centred (code 1 is now 109.5 uA), which gives 2.00 MHz.
+   * - With that earlier grid, a code set at -40 C and run at 125 C gave 0.98 MHz at typical in
+       band 10, against 1.4 MHz (design review G2).
+     - The sequencer reads -0.84 GHz/V cold and -0.38 GHz/V hot in the same band, a ratio of
+       2.2, while the pump current rose only about 1.35 times from -40 to 125 C.
+     - The pump current now rises faster with temperature (code 0 set cold gives 153 uA hot), so
+       the case runs at 1.57 MHz.

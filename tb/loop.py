@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import pump_code  # noqa: E402
 from tb import ring, settle, spice, ten_cycle  # noqa: E402
 
 REF_HZ = 120e6
@@ -11,12 +12,10 @@ REF_PERIOD = 1 / REF_HZ
 K_SPREAD_OFF = 11184811
 BIAS_DECK = Path(__file__).resolve().parent / "bias_op.sp"
 
-# settling run
+# settling run, whose pull-in tail from vpreset still moved the slope over the microsecond ending
+# at 3 us by several ppm at slow
 SETTLE_PHASE_ERROR_S = 1.5e-9
 SETTLE_STOP_S = 3.5e-6
-
-# pump code: Icp = 100 + 50 code uA, chosen as the sequencer will, to hold Icp |Kvco| at the design point
-ICP_KVCO = 150e-6 * 0.45e9
 
 RING_RUN = "ring runs with their loads, schematic"
 TEN_CYCLE_RUN = "ten-cycle run, all transistors, schematic"
@@ -59,22 +58,23 @@ def main():
     say("f_preset_ghz", f0, RING_RUN + ", preset band and vpreset")
     say("kvco_ghz_per_v", kvco, RING_RUN + ", preset band and vpreset")
 
-    code = min(range(4), key=lambda c: abs((100e-6 + 50e-6 * c) * abs(kvco) * 1e9 - ICP_KVCO))
-    say("pump_code", code, "chosen from the measured gain")
+    code = pump_code.pick(kvco * 1e9)
+    say("pump_code", code, "chosen as the sequencer will, from the gain at the preset band and vpreset")
 
     # ten transistor cycles started in lock
-    result = ten_cycle.run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code=code)
+    result = ten_cycle.run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code)
     for name, seconds in result["cpu_s"].items():
         cpu[name] = seconds
-    td = result["latency_s"]
+    latency = result["latency_s"]
     say("count_errors", result["count_errors"], TEN_CYCLE_RUN)
     say("correction_sign", result["correction_sign"], TEN_CYCLE_RUN)
     say("power_mw", result["power_mw"], TEN_CYCLE_RUN)
-    say("divider_latency_ps", td * 1e12, TEN_CYCLE_RUN)
+    say("divider_latency_ps", latency * 1e12, TEN_CYCLE_RUN)
+    say("divider_latency_spread_ps", result["latency_spread_s"] * 1e12, TEN_CYCLE_RUN)
+    say("ten_cycle_step_ps", result["step_s"] * 1e12, TEN_CYCLE_RUN)
 
-    # settling run from the preset band and vpreset, 1.5 ns off in phase; from there the loop pulls in
-    # by about 2.7 us at typical, so the last microsecond ends at 3.5 us
-    outcome = settle.settle(header, netlist, folder / "settle", f0 * 1e9, vpreset, kvco * 1e9, td,
+    # settling run from the preset band and vpreset, 1.5 ns off in phase
+    outcome = settle.settle(header, netlist, folder / "settle", f0 * 1e9, vpreset, kvco * 1e9, latency,
                             K_SPREAD_OFF, vpreset, SETTLE_PHASE_ERROR_S, stop=SETTLE_STOP_S, code=code)
     cpu["settling"] = outcome["cpu_seconds"]
     say("lock_ppm", outcome["lock_ppm"], SETTLE_RUN + ", magnitude of phase_slope_ppm")

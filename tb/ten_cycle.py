@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
+from model import measure, pump_code  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 from tb import cosim, ring, spice  # noqa: E402
 
@@ -23,20 +23,23 @@ S_HOLD = 4
 # the modulator's first S from its reset state at K_SPREAD_OFF, which sets the cycle after the restart
 S_FIRST = 4
 CYCLES = 10
-PUMP_CODE = 1
 
 # The power-up run stops before the tails conduct. The ring then starts in a run with the tail line
 # held at the bias block's operating point, because vbn rising through the tails' switch-on ends in
-# the HBT model's NaN at every corner, and the loop run starts from that run's end.
+# the HBT model's NaN at every corner, and the loop run starts from that run's end. After a 5 ns
+# ring start the loop run at fast and -40 C could not take its first time point, and 8 ns serves.
 START_STOP_S = 5e-9
-HOLD_STOP_S = 12e-9
+HOLD_STOP_S = 8e-9
 KEEP_S = 0.05e-9
 KICK_V = 0.2
 
 # The self-heating HBT model stops some runs with a NaN at a point that moves with the step, so
-# such a run is repeated at a smaller step, a bounded number of times.
-STEP_S = 4e-12
-STEP_FACTORS = (1.0, 0.9, 0.8)
+# such a run is repeated at a smaller step, a bounded number of times. The ring start in the held
+# run stopped so at 6.7 ps and runs at 4 ps. The loop run counts at 50 steps a ring cycle.
+HOLD_STEP_S = 4e-12
+HOLD_STEP_FACTORS = (1.0, 0.9, 0.8)
+STEP_S = 6.7e-12
+STEP_FACTORS = (1.0, 0.85, 0.7)
 
 # loop run
 RELEASE_S = 1e-9
@@ -58,20 +61,22 @@ def ratio(s):
     return 23 + 0.375 * s
 
 
-def run_stepped(template, header, netlist, folder, name, params):
-    """run_deck at STEP_S, and again at a smaller step after a time step too small."""
+def run_stepped(template, header, netlist, folder, name, params, step=HOLD_STEP_S, factors=HOLD_STEP_FACTORS):
+    """run_deck at step, and again at a smaller step after a time step too small. The log of each
+    run that stopped is kept under the step it used."""
     cpu = 0.0
-    for factor in STEP_FACTORS:
+    for factor in factors:
         before = spice.children_cpu()
         try:
-            spice.run_deck(template, header, netlist, folder, name, {**params, "step_max": STEP_S * factor})
-            return cpu + spice.children_cpu() - before, STEP_S * factor
+            spice.run_deck(template, header, netlist, folder, name, {**params, "step_max": step * factor})
+            return cpu + spice.children_cpu() - before, step * factor
         except spice.SimulationError:
             cpu += spice.children_cpu() - before
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
-    raise spice.SimulationError(f"{name}: time step too small at every step tried, see {log}")
+            log.replace(Path(folder) / f"{name}_{step * factor * 1e12:.1f}ps.log")
+    raise spice.SimulationError(f"{name}: time step too small at every step tried, see {folder}")
 
 
 def block_state(header, netlist, folder, vctrl_lock, code):
@@ -202,6 +207,7 @@ def start(header, netlist, folder, band, vctrl_lock, code):
 
 def loop(header, netlist, folder, band, code, t_release):
     """The ten cycles from the held state; returns the waveform, the CPU seconds and the step used."""
+    folder = Path(folder)
     ring_period = 1 / (REF_HZ * (24.5 + 0.375 * K_SPREAD_OFF / 2**24))
     first_ratio = ratio(S_FIRST)
     restart = ratio(S_HOLD) + 1
@@ -209,8 +215,26 @@ def loop(header, netlist, folder, band, code, t_release):
     params = {"band_code": band, "code": code, "t_release": t_release, "ref_hz": REF_HZ,
               "first_ratio": first_ratio, "ring_period": ring_period, "preset_error": PRESET_ERROR_S,
               "t_stop": t_stop}
-    cpu, step = run_stepped(LOOP_DECK, header, netlist, folder, "ten_cycle", params)
+    cpu, step = run_stepped(LOOP_DECK, header, netlist, folder, "ten_cycle", params, STEP_S, STEP_FACTORS)
     return read_wrdata(folder / "ten_cycle.txt"), cpu, step
+
+
+def latencies(wave, vdd_logic, cycles=CYCLES):
+    """Multiplexer edge to fdiv edge for each fdiv edge paired with one of the first cycles + 1
+    reference edges."""
+    t = wave["time"]
+    half = vdd_logic / 2
+    fdiv = measure.crossings(t, wave["v(fdiv)"], half, "rise")
+    refs = measure.crossings(t, wave["v(refclk)"], half, "rise")[:cycles + 1]
+    if refs.size == 0:
+        raise spice.SimulationError("no reference edge, so no fdiv edge to time")
+    paired = measure.pair_edges(fdiv, refs, REF_PERIOD / 2)
+    paired = paired[np.isfinite(paired)]
+    if paired.size == 0:
+        raise spice.SimulationError("no fdiv edge pairs with a reference edge")
+    mux = measure.differential_crossings(t, wave["v(xip.mux_p)"], wave["v(xip.mux_n)"], "rise")
+    fdmp = measure.differential_crossings(t, wave["v(xip.fdmp_p)"], wave["v(xip.fdmp_n)"], "rise")
+    return np.array([measure.retime_latency(edge, mux, fdmp) for edge in paired])
 
 
 def analyse(wave, vdd, vdd_logic):
@@ -247,17 +271,15 @@ def analyse(wave, vdd, vdd_logic):
         t[span], [(vdd, -wave["i(vsup)"][span]), (vdd_logic, -wave["i(vlog)"][span])])
 
     # multiplexer edge to fdiv edge, from the third fdiv edge after hold on
-    mux = measure.differential_crossings(t, wave["v(xip.mux_p)"], wave["v(xip.mux_n)"], "rise")
-    fdmp = measure.differential_crossings(t, wave["v(xip.fdmp_p)"], wave["v(xip.fdmp_n)"], "rise")
-    latencies = [measure.retime_latency(edge, mux, fdmp) for edge in paired[np.isfinite(paired)]]
+    delays = latencies(wave, vdd_logic)
 
     return {"count_errors": count_errors, "correction_sign": sign, "power_mw": power,
-            "latency_s": float(np.mean(latencies)), "latency_spread_s": float(np.ptp(latencies)),
+            "latency_s": float(np.mean(delays)), "latency_spread_s": float(np.ptp(delays)),
             "preset_error_s": float(errors[0]), "phase_errors_s": [float(e) for e in errors],
             "ratios": measured, "expected_ratios": expected, "net_charge_c": charge}
 
 
-def run(header, netlist, folder, band, vctrl_lock, vdd, vdd_logic, code=PUMP_CODE):
+def run(header, netlist, folder, band, vctrl_lock, vdd, vdd_logic, code):
     """Ten reference cycles with every analog block as transistors and mash111 in d_cosim, started in
     lock at band and vctrl_lock."""
     folder = Path(folder)
@@ -300,7 +322,11 @@ def main():
     ring_cpu = spice.children_cpu() - before
     print(f"band = {band}  (ring band search, schematic)")
     print(f"vctrl_lock_v = {vctrl_lock:.6g}  (ring band search, schematic)")
-    result = run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic)
+    before = spice.children_cpu()
+    code = pump_code.pick(ring.gain(header, netlist, folder / "ring", band, vctrl_lock) * 1e9)
+    ring_cpu += spice.children_cpu() - before
+    print(f"pump_code = {code}  (from the ring gain at the lock point)")
+    result = run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code)
     result["cpu_s"] = {"band_search": ring_cpu, **result["cpu_s"]}
     report(result)
 

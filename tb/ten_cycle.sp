@@ -98,7 +98,9 @@ rs3 s3_drive s3 500
 * every node of the power-up run, held for the operating point and released at the start
 .include ten_cycle_state.ic
 
-.options klu method=trap
+* Direct Newton never converges on the held state and each iteration of this operating point
+* costs about 0.7 s with every node held, so the operating point goes straight to gmin stepping.
+.options klu method=trap noopiter
 .tran 2e-12 {t_stop} 0 {step_max}
 .save v(refclk) v(fdiv) v(hold_pfd) v(xip.ph0) v(xip.ph4) v(xip.mux_p) v(xip.mux_n) v(xip.fdmp_p) v(xip.fdmp_n)
 .save v(xip.up) v(xip.dn) v(s0) v(s1) v(s2) v(s3) v(vctrl) v(xip.vcp) v(xip.xfilter.nz) i(vsup) i(vlog)
@@ -110,5 +112,6 @@ run
 wrdata ten_cycle.txt v(refclk) v(fdiv) v(hold_pfd) v(xip.ph0) v(xip.ph4) v(xip.mux_p) v(xip.mux_n)
 + v(xip.fdmp_p) v(xip.fdmp_n) v(xip.up) v(xip.dn) v(s0) v(s1) v(s2) v(s3) v(vctrl) v(xip.vcp)
 + v(xip.xfilter.nz) i(vsup) i(vlog)
+rusage all
 .endc
 .end

@@ -78,7 +78,9 @@ vbnhold xip.vbn 0 {vbn_hold}
 * the power-up state with the bias block and the pump at their operating point and a kicked ring
 .include ten_cycle_hold.ic
 
-.options klu method=trap
+* Direct Newton never converges on the held state and each iteration of this operating point
+* costs about 0.7 s with every node held, so the operating point goes straight to gmin stepping.
+.options klu method=trap noopiter
 .tran 2e-12 {t_stop} {t_keep} {step_max}
 
 .control
@@ -86,5 +88,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata ten_cycle_held.txt all
+rusage all
 .endc
 .end

@@ -125,3 +125,52 @@ def test_lock_figures_fail_on_a_short_run():
     reference, error = lock_run(0.0, stop=1.2e-6)
     with pytest.raises(ValueError):
         settle.lock_figures(reference[:60], error[:60], 1.2e-6)
+
+
+def square(t, edges, width, high=1.0):
+    """A waveform high for width after each rising edge, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, high * np.clip(np.minimum((t - edge) / 10e-12 + 0.5, (edge + width - t) / 10e-12 + 0.5),
+                                         0, 1))
+    return v
+
+
+def latency_wave(delay, first_reference=20e-9, cycles=4, error=-200e-12):
+    from tb import ten_cycle
+
+    t = np.arange(0, first_reference + cycles * ten_cycle.REF_PERIOD + 2e-9, 2e-12)
+    refs = first_reference + ten_cycle.REF_PERIOD * np.arange(cycles + 1)
+    fdiv = refs + error
+    fdmp = fdiv - delay + 0.15e-9
+    mux = np.sort(np.concatenate([fdiv - delay, fdiv - delay - 0.3e-9]))
+    return {"time": t, "v(refclk)": square(t, refs, 4e-9, 1.2), "v(fdiv)": square(t, fdiv, 4e-9, 1.2),
+            "v(xip.mux_p)": square(t, mux, 0.1e-9) - 0.5, "v(xip.mux_n)": np.zeros_like(t),
+            "v(xip.fdmp_p)": square(t, fdmp, 0.5e-9) - 0.5, "v(xip.fdmp_n)": np.zeros_like(t)}
+
+
+def test_divider_latency_of_each_paired_edge():
+    from tb import ten_cycle
+
+    for delay in (420e-12, 580e-12):
+        found = ten_cycle.latencies(latency_wave(delay), 1.2, 4)
+        assert found.size == 5
+        assert np.allclose(found, delay, atol=2e-12)
+    assert ten_cycle.latencies(latency_wave(420e-12), 1.2, 2).size == 3
+
+
+def test_divider_latency_without_edges_fails():
+    from tb import ten_cycle
+
+    wave = latency_wave(420e-12)
+    wave["v(refclk)"] = np.zeros_like(wave["time"])
+    with pytest.raises(spice.SimulationError):
+        ten_cycle.latencies(wave, 1.2, 4)
+    wave = latency_wave(420e-12)
+    wave["v(fdiv)"] = np.zeros_like(wave["time"])
+    with pytest.raises(spice.SimulationError):
+        ten_cycle.latencies(wave, 1.2, 4)
+    wave = latency_wave(420e-12)
+    wave["v(xip.fdmp_p)"] = wave["v(xip.fdmp_p)"] * 0 - 0.5
+    with pytest.raises(ValueError):
+        ten_cycle.latencies(wave, 1.2, 4)
