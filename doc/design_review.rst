@@ -185,9 +185,11 @@ run time, F6 to the form of the benches and F7 to start-up.
      - m on parallel npn13G2 and rppd units (the ring's switching pairs stay split), KLU,
        balanced operating points with a charge kick, a band search from two runs and the
        binary bank's law, ring runs two at a time, the div sequence stopped after its last
-       counted edge, the settling run at reltol 2e-3 with a 2 ns step limit. The div bench
-       and the loop bench are still over their per-run budgets (see the README's benchmark
-       table).
+       counted edge, the settling run at reltol 2e-3 with a 2 ns step limit, the ten-cycle run
+       at 50 steps a ring cycle with an 8 ns held start, parallel MOS merged with ng, and the osc
+       and drift decks at looser tolerances checked against their frequencies. The whole
+       sign-off still takes 241 CPU minutes against 180, with the loop, div, osc, drift and model
+       benches over their budgets (README's benchmark table). Open, in ``signoff/pending``.
      - every bench prints cpu_s; the README's benchmark table
    * - F4
      - lock_ppm compared the ring's mean frequency over a fixed microsecond with 24.75 x 120 MHz,

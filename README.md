@@ -16,59 +16,81 @@ refclk --> pfd --> cp --> loop_filter --vctrl--> ring --> outbuf --> clkout_p/n
             |                      ^ carry, base              ^ sel0..sel7                       |
          tspc_div (P = 8, S) <-- cml2cmos <-- fdmp <-----------+---- phase_acc (+7 or +2 mod 8) <-+
             |    \-- mc --> cmos2cml --> phase_acc (one MC sample for base and d)
-            \--> mash111 (S = 4 + y) on fdiv
+            \--> gimbalclock_logic on refclk and fdiv: seq, lockdet, drift, standby, triangle,
+                 mash111 (S = 4 + y), regs; it drives band, code, preset, holds and enables
 bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) serve the loop
 ```
 
+The counter's terminal count is retimed in two steps. Phases 0 to 3 sample the counter's own
+copy, and phases 4 to 7 sample a copy re-latched on the ph2 rise, so every sampling has about a
+quarter ring period of margin each side while the FDMP edge keeps its timing. The logic is
+described in `doc/logic.rst`.
+
 ## Results
 
-Figures from schematic runs, each naming the run that made it. The loop bench prints every loop
-figure; `make loop` runs it at typical. "CI run" is one whole `.ci/run` on a clean clone of this
-revision on 20 December 2026, which ran every bench at tt, slow and fast. Corners: tt is
+Figures from schematic runs, each naming the run that made it. "CI run" is the whole `.ci/run` on a
+clean clone of commit c527a0d with an empty HOME, started at 23:10 UTC on 20 December 2026, which
+ran every bench at tt, slow and fast (and the osc bench at -40 and 125 C of each). Corners: tt is
 2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff, 2.625 V, 1.26 V and -40 C.
+Rows marked as the project's own are not in the specification's limits.
 
 | Row or figure | Limit | tt | slow | fast | Run | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: slope of the PFD phase error over the last microsecond | 10 ppm | 0.39 ppm | 0.58 ppm | 2.86 ppm | loop bench, settling run (3.5 us from vpreset, 1.5 ns off in phase), CI run | behavioural ring and dividers, pfd, cp, loop_filter and bias as schematic transistors | met at every corner |
-| mean phase error over that microsecond | | 4.1 ps | 15.3 ps | 8.1 ps | same | same | |
-| settling time (16-cycle mean inside 20 ps of its final value) | | 1.54 us | 2.06 us | 1.33 us | same | same | |
-| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 6 | 0 | loop bench, ten-cycle run, CI run | all fourteen blocks as schematic transistors, mash111 in d_cosim | met at tt and fast, open at slow |
-| sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met at every corner |
-| power: both supplies, every analog block | 120 mW | 77.2 mW | 61.2 mW | 92.0 mW | same | same | met (row at tt) |
-| divider latency, multiplexer edge to fdiv | | 416 ps | 576 ps | 308 ps | same | same | |
-| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 6 | 0 | div bench, CI run | ring, prescaler and counters as schematic transistors | met at tt and fast, open at slow |
-| narrowest multiplexer output pulse | | 112.6 ps | 9.8 ps | 126.1 ps | same | same | a runt at slow |
-| bias_startup: vbn within 2% after a 2 ns supply ramp | 50 ns | 19.6 ns | 39.7 ns | 29.6 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors, tails on vbn as HBT units | met |
-| bias_hbt_vce: largest vce of a conducting HBT during power-up | 1.6 V | 2.35 V | 1.30 V | 2.49 V | same | same | open at tt and fast |
-| band and lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.285 V | 3, 1.219 V | 13, 1.155 V | loop bench, ring runs with their loads, CI run | schematic | |
-| ring gain at the preset band and vpreset | | -0.99 GHz/V | -0.62 GHz/V | -1.17 GHz/V | same | schematic | twice the -0.45 GHz/V design point at tt |
-| vpreset | | 1.191 V | 1.000 V | 1.317 V | loop bench, bias operating point, CI run | schematic | |
-| pump code chosen from the gain | | 00 | 00 | 00 | loop bench | | |
+| lock_tt, lock: slope of the PFD phase error over the last microsecond | 10 ppm | 2.59 ppm | 0.89 ppm | 5.12 ppm | loop bench, settling run (3.5 us from vpreset, 1.5 ns off in phase), CI run | behavioural ring and dividers, pfd, cp, loop_filter and bias as schematic transistors | met |
+| mean phase error over that microsecond | | 4.8 ps | 77.7 ps | 6.6 ps | same | same | |
+| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.76 us | 0.95 us | same | same | |
+| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run, CI run | all fourteen blocks as schematic transistors, mash111 in d_cosim | met |
+| sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met |
+| power: both supplies, every analog block | 120 mW | 81.6 mW | 65.5 mW | 96.9 mW | same | same | met (row at tt) |
+| divider latency, multiplexer edge to fdiv | | 415 ps | 575 ps | 307 ps | same | same | |
+| band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 10, 1.258 V | 5, 1.139 V | 15, 1.473 V | loop bench, ring runs with their loads, CI run | schematic | |
+| ring gain at the preset band and vpreset; pump code picked | | -0.61 GHz/V, 1 | -0.32 GHz/V, 3 | -0.82 GHz/V, 0 | same | schematic | |
+| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench, CI run | ring, prescaler and counters as schematic transistors | met |
+| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 66.7 ps | 60.2 ps | 70.9 ps | same | same | met |
+| narrowest multiplexer output pulse | | 108.5 ps | 0.7 ps | 129.1 ps | same | same | a runt at slow during a select change, sampled while both inputs are high |
+| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 2.128 / 2.127 | 1.678 / 1.729 | 2.762 / 2.647 | osc bench, CI run | ring and outbuf as schematic transistors | met |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 6.115 / 4.905 | 5.022 / 3.976 | 7.530 / 6.053 | same | same | met |
+| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 67.1 / 55.7 | 65.4 / 51.6 | 67.3 / 59.0 | same | same | met |
+| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.71 to 1.29 / 0.76 to 1.24 | 0.69 to 1.31 / 0.62 to 1.38 | 0.75 to 1.25 / 0.82 to 1.18 | same | same | met |
+| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 200.7 mV | 53.7 mV | 249.0 mV | drift bench, CI run | ring, bias and cp as schematic transistors | met |
+| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 0.99 | 0.69 | 1.18 | same | same | open at slow |
+| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.18 MHz | 1.70 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
+| pm: phase margin | 50 deg | 54.5 | 51.0 | 55.4 | same | same | met |
+| bw and pm with the code set at one temperature end and run at the other | 1.4 to 2.8 MHz, 50 deg | 1.46 to 2.53 MHz, 51.4 deg | 1.46 to 2.55 MHz, 48.4 deg | 2.03 to 2.56 MHz, 53.2 deg | same | same | open at slow (not a row) |
+| relock: to 50 ppm after 1 ms of standby | 4 us | 1.25 us | 1.25 us | 1.12 us | same | same | met |
+| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 5.50 ps | 6.34 ps | 4.97 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
+| emi (stretch): spread peak below the unspread peak | 14 dB | 18.7 dB | 18.7 dB | 18.7 dB | same | model | met |
+| ref_spur: reference spur, spreading off | -35 dBc | -69.5 dBc | -75.2 dBc | -69.8 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, ring gain from a recorded model-bench run | met |
+| ref_spur_mismatch: worst of 10 samples | -35 dBc | -56.5 dBc | | | same | same | met |
+| logic_bench, logic_cases, logic_reset | 0, 8, 0 | 0 failures, 10 cases, 0 unknown | | | logic bench, CI run | RTL in Icarus around the behavioural loop | met |
+| bias_startup (project's own): vbn within 2% after a 2 ns supply ramp | 50 ns | 19.6 ns | 39.7 ns | 29.6 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors | met |
+| bias_hbt_vce (project's own): largest vce of a conducting HBT during power-up | 1.6 V | 2.35 V | 1.30 V | 2.49 V | same | same | open at tt and fast |
 
-The bias_startup and bias_hbt_vce rows are the project's own. The ring frequency figures come
-from runs at 50 time steps a ring cycle, which read about 0.17% above the small-step limit, so the
-lock vctrl reads about 5 mV high.
+The jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in transient, so the ring's part comes from its impulse sensitivity function (charge kicks in one
+transient) and .noise at the cycle's bias points, and the pump, R1, R3, reference and modulator
+parts from the model (by source at tt: ring 5.2 ps, pump 1.5 ps, modulator 0.9 ps, the rest below
+0.3 ps). The model bench takes the divider and PFD latency from a recorded loop-bench run, and the
+pump bench takes the ring's gain from a recorded model-bench run; both are listed in
+`signoff/pending`.
 
 The div bench counts the ten cycles that follow the restart cycle. The cycle that starts at hold
 release carries the prescaler's own start-up, so it runs at S = 4 and is not counted, and each
-counted cycle is measured against the ring period inside it, because self-heating still moves the
-ring for some nanoseconds after release. The ten-cycle run leaves the restart cycle out the same
-way and places the reference from the second fdiv edge.
+counted cycle is measured against the ring period inside it. The ten-cycle run leaves the restart
+cycle out the same way and places the reference from the second fdiv edge.
 
 The ten-cycle run starts from a held state, because no operating point of the whole chip converges
 and every transient in which vbn rises freely through the tails' switch-on stops on a NaN in the
 HBT self-heating model (the solver, see `doc/failures.rst`). A 2 ns power-up with `uic` sets the
 logic, the held operating point of the bias block and pump places vctrl and the pump's replica loop,
-the ring then starts for 12 ns with vbn held by a bench source, and the loop run starts from the
-last point of that run without the source. The run steps at 4 ps and is repeated at a smaller step
-where it stops on a time step too small. The ring on the whole chip runs 0.3 to 2% below the ring
-bench's frequency at the lock vctrl, so the phase error also grows from that offset in the first
-cycles. Both that drift and the preset error lag, so correction_sign does not tell the two apart,
-and a run with the opposite preset error has not been made.
+the ring then starts for 8 ns with vbn held by a bench source, and the loop run starts from the
+last point of that run without the source. The run steps at 6.7 ps (50 steps a ring cycle) and is
+repeated at a smaller step where it stops on a time step too small.
 
-The tuning curves at typical are in `doc/plots/tuning_tt.png` (`make tuning`, ring runs with their
-loads, schematic) and the settling run's ring frequency and phase error in `doc/plots/lock_tt.png`
-(from the CI run's settling run at typical).
+The plots are `doc/plots/lock_tt.png` (the CI run's settling run at typical),
+`doc/plots/tuning_tt.png` (`make tuning`, ring runs with their loads at 27 C, schematic, made on
+20 December 2026 from the present ring) and `doc/plots/phase_noise_tt.png` (`make phase-noise`,
+the model bench at typical, an estimate; its title names the run).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that file after the sign-off runs.
@@ -80,14 +102,14 @@ writing `doc/plots/lock_tt.png`:
 
     make loop
 
-The tests (measurement code, the deck runner, the bias start-up deck's measures, the FDMP
-reference and the modulator's Icarus test):
+The tests (measurement code, the deck runner, the benches' measures, the FDMP reference, the
+phase-domain model, the modulator's Icarus test and the logic's synthesis check):
 
     make test
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-its XSPICE code models and the Icarus d_cosim bridge, Icarus Verilog 13, Python 3.11 with `venv`,
-GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (NumPy, SciPy,
+its XSPICE code models and the Icarus d_cosim bridge, Icarus Verilog 13, Yosys with its slang
+front end, Python 3.11 with `venv`, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages (NumPy, SciPy,
 matplotlib, cocotb, pytest) are installed from PyPI into `.venv` by `make venv`. Every package the
 specification names is served, so none was replaced.
 
@@ -99,36 +121,37 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `gimbalclock.spice` that the benches include |
-| rtl/ | the MASH 1-1-1 modulator and its d_cosim wrapper |
-| tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, the ring measurement and the tuning sweep |
-| model/ | measurement code, waveform reader, FDMP and MASH references and plots |
-| signoff/ | the locked limits (an equal copy), the configuration and the pending list |
-| doc/ | the design review table, design failures and plots |
-| tests/ | pytest tests, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
+| rtl/ | the logic (`gimbalclock_logic` and its modules, see `doc/logic.rst`), the MASH 1-1-1 modulator and its d_cosim wrapper |
+| tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, `osc.py`, `drift.py`, `pump.py`, `model.py`, `logic.py`, the ring measurement and the tuning sweep |
+| model/ | the phase-domain model (`loop.py`, `noise.py`), the behavioural loop that the logic bench closes (`plant.py`), the pump code rule, measurement code, FDMP and MASH references and plots |
+| signoff/ | the locked limits (equal copies), the configuration and the pending list |
+| doc/ | the design review table, design failures, the logic's manual and plots |
+| tests/ | pytest tests, tests/logic for the logic's cocotb bench and reset test, tests/faults for planted bugs, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
 
 ## Benchmark
 
-CPU seconds of one ngspice thread a run, from the CI run above on this 8-core machine, where all
-nine bench runs went side by side.
+CPU seconds of one ngspice thread a run (each bench's cpu_s), from the CI run above on this 8-core
+machine, where the bench runs went side by side. The figures grow with the machine's load by up to
+a factor of two, so they vary between runs.
 
-| Bench and run | tt | slow | fast |
-|---|---|---|---|
-| loop: bias operating point | 0.5 | 1.3 | 1.2 |
-| loop: ring search, frequency and gain at vpreset | 69 | 63 | 80 |
-| loop: ten-cycle run, bias and pump operating point | 2.1 | 2.5 | 1.9 |
-| loop: ten-cycle run, 2 ns power-up | 6.6 | 6.1 | 5.9 |
-| loop: ten-cycle run, held state and 12 ns ring start | 301 | 291 | 194 |
-| loop: ten-cycle run, ten cycles (about 104 ns at 4 ps) | 1458 | 1380 | 1765 |
-| loop: settling run, 3.5 us | 482 | 525 | 496 |
-| loop: whole bench | 2318 | 2268 | 2543 |
-| div: band search | 42 | 33 | 30 |
-| div: S sequence on transistors | 892 | 547 | 597 |
-| div: whole bench | 934 | 580 | 627 |
-| bias_startup deck (300 ns) | about 40 | about 40 | about 50 |
+| Bench and run | budget | tt | slow | fast |
+|---|---|---|---|---|
+| loop: ring search, frequency and gain at vpreset | | 76 | 79 | 113 |
+| loop: ten-cycle run, 2 ns power-up and operating points | | 11 | 11 | 12 |
+| loop: ten-cycle run, held state and 8 ns ring start | | 241 | 229 | 195 |
+| loop: ten-cycle run, ten cycles at 6.7 ps | | 1174 | 1017 | 1482 |
+| loop: settling run, 3.5 us | | 630 | 698 | 570 |
+| loop: whole bench | 1200 | 2132 | 2036 | 2372 |
+| div: whole bench (band search about 40) | 660 | 813 | 718 | 1094 |
+| osc: at -40 C / at 125 C | 300 | 889 / 503 | 742 / 401 | 1050 / 907 |
+| drift | 180 | 341 | 343 | 385 |
+| model | 300 | 322 | 331 | 328 |
+| pump: nominal; worst of 10 mismatch samples | 60 | 23; 44 | 20 | 25 |
+| bias_startup deck | | 59 | 54 | 51 |
+| logic (no corners) | 180 | 94 | | |
 
-The loop bench is over its budget of 20 CPU minutes a run and the div bench over its 11 minutes at
-tt, where a run that stopped on a time step too small was repeated at a smaller step. The whole
-CI run (tests and `signoff run`) took 2603 s (43 minutes) of wall time and 158 CPU minutes. A second CI run on
-a clean clone (before the last removal of unused code from the loop and div benches) gave the same figures in 2847 s (47 minutes) and 167 CPU minutes, with the loop
-bench at 2473, 2293 and 2777 CPU s (tt, slow, fast). Both are inside the 180 CPU minutes that let a
-2-core machine finish CI within its 120 minutes, but with little room for the benches to come.
+The whole CI run (set-up, tests, `signoff run` with its three faults) took 3316 s (55 minutes) of
+wall time and 241 CPU minutes, against the 180 CPU minutes that let a 2-core machine finish within
+120 minutes. The loop, div, osc, drift and model benches are over their budgets, and the total is
+listed in `signoff/pending`. The earlier CI runs (first ring, before the osc, drift, pump, model and
+logic benches existed) took 158 and 167 CPU minutes.
