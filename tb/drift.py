@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.waveform import read_wrdata  # noqa: E402
 from tb import osc, spice  # noqa: E402
+from tb.ring import band_law  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("drift.sp")
 TEMPS = (-40, 125)
@@ -40,17 +41,6 @@ def schedule(bands, points, timing=CURVE_TIMING):
         begin = start + k * band_ns + settle
         windows.append([(begin + hold * (p + 1) - measure, begin + hold * (p + 1)) for p in range(points)])
     return windows, start + bands * band_ns
-
-
-def band_law(codes, ghz):
-    """Intercept and slope of 1/f (1/GHz) against the band code."""
-    (c1, c2), (f1, f2) = codes, ghz
-    if c1 == c2 or not (f1 > 0 and f2 > 0):
-        raise ValueError(f"no law from bands {c1}, {c2} at {f1}, {f2} GHz")
-    slope = (1 / f2 - 1 / f1) / (c2 - c1)
-    if not slope > 0:
-        raise ValueError(f"frequency does not fall with the band code ({f1} GHz at {c1}, {f2} GHz at {c2})")
-    return 1 / f1 - slope * c1, slope
 
 
 def bracket(law, target_ghz=SEARCH_GHZ, bands=osc.BANDS):

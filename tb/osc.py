@@ -7,9 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure as waves  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
-from tb import spice  # noqa: E402
+from tb import ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("osc.sp")
 BANDS = 16
@@ -54,15 +53,7 @@ def schedule():
 
 def window_frequency(t, vp, vn, start, stop):
     """Mean frequency (Hz) of the whole cycles of vp - vn that rise inside [start, stop]."""
-    if not stop > start:
-        raise ValueError("stop must be after start")
-    if t[0] > start + 1e-12 or t[-1] < stop - 1e-12:
-        raise ValueError(f"the waveform spans {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    edges = waves.differential_crossings(t, vp, vn, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
-        raise ValueError(f"{edges.size} rising crossings between {start:.4g} and {stop:.4g} s, 2 needed")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return ring.step_frequency(t, vp, vn, start, stop, minimum_edges=2)
 
 
 def group_frequencies(path):

@@ -60,7 +60,7 @@ def schedule(points):
     return first_ns, step_ns, windows
 
 
-def step_frequency(t, vp, vn, start, stop):
+def step_frequency(t, vp, vn, start, stop, minimum_edges=3):
     """Mean frequency (Hz) over the whole cycles of vp - vn that rise inside [start, stop]."""
     if not stop > start:
         raise ValueError("stop must be after start")
@@ -68,8 +68,9 @@ def step_frequency(t, vp, vn, start, stop):
         raise ValueError(f"the waveform spans {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
     edges = waves.differential_crossings(t, vp, vn, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise ValueError(f"{edges.size} rising crossings between {start:.4g} and {stop:.4g} s, 3 needed")
+    if edges.size < max(minimum_edges, 2):
+        raise ValueError(f"{edges.size} rising crossings between {start:.4g} and {stop:.4g} s, "
+                         f"{max(minimum_edges, 2)} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
