@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
+from model.waveform import read_wrdata
 from model.loop import ring_free_running
 
 STAGES = 4
@@ -10,28 +11,8 @@ KICK_SETTLE_PERIODS = 1.0
 
 
 def read_columns(path, first):
-    """Columns of an ngspice wrdata file whose first column is named first."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data rows")
-    names = lines[0]
-    if names[0] != first:
-        raise ValueError(f"{path}: first column is {names[0]!r}, not {first}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric value") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite value")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    """Columns of an ngspice wrdata file whose first column is named first; a dc sweep may fall."""
+    return read_wrdata(path, first, increasing=False)
 
 
 def crossing_times(wave):

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, first="time", increasing=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose scale is the
+    column named first (time, frequency or a swept source)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -13,8 +14,8 @@ def read_wrdata(path):
         raise ValueError(f"{path}: empty file")
 
     names = lines[0]
-    if names[0] != "time":
-        raise ValueError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0] != first:
+        raise ValueError(f"{path}: first column is {names[0]!r}, not {first}")
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: repeated column names")
     if len(lines) < 2:
@@ -31,6 +32,6 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time not increasing")
+    if increasing and np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: {first} not increasing")
     return {name: data[:, column] for column, name in enumerate(names)}
