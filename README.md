@@ -153,5 +153,6 @@ a factor of two, so they vary between runs.
 The whole CI run (set-up, tests, `signoff run` with its three faults) took 3316 s (55 minutes) of
 wall time and 241 CPU minutes, against the 180 CPU minutes that let a 2-core machine finish within
 120 minutes. The loop, div, osc, drift and model benches are over their budgets, and the total is
-listed in `signoff/pending`. The earlier CI runs (first ring, before the osc, drift, pump, model and
-logic benches existed) took 158 and 167 CPU minutes.
+listed in `signoff/pending`. A second CI run on a clean clone of the README's commit gave the same figures in 3171 s
+(53 minutes) of wall time and 218 CPU minutes. The earlier CI runs (first ring, before the osc,
+drift, pump, model and logic benches existed) took 158 and 167 CPU minutes.
