@@ -188,7 +188,7 @@ run time, F6 to the form of the benches and F7 to start-up.
        counted edge, the settling run at reltol 2e-3 with a 2 ns step limit, the ten-cycle run
        at 50 steps a ring cycle with an 8 ns held start, parallel MOS merged with ng, and the osc
        and drift decks at looser tolerances checked against their frequencies. The whole
-       sign-off still takes 241 CPU minutes against 180, with the loop, div, osc, drift and model
+       sign-off still takes 241 CPU minutes against 180 (first CI run of 20 December 2026), with the loop, div, osc, drift and model
        benches over their budgets (README's benchmark table). Open, in ``signoff/pending``.
      - every bench prints cpu_s; the README's benchmark table
    * - F4
@@ -206,7 +206,7 @@ run time, F6 to the form of the benches and F7 to start-up.
      - breaks bw_typ, bw, relock
      - The PMOS loads' gates follow vctrl through an NMOS source follower about 0.45 V down, so
        the loads stay in strong inversion up to 1.7 V and the window is kept. The code grid is
-       re-centred (92 to 147 uA at typical, steps of 1.19) so the code picked from the gain
+       re-centred (92 to 147 uA at typical, steps of 1.19, pump dc deck at tt, schematic) so the code picked from the gain
        gives 2 MHz at typical.
      - osc bench (the project's rows gain_flatness_low and gain_flatness_high at both
        temperature ends of every corner); model rows bw_typ, bw and pm
@@ -258,7 +258,9 @@ Review of the changed plan
      - breaks bw, pm
      - 30% of the pump current comes from an HBT translinear loop (the PTAT current squared over
        a Vbe/R current), so Icp rises about 2.2 times from -40 to 125 C against the new ring's
-       gain, which falls 1.9 to 2.6 times.
+       gain, which falls 1.9 to 2.6 times (pump dc decks and model-bench ring runs while
+       designing, schematic). The drift bench's CI run reads the ratio D as 0.99, 0.69 and 1.18
+       (tt, slow, fast), so slow stays open.
      - drift bench (the project's row icp_kvco_drift on the ratio D) and the model bench's runs
        with the code set at one end and run at the other (printed, not a row)
    * - G3
