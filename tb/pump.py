@@ -10,11 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pump_code  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
-from tb import spice  # noqa: E402
+from tb import ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("pump.sp")
 CURRENT_DECK = Path(__file__).resolve().with_name("pump_current.sp")
+RING_DECK = Path(__file__).resolve().with_name("pump_ring.sp")
 REF_HZ = 120e6
+TARGET_HZ = 24.75 * REF_HZ
 REF_PERIOD = 1 / REF_HZ
 FIRST_EDGE = 4e-9
 
@@ -25,19 +27,31 @@ WINDOW_LEAD = 1e-9
 CYCLES = 5
 MEASURE_FROM = 3
 
-# band, lock point and ring gain there from the model bench's ring runs with their loads; the two
-# ring runs of a gain alone cost 12 to 24 CPU s and the band search six runs more, well past this
-# bench's budget, so they are not repeated here
-LOCK_POINTS = {
-    "tt": (10, 1.266, -0.639e9),
-    "slow": (5, 1.173, -0.365e9),
-    "fast": (15, 1.474, -0.874e9),
-}
+# the band comes from the binary law of two bands at the reference vctrl, and one run of two points
+# GAIN_STEP apart around the lock point confirms it and gives the gain
+BANDS = 16
+LAW_BANDS = (4, 11)
+VCTRL_REFERENCE = 1.2
+VCTRL_LOW, VCTRL_HIGH = 0.7, 1.7
+GAIN_STEP = 0.1
+LOCK_TRIES = 4
+RING_STEP_PS = 1e3 / (50 * TARGET_HZ / 1e9)
+
+# places the first pair of points only; the lock point and gain come from the pair's chord
+GUESS_GAIN = -0.8e9
+
+# start, settle and measure in ns. The kicked ring is within 0.1 % of its frequency 1.5 ns after the
+# start and 0.02 % after 2 ns, and it follows a vctrl step within 1.5 ns. A law band at slow runs near
+# 2 GHz, so its window may hold only two rising edges.
+LAW_TIMING = (1.5, 0.0, 1.2)
+GAIN_TIMING = (2.0, 1.5, 1.5)
+MINIMUM_EDGES = 2
 
 # the reference diode passes about 1.07 V at 25 uA, and none without iptat
 MIN_REFERENCE_VSG = 0.5
 
 RUN = "pump, filter, pfd and bias as transistors, schematic"
+RING_RUN = "ring with its loads, schematic"
 
 
 def windows(first, count):
@@ -119,13 +133,123 @@ def lock_skew(charge, icp):
     return charge / icp
 
 
-def run(header, netlist, folder, cycles, vctrl, code, skew, name):
-    params = {"cycles": cycles, "vctrl_lock": vctrl, "code": code, "skew": skew}
+def ring_windows(steps, timing):
+    """Measuring window (start, stop) in s of each point of a pump_ring.sp run."""
+    start, settle, measure = timing
+    if steps not in (1, 2):
+        raise ValueError(f"{steps} points, the ring deck holds 1 or 2")
+    if not (start > 0 and settle >= 0 and measure > 0):
+        raise ValueError(f"timing {timing!r} is not positive")
+    windows = [(start, start + measure)]
+    for k in range(1, steps):
+        begin = start + k * (settle + measure)
+        windows.append((begin, begin + measure))
+    return [(a * 1e-9, b * 1e-9) for a, b in windows]
+
+
+def ring_run(header, netlist, folder, name, band, vctrls, timing):
+    """Ring frequency (Hz) at each vctrl of one band in one transient, and the run's CPU seconds."""
+    windows = ring_windows(len(vctrls), timing)
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise ValueError(f"band {band!r} is outside 0 to {BANDS - 1}")
+    params = {"steps": len(vctrls), "start_ns": float(timing[0]), "settle_ns": float(timing[1]),
+              "measure_ns": float(timing[2]), "max_step_ps": RING_STEP_PS, "band": int(band)}
+    for k, vctrl in enumerate(vctrls, start=1):
+        params[f"vctrl{k}"] = float(vctrl)
+    _, cpu = spice.run_deck(RING_DECK, header, netlist, Path(folder) / name, "pump_ring", params)
+    try:
+        data = read_wrdata(Path(folder) / name / "pump_ring.dat")
+        hertz = [ring.step_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start, stop, MINIMUM_EDGES)
+                 for start, stop in windows]
+    except ValueError as failure:
+        raise spice.SimulationError(f"{name}: {failure}") from None
+    return hertz, cpu
+
+
+def nearest_band(law, target_hz=TARGET_HZ):
+    """Band whose law frequency at the reference vctrl is nearest the target."""
+    intercept, slope = law
+    hertz = 1e9 / (intercept + slope * np.arange(BANDS))
+    return int(np.argmin(np.abs(hertz - target_hz)))
+
+
+def law_ratio(law, band, other):
+    """Frequency of band other over that of band by the law."""
+    intercept, slope = law
+    return (intercept + slope * band) / (intercept + slope * other)
+
+
+def chord(low, high, target_hz=TARGET_HZ):
+    """Gain (Hz/V) of the chord through two (vctrl, Hz) points, and the vctrl where it meets the target."""
+    (v1, f1), (v2, f2) = low, high
+    if not abs(v2 - v1) > 1e-6:
+        raise ValueError(f"points at {v1} and {v2} V are too close for a gain")
+    gain = (f2 - f1) / (v2 - v1)
+    if not (math.isfinite(gain) and gain < 0):
+        raise ValueError(f"ring gain {gain:g} Hz/V between {v1} and {v2} V is not negative")
+    return gain, v1 + (target_hz - f1) / gain
+
+
+def ring_lock(header, netlist, folder, target_hz=TARGET_HZ, measure=ring_run):
+    """Band, lock vctrl and gain there (Hz/V) of the ring with its loads; the runs' CPU seconds."""
+    cpu = []
+    law_hz = []
+    for band in LAW_BANDS:
+        (hertz,), seconds = measure(header, netlist, folder, f"ring_law_b{band}", band, [VCTRL_REFERENCE],
+                                    LAW_TIMING)
+        law_hz.append(hertz)
+        cpu.append(seconds)
+    law = ring.band_law(LAW_BANDS, [f / 1e9 for f in law_hz])
+    band = nearest_band(law, target_hz)
+    predicted = 1e9 / (law[0] + law[1] * band)
+    centre = VCTRL_REFERENCE + (target_hz - predicted) / GUESS_GAIN
+
+    # the pair confirms the band and places the next pair until the lock point lies between them
+    half = GAIN_STEP / 2
+    visited = {}
+    for attempt in range(LOCK_TRIES):
+        centre = float(np.clip(centre, VCTRL_LOW + half, VCTRL_HIGH - half))
+        vctrls = [centre - half, centre + half]
+        hertz, seconds = measure(header, netlist, folder, f"ring_gain_{attempt + 1}", band, vctrls, GAIN_TIMING)
+        cpu.append(seconds)
+        try:
+            gain, vlock = chord((vctrls[0], hertz[0]), (vctrls[1], hertz[1]), target_hz)
+        except ValueError as failure:
+            raise spice.SimulationError(f"band {band}: {failure}") from None
+
+        # a band half a step off the law hands the lock to its neighbour, and a neighbour already run
+        # is judged by its own run
+        at_reference = (hertz[0] + hertz[1]) / 2 + gain * (VCTRL_REFERENCE - centre)
+        visited[band] = (at_reference, vlock)
+        neighbour = band + (1 if at_reference > target_hz else -1)
+        if 0 <= neighbour < BANDS:
+            if neighbour in visited:
+                moved, next_centre = visited[neighbour]
+            else:
+                moved = at_reference * law_ratio(law, band, neighbour)
+                next_centre = VCTRL_REFERENCE + (target_hz - moved) / gain
+            if abs(moved - target_hz) < abs(at_reference - target_hz):
+                band, centre = neighbour, next_centre
+                continue
+
+        if not VCTRL_LOW <= vlock <= VCTRL_HIGH:
+            raise spice.SimulationError(f"band {band} meets {target_hz / 1e9:.4f} GHz at {vlock:.3f} V, "
+                                        f"outside {VCTRL_LOW} to {VCTRL_HIGH} V")
+        if abs(vlock - centre) <= half:
+            return {"band": band, "vctrl": vlock, "kvco": gain, "law_ghz": [f / 1e9 for f in law_hz],
+                    "centre": centre, "runs": len(cpu), "cpu": sum(cpu)}
+        centre = vlock
+    raise spice.SimulationError(f"band {band}: no pair of points around the lock point in {LOCK_TRIES} runs")
+
+
+def run(header, netlist, folder, cycles, vctrl, code, skew, name, hint=False):
+    """One pump run, with the data, its CPU seconds and whether it started from the hint."""
+    params = {"cycles": cycles, "vctrl_lock": vctrl, "code": code, "skew": skew, "start_hint": int(hint)}
     before = spice.children_cpu()
     try:
         spice.run_deck(DECK, header, netlist, Path(folder) / name, "pump", params)
     except spice.SimulationError:
-        if not no_operating_point(Path(folder) / name / "pump.log"):
+        if hint or not no_operating_point(Path(folder) / name / "pump.log"):
             raise
         params["start_hint"] = 1
         spice.run_deck(DECK, header, netlist, Path(folder) / name, "pump", params)
@@ -135,7 +259,7 @@ def run(header, netlist, folder, cycles, vctrl, code, skew, name):
     except ValueError as failure:
         raise spice.SimulationError(f"{name}: {failure}") from None
     check_reference(data["v(iptat)"][0], float(os.environ.get("SIGNOFF_VDD", "2.5")), name)
-    return data, cpu
+    return data, cpu, bool(params["start_hint"])
 
 
 def no_operating_point(log):
@@ -164,18 +288,20 @@ def code_currents(header, netlist, folder):
 
 def main():
     header, netlist, folder = spice.bench_environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in LOCK_POINTS:
-        raise ValueError(f"no lock point for corner {corner!r}")
-    band, vctrl, kvco = LOCK_POINTS[corner]
+    lock = ring_lock(header, netlist, folder)
+    band, vctrl, kvco = lock["band"], lock["vctrl"], lock["kvco"]
     code = pump_code.pick(kvco)
     icp = pump_code.CODE_CURRENTS_A[code]
 
     # net charge and tone with the edges together, then at the offset that should cancel the charge
     skew = 0.0
     charges, phasors, cpu = [], [], []
+
+    # the offset run has the aligned run's operating point, so it starts from the hint at once where
+    # the aligned run needed it, because a failed operating point costs about as much as a run
+    hint = False
     for name in ("aligned", "offset"):
-        data, seconds = run(header, netlist, folder, CYCLES, vctrl, code, skew, name)
+        data, seconds, hint = run(header, netlist, folder, CYCLES, vctrl, code, skew, name, hint)
         charges.append(mean_charge(data, MEASURE_FROM, CYCLES))
         start = windows(MEASURE_FROM, CYCLES)[0][0]
         phasors.append(tone_phasor(data["time"], data["v(vctrl)"], start, CYCLES - MEASURE_FROM, REF_HZ))
@@ -186,9 +312,13 @@ def main():
     # in lock the loop holds the offset where the net charge is zero
     amplitude = abs(at_zero_charge(charges[0], phasors[0], charges[1], phasors[1]))
 
-    print(f"band = {band}  (lock band of the corner, ring runs)")
-    print(f"vctrl_lock_v = {vctrl:.4f}  (ring runs)")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}  (ring runs)")
+    law = ", ".join(f"{f:.4f} GHz in band {b}" for b, f in zip(LAW_BANDS, lock["law_ghz"]))
+    print(f"# band law from {law} at {VCTRL_REFERENCE} V")
+    print(f"band = {band}  ({RING_RUN}, nearest {TARGET_HZ / 1e9:.4f} GHz at {VCTRL_REFERENCE} V)")
+    print(f"vctrl_lock_v = {vctrl:.4f}  ({RING_RUN})")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}  ({RING_RUN}, {lock['centre'] - GAIN_STEP / 2:.4f} "
+          f"to {lock['centre'] + GAIN_STEP / 2:.4f} V in one run)")
+    print(f"ring_runs = {lock['runs']}")
     print(f"pump_code = {code}  (model/pump_code.pick)")
     print(f"charge_aligned_fc = {charges[0] * 1e15:.4f}  ({RUN}, net charge a cycle)")
     print(f"skew_ps = {skew * 1e12:.4f}  ({RUN}, fdiv after refclk in the second run)")
@@ -196,10 +326,11 @@ def main():
     print(f"ripple_aligned_uv = {abs(phasors[0]) * 1e6:.4f}  ({RUN}, 120 MHz amplitude on vctrl)")
     print(f"ripple_offset_uv = {abs(phasors[1]) * 1e6:.4f}  ({RUN}, 120 MHz amplitude on vctrl)")
     print(f"ripple_uv = {amplitude * 1e6:.4f}  ({RUN}, 120 MHz amplitude at zero net charge)")
-    print(f"ref_spur_dbc = {spur_dbc(kvco, amplitude):.3f}  ({RUN})")
+    print(f"ref_spur_dbc = {spur_dbc(kvco, amplitude):.3f}  ({RUN}, with the gain of the ring runs)")
+    print(f"cpu_ring_s = {lock['cpu']:.1f}")
     print(f"cpu_aligned_s = {cpu[0]:.1f}")
     print(f"cpu_offset_s = {cpu[1]:.1f}")
-    print(f"cpu_s = {sum(cpu):.1f}")
+    print(f"cpu_s = {lock['cpu'] + sum(cpu):.1f}")
 
 
 def print_currents():

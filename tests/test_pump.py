@@ -91,14 +91,11 @@ def test_missing_data_file_fails(tmp_path, monkeypatch):
         pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
 
 
-def test_unknown_corner_fails(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    with pytest.raises(ValueError):
+    with pytest.raises(pump.spice.SimulationError):
         pump.main()
 
 
@@ -151,3 +148,183 @@ def test_missing_code_current_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: ("up_0 = -6e-05\n", 2.0))
     with pytest.raises(pump.spice.SimulationError):
         pump.code_currents("header", "netlist", tmp_path)
+
+
+def test_ring_windows_follow_the_deck():
+    # the deck switches at start + measure and every settle + measure after that
+    windows = np.array(pump.ring_windows(2, (2.0, 1.5, 1.0)))
+    assert windows.ravel() == pytest.approx([2.0e-9, 3.0e-9, 4.5e-9, 5.5e-9])
+    assert np.array(pump.ring_windows(1, (1.5, 0.0, 1.2))).ravel() == pytest.approx([1.5e-9, 2.7e-9])
+
+
+@pytest.mark.parametrize("steps, timing", [(0, (2.0, 1.5, 1.5)), (3, (2.0, 1.5, 1.5)), (2, (2.0, -1.0, 1.5)),
+                                           (2, (2.0, 1.5, 0.0))])
+def test_garbled_ring_timing_fails(steps, timing):
+    with pytest.raises(ValueError):
+        pump.ring_windows(steps, timing)
+
+
+def write_ring_data(path, pieces, step=1e-12):
+    """A pump_ring.dat whose ph0 - ph4 runs at each (stop, GHz) in turn, with continuous phase."""
+    t = np.arange(0, pieces[-1][0] + step / 2, step)
+    ghz = np.select([t <= stop for stop, _ in pieces], [f for _, f in pieces])
+    phase = 2 * math.pi * np.cumsum(ghz * 1e9) * step
+    rows = np.column_stack([t, 0.3 * np.sin(phase), -0.3 * np.sin(phase)])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, rows, header="time v(ph0) v(ph4)", comments="")
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 2.9), (2.9, 3.0)])
+def test_ring_run_reads_each_window(tmp_path, monkeypatch, first, second):
+    timing = (2.0, 1.5, 1.5)
+    write_ring_data(tmp_path / "pair" / "pump_ring.dat", [(3.5e-9, first), (6.5e-9, second)])
+    monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: ("", 3.0))
+    hertz, cpu = pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], timing)
+    assert hertz == pytest.approx([first * 1e9, second * 1e9], rel=1e-4)
+    assert cpu == 3.0
+
+
+def test_ring_run_without_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: ("", 3.0))
+    with pytest.raises(pump.spice.SimulationError):
+        pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], pump.GAIN_TIMING)
+    with pytest.raises(ValueError):
+        pump.ring_run("header", "netlist", tmp_path, "pair", 16, [1.2], pump.LAW_TIMING)
+
+
+def test_nearest_band_known_answer():
+    # 1/f = 0.2 + 0.015 band (1/GHz), so 2.97 GHz sits at band 9.12
+    law = (0.2, 0.015)
+    assert pump.nearest_band(law) == 9
+    assert pump.nearest_band(law, 1e9 / (0.2 + 0.015 * 12.4)) == 12
+    assert pump.law_ratio(law, 9, 10) == pytest.approx(0.335 / 0.35)
+
+
+def test_chord_known_answer_in_both_orders():
+    low, high = (1.2, 3.00e9), (1.3, 2.94e9)
+    for first, second in [(low, high), (high, low)]:
+        gain, vlock = pump.chord(first, second)
+        assert gain == pytest.approx(-0.6e9)
+        assert vlock == pytest.approx(1.25)
+    gain, _ = pump.chord((1.2, 3.00e9), (1.3, 2.88e9))
+    assert gain == pytest.approx(-1.2e9)
+
+
+@pytest.mark.parametrize("low, high", [((1.2, 2.94e9), (1.3, 3.0e9)), ((1.2, 2.97e9), (1.2, 2.9e9)),
+                                       ((1.2, float("nan")), (1.3, 2.9e9))])
+def test_garbled_chord_fails(low, high):
+    with pytest.raises(ValueError):
+        pump.chord(low, high)
+
+
+class Ring:
+    """A ring whose band law holds at 1.2 V, with gain at 1.2 V and a change of gain with vctrl; the
+    bands in skewed run the given fraction faster than the law."""
+
+    def __init__(self, law=(0.2, 0.015), gain=-0.7e9, bend=0.0, skewed=(), skew=0.0):
+        self.law, self.gain, self.bend, self.skewed, self.skew = law, gain, bend, skewed, skew
+        self.names = []
+
+    def hertz(self, band, vctrl):
+        base = 1e9 / (self.law[0] + self.law[1] * band) * (1 + (self.skew if band in self.skewed else 0))
+        return base + self.gain * (vctrl - 1.2) + self.bend * (vctrl - 1.2) ** 2
+
+    def slope(self, band, vctrl):
+        return self.gain + 2 * self.bend * (vctrl - 1.2)
+
+    def lock(self, band):
+        """vctrl of the target in a band, by Newton steps."""
+        vctrl = 1.2
+        for _ in range(50):
+            vctrl -= (self.hertz(band, vctrl) - pump.TARGET_HZ) / self.slope(band, vctrl)
+        return vctrl
+
+    def __call__(self, header, netlist, folder, name, band, vctrls, timing):
+        self.names.append(name)
+        return [self.hertz(band, vctrl) for vctrl in vctrls], 2.0
+
+
+@pytest.mark.parametrize("gain", [-0.7e9, -0.35e9, -0.9e9])
+def test_ring_lock_finds_band_lock_point_and_gain(tmp_path, gain):
+    ring = Ring(gain=gain)
+    lock = pump.ring_lock("header", "netlist", tmp_path, measure=ring)
+    assert lock["band"] == 9
+    assert lock["vctrl"] == pytest.approx(ring.lock(9), abs=1e-6)
+    assert lock["kvco"] == pytest.approx(gain)
+    assert lock["runs"] == len(ring.names) and lock["cpu"] == pytest.approx(2.0 * len(ring.names))
+    assert abs(lock["centre"] - lock["vctrl"]) <= pump.GAIN_STEP / 2
+
+
+def test_ring_lock_gain_is_taken_at_the_lock_point(tmp_path):
+    ring = Ring(gain=-0.7e9, bend=0.4e9)
+    lock = pump.ring_lock("header", "netlist", tmp_path, measure=ring)
+    assert lock["kvco"] == pytest.approx(ring.slope(lock["band"], lock["vctrl"]), rel=0.03)
+
+
+def test_ring_lock_hands_over_to_the_neighbour(tmp_path):
+    # band 9 runs 4 % faster than the law says, so band 10 is nearer the target at 1.2 V
+    ring = Ring(skewed=(9,), skew=0.04)
+    truth = min(range(16), key=lambda band: abs(ring.hertz(band, 1.2) - pump.TARGET_HZ))
+    assert truth == 10
+    lock = pump.ring_lock("header", "netlist", tmp_path, measure=ring)
+    assert lock["band"] == 10
+    assert lock["vctrl"] == pytest.approx(ring.lock(10), abs=1e-6)
+    ring = Ring(skewed=(8, 9, 10, 11, 12), skew=-0.04)
+    lock = pump.ring_lock("header", "netlist", tmp_path, measure=ring)
+    assert lock["band"] == min(range(16), key=lambda band: abs(ring.hertz(band, 1.2) - pump.TARGET_HZ))
+
+
+def test_ring_lock_outside_the_window_fails(tmp_path):
+    # every band far too fast: the slowest needs vctrl above 1.7 V
+    with pytest.raises(pump.spice.SimulationError):
+        pump.ring_lock("header", "netlist", tmp_path, measure=Ring(law=(0.1, 0.005), gain=-0.3e9))
+
+
+def test_ring_lock_rising_gain_fails(tmp_path):
+    with pytest.raises(pump.spice.SimulationError):
+        pump.ring_lock("header", "netlist", tmp_path, measure=Ring(gain=0.7e9))
+
+
+class PumpDeck:
+    """Stands in for spice.run_deck: fails the operating point unless the hint is set, where told."""
+
+    def __init__(self, fails_without_hint):
+        self.fails_without_hint = fails_without_hint
+        self.hints = []
+
+    def __call__(self, deck, header, netlist, folder, name, params):
+        self.hints.append(params["start_hint"])
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.fails_without_hint and not params["start_hint"]:
+            (folder / "pump.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise pump.spice.SimulationError("no operating point")
+        rows = "\n".join(f"{k * 1e-10:.3e} 1.285 0 0 0 1.43" for k in range(5))
+        (folder / "pump.dat").write_text("time v(vctrl) i(vcharge) v(up) v(dn) v(iptat)\n" + rows + "\n")
+        return "", 1.0
+
+
+def test_pump_run_retries_from_the_hint_once(tmp_path, monkeypatch):
+    deck = PumpDeck(fails_without_hint=True)
+    monkeypatch.setattr(pump.spice, "run_deck", deck)
+    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert hint and deck.hints == [0, 1]
+    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 1e-11, "offset", hint)
+    assert hint and deck.hints == [0, 1, 1]
+
+
+def test_pump_run_without_a_hint_needed(tmp_path, monkeypatch):
+    deck = PumpDeck(fails_without_hint=False)
+    monkeypatch.setattr(pump.spice, "run_deck", deck)
+    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert not hint and deck.hints == [0]
+
+
+def test_pump_run_failing_from_the_hint_fails(tmp_path, monkeypatch):
+    def failing(deck, header, netlist, folder, name, params):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "pump.log").write_text("Error: The operating point could not be simulated successfully.\n")
+        raise pump.spice.SimulationError("no operating point")
+
+    monkeypatch.setattr(pump.spice, "run_deck", failing)
+    with pytest.raises(pump.spice.SimulationError):
+        pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "offset", True)
