@@ -3,7 +3,7 @@ CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
-.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift pump logic signoff clean
+.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift pump logic crossings signoff clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ pump: venv
 
 logic: venv
 	signoff sim $(CONFIG) logic
+
+# each block's shortest bench at the corner crossings, once and outside CI
+crossings: venv
+	$(PYTHON) tb/crossings.py
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -44,6 +44,11 @@ xro eo 0 0 rppd w=1u l=4u m=30
 xso lo lvl co 0 npn13G2 Nx=1 m=30
 xlo vdd lo 0 rppd w=1u l=3.62u m=30
 
+* collector currents, which tell a conducting hbt at any temperature
+.save all @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2a.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic]
++ @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xqbn.qnpn13g2[ic] @q.xbias.xqbf.qnpn13g2[ic]
++ @q.xbias.xdbf.qnpn13g2[ic] @q.xwin.xqb.qnpn13g2[ic]
+
 .options method=trap
 .tran 20p {tstop} 0 20p uic
 .control
@@ -90,8 +95,17 @@ let e_dbf = v(xbias.cbf)
 let c_qb = v(xwin.pbw)
 let b_qb = v(vbn)
 let e_qb = v(xwin.eb)
+let i_q1 = @q.xbias.xq1.qnpn13g2[ic]
+let i_q2 = @q.xbias.xq2a.qnpn13g2[ic]
+let i_q3 = @q.xbias.xq3.qnpn13g2[ic]
+let i_q4 = @q.xbias.xq4.qnpn13g2[ic]
+let i_qbn = @q.xbias.xqbn.qnpn13g2[ic]
+let i_qbf = @q.xbias.xqbf.qnpn13g2[ic]
+let i_dbf = @q.xbias.xdbf.qnpn13g2[ic]
+let i_qb = @q.xwin.xqb.qnpn13g2[ic]
 
-* worst case over the run, where conducting means vbe above 0.65 V, the bottom of the model's range
+* worst case over the run, where conducting means a collector current above 1 uA
+* a fixed vbe threshold would miss devices at 125 C, which carry several uA at 0.6 V
 let vbe_reverse_max_v = -10
 let vcb_max_v = -10
 let vbe_max_v = -10
@@ -102,7 +116,7 @@ let vce_settled_min_v = 10
 foreach q q1 q2 q3 q4 qbn qbf dbf qb
   let vbe = b_{$q} - e_{$q}
   let vce = c_{$q} - e_{$q}
-  let on = vbe gt 0.65
+  let on = i_{$q} gt 1e-6
   let x = vecmax(-vbe)
   let vbe_reverse_max_v = vbe_reverse_max_v + (x - vbe_reverse_max_v) * (x gt vbe_reverse_max_v)
   let x = vecmax(c_{$q} - b_{$q})

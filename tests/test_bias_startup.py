@@ -16,10 +16,14 @@ HEADER = f""".lib {MODELS / 'cornerMOShv.lib'} mos_tt
 """
 
 # stand-in cells that put known waveforms on every node the deck reads
-CELLS = """.subckt heat params: rise=0
+CELLS = """.subckt heat params: rise=0 on=6n
 rt t 0 1k
 it 0 t rise_ma
+vqc qc 0 1
+vqb qb 0 pwl(0 0 {on} 0 {on+1n} 0.75)
+qnpn13g2 qc qb 0 stand_in
 .ends heat
+.model stand_in npn is=1e-16
 .subckt bias vdd vdd_logic vss en vbn iptat vpreset vth_lo vth_hi
 vvbn vbn vss pwl(VBN)
 vn1 n1 vss pwl(0 0 5n 0 6n 0.75)
@@ -40,19 +44,19 @@ xq3 heat
 xq4 heat
 xqbn heat
 xqbf heat
-xdbf heat
+xdbf heat params: on=1
 .ends bias
 .subckt window_comp vdd vdd_logic vss vbn vctrl vth_lo vth_hi drift_lo drift_hi
 vpbw pbw vss PBW
 veb eb vss 0.3
-xqb heat params: rise=HOT
+xqb heat params: rise=HOT on=QBON
 .ends window_comp
 """
 
 
-def run(tmp_path, vbn, pg=1.4, pbw=1.5, hot=0.0, drop=None, deck=DECK):
+def run(tmp_path, vbn, pg=1.4, pbw=1.5, hot=0.0, drop=None, deck=DECK, qb_on="6n"):
     cells = CELLS.replace("rise_ma", "{rise*1e-3}").replace("VBN", vbn).replace("PG", str(pg))
-    cells = cells.replace("PBW", str(pbw)).replace("HOT", str(hot))
+    cells = cells.replace("PBW", str(pbw)).replace("HOT", str(hot)).replace("QBON", qb_on)
     if drop:
         cells = "\n".join(line for line in cells.splitlines() if not line.startswith(drop))
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
@@ -81,6 +85,16 @@ def test_vce_takes_the_worst_hbt_in_either_order(tmp_path, pg, pbw, worst):
     text = run(tmp_path, "0 0 5n 1.0 100n 1.0", pg=pg, pbw=pbw)
     assert spice.measured(text, "vce_on_max_v") == pytest.approx(worst, abs=1e-3)
     assert spice.measured(text, "vbe_reverse_max_v") == pytest.approx(0.3, abs=1e-3)
+
+
+def test_conduction_is_judged_by_collector_current(tmp_path):
+    # qb at 2.1 V with vbe only 0.6 V still carries current, as at 125 C
+    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", pbw=2.4)
+    assert spice.measured(text, "vce_on_max_v") == pytest.approx(2.1, abs=1e-3)
+
+    # the same voltages with no collector current do not count
+    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", pbw=2.4, qb_on="1")
+    assert spice.measured(text, "vce_on_max_v") < 2.0
 
 
 def test_heating_is_read_from_the_thermal_nodes(tmp_path):

@@ -1,0 +1,170 @@
+Crossings
+=========
+
+The sign-off corners pair each process extreme with one temperature end and one supply. The slow
+corner is ss at 125 C with the low supplies, the fast corner is ff at -40 C with the high supplies,
+and in both the passives and HBTs follow the MOS devices. The crossings put together what those
+corners keep apart. Each block's shortest bench is run once at four crossings, outside CI, and its
+figures are judged against the same rows as at the corners.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 14 12 12 10 14
+
+   * - Crossing
+     - MOS
+     - HBT
+     - rppd, cap_cmim
+     - vdd
+     - vdd_logic
+     - Temperature
+     - ``SIGNOFF_CORNER``
+   * - cold_slow
+     - ss
+     - wcs
+     - wcs
+     - 2.375 V
+     - 1.14 V
+     - -40 C
+     - slow
+   * - hot_fast
+     - ff
+     - bcs
+     - bcs
+     - 2.375 V
+     - 1.14 V
+     - 125 C
+     - fast
+   * - slow_passives
+     - ff
+     - bcs
+     - wcs
+     - 2.5 V
+     - 1.2 V
+     - 27 C
+     - fast
+   * - fast_passives
+     - ss
+     - wcs
+     - bcs
+     - 2.5 V
+     - 1.2 V
+     - 27 C
+     - slow
+
+The two crossings of passives against transistors run at 27 C and the nominal supplies, so only the
+skew between the passives and the active devices differs from the typical corner. The temperature
+ends are crossed with the process in cold_slow and hot_fast.
+
+Benches
+-------
+
+Three benches cover every block, and none of them can be left out:
+
+* div holds the ring, outbuf, phase_mux, fdmp_counter, phase_acc, retime, cml2cmos, tspc_div and
+  cmos2cml, with the ring's band search at the crossing. No other bench short of the loop holds the
+  prescaler and counters.
+* pump holds pfd, cp, loop_filter and bias, with the ring and outbuf for the band, lock point and
+  gain at the crossing. It is the only short bench with the pfd and the filter.
+* bias_startup holds bias and window_comp, and is the only short bench with the window comparator.
+
+The osc and drift benches hold no block that these three leave out. The drift bench also sets its
+own temperatures (-40 and 125 C), so at a crossing it would differ from a sign-off corner in process
+and supply only.
+
+A bench is judged by its rows that hold at every corner. Rows held to the typical corner and rows
+over mismatch samples (ref_spur_mismatch) are not judged.
+
+Running
+-------
+
+``make crossings`` runs ``tb/crossings.py``. For each crossing it writes a header and a cell
+netlist in the form the sign-off tool gives a bench, sets the same ``SIGNOFF_`` variables, and runs
+the bench's own command, or its deck and post script, unchanged. ``SIGNOFF_CORNER`` names the
+sign-off corner of the same MOS process. Each run has its own folder,
+``build/crossings/CROSSING/BENCH``, and the collected table goes to ``build/crossings/table.md``.
+The script exits non-zero and names the case when a bench fails or prints no figure for one of its
+rows. A figure outside its limit is recorded as a miss. ``--bench`` and ``--crossing`` select
+cases, and ``--collect`` rebuilds the table from the logs of an earlier run.
+
+A bench's thread pools are held to one worker, so every run uses one ngspice process at a time.
+
+Results
+-------
+
+The div runs were made with ``make crossings`` on a clean export of commit a94e382 from 02:07 to
+02:51 UTC on 21 December 2026. Commit 5d1dc25 then changed the pump bench, and no
+other bench or cell, so that it measures the ring's band, lock point and gain at its own corner. The
+pump runs were repeated on a clean export of that commit from 02:59 to 03:02 UTC.
+``tb/crossings.py`` and the ``crossings`` target of the Makefile were added to each export. Every
+run used one ngspice process at a time on the shared 8-core machine, and every figure comes from the
+schematic netlists (``cells/*.spice``), all blocks of a bench as transistors.
+
+=============  ============  ==================================  =========  =======  ======  =====  =====
+Crossing       Bench         Row (figure)                        Limit      Value    Result  cpu_s  Start
+=============  ============  ==================================  =========  =======  ======  =====  =====
+cold_slow      div           div_count (count_errors)            max 0      0        met     788    02:07
+cold_slow      div           retime_margin (retime_margin_ps)    min 25 ps  65.1 ps  met
+hot_fast       div           div_count (count_errors)            max 0      0        met     592    02:20
+hot_fast       div           retime_margin (retime_margin_ps)    min 25 ps  67.4 ps  met
+slow_passives  div           div_count (count_errors)            max 0      0        met     561    02:30
+slow_passives  div           retime_margin (retime_margin_ps)    min 25 ps  68.6 ps  met
+fast_passives  div           div_count (count_errors)            max 0      0        met     551    02:39
+fast_passives  div           retime_margin (retime_margin_ps)    min 25 ps  64.9 ps  met
+cold_slow      pump          ref_spur (ref_spur_dbc)             max -35    -74.7    met     33     02:59
+hot_fast       pump          ref_spur (ref_spur_dbc)             max -35    none     failed         03:00
+slow_passives  pump          ref_spur (ref_spur_dbc)             max -35    -72.3    met     26     03:00
+fast_passives  pump          ref_spur (ref_spur_dbc)             max -35    -69.2    met     22     03:00
+cold_slow      bias_startup  bias_startup (startup_ns)           max 50 ns  35.1 ns  met     18     03:06
+cold_slow      bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.22 V   miss
+hot_fast       bias_startup  bias_startup (startup_ns)           max 50 ns  33.2 ns  met     19     03:06
+hot_fast       bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.16 V   miss
+slow_passives  bias_startup  bias_startup (startup_ns)           max 50 ns  21.2 ns  met     21     03:06
+slow_passives  bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.34 V   miss
+fast_passives  bias_startup  bias_startup (startup_ns)           max 50 ns  17.8 ns  met     23     03:07
+fast_passives  bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.34 V   miss
+=============  ============  ==================================  =========  =======  ======  =====  =====
+
+Spurs are in dBc. The div runs took 2492 CPU s, the pump runs 81 and the bias_startup runs 80. The
+failed pump run prints no CPU time.
+
+Every row of the div bench is met at every crossing, and ref_spur is met wherever the pump bench
+ran.
+
+The pump bench fails at hot_fast. Its ring runs place the lock in band 13 at 1.267 V and pick pump
+code 2, and the operating point of the first pump run then fails. Gmin and source stepping fail, and
+the transient operating point stops on a time step too small at the bias block's xq1. The failure
+repeated at 03:02 UTC. Scratch copies of the same deck with other codes and lock voltages, outside
+the bench, converged at code 1 (1.267 V) and at code 2 (1.474 V) and failed at codes 0 and 3
+(1.267 V), so the start of the pump deck is marginal at this crossing. The pump bench of a94e382,
+which took the fast corner's recorded lock point (band 15, code 0, 1.474 V), ran at hot_fast and
+gave -62.2 dBc.
+
+bias_hbt_vce is missed at every crossing, as it is at every sign-off corner. The row stays open.
+
+The bias_startup runs above were repeated at 03:06 UTC on 21 December 2026, in the working tree of
+commit 5d1dc25 with the deck's conduction test changed from a vbe above 0.65 V to a collector
+current above 1 uA (no cell changed). The first runs, with the vbe test, read 2.24, 1.27, 2.35 and
+2.35 V. At 125 C a vbe of 0.6 V already carries several microamperes, so the vbe test had missed
+the PTAT core's q2 (2.16 V) and the window comparator's qb (2.24 V) at hot_fast, and the same two
+devices at the slow corner. The same two devices set the figure at every crossing.
+
+Other figures of the same runs:
+
+=============  ============  ============  ==============  =======================  ================
+Crossing       div band,     Ring          Narrowest mux   Pump lock (band, vctrl,  bias iptat,
+               vctrl         frequency     pulse           gain, code)              vbn
+=============  ============  ============  ==============  =======================  ================
+cold_slow      7, 1.138 V    2.982 GHz     11.9 ps         7, 1.139 V, -0.71, 0     17.6 uA, 1.095 V
+hot_fast       13, 1.266 V   2.962 GHz     125.8 ps        13, 1.267 V, 2           36.4 uA, 0.929 V
+slow_passives  9, 1.249 V    2.976 GHz     109.8 ps        9, 1.248 V, -0.84, 0     22.7 uA, 1.018 V
+fast_passives  12, 1.143 V   2.943 GHz     112.0 ps        12, 1.141 V, -0.38, 3    27.6 uA, 1.047 V
+=============  ============  ============  ==============  =======================  ================
+
+The div bench's vctrl is the band search's first estimate, so its ring runs up to 0.9% off 2.97 GHz.
+At cold_slow the narrowest multiplexer pulse is 11.9 ps, a runt as at the slow corner (0.7 ps), and
+no cycle is miscounted. The pump gains are in GHz/V, and the pump bench at hot_fast printed none
+before it failed. The div and pump benches find the same band at every crossing.
