@@ -226,8 +226,9 @@ The logic bench (``tb/logic.py``, bench logic) runs two Icarus simulations. The 
 (``tests/logic/tb_logic_reset.sv``) brings reset out of an unknown level with refclk running and
 fdiv still, and counts every output bit that is unknown in reset and after it, with each register
 address read. The cocotb bench (``tests/logic/logic_bench.py``) closes the logic's loops around
-the behavioural loop of ``model/plant.py``. The plant's parameters at each corner are in
-``tests/cases/logic_corner_*.toml``, each file naming the run that gave them.
+the behavioural loop of ``model/plant.py``. The plant's parameters at each corner are recorded
+from a model bench run at that corner in ``tests/cases/logic_corner_*.toml``, each file naming its
+run.
 
 .. list-table::
    :header-rows: 1

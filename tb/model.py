@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import loop as model  # noqa: E402
-from model import noise, pump_code  # noqa: E402
+from model import measure, noise, pump_code, start  # noqa: E402
 from model.mash import swallow_sequence  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 from tb import ring, spice  # noqa: E402
@@ -21,13 +21,24 @@ ISF_DECK = TB / "model_isf.sp"
 NOISE_DECK = TB / "model_ring_noise.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
+LATENCY_DECK = TB / "model_latency.sp"
+PFD_DECK = TB / "model_pfd.sp"
+STARTUP_DECK = TB / "bias_startup.sp"
 
 REF_HZ = model.REF_HZ
 TARGET_HZ = REF_HZ * model.mean_ratio(model.K_SPREAD_OFF)
 COLD_C, HOT_C = -40.0, 125.0
 
-# divider and pfd latency from the loop bench's ten-cycle transistor run (multiplexer edge to fdiv)
-LATENCY_S = {"tt": 416e-12, "slow": 576e-12, "fast": 308e-12}
+# The model's delay td beyond the pfd's half-period hold stands for two latencies: from the rising
+# edge of the selected ring phase through phase_mux, the retime flop (the FDMP edge), cml2cmos and
+# tspc_div to the fdiv edge, and from that edge at the pfd input to half the pump current. The
+# divider run stops at the first fdiv edge after hold, which leaves tspc_div by the same stage as
+# every later one (at tt the next whole cycle's edge came 0.2 ps later).
+S_LATENCY = 4
+
+# the prescaler settles for 1.5 ns after the supply ramp, and a release at 1.5 ns read 20 ps more
+LATENCY_RELEASE_NS = 2.0
+LATENCY_RUN_NS = 2.5
 
 # the pfd's delayed reset keeps both pump halves on for about 230 ps every cycle
 PFD_RESET_S = 230e-12
@@ -46,6 +57,11 @@ WAKE_PFD_CYCLES = 0.5
 FDMP_PERIODS_RESTART = 3.25
 RELOCK_CYCLES = 1200
 
+# cold start: the power-up run stops at 100 ns, over twice the slowest start-up seen, to save
+# two thirds of its cost; the lock from vpreset may start half a band step off the target
+STARTUP_STOP_S = 100e-9
+COLD_LOCK_CYCLES = 2400
+
 # impulse sensitivity: kicks of 1 fC (0.1 mA for 10 ps), alternately differential and common mode and
 # 2 9/32 ring periods apart, so the eight of each kind fold onto even sixteenths of a half cycle
 KICK_A = 1e-4
@@ -56,6 +72,11 @@ KICK_SPACING_PERIODS = 2 + 9 / 32
 KICK_START_NS = 2.0
 ISF_STEPS_PER_CYCLE = 80
 BIAS_POINTS = 8
+
+# lock point from a parabola through three ring runs of one band, checked against a 0.1 V chord
+# at the lock point at typical (0.2% apart)
+FIT_SPACING_V = 0.02
+FIT_REACH_V = 0.1
 
 NOISE_GRID = np.logspace(5, np.log10(60e6), 240)
 MODULATOR_CYCLES = 2**16
@@ -112,55 +133,66 @@ def pump(header, netlist, folder, code, vlock, full=True):
     return values
 
 
-def ring_at(header, netlist, folder, band, vctrl):
-    """Frequency (Hz) at vctrl and the gain (Hz/V) from two runs GAIN_STEP apart around it."""
-    low, high = ring.measure_each(header, netlist, folder,
-                                  [(band, vctrl - ring.GAIN_STEP / 2), (band, vctrl + ring.GAIN_STEP / 2)])
-    return 1e9 * (low + high) / 2, 1e9 * (high - low) / ring.GAIN_STEP
+def tuning_fit(points, target, near):
+    """Parabola through three (vctrl, Hz) points of one band: the vctrl for target nearest near, the
+    gain there, and the parabola's coefficients."""
+    volts = np.array([point[0] for point in points], dtype=float)
+    hertz = np.array([point[1] for point in points], dtype=float)
+    if volts.size != 3 or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(hertz)):
+        raise ValueError(f"three finite points are needed, not {points}")
+    if np.min(np.diff(np.sort(volts))) < FIT_SPACING_V:
+        raise ValueError(f"points {np.round(np.sort(volts), 4).tolist()} V lie closer than {FIT_SPACING_V} V")
+    coefficients = np.polyfit(volts, hertz, 2)
+    roots = np.roots(coefficients - np.array([0.0, 0.0, target]))
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    if real.size == 0:
+        raise ValueError(f"the band does not reach {target / 1e9:.4f} GHz")
+    vlock = float(real[np.argmin(np.abs(real - near))])
+    gain = float(np.polyval(np.polyder(coefficients), vlock))
+    if not gain < 0:
+        raise ValueError(f"gain {gain:g} Hz/V at {vlock:.3f} V is not negative")
+    if np.min(np.abs(volts - vlock)) > FIT_REACH_V:
+        raise ValueError(f"the lock point {vlock:.3f} V lies over {FIT_REACH_V} V from every run")
+    return vlock, gain, coefficients
 
 
-def lock_point(header, netlist, folder, band, vctrl, tries=3):
-    """vctrl for the target in a fixed band by secant steps, with the frequency and gain there."""
-    for _ in range(tries):
-        frequency, gain = ring_at(header, netlist, folder, band, vctrl)
-        if not gain < 0:
-            raise spice.SimulationError(f"band {band}: gain {gain:g} Hz/V at {vctrl:.3f} V is not negative")
-        step = (TARGET_HZ - frequency) / gain
-        if abs(step) < ring.GAIN_STEP / 2:
-            return vctrl + step, frequency, gain, vctrl
-        vctrl = float(np.clip(vctrl + step, ring.VCTRL_LOW, ring.VCTRL_HIGH))
-    raise spice.SimulationError(f"band {band}: no lock point inside the window in {tries} steps")
-
-
-def operating_point(header, netlist, folder, band, vguess=None):
+def operating_point(header, netlist, folder, band):
     """What the sequencer and the loop see in one band: vpreset, the gain the sequencer measures
-    from vpreset - 0.25 V to vpreset + 0.25 V and the code it picks from it, and the lock point
-    with the gain there. Without vguess the lock point comes from one more run, paired with the
-    nearer of the sequencer's two for the gain."""
+    from vpreset - 0.25 V to vpreset + 0.25 V and the code it picks from it, and the frequency at
+    vpreset, the lock point and the gain there from a parabola through those two runs and a third
+    where their chord puts the lock point."""
     text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
     vpreset = spice.measured(text, "vpreset_v")
     step = pump_code.GAIN_STEP_V
     points = [vpreset - step, vpreset + step]
-    low, high = (1e9 * f for f in ring.measure_each(header, netlist, Path(folder) / "ring",
-                                                     [(band, v) for v in points]))
+    where = Path(folder) / "ring"
+    low, high = (1e9 * f for f in ring.measure_each(header, netlist, where, [(band, v) for v in points]))
     sequencer_gain = (high - low) / (2 * step)
     if not sequencer_gain < 0:
         raise spice.SimulationError(f"band {band}: sequencer gain {sequencer_gain:g} Hz/V is not negative")
-    result = {"vpreset": vpreset, "sequencer_gain": sequencer_gain, "code": pump_code.pick(sequencer_gain)}
-    if vguess is not None:
-        vlock, frequency, kvco, vmeasured = lock_point(header, netlist, Path(folder) / "ring", band, vguess)
-        return {**result, "vlock": vlock, "f0": frequency, "v0": vmeasured, "kvco": kvco}
-
-    vguess = float(np.clip(points[0] + (TARGET_HZ - low) / sequencer_gain, ring.VCTRL_LOW, ring.VCTRL_HIGH))
-    frequency = 1e9 * ring.frequency(header, netlist, Path(folder) / "ring", band, vguess)
-    nearer, f_nearer = min(zip(points, (low, high)), key=lambda pair: abs(pair[0] - vguess))
-    kvco = (frequency - f_nearer) / (vguess - nearer)
-    if not kvco < 0:
-        raise spice.SimulationError(f"band {band}: gain {kvco:g} Hz/V near {vguess:.3f} V is not negative")
-    vlock = vguess + (TARGET_HZ - frequency) / kvco
+    vguess = away_from(float(np.clip(points[0] + (TARGET_HZ - low) / sequencer_gain, ring.VCTRL_LOW,
+                                     ring.VCTRL_HIGH)), points)
+    near = 1e9 * ring.frequency(header, netlist, where, band, vguess)
+    try:
+        vlock, kvco, parabola = tuning_fit([(points[0], low), (points[1], high), (vguess, near)], TARGET_HZ,
+                                           vguess)
+    except ValueError as failure:
+        raise spice.SimulationError(f"band {band}: {failure}") from None
     if not ring.VCTRL_LOW <= vlock <= ring.VCTRL_HIGH:
         raise spice.SimulationError(f"band {band}: lock point {vlock:.3f} V is outside the window")
-    return {**result, "vlock": vlock, "f0": frequency, "v0": vguess, "kvco": kvco}
+    return {"vpreset": vpreset, "sequencer_gain": sequencer_gain, "f_preset": float(np.polyval(parabola, vpreset)),
+            "code": pump_code.pick(sequencer_gain), "vlock": vlock, "f0": TARGET_HZ, "v0": vlock, "kvco": kvco,
+            "vguess": vguess, "parabola": parabola}
+
+
+def away_from(vctrl, points):
+    """vctrl, or a point twice FIT_SPACING_V from the nearest of points towards their middle when
+    vctrl lies closer to it than FIT_SPACING_V."""
+    nearest = min(points, key=lambda point: abs(vctrl - point))
+    if abs(vctrl - nearest) >= FIT_SPACING_V:
+        return vctrl
+    middle = sum(points) / len(points)
+    return nearest + 2 * FIT_SPACING_V * (1 if middle > nearest else -1)
 
 
 def kick_runs(header, netlist, folder, band, vctrl, frequency):
@@ -191,6 +223,114 @@ def noise_points(header, netlist, folder, band, vctrl, quiet):
             freqs = data["frequency"]
             densities[mode].append(data["onoise_spectrum"]**2)
     return phases, {mode: np.array(rows) for mode, rows in densities.items()}, freqs
+
+
+def selected_phase(t, selects, at):
+    """Index of the one select line that is high at time at."""
+    levels = np.array([np.interp(at, t, line) for line in selects])
+    middle = (levels.max() + levels.min()) / 2
+    high = np.flatnonzero(levels > middle)
+    if len(selects) != 8 or high.size != 1 or levels.max() - levels.min() < 0.1:
+        raise ValueError(f"the selects at {at:.4g} s are not one-hot: {np.round(levels, 3).tolist()}")
+    return int(high[0])
+
+
+def divider_latency(wave, level, after):
+    """Rising edge of the selected ring phase to the first fdiv edge after the time after; returns
+    the latency, the phase and the multiplexer's own delay."""
+    t = wave["time"]
+    fdiv = measure.crossings(t, wave["v(fdiv)"], level, "rise")
+    fdiv = fdiv[fdiv > after]
+    if fdiv.size == 0:
+        raise ValueError(f"no fdiv edge after {after:.4g} s")
+    edge = float(fdiv[0])
+    mux = measure.differential_crossings(t, wave["v(mux_p)"], wave["v(mux_n)"], "rise")
+    fdmp = measure.differential_crossings(t, wave["v(fdmp_p)"], wave["v(fdmp_n)"], "rise")
+    clock = edge - measure.retime_latency(edge, mux, fdmp)
+    phase = selected_phase(t, [wave[f"v(sel{k})"] for k in range(8)], clock)
+
+    # a select k of 4 to 7 passes pair k - 4 crossed, so its rising edge is that of ph k - ph k+4 too
+    rises = measure.differential_crossings(t, wave[f"v(ph{phase})"], wave[f"v(ph{(phase + 4) % 8})"], "rise")
+    if rises.size < 2:
+        raise ValueError(f"ph{phase} has no whole cycle")
+    before = rises[rises < clock]
+    if before.size == 0:
+        raise ValueError(f"no ph{phase} edge before the multiplexer edge at {clock:.4g} s")
+    mux_delay = clock - float(before[-1])
+    if mux_delay > float(np.median(np.diff(rises))) / 2:
+        raise ValueError(f"the multiplexer edge comes {mux_delay * 1e12:.1f} ps after ph{phase}, "
+                         "more than half a cycle")
+    return edge - float(before[-1]), phase, mux_delay
+
+
+def pump_latency(wave, level):
+    """The fdiv edge at the pfd input to the pump current's half step, the half of the change from
+    that edge to the end of the run."""
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(fdiv)"], level, "rise")
+    if edges.size != 1:
+        raise ValueError(f"{edges.size} fdiv edges, one expected")
+    current = wave["pump_a"]
+    before = float(np.interp(edges[0], t, current))
+    step = float(current[-1]) - before
+    if not step > 0:
+        raise ValueError(f"the pump current steps by {step * 1e6:.3g} uA after the fdiv edge, "
+                         "so dn does not source it")
+    after = t >= edges[0]
+    half = measure.crossings(t[after], current[after], before + step / 2, "rise")
+    if half.size == 0:
+        raise ValueError("the pump current never crosses its half step")
+    return float(half[0] - edges[0])
+
+
+def latency(header, netlist, folder, code, vlock):
+    """Divider and pfd latency at the corner, each from its own short run."""
+    _, vdd_logic = spice.supplies()
+    ring_period = 1 / TARGET_HZ
+    params = {"freq": TARGET_HZ, "swallow": S_LATENCY, "release_ns": LATENCY_RELEASE_NS,
+              "stop_ns": LATENCY_RELEASE_NS + LATENCY_RUN_NS, "max_step_ps": ring_period / 50 * 1e12}
+    spice.run_deck(LATENCY_DECK, header, netlist, Path(folder) / "divider", params=params)
+    spice.run_deck(PFD_DECK, header, netlist, Path(folder) / "pfd", params={"code": code, "vlock": vlock})
+    try:
+        divider, phase, mux_delay = divider_latency(read_wrdata(Path(folder) / "divider" / "latency.dat"),
+                                                    vdd_logic / 2, LATENCY_RELEASE_NS * 1e-9)
+        pfd = pump_latency(read_wrdata(Path(folder) / "pfd" / "pfd.dat"), vdd_logic / 2)
+    except ValueError as failure:
+        raise spice.SimulationError(f"latency: {failure}") from None
+    return {"divider": divider, "phase": phase, "mux": mux_delay, "pfd": pfd}
+
+
+def bias_startup(header, netlist, folder):
+    """Start-up time and the settled window thresholds from the power-up deck."""
+    text, _ = spice.run_deck(STARTUP_DECK, header, netlist, folder, params={"tstop": STARTUP_STOP_S})
+    return {name: spice.measured(text, name) for name in ("startup_ns", "vth_lo_v", "vth_hi_v")}
+
+
+def search_band(header, netlist, folder):
+    """The band nearest the target at the reference vctrl, from the binary law of two bands, and its
+    operating point. A neighbour that the law and the band's own runs put nearer the target is
+    taken instead, as in the ring's band search. Returns the band, the point and the law's
+    s in f = f_b (1 + s b) / (1 + s k)."""
+    reference = ring.VCTRL_REFERENCE
+    ghz = ring.measure_each(header, netlist, Path(folder) / "ring", [(band, reference) for band in ring.LAW_BANDS])
+    try:
+        intercept, slope = ring.band_law(ring.LAW_BANDS, ghz)
+    except ValueError as failure:
+        raise spice.SimulationError(f"band law: {failure}") from None
+    band = ring.law_band(intercept, slope, TARGET_HZ / 1e9)
+    tried = set()
+    while True:
+        tried.add(band)
+        point = operating_point(header, netlist, folder, band)
+        f_reference = float(np.polyval(point["parabola"], reference))
+        neighbour = band + (1 if f_reference > TARGET_HZ else -1)
+        if not 0 <= neighbour < ring.BANDS or neighbour in tried:
+            break
+        f_neighbour = f_reference * (intercept + slope * band) / (intercept + slope * neighbour)
+        if abs(f_neighbour - TARGET_HZ) >= abs(f_reference - TARGET_HZ):
+            break
+        band = neighbour
+    return band, point, slope / intercept
 
 
 def wake_wait():
@@ -226,6 +366,13 @@ def relock(loop, f0, v0, vlock, leak, droop_s):
     return wake_wait() + longest, vwake
 
 
+def lock_from_preset(loop, f0, v0, vlock, vpreset):
+    """Time from pfd release to 50 ppm with the filter at vpreset, the worse restart sign."""
+    restart = FDMP_PERIODS_RESTART / TARGET_HZ
+    return slowest([model.relock_time(loop, f0, v0, vlock, vpreset, sign * restart, COLD_LOCK_CYCLES)[0]
+                    for sign in (1, -1)])
+
+
 def jitter_by_source(loop, temperature_c, ring_density, pump_values, duty):
     f = NOISE_GRID
     kelvin = temperature_c + 273.15
@@ -242,16 +389,17 @@ def jitter_by_source(loop, temperature_c, ring_density, pump_values, duty):
     return f, sources
 
 
-def build_loop(filter_values, pumped, kvco, corner):
+def build_loop(filter_values, pumped, kvco, delay):
     c_load = spice.deck_parameters(SETTLE_DECK)["vctrl_load"]
     up, dn = pumped["icp_up_a"], pumped["icp_dn_a"]
     return model.Loop(icp=(up + dn) / 2, kvco=kvco, n=TARGET_HZ / REF_HZ, c_load=c_load,
-                      latency=LATENCY_S[corner], icp_up=up, icp_dn=dn, **filter_values)
+                      latency=delay, icp_up=up, icp_dn=dn, **filter_values)
 
 
-def temperature_swap(header, netlist, folder, band, corner, corner_point, temperature):
+def temperature_swap(header, netlist, folder, band, delay, corner_point, temperature):
     """Loop figures with the code the sequencer sets at one temperature end, run at the other; an end
-    at the corner's own temperature takes the corner's operating point."""
+    at the corner's own temperature takes the corner's operating point. Both ends take the latency
+    measured at the corner, which moves the margin by a fraction of a degree."""
     ends = {}
     for name, celsius in (("cold", COLD_C), ("hot", HOT_C)):
         if abs(celsius - temperature) < 0.5:
@@ -266,7 +414,7 @@ def temperature_swap(header, netlist, folder, band, corner, corner_point, temper
         where = Path(folder) / running / f"code_{setting}"
         pumped = pump(end["header"], netlist, where / "pump", ends[setting]["code"], end["vlock"], full=False)
         values = loop_filter(end["header"], netlist, where / "filter", end["vlock"])
-        loop = build_loop(values, pumped, end["kvco"], corner)
+        loop = build_loop(values, pumped, end["kvco"], delay)
         figures[setting, running] = (model.crossover_hz(loop), model.phase_margin_deg(loop),
                                      pumped["icp_up_a"], ends[setting]["code"])
     return ends, figures
@@ -274,22 +422,22 @@ def temperature_swap(header, netlist, folder, band, corner, corner_point, temper
 
 def main():
     header, netlist, folder = spice.bench_environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner not in LATENCY_S:
-        raise spice.SimulationError(f"no divider latency for corner {corner!r}")
     temperature = corner_temperature(header)
     before = spice.children_cpu()
+    stages = {}
     ring_run = "ring runs with their loads, schematic"
 
     # band, the sequencer's gain and code, lock point
-    band, vguess = ring.find_band(header, netlist, folder / "ring", TARGET_HZ / 1e9, confirm=False)
-    point = operating_point(header, netlist, folder, band, vguess)
+    band, point, step = search_band(header, netlist, folder)
     vlock, f0, v0, kvco, code = point["vlock"], point["f0"], point["v0"], point["kvco"], point["code"]
     say("band", band, ring_run)
+    say("bank_step", step, ring_run + f", bands {ring.LAW_BANDS} at {ring.VCTRL_REFERENCE} V")
     say("vpreset_v", point["vpreset"], "bias operating point, schematic")
+    say("f_preset_ghz", point["f_preset"] / 1e9, ring_run + ", parabola at vpreset")
     say("kvco_sequencer_ghz_per_v", point["sequencer_gain"] / 1e9, ring_run + ", vpreset -+ 0.25 V")
     say("vctrl_lock_v", vlock, ring_run)
-    say("kvco_ghz_per_v", kvco / 1e9, ring_run + f", around {v0:.4f} V")
+    say("kvco_ghz_per_v", kvco / 1e9,
+        ring_run + f", parabola through vpreset -+ 0.25 V and {point['vguess']:.4f} V")
 
     # filter, pump at the code the sequencer picks
     values = loop_filter(header, netlist, folder / "filter", vlock)
@@ -300,10 +448,19 @@ def main():
     say("pump_code", code, "model/pump_code.pick from the sequencer's gain")
     say("icp_up_ua", pumped["icp_up_a"] * 1e6, "pump dc, bias and cp schematic")
     say("icp_dn_ua", pumped["icp_dn_a"] * 1e6, "pump dc, bias and cp schematic")
+    stages["operating_point"] = spice.children_cpu() - before
 
-    loop = build_loop(values, pumped, kvco, corner)
+    # divider and pfd latency
+    delays = latency(header, netlist, folder / "latency", code, vlock)
+    stages["latency"] = spice.children_cpu() - before - sum(stages.values())
+    block_run = "prescaler and counters driven by eight phase sources, schematic"
+    say("divider_latency_ps", delays["divider"] * 1e12, block_run + f", ph{delays['phase']} edge to fdiv")
+    say("mux_delay_ps", delays["mux"] * 1e12, block_run + ", phase edge to multiplexer edge")
+    say("pfd_latency_ps", delays["pfd"] * 1e12,
+        "pfd and pump with the bias, schematic, fdiv edge to half the current")
+    loop = build_loop(values, pumped, kvco, delays["divider"] + delays["pfd"])
     say("vctrl_load_ff", loop.c_load * 1e15, "ring gate load on vctrl, as in the settling run")
-    say("latency_ps", loop.latency * 1e12, "divider and pfd latency of the loop bench's ten-cycle run")
+    say("latency_ps", loop.latency * 1e12, "divider and pfd latency, the model's delay beyond the pfd's hold")
 
     # crossover and margin
     say("bw_mhz", model.crossover_hz(loop) / 1e6, "model")
@@ -321,6 +478,24 @@ def main():
     say("wake_release_ns", wake_wait() * 1e9, "standby sequencer, wake to pfd release")
     say("relock_us", worst * 1e6, "model, worst of both restart signs and both leakages, wake wait included")
 
+    # cold start
+    startup = bias_startup(header, netlist, folder / "startup")
+    stages["startup"] = spice.children_cpu() - before - sum(stages.values())
+    say("bias_startup_ns", startup["startup_ns"], "bias_startup deck, bias and window_comp schematic")
+    say("vth_lo_v", startup["vth_lo_v"], "bias_startup deck, settled")
+    say("vth_hi_v", startup["vth_hi_v"], "bias_startup deck, settled")
+    lock = lock_from_preset(loop, f0, v0, vlock, point["vpreset"])
+    if lock is None:
+        raise spice.SimulationError(f"no lock from vpreset within {COLD_LOCK_CYCLES} cycles")
+    try:
+        steps = start.cold_start(start.sequencer_counts(), startup["startup_ns"] * 1e-9, wake_wait(), lock)
+    except ValueError as failure:
+        raise spice.SimulationError(f"cold start: {failure}") from None
+    for name, seconds in steps:
+        source = "model, the worse restart sign" if name == "lock from vpreset" else "sequencer counts"
+        say(f"cold_{name.replace(' ', '_')}_us", seconds * 1e6, source)
+    say("cold_start_us", start.total(steps) * 1e6, "model and sequencer counts, reset release to 50 ppm")
+
     # spreading
     emi_db, _, _ = model.emi_reduction_db(loop, f0, v0, vlock)
     say("emi_reduction_db", emi_db, "model, 100 kHz resolution, three triangle periods")
@@ -329,6 +504,7 @@ def main():
     sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ)
     _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet)
     ring_density, _ = noise.ring_phase_noise(NOISE_GRID, sensitivity, densities, sample_freqs)
+    stages["noise"] = spice.children_cpu() - before - sum(stages.values())
     lock_run = model.simulate(loop, f0, v0, vlock, 0.0, 2000)
     duty = (np.mean(lock_run.pulse_width[200:]) + 2 * PFD_RESET_S) * REF_HZ
     f, sources = jitter_by_source(loop, temperature, ring_density, pumped, duty)
@@ -347,7 +523,7 @@ def main():
         "estimate from .noise at the cycle's bias points and the impulse sensitivity, triangle off")
 
     # code set at one temperature end, loop run at the other, same band
-    ends, figures = temperature_swap(header, netlist, folder / "swap", band, corner, point, temperature)
+    ends, figures = temperature_swap(header, netlist, folder / "swap", band, loop.latency, point, temperature)
     for name, end in ends.items():
         source = f"{ring_run}, band {band} at {end['celsius']:g} C"
         say(f"vpreset_{name}_v", end["vpreset"], f"bias operating point, schematic, at {end['celsius']:g} C")
@@ -361,6 +537,9 @@ def main():
         say(f"bw_{setting}_code_{running}_mhz", bw / 1e6, source)
         say(f"pm_{setting}_code_{running}_deg", pm, source)
 
+    stages["swap"] = spice.children_cpu() - before - sum(stages.values())
+    for name, seconds in stages.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {spice.children_cpu() - before:.1f}")
 
 

@@ -337,5 +337,8 @@ def test_mean_between():
 
 def test_search_target(corner):
     assert logic_bench.expected_count(2.9625e9) == pytest.approx(258, abs=0.1)
-    assert logic_bench.nearest_band(corner) == 8
-    assert logic_bench.nearest_band(replace(corner, f_preset_hz=0.9 * corner.f_preset_hz)) < 8
+    # the recorded band lies within half a band step of the target at vpreset
+    assert abs(corner.f_preset_hz / 2.9625e9 - 1) < corner.bank_step / 2
+    assert logic_bench.nearest_band(corner) == corner.band
+    assert logic_bench.nearest_band(replace(corner, f_preset_hz=0.9 * corner.f_preset_hz)) < corner.band
+    assert logic_bench.nearest_band(replace(corner, f_preset_hz=1.1 * corner.f_preset_hz)) > corner.band

@@ -1,23 +1,23 @@
-# Loop figures of the whole CI run of 20 December 2026 recorded in the README (loop bench: band,
-# lock vctrl, ring gain at the preset band and vpreset, vpreset, divider latency), read at the tt
-# corner. f_preset_hz is not printed there and is taken as 2.970 GHz + kvco (vpreset - vctrl_lock)
-# from those figures. The filter values are those of cells/loop_filter.spice. The window thresholds
-# are the control window's ends. r_preset_ohm is an estimate of the preset switches' on-resistance
-# from their sizes, not a simulated figure. bank_step is the binary bank's law for a 2:1 span over
-# the sixteen codes. These stand until the model bench prints its own.
+# Plant of the tt corner, recorded from the model bench run at tt (signoff sim, schematic) on 21
+# December 2026, 03:07 to 03:09 UTC. vpreset_v is the bias block's operating point, f_preset_hz the
+# parabola through the chosen band's three ring runs at vpreset, kvco_hz_per_v the gain that the
+# sequencer measures from vpreset - 0.25 V to vpreset + 0.25 V, bank_step the binary law of the two
+# bands at 1.2 V, the window thresholds the bias start-up run's settled values, the filter values
+# the loop filter's ac response and latency_s the divider and pfd latency. r_preset_ohm is an
+# estimate of the preset switches' on-resistance from their sizes, not a simulated figure.
 name = "tt"
-run = "loop bench, CI run of 20 December 2026, README"
-band = 7
-vpreset_v = 1.191
-f_preset_hz = 3.063060e+09
-kvco_hz_per_v = -0.99e9
-vth_lo_v = 0.7
-vth_hi_v = 1.7
-r1_ohm = 4850.0
-c1_f = 73e-12
-c2_f = 3.9e-12
-r3_ohm = 4000.0
-c3_f = 1e-12
-latency_s = 416e-12
+run = "model bench, tt, 21 December 2026 03:07 to 03:09 UTC, schematic"
+band = 10
+vpreset_v = 1.1905
+f_preset_hz = 3.011790e+09
+kvco_hz_per_v = -6.07039e+08
+vth_lo_v = 0.6975
+vth_hi_v = 1.6939
+r1_ohm = 4855.1
+c1_f = 72.9872e-12
+c2_f = 3.9296e-12
+r3_ohm = 3998.8
+c3_f = 1.0024e-12
+latency_s = 1048.4e-12
 r_preset_ohm = 1000.0
-bank_step = 0.0666667
+bank_step = 0.083279
