@@ -12,6 +12,7 @@ from tb import osc, spice  # noqa: E402
 from tb.ring import band_law  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("drift.sp")
+BIAS_DECK = Path(__file__).resolve().with_name("drift_bias.sp")
 TEMPS = (-40, 125)
 SEARCH_GHZ = 2.9625
 LOCK_GHZ = (2.955, 2.97)
@@ -22,8 +23,9 @@ PUMP_CODE = 1
 MAX_SET = 3
 
 # (start, settle, hold, measure) in ns; the search only places the bracket, so it runs shorter holds
-# at half the time-step density
-CURVE_TIMING = (1.5, 1.5, 3.0, 1.5)
+# at half the time-step density; a curve's hold follows its top as in the osc bench, and a band change
+# keeps its own settling because it took up to 2.6 ns at slow and 125 C
+CURVE_TIMING = (1.5, 1.5, osc.HOLD_NS, osc.MEASURE_NS)
 SEARCH_TIMING = (1.5, 1.0, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25
 SEARCH_TOP_GHZ = 6.0
@@ -166,17 +168,31 @@ def band_frequencies(path, bands, points, timing=CURVE_TIMING):
             for band in windows]
 
 
-def run(header, netlist, folder, name, temp, bands, preset, top_ghz):
+def curve_timing(top_ghz):
+    return (CURVE_TIMING[0], CURVE_TIMING[1]) + osc.timing(top_ghz)
+
+
+def bias_point(header, netlist, folder, temp):
+    """vpreset, tail bias (V), pump current (A) and comparator thresholds (V) from the operating point of
+    the ring with its loads, the bias block and the pump at one temperature end."""
+    params = {"temp_c": temp, "band": LAW_BANDS[0], "code": PUMP_CODE}
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / f"bias_{temp}", "drift_bias", params)
+    return {"vpreset": spice.measured(text, "vpreset_v"), "vbn": spice.measured(text, "vbn_v"),
+            "icp": abs(spice.measured(text, "icp_a")),
+            "thresholds": (spice.measured(text, "vth_lo_v"), spice.measured(text, "vth_hi_v")), "cpu": cpu}
+
+
+def run(header, netlist, folder, name, temp, bands, preset, top_ghz, bias):
     points = 1 if preset else len(LEVELS)
-    timing = SEARCH_TIMING if preset else CURVE_TIMING
+    timing = SEARCH_TIMING if preset else curve_timing(top_ghz)
     step_ps = 1e3 / (SEARCH_STEPS_PER_CYCLE * top_ghz) if preset else osc.max_step_ps(top_ghz)
     padded = list(bands) + [bands[-1]] * (MAX_SET - len(bands))
     params = {"temp_c": temp, "preset": 1 if preset else 0, "bands": len(bands), "points": points,
               "start_ns": timing[0], "settle_ns": timing[1], "hold_ns": timing[2],
-              "max_step_ps": step_ps, "code": PUMP_CODE}
+              "max_step_ps": step_ps, "vbn_v": bias["vbn"], "vpreset_v": bias["vpreset"]}
     params.update({f"band{k + 1}": band for k, band in enumerate(padded)})
     params.update({f"v{k + 1}": level for k, level in enumerate(LEVELS)})
-    text, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
+    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
     try:
         ghz = band_frequencies(Path(folder) / name / "drift.dat", len(bands), points, timing)
     except ValueError as failure:
@@ -184,8 +200,7 @@ def run(header, netlist, folder, name, temp, bands, preset, top_ghz):
     fastest = max(max(row) for row in ghz)
     if fastest > top_ghz:
         raise spice.SimulationError(f"{name}: {fastest:.3f} GHz is above the {top_ghz:.3f} GHz its time step serves")
-    return {"ghz": ghz, "vpreset": spice.measured(text, "vpreset_v"), "icp": abs(spice.measured(text, "icp_a")),
-            "thresholds": (spice.measured(text, "vth_lo_v"), spice.measured(text, "vth_hi_v")), "cpu": cpu}
+    return {"ghz": ghz, "cpu": cpu}
 
 
 def visiting_order(k, levels=LEVELS):
@@ -197,11 +212,16 @@ def main():
         header, netlist, folder = spice.bench_environment()
         cpu = 0.0
 
+        # bias, pump and thresholds at both ends
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            bias = dict(zip(TEMPS, pool.map(lambda temp: bias_point(header, netlist, folder, temp), TEMPS)))
+        cpu += sum(point["cpu"] for point in bias.values())
+
         # law bands at vpreset, as the band search sees them
         with ThreadPoolExecutor(max_workers=2) as pool:
             search = dict(zip(TEMPS, pool.map(
                 lambda temp: run(header, netlist, folder, f"search_{temp}", temp, LAW_BANDS, True,
-                                 SEARCH_TOP_GHZ), TEMPS)))
+                                 SEARCH_TOP_GHZ, bias[temp]), TEMPS)))
         cpu += sum(r["cpu"] for r in search.values())
         laws = {temp: band_law(LAW_BANDS, [row[0] for row in search[temp]["ghz"]]) for temp in TEMPS}
         sets = band_sets(laws)
@@ -210,7 +230,7 @@ def main():
         def sweep_at(temp):
             law = laws[temp]
             top = TOP_MARGIN / (law[0] + law[1] * sets[temp][0])
-            return run(header, netlist, folder, f"curves_{temp}", temp, sets[temp], False, top)
+            return run(header, netlist, folder, f"curves_{temp}", temp, sets[temp], False, top, bias[temp])
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             sweep = dict(zip(TEMPS, pool.map(sweep_at, TEMPS)))
@@ -221,16 +241,16 @@ def main():
             for k, band in enumerate(sets[temp]):
                 measured = dict(zip(visiting_order(k), sweep[temp]["ghz"][k]))
                 curves[temp][band] = curve(LEVELS, [measured[level] for level in LEVELS])
-        result = evaluate(curves, {t: sweep[t]["vpreset"] for t in TEMPS}, {t: sweep[t]["icp"] for t in TEMPS},
-                          laws, {t: sweep[t]["thresholds"] for t in TEMPS})
+        result = evaluate(curves, {t: bias[t]["vpreset"] for t in TEMPS}, {t: bias[t]["icp"] for t in TEMPS},
+                          laws, {t: bias[t]["thresholds"] for t in TEMPS})
     except (spice.SimulationError, ValueError) as failure:
         print(f"error: {failure}")
         return 1
 
     for temp in TEMPS:
-        low, high = sweep[temp]["thresholds"]
-        print(f"# {temp} C: vpreset {sweep[temp]['vpreset']:.4f} V, thresholds {low:.4f} and {high:.4f} V, "
-              f"pump code {PUMP_CODE} {sweep[temp]['icp'] * 1e6:.2f} uA, band {result['chosen'][temp]} chosen")
+        low, high = bias[temp]["thresholds"]
+        print(f"# {temp} C: vpreset {bias[temp]['vpreset']:.4f} V, thresholds {low:.4f} and {high:.4f} V, "
+              f"pump code {PUMP_CODE} {bias[temp]['icp'] * 1e6:.2f} uA, band {result['chosen'][temp]} chosen")
         for band in sets[temp]:
             values = " ".join(f"{np.polyval(curves[temp][band], v):.4f}" for v in LEVELS)
             print(f"#   band {band}: {values} GHz at {' '.join(f'{v:.3f}' for v in LEVELS)} V")
@@ -243,7 +263,7 @@ def main():
     print(f"icp_kvco_ratio = {result['icp_kvco_ratio']:.4f}")
     for temp in TEMPS:
         tag = "cold" if temp == TEMPS[0] else "hot"
-        print(f"vpreset_{tag}_v = {sweep[temp]['vpreset']:.4f}")
+        print(f"vpreset_{tag}_v = {bias[temp]['vpreset']:.4f}")
         print(f"band_{tag} = {result['chosen'][temp]}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

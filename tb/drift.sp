@@ -1,4 +1,4 @@
-ring, bias and pump at one temperature end, bands stepped with vctrl from vpreset or stepped
+ring at one temperature end, bands stepped with vctrl from vpreset or stepped
 .param temp_c = -40
 .param preset = 0
 .param bands = 2
@@ -13,8 +13,8 @@ ring, bias and pump at one temperature end, bands stepped with vctrl from vprese
 .param v1 = 0.7
 .param v2 = 1.2
 .param v3 = 1.7
-.param code = 1
-.param vcp_v = 1.2
+.param vbn_v = 0.95
+.param vpreset_v = 1.2
 .param load_ff = 150
 .temp {temp_c}
 
@@ -39,20 +39,11 @@ vlog vdd_logic 0 {vdd_logic}
 ven en_src 0 {vdd_logic}
 ren en_src en 1k
 
-* bias block for the tails, vpreset and the pump's reference
-xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias
-
-* pump at a fixed code, sourcing into a held vcp
-vup up_src 0 {vdd_logic}
-rup up_src up 1k
-vdn dn_src 0 0
-rdn dn_src dn 1k
-vcode0 code0_src 0 {bit0(code)*vdd_logic}
-rcode0 code0_src code0 1k
-vcode1 code1_src 0 {bit1(code)*vdd_logic}
-rcode1 code1_src code1 1k
-xcp vdd vdd_logic 0 iptat up dn en code0 code1 vcp cp
-vvcp vcp 0 {vcp_v}
+* tail bias and vpreset held at the bias block's operating point
+* the bias block and the pump more than doubled the cost of a newton iteration and moved no band
+* frequency by more than 0.02%
+vvbn vbn 0 {vbn_v}
+vvpreset vpreset 0 {vpreset_v}
 
 * vctrl from vpreset as during the band search, or from a stepped source
 rpreset vpreset vctrl {preset > 0.5 ? 100 : 1e12}
@@ -62,7 +53,8 @@ bvctrl vctrl_src 0 v = v1
 + + (v2 - v1)*0.5*(1 + tanh((time - ts - th)/tau)) + (v3 - v2)*0.5*(1 + tanh((time - ts - 2*th)/tau))
 + - (v3 - v2)*0.5*(1 + tanh((time - tb - ts - th)/tau)) - (v2 - v1)*0.5*(1 + tanh((time - tb - ts - 2*th)/tau))
 + + (v2 - v1)*0.5*(1 + tanh((time - 2*tb - ts - th)/tau)) + (v3 - v2)*0.5*(1 + tanh((time - 2*tb - ts - 2*th)/tau))
-rvctrl vctrl_src vctrl {preset > 0.5 ? 1e12 : 50}
+* a stiff source, so that vctrl itself settles well inside the 1.5 ns before a window
+rvctrl vctrl_src vctrl {preset > 0.5 ? 1e12 : 5}
 cvctrl vctrl 0 4p
 vband0 band0_src 0 pwl(0 {bit0(band1)*vdd_logic}
 + {t0 + tb} {bit0(band1)*vdd_logic} {t0 + tb + 50e-12} {bit0(band2)*vdd_logic}
@@ -148,17 +140,13 @@ ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
 * frequency by more than 0.01%
 .options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_time} 0 {max_step_ps*1e-12}
-.save v(ph0) v(ph4) v(vctrl) v(vpreset) v(vth_lo) v(vth_hi) i(vvcp)
+.save v(ph0) v(ph4) v(vctrl)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 run
-meas tran vpreset_v find v(vpreset) at=0.5n
-meas tran icp_a find i(vvcp) at=0.5n
-meas tran vth_lo_v find v(vth_lo) at=0.5n
-meas tran vth_hi_v find v(vth_hi) at=0.5n
 wrdata drift.dat v(ph0) v(ph4) v(vctrl)
 .endc
 .end

@@ -17,21 +17,26 @@ PARALLEL = 2
 STEPS_PER_CYCLE = 50
 WINDOW = (0.7, 1.2, 1.7)
 
-# a band change settles inside the first hold's unmeasured half as a vctrl step does, so no extra
-# settling time follows it
+# a band change took up to 2.6 ns to settle at slow and 125 C, where the bank's level shifters are
+# slowest, so the first point of a band gets 0.5 ns more than a vctrl step
 START_NS = 1.5
-SETTLE_NS = 0.0
+SETTLE_NS = 0.5
 HOLD_NS = 3.0
 MEASURE_NS = 1.5
 
-# a short pilot run reads band 0 at the window's low end, the top frequency of the corner; the
-# other groups' tops follow from the binary law 1/f = a + b code fitted at typical, whose shape
-# moved up to 6% between corners, and a group that outruns its top is run again
-LAW_NS = (0.178, 0.0132)
+# every point settles for 1.5 ns, then a group's window spans four cycles of its top; the slowest
+# point of a group ran at 0.6 of its top or more, so the window holds at least two rising edges
+STEP_SETTLE_NS = HOLD_NS - MEASURE_NS
+MEASURE_CYCLES = 4
+
+# two short pilot runs read bands 0 and 8 at the window's low end, and the other groups' tops follow
+# from the corner's own binary law 1/f = a + b code through them; that law read band 4 2% low and
+# band 12 1.6% high at every corner and temperature end, and a group that outruns its top is run again
+PILOT_BANDS = (0, 8)
 PILOT_GHZ = 9.0
 PILOT_STEPS_PER_CYCLE = 25
 PILOT_MARGIN = 1.03
-LAW_MARGIN = 1.08
+LAW_MARGIN = 1.04
 RETRIES = 1
 
 
@@ -40,14 +45,24 @@ def group_levels(k):
     return list(WINDOW) if k % 2 == 0 else list(reversed(WINDOW))
 
 
-def schedule():
+def timing(top_ghz):
+    """Hold and measuring window (ns) of every point of a group whose fastest band runs at top_ghz."""
+    if not top_ghz > 0:
+        raise ValueError(f"frequency {top_ghz!r} is not positive")
+    measure = min(MEASURE_NS, MEASURE_CYCLES / top_ghz)
+    return STEP_SETTLE_NS + measure, measure
+
+
+def schedule(hold_ns=HOLD_NS, measure_ns=MEASURE_NS):
     """Measuring window (start, stop) in ns of each point of each band of a group, in visiting order."""
-    band_ns = SETTLE_NS + 3 * HOLD_NS
+    if not 0 < measure_ns <= hold_ns:
+        raise ValueError(f"a {measure_ns} ns window does not fit a {hold_ns} ns hold")
+    band_ns = SETTLE_NS + 3 * hold_ns
     windows = []
     for k in range(GROUP):
         begin = START_NS + k * band_ns + SETTLE_NS
-        ends = [begin + HOLD_NS * (p + 1) for p in range(3)]
-        windows.append([(end - MEASURE_NS, end) for end in ends])
+        ends = [begin + hold_ns * (p + 1) for p in range(3)]
+        windows.append([(end - measure_ns, end) for end in ends])
     return windows, START_NS + GROUP * band_ns
 
 
@@ -56,11 +71,11 @@ def window_frequency(t, vp, vn, start, stop):
     return ring.step_frequency(t, vp, vn, start, stop, minimum_edges=2)
 
 
-def group_frequencies(path):
+def group_frequencies(path, hold_ns=HOLD_NS, measure_ns=MEASURE_NS):
     """Frequency (GHz) of each band of a group at 0.7, 1.2 and 1.7 V, window order."""
     data = read_wrdata(path)
     t = data["time"]
-    windows, stop_ns = schedule()
+    windows, stop_ns = schedule(hold_ns, measure_ns)
     if t[-1] < stop_ns * 1e-9 * (1 - 1e-6):
         raise ValueError(f"{path}: the run stops at {t[-1] * 1e9:.3f} ns, before {stop_ns:.3f} ns")
     result = []
@@ -127,30 +142,43 @@ def figures(curves):
     }
 
 
-def expected_top_ghz(first, band0_ghz):
-    """Highest frequency of bands first to first + 3, from the pilot's band 0."""
-    if not band0_ghz > 0:
-        raise ValueError(f"pilot frequency {band0_ghz!r} is not positive")
-    if first == 0:
-        return PILOT_MARGIN * band0_ghz
-    return LAW_MARGIN * band0_ghz * LAW_NS[0] / (LAW_NS[0] + LAW_NS[1] * first)
+def expected_top_ghz(first, law):
+    """Highest frequency of bands first to first + 3, from the pilots' law (intercept, slope of 1/GHz)."""
+    intercept, slope = law
+    if not (intercept > 0 and slope > 0):
+        raise ValueError(f"pilot law {law!r} does not give falling positive frequencies")
+    margin = PILOT_MARGIN if first in PILOT_BANDS else LAW_MARGIN
+    return margin / (intercept + slope * first)
 
 
-def pilot(header, netlist, folder):
-    """Band 0 at the window's low end (GHz), from a short run at 25 steps a cycle of PILOT_GHZ, and its CPU."""
-    params = {"first": 0, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
+def pilot(header, netlist, folder, band):
+    """One band at the window's low end (GHz), from a short run at 25 steps a cycle of PILOT_GHZ, and its CPU."""
+    name = f"osc_pilot_b{band}"
+    params = {"first": band, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
               "stop_ns": START_NS + SETTLE_NS + HOLD_NS,
               "max_step_ps": 1e3 / (PILOT_STEPS_PER_CYCLE * PILOT_GHZ)}
-    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / "osc_pilot", "osc", params)
-    data = read_wrdata(Path(folder) / "osc_pilot" / "osc.dat")
+    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
     start, stop = schedule()[0][0][0]
     try:
+        data = read_wrdata(Path(folder) / name / "osc.dat")
         ghz = window_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start * 1e-9, stop * 1e-9) / 1e9
     except ValueError as failure:
-        raise spice.SimulationError(f"osc_pilot: {failure}") from None
+        raise spice.SimulationError(f"{name}: {failure}") from None
     if ghz > PILOT_GHZ:
-        raise spice.SimulationError(f"osc_pilot: band 0 runs at {ghz:.3f} GHz, above the pilot's {PILOT_GHZ} GHz")
+        raise spice.SimulationError(f"{name}: band {band} runs at {ghz:.3f} GHz, above the pilot's {PILOT_GHZ} GHz")
     return ghz, cpu
+
+
+def pilot_law(header, netlist, folder):
+    """The corner's binary law from the pilot bands, their frequencies (GHz) and their CPU."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        runs = list(pool.map(lambda band: pilot(header, netlist, folder, band), PILOT_BANDS))
+    ghz = [f for f, _ in runs]
+    try:
+        law = ring.band_law(PILOT_BANDS, ghz)
+    except ValueError as failure:
+        raise spice.SimulationError(f"osc pilots: {failure}") from None
+    return law, ghz, sum(cpu for _, cpu in runs)
 
 
 def max_step_ps(top_ghz):
@@ -159,19 +187,20 @@ def max_step_ps(top_ghz):
     return 1e3 / (STEPS_PER_CYCLE * top_ghz)
 
 
-def run_group(header, netlist, folder, first, band0_ghz):
+def run_group(header, netlist, folder, first, law):
     """Frequencies of bands first to first + 3 and the CPU of every run made for them."""
-    top = expected_top_ghz(first, band0_ghz)
+    top = expected_top_ghz(first, law)
     cpu = 0.0
     for attempt in range(RETRIES + 1):
         step = max_step_ps(top)
+        hold, measure = timing(top)
         name = f"osc_b{first}" + (f"_r{attempt}" if attempt else "")
-        params = {"first": first, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
+        params = {"first": first, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": hold,
                   "max_step_ps": step, "vlow": WINDOW[0], "vmid": WINDOW[1], "vhigh": WINDOW[2]}
         _, used = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
         cpu += used
         try:
-            curves = group_frequencies(Path(folder) / name / "osc.dat")
+            curves = group_frequencies(Path(folder) / name / "osc.dat", hold, measure)
         except ValueError as failure:
             raise spice.SimulationError(f"{name}: {failure}") from None
         fastest = max(max(row) for row in curves)
@@ -185,9 +214,9 @@ def run_group(header, netlist, folder, first, band0_ghz):
 def main():
     try:
         header, netlist, folder = spice.bench_environment()
-        band0_ghz, cpu = pilot(header, netlist, folder)
+        law, pilot_ghz, cpu = pilot_law(header, netlist, folder)
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            results = list(pool.map(lambda first: run_group(header, netlist, folder, first, band0_ghz),
+            results = list(pool.map(lambda first: run_group(header, netlist, folder, first, law),
                                     range(0, BANDS, GROUP)))
         curves = [row for group, _ in results for row in group]
         cpu += sum(used for _, used in results)
@@ -207,7 +236,7 @@ def main():
         print(f"{name} = {result[name]:.4f}")
     print(f"overlap_pair = {result['overlap_pair']}")
     print(f"tuning_band = {result['tuning_band']}")
-    print(f"pilot_ghz = {band0_ghz:.4f}")
+    print(f"pilot_ghz = {pilot_ghz[0]:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

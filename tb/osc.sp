@@ -42,7 +42,8 @@ bvctrl vctrl_src 0 v = vlow
 + - (vhigh - vmid)*0.5*(1 + tanh((time - tb - ts - th)/tau)) - (vmid - vlow)*0.5*(1 + tanh((time - tb - ts - 2*th)/tau))
 + + (vmid - vlow)*0.5*(1 + tanh((time - 2*tb - ts - th)/tau)) + (vhigh - vmid)*0.5*(1 + tanh((time - 2*tb - ts - 2*th)/tau))
 + - (vhigh - vmid)*0.5*(1 + tanh((time - 3*tb - ts - th)/tau)) - (vmid - vlow)*0.5*(1 + tanh((time - 3*tb - ts - 2*th)/tau))
-rvctrl vctrl_src vctrl 50
+* a stiff source, so that vctrl itself settles well inside the 1.5 ns before a window
+rvctrl vctrl_src vctrl 5
 cvctrl vctrl 0 4p
 ven en_src 0 {vdd_logic}
 ren en_src en 1k

@@ -20,9 +20,10 @@ TARGET_GHZ = 2.97
 STEPS_PER_CYCLE = 50
 PARALLEL = 2
 
-# the kicked ring is within 100 ppm of its final frequency 2 ns after the start
+# the kicked ring is within 100 ppm of its final frequency 2 ns after the start; a 1.5 ns window
+# reads 100 ppm below a 2.7 ns one, against the 0.3 MHz search tolerance
 FIRST_SETTLE_NS = 2.0
-WINDOW_NS = 2.7
+WINDOW_NS = 1.5
 
 # a vctrl step moves the self-heating, which follows with about 5 ns, so figures come from
 # single-step runs
@@ -174,6 +175,17 @@ def secant(v1, f1, v2, f2, target_ghz):
     return v1 + (target_ghz - f1) * (v2 - v1) / (f2 - f1)
 
 
+def parabola_vctrl(points, target_ghz):
+    """vctrl for the target on the parabola f(v) through three (vctrl, GHz) points, or None where the
+    points do not give one root inside their span."""
+    volts, ghz = zip(*points)
+    if len(set(volts)) < 3:
+        return None
+    roots = np.roots(np.polysub(np.polyfit(volts, ghz, 2), [target_ghz]))
+    inside = [float(r.real) for r in roots if abs(r.imag) < 1e-12 and min(volts) <= r.real <= max(volts)]
+    return inside[0] if len(inside) == 1 else None
+
+
 def find_band(header, netlist, folder, target_ghz, vctrl_low=VCTRL_LOW, vctrl_high=VCTRL_HIGH,
               tolerance_ghz=TOLERANCE_GHZ, confirm=True, **options):
     """Band nearest the target at VCTRL_REFERENCE, from the binary law of two bands and a check
@@ -206,14 +218,18 @@ def find_band(header, netlist, folder, target_ghz, vctrl_low=VCTRL_LOW, vctrl_hi
     else:
         raise spice.SimulationError(f"band search did not settle between bands {band} and {neighbour}")
 
+    # the tuning curve bends, so three points give a parabola where they bracket the target
     for _ in range(SEARCH_RUNS):
-        (v1, f1), (v2, f2) = sorted(known.items(), key=lambda item: abs(item[1] - target_ghz))[:2]
+        nearest = sorted(known.items(), key=lambda item: abs(item[1] - target_ghz))
+        (v1, f1), (v2, f2) = nearest[:2]
         if abs(f1 - target_ghz) < tolerance_ghz:
             return band, v1
-        try:
-            vctrl = secant(v1, f1, v2, f2, target_ghz)
-        except ValueError as failure:
-            raise spice.SimulationError(f"band {band}: {failure}") from None
+        vctrl = parabola_vctrl(nearest[:3], target_ghz) if len(nearest) >= 3 else None
+        if vctrl is None:
+            try:
+                vctrl = secant(v1, f1, v2, f2, target_ghz)
+            except ValueError as failure:
+                raise spice.SimulationError(f"band {band}: {failure}") from None
         if not confirm and vctrl_low <= vctrl <= vctrl_high:
             return band, float(vctrl)
         if not vctrl_low <= vctrl <= vctrl_high:

@@ -140,8 +140,9 @@ def test_schedule_and_deck_parameters_agree():
     assert windows[0][0] == pytest.approx((start + settle + hold - measure, start + settle + hold))
     assert stop_ns == pytest.approx(start + 2 * (settle + hold))
     parameters = spice.deck_parameters(drift.DECK)
-    for name in ("temp_c", "preset", "bands", "points", "band1", "band2", "band3", "code", "v1", "v3"):
+    for name in ("temp_c", "preset", "bands", "points", "band1", "band2", "band3", "vbn_v", "vpreset_v", "v1", "v3"):
         assert name in parameters
+    assert {"temp_c", "band", "code"} <= set(spice.deck_parameters(drift.BIAS_DECK))
     assert (parameters["v1"], parameters["v2"], parameters["v3"]) == drift.LEVELS
     assert drift.visiting_order(1) == list(drift.LEVELS[::-1])
 
@@ -163,3 +164,25 @@ def test_chosen_band_takes_the_end_of_the_bank():
     assert drift.chosen_band(slow, 1.2, LAW) == 0
     with pytest.raises(ValueError, match="band 15"):
         drift.chosen_band({13: line(3.25, -0.8), 14: line(3.10, -0.8)}, 1.2, LAW)
+
+
+def test_curve_timing_follows_the_top():
+    start, settle, hold, measure = drift.curve_timing(5.0)
+    assert (start, settle) == drift.CURVE_TIMING[:2]
+    assert (hold, measure) == pytest.approx((drift.osc.STEP_SETTLE_NS + 0.8, 0.8))
+    windows, stop_ns = drift.schedule(2, 3, drift.curve_timing(5.0))
+    assert windows[0][0] == pytest.approx((start + settle + hold - measure, start + settle + hold))
+    assert stop_ns == pytest.approx(start + 2 * (settle + 3 * hold))
+    assert drift.curve_timing(2.0) == pytest.approx(drift.CURVE_TIMING)
+
+
+def test_bias_point_fails_without_its_measures(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: ("vpreset_v = 1.25\nvbn_v = 0.93\n", 1.0))
+    with pytest.raises(spice.SimulationError, match="icp_a"):
+        drift.bias_point("h", "n", tmp_path, -40)
+    log = "vpreset_v = 1.25\nvbn_v = 0.93\nicp_a = -8e-05\nvth_lo_v = 0.69\nvth_hi_v = 1.69\n"
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: (log, 1.0))
+    point = drift.bias_point("h", "n", tmp_path, -40)
+    assert point["icp"] == pytest.approx(8e-05)
+    assert point["thresholds"] == (0.69, 1.69)
+    assert (point["vpreset"], point["vbn"]) == (1.25, 0.93)

@@ -148,16 +148,55 @@ def test_group_frequencies_from_a_written_run(tmp_path):
 
 
 def test_time_step_serves_fifty_steps_a_cycle():
+    law = (1 / 6.0, 0.011)
     assert osc.max_step_ps(4.0) == pytest.approx(5.0)
-    assert osc.expected_top_ghz(0, 5.0) > osc.expected_top_ghz(12, 5.0)
+    assert osc.expected_top_ghz(0, law) > osc.expected_top_ghz(12, law)
     with pytest.raises(ValueError):
         osc.max_step_ps(0.0)
 
 
-def test_group_tops_follow_the_pilot():
-    assert osc.expected_top_ghz(0, 4.0) == pytest.approx(osc.PILOT_MARGIN * 4.0)
-    law = osc.LAW_NS[0] / (osc.LAW_NS[0] + osc.LAW_NS[1] * 12)
-    assert osc.expected_top_ghz(12, 4.0) == pytest.approx(osc.LAW_MARGIN * 4.0 * law)
-    assert osc.expected_top_ghz(12, 6.0) > osc.expected_top_ghz(12, 4.0)
+def test_group_tops_follow_the_pilot_law():
+    ghz = [6.0, 4.2]
+    law = osc.ring.band_law(osc.PILOT_BANDS, ghz)
+    assert osc.expected_top_ghz(0, law) == pytest.approx(osc.PILOT_MARGIN * 6.0)
+    assert osc.expected_top_ghz(8, law) == pytest.approx(osc.PILOT_MARGIN * 4.2)
+    assert osc.expected_top_ghz(4, law) == pytest.approx(osc.LAW_MARGIN / (0.5 / 6.0 + 0.5 / 4.2))
+    assert osc.expected_top_ghz(12, law) < osc.expected_top_ghz(8, law)
     with pytest.raises(ValueError):
-        osc.expected_top_ghz(4, 0.0)
+        osc.expected_top_ghz(4, (0.2, -0.01))
+    with pytest.raises(ValueError):
+        osc.expected_top_ghz(4, (0.0, 0.01))
+
+
+def test_timing_spans_four_cycles_of_the_top_after_the_settling():
+    hold, measure = osc.timing(5.0)
+    assert measure == pytest.approx(0.8)
+    assert hold == pytest.approx(osc.STEP_SETTLE_NS + 0.8)
+    assert osc.timing(2.0) == pytest.approx((osc.HOLD_NS, osc.MEASURE_NS))
+    assert osc.timing(8.0)[1] < osc.timing(6.0)[1]
+    with pytest.raises(ValueError):
+        osc.timing(0.0)
+    with pytest.raises(ValueError):
+        osc.schedule(1.0, 1.5)
+
+
+def test_group_frequencies_with_a_short_hold(tmp_path):
+    hold, measure = osc.timing(6.5)
+    windows, stop_ns = osc.schedule(hold, measure)
+    assert stop_ns == pytest.approx(osc.START_NS + 4 * (osc.SETTLE_NS + 3 * hold))
+    segments, expected = [], []
+    for k, band_windows in enumerate(windows):
+        row = {}
+        for level, (_, end) in zip(osc.group_levels(k), band_windows):
+            f = 6.0e9 * (1 - 0.2 * (level - 1.2)) * (1 - 0.05 * k)
+            segments.append((end * 1e-9, f))
+            row[level] = f / 1e9
+        expected.append([row[v] for v in osc.WINDOW])
+    segments[-1] = (segments[-1][0] + 0.01e-9, segments[-1][1])
+    t, vp, vn = tone(segments)
+    path = tmp_path / "osc.dat"
+    np.savetxt(path, np.column_stack([t, vp, vn, np.full_like(t, 1.2)]), header="time v(ph0) v(ph4) v(vctrl)",
+               comments="")
+    assert np.allclose(osc.group_frequencies(path, hold, measure), expected, rtol=3e-3)
+    with pytest.raises(ValueError, match="stops"):
+        osc.group_frequencies(path)

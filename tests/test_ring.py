@@ -144,3 +144,43 @@ def test_find_band_fails_when_the_window_misses(monkeypatch):
     synthetic_ring(monkeypatch, gain=-0.01)
     with pytest.raises(ring.spice.SimulationError, match="misses"):
         ring.find_band("h", "n", "f", 3.3)
+
+
+def test_parabola_vctrl_reads_a_bent_curve():
+    def ghz(v):
+        return 3.4 - 0.9 * (v - 1.2) + 0.6 * (v - 1.2) ** 2
+
+    points = [(v, ghz(v)) for v in (1.2, 1.55, 1.45)]
+    assert ring.parabola_vctrl(points, ghz(1.5)) == pytest.approx(1.5, abs=1e-9)
+    assert ring.parabola_vctrl(points[::-1], ghz(1.3)) == pytest.approx(1.3, abs=1e-9)
+    assert abs(ring.secant(1.55, ghz(1.55), 1.45, ghz(1.45), ghz(1.3)) - 1.3) > 1e-3
+    assert ring.parabola_vctrl(points, ghz(1.8)) is None
+    assert ring.parabola_vctrl([(1.2, 3.0), (1.2, 3.1), (1.4, 2.9)], 2.95) is None
+
+
+def test_find_band_on_a_bent_curve_needs_fewer_runs(monkeypatch):
+    def ghz(band, vctrl):
+        return 1 / (0.24 + 0.011 * band) - 1.2 * (vctrl - 1.2) + 1.5 * (vctrl - 1.2) ** 2
+
+    def search(target):
+        runs = []
+
+        def measure_each(header, netlist, folder, points, **options):
+            runs.extend(points)
+            return [ghz(band, vctrl) for band, vctrl in points]
+
+        def frequency(header, netlist, folder, band, vctrl, **options):
+            runs.append((band, vctrl))
+            return ghz(band, vctrl)
+
+        monkeypatch.setattr(ring, "measure_each", measure_each)
+        monkeypatch.setattr(ring, "frequency", frequency)
+        band, vctrl = ring.find_band("h", "n", "f", target)
+        assert ghz(band, vctrl) == pytest.approx(target, abs=ring.TOLERANCE_GHZ)
+        return band, vctrl, len(runs)
+
+    band, vctrl, runs = search(2.30)
+    assert (band, runs) == (15, 6)
+    assert vctrl == pytest.approx(1.3827, abs=2e-3)
+    monkeypatch.setattr(ring, "parabola_vctrl", lambda points, target: None)
+    assert search(2.30)[2] == 7
