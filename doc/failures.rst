@@ -547,3 +547,57 @@ Phase-domain model
        2.2, while the pump current rose only about 1.35 times from -40 to 125 C.
      - The pump current now rises faster with temperature (code 0 set cold gives 153 uA hot), so
        the case runs at 1.57 MHz.
+
+Bench measures and cost
+-----------------------
+
+Development runs of 21 December 2026 on the schematic, on a shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias start-up deck read 1.30 V as the largest vce of a conducting HBT at slow, and
+       1.27 V at the hot_fast crossing, while the PTAT core's q2 and the window comparator's qb
+       rose to 2.16 to 2.25 V there.
+     - The deck took an HBT as conducting while its vbe exceeded 0.65 V. At 125 C a vbe of
+       0.6 V already carries several microamperes (8.9 uA at 0.6 V in one npn13G2).
+     - Conduction is now a collector current above 1 uA, read from each HBT. The row reads 2.34,
+       2.18 and 2.47 V at tt, slow and fast and stays open.
+   * - At slow and 125 C a band change inside one ring transient took up to 2.6 ns to settle, and
+       bands 14 and 15 were still 0.36% off 2.66 ns after it. The osc bench read each band's
+       first point 1.5 to 3.0 ns after the change, so gain_flatness_low read 0.62 where settled
+       points give 0.65.
+     - The band bits' level shifters are slow at that corner.
+     - The osc bench gives a band change 0.5 ns more settling. The drift bench keeps its 1.5 ns.
+   * - The osc bench's fixed band law under-predicted the frequencies at 125 C by 6 to 8%, and
+       at fast and 125 C two groups of bands were run again.
+     - One law served both temperature ends.
+     - Two pilot bands (0 and 8) give each run its own law.
+   * - The drift bench's curve runs cost 2.6 ms a Newton iteration, twice the ring's own.
+     - The bias block and pump ran through the whole transient, though they are read once.
+     - One operating point of ring, bias and pump at each temperature gives vpreset, the pump
+       current, the thresholds and vbn, and the transients hold vbn and vpreset as sources
+       (values within 2.4e-5 of the old readings, frequencies within 200 ppm).
+   * - Stepping the band inside one pump-bench ring transient read 7% low 2.5 ns after the step
+       (2.667 against 2.882 GHz at tt, band 4 to 11).
+     - The bank's gate drivers were still settling.
+     - Each band of the pump bench's ring runs starts from its own operating point (about 0.4 CPU s).
+   * - The model's latency ran from the multiplexer edge to fdiv (416 ps at tt), while its delay
+       td stands for the selected ring phase to the pump current.
+     - The pfd and the pump's turn-on were left out.
+     - Both parts are measured in the model bench at the corner: 1048, 1402 and 835 ps at tt,
+       slow and fast, which costs 0.4 to 0.6 degrees of phase margin (50.4 at slow).
+   * - The model bench's temperature-end cases overstated the gain at the lock point (-0.893
+       against -0.848 GHz/V at -40 C, -0.339 against -0.355 at 125 C).
+     - A chord to the nearer preset point, up to 0.25 V long, on a curved tuning law.
+     - A parabola through three runs, which agrees within 0.2% with a 0.1 V chord at the lock
+       point at tt.
+   * - Raising the share of the ring loads that falls with temperature (attempt at
+       icp_kvco_drift) pushed the lowest band at fast and 125 C from 2.636 to 2.941 GHz, over
+       band_low's 2.8 GHz.
+     - That resistor varies 25% between corners against rppd's 10%.
+     - Not adopted; doc/attempts records the three attempts.
