@@ -19,10 +19,11 @@ rtl: venv
 test: rtl
 	$(PYTHON) -m pytest tests -q
 
-# the loop at typical, with its lock plot
+# the loop at typical, with its lock and step plots
 loop: rtl
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tb/lock_plot.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) tb/step_plot.py $(LOOP_RUN) doc/plots/step_tt.png
 
 div: rtl
 	signoff sim $(CONFIG) div --corner tt

@@ -434,3 +434,69 @@ def integrate(f, density, low=100e3, high=60e6):
 
 def jitter_s(variance_rad2, carrier_hz):
     return math.sqrt(variance_rad2) / (2 * math.pi * carrier_hz)
+
+
+def fractional_swallow(n):
+    """Swallow count, not a whole number, that gives the mean ratio n in every division cycle."""
+    return (n - 23) / 0.375
+
+
+def paired_errors(times, errors, model_times, model_errors, start, stop, tolerance):
+    """Phase errors of a run and of the model on the run's reference edges from start up to stop,
+    each edge paired with the model's nearest edge, which must lie within tolerance."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    model_times, model_errors = np.asarray(model_times, dtype=float), np.asarray(model_errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or model_times.shape != model_errors.shape:
+        raise ValueError("every response needs one phase error per reference edge")
+    if len(model_times) < 2 or np.any(np.diff(model_times) <= 0):
+        raise ValueError("the model's reference edges must be two or more, in order")
+    inside = (times >= start) & (times < stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two reference edges from {start:g} to {stop:g} s")
+    wanted = times[inside]
+    index = np.clip(np.searchsorted(model_times, wanted), 1, len(model_times) - 1)
+    earlier = np.abs(model_times[index - 1] - wanted) <= np.abs(model_times[index] - wanted)
+    index = np.where(earlier, index - 1, index)
+    if np.any(np.abs(model_times[index] - wanted) > tolerance):
+        raise ValueError("the model has no reference edge for every edge of the run")
+    return wanted, errors[inside], model_errors[index]
+
+
+def step_difference_pct(measured, modelled, step):
+    """Largest difference of two phase-error responses on the same reference edges, as a
+    percentage of the step's size."""
+    measured, modelled = np.asarray(measured, dtype=float), np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or len(measured) < 2:
+        raise ValueError("the responses need the same two or more reference edges")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise ValueError("a response holds a value that is not a number")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"step {step!r} is not a nonzero number")
+    return 100 * float(np.max(np.abs(measured - modelled))) / abs(step)
+
+
+def phase_step_pct(times, measured, model_times, modelled, start, stop, step, tolerance):
+    """Phase step: the run against the model from the same preset phase error (step), from the
+    first reference edge (start) up to stop."""
+    _, run, model = paired_errors(times, measured, model_times, modelled, start, stop, tolerance)
+    return step_difference_pct(run, model, step)
+
+
+def ratio_step_pct(times, measured, model_times, modelled, window, stop, peak, tolerance):
+    """Ratio step: each response is its phase error less its own mean over window (the lock
+    window just before the step), compared from the window's end up to stop, as a percentage of
+    peak, the largest phase error of the model's response to the ratio step alone."""
+    _, run_before, model_before = paired_errors(times, measured, model_times, modelled, window[0], window[1],
+                                                tolerance)
+    _, run, model = paired_errors(times, measured, model_times, modelled, window[1], stop, tolerance)
+    return step_difference_pct(run - np.mean(run_before), model - np.mean(model_before), peak)
+
+
+def ratio_step_peak(times, errors, window, stop):
+    """Largest excursion of a phase-error response after window from its mean over window."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    before = (times >= window[0]) & (times < window[1])
+    after = (times >= window[1]) & (times < stop)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise ValueError("the response does not cover the window and the step")
+    return float(np.max(np.abs(errors[after] - np.mean(errors[before]))))

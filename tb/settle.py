@@ -6,12 +6,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import loop as model  # noqa: E402
 from model import measure  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 from tb import spice  # noqa: E402
 from tb.cosim import build_vvp  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "settle.sp"
+BIAS_DECK = Path(__file__).resolve().parent / "settle_bias.sp"
 IMAGE = "mash111_cosim.vvp"
 
 # timing shared with the deck, read from its own .param lines
@@ -29,10 +31,13 @@ SETTLE_BAND = 20e-12
 # the modulator moves an 8-cycle mean by about 20 ps, a 16-cycle mean by about 8 ps
 SETTLE_AVERAGE = 16
 
-# from a 1.5 ns phase error at the lock point the loop is inside the band by 0.9 us at typical
-STOP = 2.5e-6
-MAX_STEP = 2e-9
-OUTPUTS = ("fdiv_events.txt", "loop.txt", "phase_error.txt")
+# the lock window ends where the ratio steps; from vpreset the slow corner's pull-in tail still
+# moved the slope over a window ending at 3 us by several ppm
+STEP_TIME = TIMING["step_time"]
+STOP = TIMING["stop"]
+MAX_STEP = TIMING["max_step"]
+K_STEP = 5592405
+OUTPUTS = ("fdiv_events.txt", "swallow_events.txt", "loop.txt", "phase_error.txt", "model_phase_error.txt")
 
 
 def mean_ratio(k):
@@ -112,8 +117,10 @@ def settling_time(reference, error, stop):
 
 
 def lock_figures(reference, error, stop):
-    """Slope of the phase error over the last microsecond in ppm (positive when fdiv falls
-    further behind each cycle), its mean there, and the settling time."""
+    """Slope of the phase error over the microsecond that ends at stop in ppm (positive when fdiv
+    falls further behind each cycle), its mean there, and the settling time."""
+    before = reference <= stop
+    reference, error = reference[before], error[before]
     slope, mean = measure.phase_slope(reference, error, stop - LOCK_WINDOW, stop, LOCK_POINTS)
     settle_at, _ = settling_time(reference, error, stop)
     return {
@@ -125,13 +132,54 @@ def lock_figures(reference, error, stop):
     }
 
 
-def run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error, stop=STOP,
-             k_after=None, step_time=None, code=0, max_step=MAX_STEP, mash_preset=None):
-    """Runs tb/settle.sp in folder and measures it.
+def read_swallow(path, fdiv_edges):
+    """Swallow count of the division cycle that each fdiv edge starts, from an eprint listing of
+    q3 q2 q1 q0; the first entry is the count the flops start with.
+
+    The flops load on the divider's own edge, a latency before fdiv, and their outputs move 1 ns
+    later (the XSPICE default output delay), so each count is read half a reference period after
+    its fdiv edge, where it holds at any latency."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no event listing")
+    times, counts = [], []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 5:
+            continue
+        try:
+            time = float(fields[0])
+        except ValueError:
+            continue
+        bits = "".join(field[0] for field in fields[1:])
+        if any(bit not in "01" for bit in bits):
+            raise RuntimeError(f"{path}: swallow state {bits} at {time:g} s")
+        times.append(time)
+        counts.append(int(bits, 2))
+    if not times or times[0] > 0:
+        raise RuntimeError(f"{path}: no swallow count at the start")
+    index = np.searchsorted(times, np.asarray(fdiv_edges) + REF_PERIOD / 2, side="right") - 1
+    return [counts[0]] + [counts[i] for i in index]
+
+
+def bias_point(header, netlist, folder, code, vstart):
+    """iptat into the pump's mirror and vpreset, from an operating point of the bias block with
+    the pump as its load."""
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, params={"code": int(code),
+                                                                           "vstart": float(vstart)})
+    iptat, vpreset = spice.measured(text, "iptat_a"), spice.measured(text, "vpreset_v")
+    if not iptat > 0:
+        raise spice.SimulationError(f"settle_bias: iptat {iptat:g} A, the wrong sign or none")
+    return iptat, vpreset, cpu
+
+
+def run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error, iptat, vpreset,
+             stop=STOP, k_after=None, step_time=None, code=0, max_step=MAX_STEP, mash_preset=None):
+    """Runs tb/settle.sp in folder and measures the lock before step_time (or stop).
 
     Leaves loop.txt (vctrl and the ring frequency in GHz each nanosecond), fdiv_events.txt,
-    phase_error.txt (refclk edge time and the phase error of its fdiv edge) and the log there.
-    mash_preset holds build_vvp's reset-state arguments.
+    swallow_events.txt, phase_error.txt (refclk edge time and the phase error of its fdiv edge)
+    and the log there. mash_preset holds build_vvp's reset-state arguments.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,10 +189,13 @@ def run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, pha
         raise ValueError("the ring's gain is negative")
     if code not in (0, 1, 2, 3):
         raise ValueError(f"pump code {code} is not 0..3")
-    if stop < FIRST_REF_EDGE + 2 * LOCK_WINDOW:
-        raise ValueError("stop time too short for the lock window")
-    if step_time is not None and not FIRST_REF_EDGE < step_time < stop - LOCK_WINDOW:
-        raise ValueError("the step must come after the start and a lock window before the stop")
+    if not iptat > 0:
+        raise ValueError("iptat must be a current into the bias block")
+    window_end = stop if step_time is None else step_time
+    if window_end < FIRST_REF_EDGE + 2 * LOCK_WINDOW:
+        raise ValueError("the lock window must follow a microsecond or more of settling")
+    if step_time is not None and not step_time < stop:
+        raise ValueError("the step must come before the stop")
     for stale in OUTPUTS:
         (folder / stale).unlink(missing_ok=True)
 
@@ -152,13 +203,14 @@ def run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, pha
     build_vvp(folder / IMAGE, k_before=k, k_after=k_final, **(mash_preset or {}))
     params = {
         "f0": float(f0), "v0": float(v0), "kvco": float(kvco), "latency": float(latency),
+        "iptat": float(iptat), "vpreset": float(vpreset),
         "vctrl_start": float(vctrl_start), "code": int(code), "stop": float(stop),
         "max_step": float(max_step),
         "init_phase": initial_phase(f0, v0, kvco, latency, vctrl_start, phase_error),
         "step_time": float(step_time if step_time is not None else 10 * stop),
     }
     _, cpu = spice.run_deck(DECK, header, netlist, folder, "settle", params)
-    (folder / "target_hz.txt").write_text(f"{target_frequency(k_final):.6f}\n")
+    (folder / "target_hz.txt").write_text(f"{target_frequency(k):.6f}\n")
 
     samples = read_wrdata(folder / "loop.txt")
     if samples["time"][-1] < stop - 2e-9:
@@ -169,30 +221,67 @@ def run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, pha
     np.savetxt(folder / "phase_error.txt", np.column_stack([reference, error]),
                header="time phase_error", comments="", fmt="%.12e")
 
-    result = lock_figures(reference, error, stop)
+    result = lock_figures(reference, error, window_end)
+    lock = samples["time"] <= window_end
     result.update({
         "cpu_seconds": cpu,
         "cycles": len(error),
-        "vctrl_end": float(samples["v(vctrl)"][-1]),
+        "vctrl_end": float(samples["v(vctrl)"][lock][-1]),
     })
     return result
 
 
-def settle(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error, **options):
+def model_responses(folder, loop, f0, v0, vctrl_start, phase_error, k, k_after, step_time):
+    """The model's phase errors on the run's refclk edges from the run's own start and swallow
+    counts, and with constant fractional ratios (k, then k_after from the division the step
+    reaches first); written to model_phase_error.txt and returned as (time, modelled, ideal)."""
+    folder = Path(folder)
+    edges = read_edges(folder / "fdiv_events.txt")
+    counts = read_swallow(folder / "swallow_events.txt", edges)
+    first = int(np.searchsorted(edges, step_time))
+    ideal = [model.fractional_swallow(mean_ratio(k))] * (first + 2)
+    ideal += [model.fractional_swallow(mean_ratio(k_after))] * (len(counts) - len(ideal))
+    cycles = len(counts) - 2
+    shift = FIRST_REF_EDGE - 1 / loop.ref_hz
+    runs = [model.simulate(loop, f0, v0, vctrl_start, phase_error, cycles, s_values=values)
+            for values in (counts, ideal)]
+    count = min(len(run.phase_error) for run in runs)
+    table = np.column_stack([runs[0].reference[:count] + shift, runs[0].phase_error[:count],
+                             runs[1].phase_error[:count]])
+    np.savetxt(folder / "model_phase_error.txt", table, header="time phase_error ideal", comments="",
+               fmt="%.12e")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def step_figures(folder, loop, f0, v0, vctrl_start, phase_error, k, k_after, step_time, stop):
+    """Model against the run: the phase step from the start to step_time as a percentage of the
+    preset phase error, and the ratio step from step_time to stop as a percentage of the ideal
+    model's peak response to it."""
+    measured = np.loadtxt(Path(folder) / "phase_error.txt", skiprows=1, ndmin=2)
+    times, modelled, ideal = model_responses(folder, loop, f0, v0, vctrl_start, phase_error, k, k_after,
+                                             step_time)
+    end = min(stop, times[-1] + REF_PERIOD / 2)
+    window = (step_time - LOCK_WINDOW, step_time)
+    tolerance = REF_PERIOD / 100
+    peak = model.ratio_step_peak(times, ideal, window, end)
+    return {
+        "phase_step_err_pct": model.phase_step_pct(measured[:, 0], measured[:, 1], times, modelled,
+                                                   FIRST_REF_EDGE - REF_PERIOD / 2, step_time, phase_error,
+                                                   tolerance),
+        "freq_step_err_pct": model.ratio_step_pct(measured[:, 0], measured[:, 1], times, modelled, window, end,
+                                                  peak, tolerance),
+        "freq_step_peak": peak,
+        "phase_step_peak": float(np.max(np.abs(modelled[times < step_time]))),
+    }
+
+
+def settle(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error, iptat, vpreset,
+           **options):
     """Settling run from a preset vctrl and phase error; raises on any ngspice failure."""
     if abs(phase_error) < 1e-9:
         raise ValueError("the settling run starts at least 1 ns off in phase")
-    return run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error,
-                    **options)
-
-
-def ratio_step(header, netlist, folder, f0, v0, kvco, latency, k_before, k_after, step_time,
-               vctrl_start=None, phase_error=0.0, **options):
-    """K stepped from k_before to k_after at step_time, starting near lock on k_before."""
-    if vctrl_start is None:
-        vctrl_start = lock_vctrl(k_before, f0, v0, kvco)
-    return run_loop(header, netlist, folder, f0, v0, kvco, latency, k_before, vctrl_start,
-                    phase_error, k_after=k_after, step_time=step_time, **options)
+    return run_loop(header, netlist, folder, f0, v0, kvco, latency, k, vctrl_start, phase_error, iptat,
+                    vpreset, **options)
 
 
 def main(argv=None):
@@ -210,19 +299,17 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=STOP)
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--code", type=int, default=0)
-    parser.add_argument("--k-after", type=int)
-    parser.add_argument("--step-time", type=float)
+    parser.add_argument("--k-after", type=int, default=K_STEP)
+    parser.add_argument("--step-time", type=float, default=STEP_TIME)
     arguments = parser.parse_args(argv)
 
-    common = (arguments.header, arguments.netlist, arguments.folder, arguments.f0, arguments.v0,
-              arguments.kvco, arguments.latency)
-    options = {"stop": arguments.stop, "max_step": arguments.max_step, "code": arguments.code}
-    if arguments.k_after is None:
-        result = settle(*common, arguments.k, arguments.vctrl, arguments.phase_error, **options)
-    else:
-        result = ratio_step(*common, arguments.k, arguments.k_after, arguments.step_time,
-                            vctrl_start=arguments.vctrl, phase_error=arguments.phase_error,
-                            **options)
+    folder = Path(arguments.folder)
+    iptat, vpreset, _ = bias_point(arguments.header, arguments.netlist, folder / "bias", arguments.code,
+                                   arguments.vctrl)
+    result = settle(arguments.header, arguments.netlist, folder, arguments.f0, arguments.v0, arguments.kvco,
+                    arguments.latency, arguments.k, arguments.vctrl, arguments.phase_error, iptat, vpreset,
+                    stop=arguments.stop, max_step=arguments.max_step, code=arguments.code,
+                    k_after=arguments.k_after, step_time=arguments.step_time)
     print(f"lock_ppm = {result['lock_ppm']:.4f}")
     print(f"phase_slope_ppm = {result['phase_slope_ppm']:.4f}")
     print(f"phase_error_ps = {result['final_phase_error'] * 1e12:.3f}")

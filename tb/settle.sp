@@ -7,12 +7,16 @@ gimbalclock loop settling run, behavioural ring and dividers
 .param kvco = -0.99e9
 .param latency = 443e-12
 
-* start and run
+* bias outputs at the corner's operating point
+.param iptat = 25e-6
+.param vpreset = 1.1905
+
+* start, then the ratio step at the end of the lock window
 .param vctrl_start = 1.1905
 .param init_phase = 0
 .param code = 0
-.param stop = 2.5e-6
-.param step_time = 1
+.param stop = 4.1e-6
+.param step_time = 3.5e-6
 .param sample_step = 1e-9
 .param max_step = 2e-9
 
@@ -38,7 +42,8 @@ rcode1 code1_source code1 1k
 vpreset preset_source vss 0
 rpreset preset_source preset 1k
 
-* reference and hold
+* Reference and fdiv keep half-period pulses. With 1 ns pulses a falling edge inside a long pump
+* pulse moved the phase error by up to 28 ps.
 vref refclk_source vss pulse(0 {vdd_logic} {first_ref_edge - ref_edge / 2} {ref_edge} {ref_edge}
 + {ref_period / 2 - ref_edge} {ref_period})
 rref refclk_source refclk {source_resistance}
@@ -46,8 +51,12 @@ vhold hold_source vss pwl(0 {vdd_logic} {hold_release - ref_edge / 2} {vdd_logic
 + {hold_release + ref_edge / 2} 0)
 rhold hold_source hold {source_resistance}
 
+* The bias block is held at its operating point with the pump as its load, because its bandgap
+* took 40% of the run's CPU while nothing in the run moves it.
+iiptat iptat vss {iptat}
+vvpreset vpreset vss {vpreset}
+
 * loop blocks
-xbias vdd vdd_logic vss en vbn iptat vpreset vth_lo vth_hi bias
 xpfd vdd_logic vss refclk fdiv hold up dn pfd
 xcp vdd vdd_logic vss iptat up dn en code0 code1 vcp cp
 xfilter vdd vdd_logic vss vcp vctrl preset vpreset loop_filter
@@ -100,6 +109,7 @@ set wr_singlescale
 set wr_vecnames
 run
 eprint fdiv_logic > fdiv_events.txt
+eprint q3 q2 q1 q0 > swallow_events.txt
 linearize v(vctrl) v(fring)
 wrdata loop.txt v(vctrl) v(fring)
 rusage all

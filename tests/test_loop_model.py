@@ -240,3 +240,84 @@ def test_filter_values_from_ac_response():
         model.filter_from_ac(f, nz, cp, ctrl)
     with pytest.raises(ValueError):
         model.filter_from_ac(f[:2], cp[:2], nz[:2], ctrl[:2])
+
+
+def damped(t, amplitude=1e-9, decay=0.3e-6, hz=0.8e6):
+    return amplitude * np.exp(-t / decay) * np.cos(2 * np.pi * hz * t)
+
+
+def test_step_difference_of_known_responses():
+    t = np.arange(200) / 120e6
+    response = damped(t)
+    assert model.step_difference_pct(response, response, 1e-9) == 0.0
+    assert model.step_difference_pct(1.5 * response, response, 1e-9) == pytest.approx(50.0, rel=1e-9)
+    assert model.step_difference_pct(response, 1.5 * response, 2e-9) == pytest.approx(25.0, rel=1e-9)
+    assert model.step_difference_pct(-response, response, 1e-9) == pytest.approx(200.0, rel=1e-9)
+    # a ramp from 1 ns to zero over 200 cycles, two cycles late, is 2/200 of the step off throughout
+    ramp = 1e-9 * (1 - np.arange(200) / 200)
+    late = np.concatenate([[1e-9, 1e-9], ramp[:-2]])
+    assert model.step_difference_pct(late, ramp, 1e-9) == pytest.approx(1.0, rel=1e-9)
+    # the step's sign does not matter, its size does
+    assert model.step_difference_pct(1.5 * response, response, -1e-9) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("measured, modelled, step", [
+    (np.zeros(10), np.zeros(9), 1e-9),
+    (np.zeros(1), np.zeros(1), 1e-9),
+    (np.array([0.0, np.nan, 0.0]), np.zeros(3), 1e-9),
+    (np.zeros(3), np.array([0.0, np.inf, 0.0]), 1e-9),
+    (np.zeros(3), np.zeros(3), 0.0),
+    (np.zeros(3), np.zeros(3), float("nan")),
+    (np.zeros((3, 2)), np.zeros((3, 2)), 1e-9),
+])
+def test_step_difference_fails_on_missing_or_garbled_input(measured, modelled, step):
+    with pytest.raises(ValueError):
+        model.step_difference_pct(measured, modelled, step)
+
+
+def test_paired_errors_match_edges_and_fail_on_a_missing_one():
+    period = 1 / 120e6
+    run_times = 6e-9 + period * np.arange(50)
+    model_times = run_times[::-1][::-1] + 3e-12
+    errors = np.arange(50) * 1e-12
+    _, run, paired = model.paired_errors(run_times, errors, model_times, 2 * errors, run_times[10], run_times[20],
+                                         period / 100)
+    assert np.allclose(run, errors[10:20]) and np.allclose(paired, 2 * errors[10:20])
+    with pytest.raises(ValueError):
+        model.paired_errors(run_times, errors, np.delete(model_times, 15), np.delete(errors, 15), run_times[10],
+                            run_times[20], period / 100)
+    with pytest.raises(ValueError):
+        model.paired_errors(run_times, errors, model_times + period / 2, errors, run_times[10], run_times[20],
+                            period / 100)
+    with pytest.raises(ValueError):
+        model.paired_errors(run_times, errors[:-1], model_times, errors, 0, 1, period / 100)
+
+
+def test_phase_and_ratio_step_figures():
+    period = 1 / 120e6
+    times = 6e-9 + period * np.arange(500)
+    step_time = times[400]
+    response = damped(times - times[0], 1.5e-9) + 0.2e-9 * (times >= step_time) * np.sin(
+        2 * np.pi * 1e6 * (times - step_time))
+    scaled = response.copy()
+    scaled[times < step_time] *= 1.1
+    phase = model.phase_step_pct(times, scaled, times, response, times[0], step_time, 1.5e-9, period / 100)
+    expected = 100 * 0.1 * np.max(np.abs(response[times < step_time])) / 1.5e-9
+    assert phase == pytest.approx(expected, rel=1e-9)
+
+    # an offset that each response carries through the step is no difference
+    window = (step_time - 1e-6, step_time)
+    peak = model.ratio_step_peak(times, response, window, times[-1] + period)
+    assert peak == pytest.approx(0.2e-9, rel=0.02)
+    assert model.ratio_step_pct(times, response + 50e-12, times, response, window, times[-1] + period, peak,
+                                period / 100) == pytest.approx(0.0, abs=1e-9)
+    wrong = response - 2 * 0.2e-9 * (times >= step_time) * np.sin(2 * np.pi * 1e6 * (times - step_time))
+    assert model.ratio_step_pct(times, wrong, times, response, window, times[-1] + period, peak,
+                                period / 100) == pytest.approx(200.0, rel=0.03)
+    with pytest.raises(ValueError):
+        model.ratio_step_peak(times, response, (times[-1], times[-1] + 1e-6), times[-1] + 2e-6)
+
+
+def test_fractional_swallow_gives_the_mean_ratio():
+    assert model.ratio(model.fractional_swallow(24.75)) == pytest.approx(24.75, abs=1e-12)
+    assert model.fractional_swallow(24.5) == pytest.approx(4.0)

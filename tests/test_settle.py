@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -86,11 +88,14 @@ def test_timing_comes_from_the_deck():
 
 def test_deck_takes_every_run_parameter(tmp_path):
     params = {"f0": 3.05e9, "v0": 1.19, "kvco": -0.99e9, "latency": 443e-12, "vctrl_start": 1.19,
-              "code": 2, "stop": 2.5e-6, "max_step": 1e-9, "init_phase": 12.5, "step_time": 25e-6}
+              "code": 2, "stop": 4.1e-6, "max_step": 1e-9, "init_phase": 12.5, "step_time": 3.5e-6,
+              "iptat": 24.9e-6, "vpreset": 1.19}
     text = spice.deck_text(settle.DECK, tmp_path / "header.spice", tmp_path / "netlist.spice", params)
     lines = text.splitlines()
     assert lines[0].startswith("gimbalclock loop settling run")
     assert ".param code = 2" in lines and ".param init_phase = 12.5" in lines
+    assert ".param iptat = 2.49e-05" in lines
+    assert not any(line.startswith("xbias") for line in lines)
     assert f'sim_args=["{settle.IMAGE}"]' in text
 
 
@@ -174,3 +179,117 @@ def test_divider_latency_without_edges_fails():
     wave["v(xip.fdmp_p)"] = wave["v(xip.fdmp_p)"] * 0 - 0.5
     with pytest.raises(ValueError):
         ten_cycle.latencies(wave, 1.2, 4)
+
+
+def test_bias_deck_takes_its_parameters(tmp_path):
+    text = spice.deck_text(settle.BIAS_DECK, tmp_path / "h.spice", tmp_path / "n.spice", {"code": 3, "vstart": 1.2})
+    assert ".param code = 3" in text.splitlines()
+    assert "print iptat_a vpreset_v" in text
+
+
+def test_timing_of_lock_window_and_step():
+    assert settle.STEP_TIME - settle.LOCK_WINDOW > settle.FIRST_REF_EDGE + 1e-6
+    assert settle.STEP_TIME < settle.STOP
+    assert settle.mean_ratio(settle.K_STEP) == pytest.approx(24.625, abs=1e-7)
+
+
+def test_lock_figures_ignore_what_follows_the_window():
+    reference, error = lock_run(2e-6, stop=3.5e-6)
+    later = settle.FIRST_REF_EDGE + np.arange(1, 80) * settle.REF_PERIOD + reference[-1]
+    figures = settle.lock_figures(np.concatenate([reference, later]),
+                                  np.concatenate([error, 0.4e-9 * np.sin(1e7 * later)]), 3.5e-6)
+    assert figures["phase_slope_ppm"] == pytest.approx(2.0, abs=0.05)
+    assert figures["settled"]
+
+
+def swallow_listing(path, times, counts):
+    rows = ["", "**** Results Data ****", "", "Time or Step", "q3", "q2", "q1", "q0", "", ""]
+    for time, count in zip(times, counts):
+        rows.append(f"{time:.9e}" + "".join(f"    {(count >> bit) & 1}s" for bit in (3, 2, 1, 0)))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_read_swallow_takes_the_count_in_force_at_each_edge(tmp_path):
+    listing = tmp_path / "swallow.txt"
+    # loads 1 ns after the divider's edge, which comes 0.4 ns before fdiv
+    swallow_listing(listing, [0.0, 1.6e-9, 9.9e-9, 18.2e-9], [4, 7, 1, 8])
+    edges = [1.0e-9, 9.3e-9, 17.6e-9, 25.9e-9]
+    assert settle.read_swallow(listing, edges) == [4, 7, 1, 8, 8]
+
+
+def test_read_swallow_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(RuntimeError):
+        settle.read_swallow(tmp_path / "none.txt", [1e-9])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("Time or Step\nq3\n0.0e+00    0s    1s    0s    0s\n1.0e-9    0s    Us    1s    1s\n")
+    with pytest.raises(RuntimeError):
+        settle.read_swallow(garbled, [2e-9])
+    late = tmp_path / "late.txt"
+    swallow_listing(late, [1.0e-9], [4])
+    with pytest.raises(RuntimeError):
+        settle.read_swallow(late, [2e-9])
+
+
+def model_run_folder(folder, loop, f0, v0, phase_error, k_values, cycles, skew=0):
+    """A run folder whose phase errors, fdiv edges and swallow counts are the model's own."""
+    from model import loop as model
+    from model.mash import swallow_sequence
+
+    counts = [4] + swallow_sequence(k_values)
+    run = model.simulate(loop, f0, v0, v0, phase_error, cycles, s_values=counts)
+    shift = settle.FIRST_REF_EDGE - 1 / loop.ref_hz
+    edges = run.fdiv + shift - settle.FDIV_EDGE / 2
+    rows = ["Time or Step", "fdiv_logic", ""] + [f"{t:.12e} 1s" for t in edges]
+    rows += [f"{t + settle.REF_PERIOD / 2:.12e} 0s" for t in edges]
+    rows = rows[:3] + sorted(rows[3:], key=lambda row: float(row.split()[0]))
+    Path(folder, "fdiv_events.txt").write_text("\n".join(rows) + "\n")
+    loaded = edges - loop.latency + 1e-9
+    recorded = counts[:1] + counts[1 + skew:len(loaded) + 1 + skew]
+    swallow_listing(Path(folder, "swallow_events.txt"), np.concatenate([[0.0], loaded[:len(recorded) - 1]]),
+                    recorded)
+    reference, error = settle.phase_errors(edges)
+    np.savetxt(Path(folder, "phase_error.txt"), np.column_stack([reference, error]), header="time phase_error",
+               comments="", fmt="%.12e")
+
+
+@pytest.mark.parametrize("skew, agrees", [(0, True), (1, False)])
+def test_step_figures_of_the_model_against_itself(tmp_path, skew, agrees):
+    from model import loop as model
+
+    loop = model.Loop(icp=110e-6, kvco=-0.6e9, n=24.75, r1=4.85e3, c1=73e-12, c2=3.9e-12, r3=4e3, c3=1e-12,
+                      c_load=0.2e-12, latency=415e-12)
+    f0, v0 = 3.01e9, 1.19
+    step_time, stop, cycles = 1.6e-6, 2.1e-6, 250
+    k_values = [11184811] * (cycles + 10)
+    first = int((step_time - settle.FIRST_REF_EDGE) / settle.REF_PERIOD) + 1
+    k_values[first:] = [settle.K_STEP] * (len(k_values) - first)
+    model_run_folder(tmp_path, loop, f0, v0, 1.5e-9, k_values, cycles, skew)
+    figures = settle.step_figures(tmp_path, loop, f0, v0, v0, 1.5e-9, 11184811, settle.K_STEP, step_time, stop)
+    assert 0.2e-9 < figures["freq_step_peak"] < 0.6e-9
+    if agrees:
+        assert figures["phase_step_err_pct"] < 0.1
+        assert figures["freq_step_err_pct"] < 0.5
+    else:
+        assert figures["phase_step_err_pct"] > 3
+        assert figures["freq_step_err_pct"] > 10
+
+
+def test_step_plot_from_a_run_folder(tmp_path):
+    from model import loop as model
+    from tb import step_plot
+
+    loop = model.Loop(icp=110e-6, kvco=-0.6e9, n=24.75, r1=4.85e3, c1=73e-12, c2=3.9e-12, r3=4e3, c3=1e-12,
+                      c_load=0.2e-12, latency=415e-12)
+    folder = tmp_path / "tt" / "settle"
+    folder.mkdir(parents=True)
+    cycles = int(settle.STOP / settle.REF_PERIOD)
+    k_values = [11184811] * (cycles + 10)
+    first = int((settle.STEP_TIME - settle.FIRST_REF_EDGE) / settle.REF_PERIOD) + 1
+    k_values[first:] = [settle.K_STEP] * (len(k_values) - first)
+    model_run_folder(folder, loop, 3.01e9, 1.19, 1.5e-9, k_values, cycles)
+    settle.step_figures(folder, loop, 3.01e9, 1.19, 1.19, 1.5e-9, 11184811, settle.K_STEP, settle.STEP_TIME,
+                        settle.STOP)
+    step_plot.main(tmp_path / "tt", tmp_path / "step.png")
+    assert (tmp_path / "step.png").stat().st_size > 10000
+    with pytest.raises(OSError):
+        step_plot.main(tmp_path / "none", tmp_path / "none.png")
