@@ -97,8 +97,7 @@ Results
 
 The div runs were made with ``make crossings`` on a clean export of commit a94e382 from 02:07 to
 02:51 UTC on 21 December 2026. Commit 5d1dc25 then changed the pump bench, and no
-other bench or cell, so that it measures the ring's band, lock point and gain at its own corner. The
-pump runs were repeated on a clean export of that commit from 02:59 to 03:02 UTC.
+other bench or cell, so that it measures the ring's band, lock point and gain at its own corner.
 ``tb/crossings.py`` and the ``crossings`` target of the Makefile were added to each export. Every
 run used one ngspice process at a time on the shared 8-core machine, and every figure comes from the
 schematic netlists (``cells/*.spice``), all blocks of a bench as transistors.
@@ -114,10 +113,10 @@ slow_passives  div           div_count (count_errors)            max 0      0   
 slow_passives  div           retime_margin (retime_margin_ps)    min 25 ps  68.6 ps  met
 fast_passives  div           div_count (count_errors)            max 0      0        met     551    02:39
 fast_passives  div           retime_margin (retime_margin_ps)    min 25 ps  64.9 ps  met
-cold_slow      pump          ref_spur (ref_spur_dbc)             max -35    -74.7    met     33     02:59
-hot_fast       pump          ref_spur (ref_spur_dbc)             max -35    none     failed         03:00
-slow_passives  pump          ref_spur (ref_spur_dbc)             max -35    -72.3    met     26     03:00
-fast_passives  pump          ref_spur (ref_spur_dbc)             max -35    -69.2    met     22     03:00
+cold_slow      pump          ref_spur (ref_spur_dbc)             max -35    -74.7    met     26     03:49
+hot_fast       pump          ref_spur (ref_spur_dbc)             max -35    -65.3    met     34     03:49
+slow_passives  pump          ref_spur (ref_spur_dbc)             max -35    -72.3    met     26     03:50
+fast_passives  pump          ref_spur (ref_spur_dbc)             max -35    -69.2    met     31     03:50
 cold_slow      bias_startup  bias_startup (startup_ns)           max 50 ns  35.1 ns  met     18     03:06
 cold_slow      bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.22 V   miss
 hot_fast       bias_startup  bias_startup (startup_ns)           max 50 ns  33.2 ns  met     19     03:06
@@ -128,20 +127,21 @@ fast_passives  bias_startup  bias_startup (startup_ns)           max 50 ns  17.8
 fast_passives  bias_startup  bias_hbt_vce (vce_on_max_v)         max 1.6 V  2.34 V   miss
 =============  ============  ==================================  =========  =======  ======  =====  =====
 
-Spurs are in dBc. The div runs took 2492 CPU s, the pump runs 81 and the bias_startup runs 80. The
-failed pump run prints no CPU time.
+Spurs are in dBc. The div runs took 2492 CPU s, the pump runs 117 and the bias_startup runs 80.
 
-Every row of the div bench is met at every crossing, and ref_spur is met wherever the pump bench
-ran.
+Every row of the div bench and ref_spur are met at every crossing.
 
-The pump bench fails at hot_fast. Its ring runs place the lock in band 13 at 1.267 V and pick pump
-code 2, and the operating point of the first pump run then fails. Gmin and source stepping fail, and
-the transient operating point stops on a time step too small at the bias block's xq1. The failure
-repeated at 03:02 UTC. Scratch copies of the same deck with other codes and lock voltages, outside
-the bench, converged at code 1 (1.267 V) and at code 2 (1.474 V) and failed at codes 0 and 3
-(1.267 V), so the start of the pump deck is marginal at this crossing. The pump bench of a94e382,
-which took the fast corner's recorded lock point (band 15, code 0, 1.474 V), ran at hot_fast and
-gave -62.2 dBc.
+The pump bench first failed at hot_fast (runs of 02:59 and 03:02 UTC on commit 5d1dc25). Its ring
+runs placed the lock in band 13 at 1.267 V and picked pump code 2, and the operating point of the
+first pump run then failed: gmin and source stepping failed, and the transient operating point
+stopped on a time step too small at the bias block's xq1. Direct Newton never converges on the pump
+deck, so its operating point comes from dynamic gmin stepping, and the HBTs' self-heating bends that
+path. The default steps lost it at 13 of 60 codes and lock voltages at hot_fast. The deck now has a
+third start that divides gmin by 2 a step, tried only when the first two find no operating point.
+The pump rows above were made with it at 03:49 and 03:50 UTC, in the working tree of commit 784eb5e
+with that start added (no cell changed). At hot_fast the first two starts failed and the third
+converged, and every other crossing ran from the first start. The pump bench of a94e382, which took
+the fast corner's recorded lock point (band 15, code 0, 1.474 V), gave -62.2 dBc at hot_fast.
 
 bias_hbt_vce is missed at every crossing, as it is at every sign-off corner. The row stays open.
 
@@ -159,12 +159,11 @@ Crossing       div band,     Ring          Narrowest mux   Pump lock (band, vctr
                vctrl         frequency     pulse           gain, code)              vbn
 =============  ============  ============  ==============  =======================  ================
 cold_slow      7, 1.138 V    2.982 GHz     11.9 ps         7, 1.139 V, -0.71, 0     17.6 uA, 1.095 V
-hot_fast       13, 1.266 V   2.962 GHz     125.8 ps        13, 1.267 V, 2           36.4 uA, 0.929 V
+hot_fast       13, 1.266 V   2.962 GHz     125.8 ps        13, 1.267 V, -0.52, 2        36.4 uA, 0.929 V
 slow_passives  9, 1.249 V    2.976 GHz     109.8 ps        9, 1.248 V, -0.84, 0     22.7 uA, 1.018 V
 fast_passives  12, 1.143 V   2.943 GHz     112.0 ps        12, 1.141 V, -0.38, 3    27.6 uA, 1.047 V
 =============  ============  ============  ==============  =======================  ================
 
 The div bench's vctrl is the band search's first estimate, so its ring runs up to 0.9% off 2.97 GHz.
 At cold_slow the narrowest multiplexer pulse is 11.9 ps, a runt as at the slow corner (0.7 ps), and
-no cycle is miscounted. The pump gains are in GHz/V, and the pump bench at hot_fast printed none
-before it failed. The div and pump benches find the same band at every crossing.
+no cycle is miscounted. The pump gains are in GHz/V. The div and pump benches find the same band at every crossing.

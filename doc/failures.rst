@@ -601,3 +601,11 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        band_low's 2.8 GHz.
      - That resistor varies 25% between corners against rppd's 10%.
      - Not adopted; doc/attempts records the three attempts.
+   * - The pump bench found no operating point at the hot_fast crossing (ff, bcs, 2.375 V,
+       125 C; band 13, 1.267 V, code 2), neither from zero nor from the typical hint.
+     - Direct Newton never converges on the pump deck, so its operating point comes from dynamic
+       gmin stepping, and the HBTs' self-heating bends that path. The default steps lost it at 13
+       of 60 codes and lock voltages there; with self-heating off in a scratch copy all 13
+       converged. A nodeset cannot help, because gmin stepping starts from zero.
+     - A third start that divides gmin by 2 a step, tried after the other two. It passed all 60
+       points at hot_fast but loses 4 of 16 at tt, so it is a retry and not the default.

@@ -47,6 +47,10 @@ LAW_TIMING = (1.5, 0.0, 1.2)
 GAIN_TIMING = (2.0, 1.5, 1.5)
 MINIMUM_EDGES = 2
 
+# starts of a pump run in the order they are tried: from zero, from the bias block's tt voltages, and
+# from zero with finer gmin steps
+STARTS = (0, 1, 2)
+
 # the reference diode passes about 1.07 V at 25 uA, and none without iptat
 MIN_REFERENCE_VSG = 0.5
 
@@ -242,24 +246,27 @@ def ring_lock(header, netlist, folder, target_hz=TARGET_HZ, measure=ring_run):
     raise spice.SimulationError(f"band {band}: no pair of points around the lock point in {LOCK_TRIES} runs")
 
 
-def run(header, netlist, folder, cycles, vctrl, code, skew, name, hint=False):
-    """One pump run, with the data, its CPU seconds and whether it started from the hint."""
-    params = {"cycles": cycles, "vctrl_lock": vctrl, "code": code, "skew": skew, "start_hint": int(hint)}
+def run(header, netlist, folder, cycles, vctrl, code, skew, name, start=0):
+    """One pump run, with the data, its CPU seconds and the start it found its operating point from."""
+    if start not in STARTS:
+        raise ValueError(f"start {start!r} is not one of {STARTS}")
+    params = {"cycles": cycles, "vctrl_lock": vctrl, "code": code, "skew": skew}
     before = spice.children_cpu()
-    try:
-        spice.run_deck(DECK, header, netlist, Path(folder) / name, "pump", params)
-    except spice.SimulationError:
-        if hint or not no_operating_point(Path(folder) / name / "pump.log"):
-            raise
-        params["start_hint"] = 1
-        spice.run_deck(DECK, header, netlist, Path(folder) / name, "pump", params)
+    for start in STARTS[STARTS.index(start):]:
+        params["start_hint"] = start
+        try:
+            spice.run_deck(DECK, header, netlist, Path(folder) / name, "pump", params)
+            break
+        except spice.SimulationError:
+            if start == STARTS[-1] or not no_operating_point(Path(folder) / name / "pump.log"):
+                raise
     cpu = spice.children_cpu() - before
     try:
         data = read_wrdata(Path(folder) / name / "pump.dat")
     except ValueError as failure:
         raise spice.SimulationError(f"{name}: {failure}") from None
     check_reference(data["v(iptat)"][0], float(os.environ.get("SIGNOFF_VDD", "2.5")), name)
-    return data, cpu, bool(params["start_hint"])
+    return data, cpu, start
 
 
 def no_operating_point(log):
@@ -297,14 +304,14 @@ def main():
     skew = 0.0
     charges, phasors, cpu = [], [], []
 
-    # the offset run has the aligned run's operating point, so it starts from the hint at once where
-    # the aligned run needed it, because a failed operating point costs about as much as a run
-    hint = False
+    # the offset run has the aligned run's operating point, so it begins with the start that the aligned
+    # run needed, because a failed operating point costs about as much as a run
+    start = STARTS[0]
     for name in ("aligned", "offset"):
-        data, seconds, hint = run(header, netlist, folder, CYCLES, vctrl, code, skew, name, hint)
+        data, seconds, start = run(header, netlist, folder, CYCLES, vctrl, code, skew, name, start)
         charges.append(mean_charge(data, MEASURE_FROM, CYCLES))
-        start = windows(MEASURE_FROM, CYCLES)[0][0]
-        phasors.append(tone_phasor(data["time"], data["v(vctrl)"], start, CYCLES - MEASURE_FROM, REF_HZ))
+        begin = windows(MEASURE_FROM, CYCLES)[0][0]
+        phasors.append(tone_phasor(data["time"], data["v(vctrl)"], begin, CYCLES - MEASURE_FROM, REF_HZ))
         cpu.append(seconds)
         if name == "aligned":
             skew = lock_skew(charges[0], icp)

@@ -69,9 +69,17 @@ vring_output ring_output vss {vdd - ring_drop}
 .options method=trap klu
 .tran 10p {stop} 0 {max_step}
 
+* start 2 divides gmin by 2 a step instead of 10. The operating point is only found by gmin stepping,
+* whose path the HBTs' self-heating bends sharply, and each step size loses it at some codes and lock
+* points that the other one passes
+.csparam start = {start_hint}
+
 .control
 set wr_singlescale
 set wr_vecnames
+if start = 2
+  option gminfactor=2
+end
 run
 wrdata pump.dat v(vctrl) i(vcharge) v(up) v(dn) v(iptat)
 rusage all

@@ -286,16 +286,14 @@ def test_ring_lock_rising_gain_fails(tmp_path):
 
 
 class PumpDeck:
-    """Stands in for spice.run_deck: fails the operating point unless the hint is set, where told."""
-
-    def __init__(self, fails_without_hint):
-        self.fails_without_hint = fails_without_hint
-        self.hints = []
+    def __init__(self, failing_starts=()):
+        self.failing_starts = set(failing_starts)
+        self.starts = []
 
     def __call__(self, deck, header, netlist, folder, name, params):
-        self.hints.append(params["start_hint"])
+        self.starts.append(params["start_hint"])
         folder.mkdir(parents=True, exist_ok=True)
-        if self.fails_without_hint and not params["start_hint"]:
+        if params["start_hint"] in self.failing_starts:
             (folder / "pump.log").write_text("Error: The operating point could not be simulated successfully.\n")
             raise pump.spice.SimulationError("no operating point")
         rows = "\n".join(f"{k * 1e-10:.3e} 1.285 0 0 0 1.43" for k in range(5))
@@ -304,27 +302,60 @@ class PumpDeck:
 
 
 def test_pump_run_retries_from_the_hint_once(tmp_path, monkeypatch):
-    deck = PumpDeck(fails_without_hint=True)
+    deck = PumpDeck(failing_starts=[0])
     monkeypatch.setattr(pump.spice, "run_deck", deck)
-    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
-    assert hint and deck.hints == [0, 1]
-    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 1e-11, "offset", hint)
-    assert hint and deck.hints == [0, 1, 1]
+    _, _, start = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert start == 1 and deck.starts == [0, 1]
+    _, _, start = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 1e-11, "offset", start)
+    assert start == 1 and deck.starts == [0, 1, 1]
+
+
+def test_pump_run_falls_back_to_fine_gmin_steps(tmp_path, monkeypatch):
+    deck = PumpDeck(failing_starts=[0, 1])
+    monkeypatch.setattr(pump.spice, "run_deck", deck)
+    _, _, start = pump.run("header", "netlist", tmp_path, 4, 1.285, 2, 0.0, "aligned")
+    assert start == 2 and deck.starts == [0, 1, 2]
+    _, _, start = pump.run("header", "netlist", tmp_path, 4, 1.285, 2, 1e-11, "offset", start)
+    assert start == 2 and deck.starts == [0, 1, 2, 2]
 
 
 def test_pump_run_without_a_hint_needed(tmp_path, monkeypatch):
-    deck = PumpDeck(fails_without_hint=False)
+    deck = PumpDeck()
     monkeypatch.setattr(pump.spice, "run_deck", deck)
-    _, _, hint = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
-    assert not hint and deck.hints == [0]
+    _, _, start = pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert start == 0 and deck.starts == [0]
 
 
-def test_pump_run_failing_from_the_hint_fails(tmp_path, monkeypatch):
+def test_pump_run_failing_from_every_start_fails(tmp_path, monkeypatch):
+    deck = PumpDeck(failing_starts=pump.STARTS)
+    monkeypatch.setattr(pump.spice, "run_deck", deck)
+    with pytest.raises(pump.spice.SimulationError):
+        pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert deck.starts == list(pump.STARTS)
+
+
+def test_pump_run_other_failure_is_not_retried(tmp_path, monkeypatch):
+    starts = []
+
     def failing(deck, header, netlist, folder, name, params):
+        starts.append(params["start_hint"])
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "pump.log").write_text("Error: The operating point could not be simulated successfully.\n")
-        raise pump.spice.SimulationError("no operating point")
+        (folder / "pump.log").write_text("Error: no such vector v(vctrl)\n")
+        raise pump.spice.SimulationError("ngspice exit 1")
 
     monkeypatch.setattr(pump.spice, "run_deck", failing)
     with pytest.raises(pump.spice.SimulationError):
-        pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "offset", True)
+        pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned")
+    assert starts == [0]
+
+
+def test_pump_run_unknown_start_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pump.run("header", "netlist", tmp_path, 4, 1.285, 1, 0.0, "aligned", 3)
+
+
+def test_deck_reads_every_start():
+    text = pump.DECK.read_text().lower()
+    assert ".param start_hint = 0" in text and ".csparam start = {start_hint}" in text
+    assert ".if (start_hint == 1)" in text
+    assert "if start = 2\n  option gminfactor=2\nend\nrun" in text
