@@ -159,11 +159,12 @@ Crossing       div band,     Ring          Narrowest mux   Pump lock (band, vctr
                vctrl         frequency     pulse           gain, code)              vbn
 =============  ============  ============  ==============  =======================  ================
 cold_slow      7, 1.138 V    2.982 GHz     11.9 ps         7, 1.139 V, -0.71, 0     17.6 uA, 1.095 V
-hot_fast       13, 1.266 V   2.962 GHz     125.8 ps        13, 1.267 V, -0.52, 2        36.4 uA, 0.929 V
+hot_fast       13, 1.266 V   2.962 GHz     125.8 ps        13, 1.267 V, -0.52, 2    36.4 uA, 0.929 V
 slow_passives  9, 1.249 V    2.976 GHz     109.8 ps        9, 1.248 V, -0.84, 0     22.7 uA, 1.018 V
 fast_passives  12, 1.143 V   2.943 GHz     112.0 ps        12, 1.141 V, -0.38, 3    27.6 uA, 1.047 V
 =============  ============  ============  ==============  =======================  ================
 
 The div bench's vctrl is the band search's first estimate, so its ring runs up to 0.9% off 2.97 GHz.
 At cold_slow the narrowest multiplexer pulse is 11.9 ps, a runt as at the slow corner (0.7 ps), and
-no cycle is miscounted. The pump gains are in GHz/V. The div and pump benches find the same band at every crossing.
+no cycle is miscounted. The pump gains are in GHz/V. The div and pump benches find the same band
+at every crossing.
