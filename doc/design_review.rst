@@ -67,8 +67,10 @@ First review
        latency leave about 50.
      - hides a miss
      - The model carries the PFD sampling delay and the divider and PFD latency.
-     - model_phase_step and model_freq_step (not built yet); the settling run already uses the
-       divider latency measured on transistors
+     - model_phase_step and model_freq_step: the loop bench compares the settling run (from
+       vpreset with 1.5 ns of phase error, then a ratio step from 24.75 to 24.625) with
+       ``model/loop.py`` fed by block runs at the corner; the model bench's delay covers the
+       divider and the pfd and pump from its own runs
    * - O5
      - The ring's gain is negative, which the plan did not state.
      - breaks sign
@@ -227,9 +229,12 @@ run time, F6 to the form of the benches and F7 to start-up.
        The NaN is the solver's. It names the last HBT of the netlist, not a faulty one, and the
        bias block with the ring alone shows it at 28 ns with a 20 ps step limit. During
        power-up, conducting HBTs of the bias and the window comparator see up to 2.5 V
-       collector-emitter against the model's 1.6 V, which is open.
-     - bias_startup bench at every corner (rows bias_startup and bias_hbt_vce, the
-       latter in ``signoff/pending``); the model's cold start is not built yet
+       collector-emitter against the model's 1.6 V, which is open. The deck takes an HBT as
+       conducting when its collector current exceeds 1 uA (a fixed vbe threshold missed the
+       devices at 125 C).
+     - bias_startup bench at every corner and at the crossings (rows bias_startup and
+       bias_hbt_vce, the latter in ``signoff/pending``); the model bench's cold start checks the
+       measured start-up time against the sequencer's wait
 
 Review of the changed plan
 --------------------------
@@ -260,7 +265,9 @@ Review of the changed plan
        a Vbe/R current), so Icp rises about 2.2 times from -40 to 125 C against the new ring's
        gain, which falls 1.9 to 2.6 times (pump dc decks and model-bench ring runs while
        designing, schematic). The drift bench's CI run reads the ratio D as 0.99, 0.69 and 1.18
-       (tt, slow, fast), so slow stays open.
+       (tt, slow, fast), so slow stays open. At slow the ring's lock-point gain falls 3.1 times
+       from -40 to 125 C against 1.9 at fast, a spread no pump law covers inside 0.8 to 1.25;
+       three attempts on the ring and pump are recorded in ``doc/attempts``.
      - drift bench (the project's row icp_kvco_drift on the ratio D) and the model bench's runs
        with the code set at one end and run at the other (printed, not a row)
    * - G3
