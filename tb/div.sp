@@ -108,7 +108,9 @@ rs3 s3_src s3 1k
 * known start: vctrl and the cascode bias of cmos2cml are preset on their capacitors, because the
 * cascode divider takes about 10 ns to charge its capacitor and its tail saturates meanwhile
 .ic v(vctrl)={vctrl} v(xcmos2cml.vcas)={0.62*vdd} v(xcmos2cml.xc_cas.1)={0.62*vdd}
-.options method=trap klu
+* Newton tolerances above the defaults cut the iterations by 7 to 9% and moved no cycle ratio by
+* more than 0.001 or margin by more than 0.1 ps
+.options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_ns*1e-9} 0 {max_step_ps*1e-12} uic
 .save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
 + v(ph2) v(ph6) v(xcnt.t_p) v(xcnt.t_n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)

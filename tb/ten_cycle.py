@@ -53,6 +53,13 @@ FILTER = [("v(xip.xfilter.nz)", 73e-12), ("v(xip.vcp)", 3.9e-12), ("v(vctrl)", 1
 
 BENCH_NODES = ("vdd", "vdd_logic")
 RESISTORS = {"rppd", "rhigh", "rsil"}
+
+# The HBT's substrate node and the resistor's unheated thermal node take no .ic, because each held
+# node costs every iteration of the operating point a scan of the whole matrix, and these follow
+# from the held terminals. The HBT's thermal node stays held, since without it the held run's
+# operating point failed at fast.
+INNER_NODES = {"npn13g2": ("s1",), "rppd": ("dt",), "rhigh": ("dt",), "rsil": ("dt",)}
+
 BIAS_OUTPUTS = ("vbn", "iptat", "vpreset", "vth_lo", "vth_hi")
 TOP_CELL = spice.ROOT / "cells" / "gimbalclock.spice"
 
@@ -125,9 +132,9 @@ def last_point(path):
     return dict(zip(rows[0], values))
 
 
-def resistor_nodes(netlist):
-    """Nodes of the chip (named as inside xip) that touch only kit resistors, flattened from the
-    cells in netlist and the top level."""
+def kit_devices(netlist):
+    """(instance, model, nodes) of every kit device in the chip, named as inside xip, flattened from
+    the cells in netlist and the top level."""
     text = Path(netlist).read_text() + "\n" + TOP_CELL.read_text()
     lines = []
     for line in text.splitlines():
@@ -149,7 +156,7 @@ def resistor_nodes(netlist):
     if "gimbalclock" not in subckts:
         raise spice.SimulationError("the top level gimbalclock is not defined")
 
-    touched = {}
+    devices = []
 
     def flatten(name, prefix, nets, depth):
         if depth > 20:
@@ -159,12 +166,26 @@ def resistor_nodes(netlist):
             if model in subckts:
                 flatten(model, f"{prefix}{instance}.", dict(zip(subckts[model][0], names)), depth + 1)
             else:
-                for node in names:
-                    touched.setdefault(node, set()).add(model)
+                devices.append((prefix + instance, model, names))
 
     top = {port: port for port in subckts["gimbalclock"][0]}
     flatten("gimbalclock", "xip.", {**top, "vss": "0"}, 0)
+    return devices
+
+
+def resistor_nodes(netlist):
+    """Nodes of the chip (named as inside xip) that touch only kit resistors."""
+    touched = {}
+    for _, model, nodes in kit_devices(netlist):
+        for node in nodes:
+            touched.setdefault(node, set()).add(model)
     return {node for node, models in touched.items() if models <= RESISTORS}
+
+
+def inner_nodes(netlist):
+    """Nodes inside the kit's HBT and resistor cells that INNER_NODES names."""
+    return {f"{instance}.{node}" for instance, model, _ in kit_devices(netlist)
+            for node in INNER_NODES.get(model, ())}
 
 
 def state_lines(path, vctrl_lock, skip=(), overrides=None):
@@ -190,17 +211,18 @@ def start(header, netlist, folder, band, vctrl_lock, code):
               "t_keep": START_STOP_S - KEEP_S}
     _, cpu_start = spice.run_deck(START_DECK, header, netlist, folder, "ten_cycle_start", params)
 
-    # KLU holds no matrix element for a node between kit resistors alone, so such a node takes no .ic
-    resistors = resistor_nodes(netlist)
+    # KLU holds no matrix element for a node between kit resistors alone, so such a node takes no .ic,
+    # and neither do the inner nodes of the kit cells
+    skip = resistor_nodes(netlist) | inner_nodes(netlist)
     powered = last_point(folder / "ten_cycle_state.txt")
     kick = {"xip.ph4": powered["xip.ph4"] - KICK_V}
-    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, resistors | {"xip.vbn"}, {**blocks, **kick})
+    lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, skip | {"xip.vbn"}, {**blocks, **kick})
     (folder / "ten_cycle_hold.ic").write_text("\n".join(lines) + "\n")
     params = {"band_code": band, "code": code, "s_hold": S_HOLD, "vbn_hold": blocks["xip.vbn"],
               "t_stop": HOLD_STOP_S, "t_keep": HOLD_STOP_S - KEEP_S}
     cpu_hold, _ = run_stepped(HOLD_DECK, header, netlist, folder, "ten_cycle_hold", params)
 
-    lines = state_lines(folder / "ten_cycle_held.txt", vctrl_lock, resistors)
+    lines = state_lines(folder / "ten_cycle_held.txt", vctrl_lock, skip)
     (folder / "ten_cycle_state.ic").write_text("\n".join(lines) + "\n")
     return {"ten_cycle_bias": cpu_blocks, "ten_cycle_start": cpu_start, "ten_cycle_hold": cpu_hold}
 

@@ -99,8 +99,10 @@ rs3 s3_drive s3 500
 .include ten_cycle_state.ic
 
 * Direct Newton never converges on the held state and each iteration of this operating point
-* costs about 0.7 s with every node held, so the operating point goes straight to gmin stepping.
-.options klu method=trap noopiter
+* costs about 0.3 s with every node held, so the operating point goes straight to gmin stepping.
+* Newton tolerances above the defaults cut the iterations by 7 to 8% at typical and fast, and moved
+* no cycle ratio by more than 0.001, the latency by 0.1 ps or the power by 0.01%
+.options klu method=trap noopiter reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 2e-12 {t_stop} 0 {step_max}
 .save v(refclk) v(fdiv) v(hold_pfd) v(xip.ph0) v(xip.ph4) v(xip.mux_p) v(xip.mux_n) v(xip.fdmp_p) v(xip.fdmp_n)
 .save v(xip.up) v(xip.dn) v(s0) v(s1) v(s2) v(s3) v(vctrl) v(xip.vcp) v(xip.xfilter.nz) i(vsup) i(vlog)

@@ -79,7 +79,7 @@ vbnhold xip.vbn 0 {vbn_hold}
 .include ten_cycle_hold.ic
 
 * Direct Newton never converges on the held state and each iteration of this operating point
-* costs about 0.7 s with every node held, so the operating point goes straight to gmin stepping.
+* costs about 0.3 s with every node held, so the operating point goes straight to gmin stepping.
 .options klu method=trap noopiter
 .tran 2e-12 {t_stop} {t_keep} {step_max}
 
