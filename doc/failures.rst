@@ -609,3 +609,14 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        converged. A nodeset cannot help, because gmin stepping starts from zero.
      - A third start that divides gmin by 2 a step, tried after the other two. It passed all 60
        points at hot_fast but loses 4 of 16 at tt, so it is a retry and not the default.
+   * - The ten-cycle run's two operating points cost 79 and 93 CPU s at tt, about 0.6 s an
+       iteration against 9 ms a transient iteration.
+     - ngspice scans the whole 10,127-equation matrix for every node given an initial condition,
+       on every iteration, and 2,170 nodes had one.
+     - The HBT substrate nodes and the resistors' thermal nodes take no initial condition. The
+       HBT thermal nodes keep theirs: without them the held run's operating point at fast ended
+       in NaN on every node after 4,645 iterations.
+   * - A loop run started with ``uic`` from the held state stopped at its first time point with
+       the self-heating NaN in the bias block's xq1.
+     - The device models' internal nodes cannot take an initial condition and start at 0 V.
+     - Not adopted; the loop run keeps its operating point on the held state.
