@@ -188,10 +188,14 @@ run time, F6 to the form of the benches and F7 to start-up.
        balanced operating points with a charge kick, a band search from two runs and the
        binary bank's law, ring runs two at a time, the div sequence stopped after its last
        counted edge, the settling run at reltol 2e-3 with a 2 ns step limit, the ten-cycle run
-       at 50 steps a ring cycle with an 8 ns held start, parallel MOS merged with ng, and the osc
-       and drift decks at looser tolerances checked against their frequencies. The whole
-       sign-off still takes 241 CPU minutes against 180 (first CI run of 20 December 2026), with the loop, div, osc, drift and model
-       benches over their budgets (README's benchmark table). Open, in ``signoff/pending``.
+       at 50 steps a ring cycle with an 8 ns held start, parallel MOS merged with ng, the osc
+       and drift decks at looser tolerances checked against their frequencies, the drift
+       bench's bias and pump from one operating point, the settling run with the bias at its
+       operating point and the ratio step inside it, and no initial condition on the HBT
+       substrate and resistor thermal nodes of the ten-cycle run. The whole sign-off took 127.6
+       CPU minutes (141 by the benches' own cpu_s) in the CI run of 21 December 2026 on commit
+       7bd363f, against 241 on 20 December. The loop bench at fast (1299 CPU s) and the osc
+       bench at -40 C (356 to 419 CPU s) still miss their own budgets, in ``signoff/pending``.
      - every bench prints cpu_s; the README's benchmark table
    * - F4
      - lock_ppm compared the ring's mean frequency over a fixed microsecond with 24.75 x 120 MHz,
@@ -273,17 +277,20 @@ Review of the changed plan
    * - G3
      - The div bench's sequence of 246.5 ring periods costs about 1000 CPU s at 12 s per ns.
      - breaks the CPU budget
-     - Budget of 11 CPU minutes a run after the levers.
+     - Budget of 11 CPU minutes a run after the levers, met at every corner (369 to 615 CPU s
+       in the CI run of 21 December 2026).
      - cpu_s printed by the div bench
    * - G4
      - The loop bench's ten transistor cycles and settling run cost more than its budget.
      - breaks the CPU budget
      - Budget of 20 CPU minutes a run after the levers; the settling run takes the divider
-       latency from the ten-cycle run.
+       latency from the ten-cycle run and holds the ratio step. 1051 to 1299 CPU s in the CI run
+       of 21 December 2026, over at fast by the ten-cycle run.
      - cpu_s for each run of the loop bench
    * - G5
      - The osc bench's 48 points at 5 CPU s each leave too little simulated time a point.
      - breaks the CPU budget
-     - One operating point, then transients stepping band and vctrl, four bands a run; 5 CPU
-       minutes a run.
+     - One operating point, then transients stepping band and vctrl, four bands a run, with a
+       band law of each run's own from two pilot bands; 5 CPU minutes a run. 232 to 419 CPU s in
+       the CI run of 21 December 2026, over at -40 C.
      - cpu_s of the osc bench; the README's benchmark table

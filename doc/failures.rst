@@ -457,6 +457,14 @@ Settling run
      - reltol 2e-3 and a 2 ns step limit (253 CPU s for 2.5 us at typical), and a run no longer
        than the lock figure needs. Its phase errors stay within 5.3 ps of a run at reltol 1e-4
        with a 0.25 ns step limit.
+   * - The first comparison of the ratio step at tt gave freq_step_err_pct = 54%, with the
+       model's modulator ripple in antiphase with the run's.
+     - The swallow count was read at each fdiv edge, but the load flops' outputs move 1 ns after
+       the divider edge (the XSPICE default output delay), later than the 0.3 to 0.6 ns latency,
+       so every count was read one division early.
+     - Each count is read half a reference period after its fdiv edge, which the division ratios
+       measured from the ring's phase confirm. A test builds a run folder from the model with
+       and without a one-division skew (13.2% at tt in the CI run of 21 December 2026).
 
 Ten-cycle loop run
 ------------------

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tb import settle  # noqa: E402
 
 
-def main(run_folder, output):
+def main(run_folder, output, run=None):
     folder = Path(run_folder) / "settle"
     measured = np.loadtxt(folder / "phase_error.txt", skiprows=1, ndmin=2)
     modelled = np.loadtxt(folder / "model_phase_error.txt", skiprows=1, ndmin=2)
@@ -49,14 +49,15 @@ def main(run_folder, output):
                      fontsize=9)
     bottom.legend(fontsize=7)
 
-    figure.suptitle(f"Settling run at {corner} against the model, schematic\n(loop bench, signoff sim loop "
-                    f"--corner {corner}, run of {made:%d %B %Y %H:%M} UTC)", fontsize=9)
+    run = run or f"signoff sim loop --corner {corner}"
+    figure.suptitle(f"Settling run at {corner} against the model, schematic\n(loop bench, {run}, "
+                    f"run of {made:%d %B %Y %H:%M} UTC)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: step_plot.py RUN_FOLDER OUTPUT_PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: step_plot.py RUN_FOLDER OUTPUT_PNG [RUN_NAME]")
+    main(*sys.argv[1:])
