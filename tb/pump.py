@@ -29,10 +29,10 @@ MEASURE_FROM = 3
 
 # the band comes from the binary law of two bands at the reference vctrl, and one run of two points
 # GAIN_STEP apart around the lock point confirms it and gives the gain
-BANDS = 16
-LAW_BANDS = (4, 11)
-VCTRL_REFERENCE = 1.2
-VCTRL_LOW, VCTRL_HIGH = 0.7, 1.7
+BANDS = ring.BANDS
+LAW_BANDS = ring.LAW_BANDS
+VCTRL_REFERENCE = ring.VCTRL_REFERENCE
+VCTRL_LOW, VCTRL_HIGH = ring.VCTRL_LOW, ring.VCTRL_HIGH
 GAIN_STEP = 0.1
 LOCK_TRIES = 4
 RING_STEP_PS = 1e3 / (50 * TARGET_HZ / 1e9)
