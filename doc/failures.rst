@@ -61,6 +61,13 @@ Ring and output buffer
      - The cascode gate sits at vdd, so the follower's drain moves with the supply while its
        source follows vctrl.
      - Open. A cascode gate that follows vctrl would hold the drop near 0.7 V.
+   * - The lv tuning follower held 1.37 V drain to source at fast, -40 C and vctrl 0.7 V (1.20 to
+       1.24 V at tt), above its 1.2 V rating. Not fixed in the ring yet.
+     - The hv cascode's gate sits at vdd, so the lv drain stays one hv vgs below vdd while its
+       source follows vctrl down to about 0.3 V.
+     - Open. The cascode's gate following vctrl through an hv PMOS source follower leaves at most
+       0.91 V across the lv device in the window, with the osc rows met (``doc/attempts``,
+       attempt 1); the other benches have not run with it.
 
 Prescaler
 ---------
@@ -409,7 +416,23 @@ Bias start-up
        rises (2.5 V at a few uA), the follower (1.8 V). Not fixed.
      - The collectors sit near vdd before their currents flow.
      - Open. A vbe in the window comparator's collector cut the transient to 1.9 V but left
-       0.40 V vce settled at slow, at the bottom of the model's range, and was taken out.
+       0.40 V vce settled at slow, at the bottom of the model's range, and was taken out. hv NMOS
+       cascodes on the core pair's and the comparator's collectors, a clamp that keeps the
+       follower's diode conducting and a vbe off the tail reference's collector gave 1.28, 1.29
+       and 1.32 V in the bias_startup deck (``doc/attempts``, attempt 2), but in the CI run of
+       21 December 2026 on commit db21b81 the drift bench's operating point of ring, bias and
+       pump at tt and 125 C then failed (time step too small at the core's xq1), so the change
+       was reverted.
+   * - With a cascode on the core pair whose gate sat on two vbe, the pair had 0.31 V vce settled
+       at slow.
+     - Two vbe fall faster with temperature than the cascode's vgs.
+     - A gate from a replica NMOS at the same current density, a 12 kohm resistor and one vbe
+       (attempt 2, not in the design).
+   * - The tail reference HBT had 1.66 V vce at 9.6 uA during start-up at fast, hidden behind the
+       larger figures of the core pair. Not fixed.
+     - vbc is driven up ahead of vbn, and the 1.5 kohm collector resistor drops nothing at that
+       current.
+     - Open. One vbe (an HBT diode) from vbc in place of the resistor (attempt 2).
    * - Whole-chip power-ups with uic stopped with a time step too small after the self-heating
        model reported a NaN, naming the window comparator's bias HBT: at 151 ns with the old
        bias, and with the new one at 15.9, 18.3 and 79.6 ns with step limits of 20, 10 and 5 ps,

@@ -77,8 +77,17 @@ two side by side, to keep to one ngspice process, which changes only the order o
 | attempt 1, fast, -40 C | 04:50 | 2.7655 | 7.5410 | 67.38 | 0.7478 | 1.2522 | 18.92 | 249.3 |
 | reference, slow, 125 C | 04:44 | 1.7293 | 3.9762 | 51.14 | 0.6483 | 1.3517 | 10.37 | 100.2 |
 | attempt 1, slow, 125 C | 04:52 | 1.7304 | 3.9795 | 51.34 | 0.6449 | 1.3551 | 10.41 | 120.6 |
+| reference, tt, -40 C | 05:15 | 2.1281 | 6.1146 | 67.11 | 0.7097 | 1.2903 | 19.48 | 214.6 |
+| attempt 1, tt, -40 C | 05:34 | 2.1298 | 6.1218 | 67.25 | 0.7035 | 1.2965 | 19.55 | 242.2 |
+| reference, tt, 125 C | 05:21 | 2.1274 | 4.9045 | 55.55 | 0.7546 | 1.2454 | 11.23 | 142.4 |
+| attempt 1, tt, 125 C | 05:30 | 2.1293 | 4.9102 | 55.77 | 0.7497 | 1.2503 | 11.28 | 154.3 |
+| reference, slow, -40 C | 05:24 | 1.6797 | 5.0218 | 65.43 | 0.6878 | 1.3122 | 19.72 | 180.6 |
+| attempt 1, slow, -40 C | 05:37 | 1.6794 | 5.0262 | 65.59 | 0.6830 | 1.3170 | 19.80 | 180.5 |
+| reference, fast, 125 C | 05:40 | 2.6475 | 6.0531 | 58.97 | 0.8221 | 1.1779 | 11.90 | 145.0 |
+| attempt 1, fast, 125 C | 05:43 | 2.6511 | 6.0617 | 59.19 | 0.8184 | 1.1816 | 11.95 | 178.6 |
 
-Shift of every band's frequency and gain against the reference, over the 16 bands:
+Shift of every band's frequency and gain against the reference at the same point, over the 16
+bands:
 
 | point | vctrl | frequency | gain |
 |---|---|---|---|
@@ -88,16 +97,36 @@ Shift of every band's frequency and gain against the reference, over the 16 band
 | slow, 125 C | 0.7 V | +0.07 to +0.11 % | -1.1 to 0.0 % |
 | slow, 125 C | 1.2 V | +0.08 to +0.11 % | 0.0 to +0.6 % |
 | slow, 125 C | 1.7 V | +0.04 to +0.07 % | +0.6 to +0.9 % |
+| tt, -40 C | 0.7 V | +0.12 to +0.16 % | -1.0 to +0.2 % |
+| tt, -40 C | 1.2 V | +0.12 to +0.17 % | +0.4 to +0.6 % |
+| tt, -40 C | 1.7 V | +0.02 to +0.08 % | +0.8 to +1.3 % |
+| tt, 125 C | 0.7 V | +0.12 to +0.18 % | -0.3 to +0.4 % |
+| tt, 125 C | 1.2 V | +0.11 to +0.15 % | +0.3 to +0.8 % |
+| tt, 125 C | 1.7 V | +0.06 to +0.10 % | +0.7 to +1.0 % |
+| slow, -40 C | 0.7 V | +0.08 to +0.13 % | -0.8 to +0.2 % |
+| slow, -40 C | 1.2 V | +0.07 to +0.13 % | +0.3 to +0.6 % |
+| slow, -40 C | 1.7 V | -0.02 to +0.03 % | +0.6 to +1.2 % |
+| fast, 125 C | 0.7 V | +0.14 to +0.21 % | -0.4 to +0.5 % |
+| fast, 125 C | 1.2 V | +0.14 to +0.19 % | +0.4 to +0.6 % |
+| fast, 125 C | 1.7 V | +0.09 to +0.14 % | +0.6 to +1.1 % |
+
+The osc deck's operating point was also tried alone for band codes 0, 4, 8 and 12 at every corner
+and temperature end (see attempt 2). It converged in every case, in dynamic gmin stepping like the
+unchanged ring.
 
 ## Result
 
-Works. The lv follower stays at or below 0.91 V drain to source across the window at every corner
-and temperature end, and every other follower device is inside its rating. The osc rows band_low,
-band_high, band_overlap, gain_flatness_low and gain_flatness_high are met at both points. The
-frequencies rose by at most 0.21% because the smaller drain-source voltage lowers vtune by up to
-11 mV (less drain-induced barrier lowering in xmtf), and no gain moved by more than 1.3%. The
-band_low margin at fast and -40 C shrank from 38.4 to 34.5 MHz. Only the osc bench was run. The
-drift, pump and loop benches, which also carry the ring, were not run with the change.
+Works, and this is the change proposed for the ring. The lv follower stays at or below 0.91 V
+drain to source across the window at every corner and temperature end, and every other follower
+device is inside its rating. The osc rows band_low, band_high, band_overlap, gain_flatness_low and
+gain_flatness_high are met at all six points. The frequencies rose by at most 0.21% because the
+smaller drain-source voltage lowers vtune by up to 11 mV (less drain-induced barrier lowering in
+xmtf), and no gain moved by more than 1.3%. The band_low margin at fast and -40 C shrank from 38.4
+to 34.5 MHz. Only the osc bench was run. The drift, pump and loop benches, which also carry the
+ring, were not run with the change, and the pump bench's own copy of the follower (its load on
+vctrl) still has the cascode gate at vdd.
 
-The wider sweep leaves only 10 mV below the rating when vctrl sits at 0 V at fast and -40 C, which
-vctrl can reach while the loop acquires. Attempt 2 widens the PMOS to lower that figure.
+The wider sweep leaves only 10 mV below the rating when vctrl sits at 0 V at fast and -40 C.
+Whether vctrl falls that far outside the window during acquisition was not checked. Attempt 2 widened the PMOS to lower that figure, but the
+osc deck then found no operating point at tt and 125 C. Attempt 3 lowered it further at the cost
+of a larger shift in the tuning law.

@@ -56,6 +56,10 @@ against a reference run of the unchanged copy at the same point:
 | attempt 2, fast, -40 C | 05:01 | 2.7661 | 7.5432 | 67.35 | 0.7466 | 1.2534 | 18.92 | 263.0 |
 | reference, slow, 125 C | 04:44 | 1.7293 | 3.9762 | 51.14 | 0.6483 | 1.3517 | 10.37 | 100.2 |
 | attempt 2, slow, 125 C | 05:02 | 1.7314 | 3.9804 | 51.31 | 0.6454 | 1.3546 | 10.40 | 96.5 |
+| reference, tt, -40 C | 05:15 | 2.1281 | 6.1146 | 67.11 | 0.7097 | 1.2903 | 19.48 | 214.6 |
+| attempt 2, tt, -40 C | 05:19 | 2.1302 | 6.1235 | 67.26 | 0.7018 | 1.2982 | 19.56 | 217.9 |
+| reference, tt, 125 C | 05:21 | 2.1274 | 4.9045 | 55.55 | 0.7546 | 1.2454 | 11.23 | 142.4 |
+| attempt 2, tt, 125 C | 05:21 | no figure | | | | | | |
 
 | point | vctrl | frequency | gain |
 |---|---|---|---|
@@ -65,16 +69,23 @@ against a reference run of the unchanged copy at the same point:
 | slow, 125 C | 0.7 V | +0.10 to +0.14 % | -1.6 to 0.0 % |
 | slow, 125 C | 1.2 V | +0.10 to +0.14 % | 0.0 to +0.6 % |
 | slow, 125 C | 1.7 V | +0.07 to +0.12 % | +0.5 to +0.8 % |
+| tt, -40 C | 0.7 V | +0.15 to +0.21 % | -1.2 to -0.2 % |
+| tt, -40 C | 1.2 V | +0.15 to +0.21 % | +0.5 to +0.7 % |
+| tt, -40 C | 1.7 V | +0.04 to +0.10 % | +1.0 to +1.7 % |
+
+At tt and 125 C the bench stopped at its first pilot run (band 0): the operating point failed in
+dynamic gmin stepping, true gmin stepping, source stepping and the transient start ("Transient op
+failed, timestep too small", trouble at the bias HBT xqbias). The bench deck's operating point was
+then tried alone, for band codes 0, 4, 8 and 12 at all three corners and both temperature ends,
+with the unchanged ring and with attempts 1, 2 and 3. Only attempt 2 failed, at tt and 125 C for
+codes 0 and 4. Every other case, the unchanged ring included, converges only in dynamic gmin
+stepping, so the operating point of this deck is marginal and a small change to the ring can tip
+it.
 
 ## Result
 
-Works, and this is the change proposed for the ring. The lv follower stays at or below 0.83 V
-drain to source across the window and 1.07 V over the whole supply range, and every other follower
-device is inside its rating. The five osc rows are met at both points. The frequencies rose by at
-most 0.25% (vtune lower by up to 14 mV, from the smaller drain-source voltage) and no gain moved by
-more than 1.6%. The band_low margin at fast and -40 C shrank from 38.4 to 33.9 MHz. At 1.7 V xmtf
-keeps 0.21 V at slow and 125 C, against 0.23 V unchanged.
-
-Only the osc bench was run. The drift, pump and loop benches, which also carry the ring, were not
-run with the change, and the pump bench's own copy of the follower (its load on vctrl) still has
-the cascode gate at vdd.
+Not met. The follower itself works: the lv device stays at or below 0.83 V drain to source across
+the window and 1.07 V over the whole supply range, and where the osc bench ran (fast -40 C, slow
+125 C, tt -40 C) its five rows are met, with frequencies up by at most 0.25% and gains moved by at
+most 1.7%. The osc bench, however, finds no operating point at tt and 125 C, so the rows there have
+no figure. Attempt 1, whose operating points converge at every corner, is proposed instead.

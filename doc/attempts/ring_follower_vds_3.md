@@ -4,8 +4,9 @@
 
 This attempt aims at about 0.5 V across the lv follower xmtf at the window's low end. It keeps the
 circuit of attempt 1 (an hv PMOS source follower xmcf on vctrl drives the cascode gate vcg, a
-10 kOhm rppd xrcf feeds it from vdd and xmcen opens it in standby) but removes most of the PMOS
-|vgs|. xmcf is six times wider than in attempt 1 and its bulk is tied to its source:
+10 kOhm rppd xrcf feeds it from vdd and xmcen opens it in standby) but lowers the PMOS
+|vgs| from about 1.35 V to about 0.95 V. xmcf is six times wider than in attempt 1 and its bulk is
+tied to its source:
 
 | instance | device | connection | size |
 |---|---|---|---|
@@ -43,6 +44,9 @@ Largest terminal voltages over 0.7 to 1.7 V, all corners and both temperature en
 
 From 0 V to vdd, xmtf held at most 0.62 V (vctrl at 0 V, fast, -40 C).
 
+The osc deck's operating point converged for band codes 0, 4, 8 and 12 at every corner and
+temperature end (see attempt 2 for that check).
+
 osc bench runs, made as in attempt 1 (scratch copy of commit 7bd363f, one group at a time), against
 the same reference runs:
 
@@ -70,4 +74,4 @@ attempts 1 and 2: vtune falls by up to 26 mV, the frequencies rise by up to 0.44
 band_low margin at fast and -40 C shrinks from 38.4 to 30.1 MHz. At 1.7 V the cascode gate no
 longer reaches vdd, so xmtf keeps only 0.18 V from drain to source at slow and 125 C (0.23 V
 unchanged), which leaves the least saturation margin at the end where the loads need it. It also
-draws the most current and needs a separate well. Attempt 2 is proposed instead.
+draws the most current and needs a separate well. Attempt 1 is proposed instead.
