@@ -91,3 +91,13 @@ the Early effect of q2 and xqbn, which now run at a lower vce, but no run separa
 Met at tt, slow, fast and the four crossings, with the settled outputs within 0.31% and the
 start-up within 40 ns. Every bench that includes the bias block sees the new stack and the lower
 iptat, so the change must be rerun in the whole loop before it goes in.
+
+## In the whole sign-off
+
+The change went into the design as commit db21b81 and was run by a whole `.ci/run` on a clean
+clone of that commit (21 December 2026, started 05:28 UTC). Every bias_startup figure matched the
+runs above, but the drift bench stopped at tt: its operating point of ring, bias and pump at 125 C
+found no solution (gmin and source stepping failed, then a time step too small at the core's xq1),
+so the sign-off ended in an error. The change was reverted. Before it returns, the drift deck's
+operating point (and the pump deck's, which has the same kind of start) must converge with it at
+every corner and both temperature ends.
