@@ -179,6 +179,6 @@ An earlier CI run of 21 December 2026 on commit 8df6d6c, before the ten-cycle, d
 runs were cut, took 2138 s and 136.6 CPU minutes. The CI runs of 20 December 2026 (commits c527a0d
 and b250abd) took 241 and 218 CPU minutes.
 
-A later CI run on commit db21b81, which added collector cascodes to the bias block and window comparator for bias_hbt_vce, ended in an error: the drift bench's operating point at tt and 125 C found no solution. That change was reverted (`doc/attempts`).
+A later CI run on commit db21b81, which added collector cascodes to the bias block and window comparator for bias_hbt_vce, ended in an error: the drift bench's operating point at tt and 125 C found no solution. That change was reverted (`doc/attempts`). The CI run of the revert (commit 7ee41ae, started 06:03 UTC) ended SIGNOFF OPEN with the same failing items as the CI run above, in 2056 s of wall time and 140.4 CPU minutes.
 
 The crossings (`make crossings`) cost about 2700 CPU s, 2492 of them in the div bench.
