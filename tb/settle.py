@@ -69,22 +69,30 @@ def initial_phase(f0, v0, kvco, latency, vctrl_start, phase_error):
     return 360 * phase
 
 
-def read_edges(path):
-    """Rising-edge times of an eprint listing of one digital node."""
+def event_rows(path, columns):
+    """(time, fields) of each line of an eprint listing with the given number of columns."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"{path}: no event listing")
-    edges = []
-    previous = None
+    rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) != 2:
+        if len(fields) != columns:
             continue
         try:
             time = float(fields[0])
         except ValueError:
             continue
-        state = fields[1][0]
+        rows.append((time, fields[1:]))
+    return rows
+
+
+def read_edges(path):
+    """Rising-edge times of an eprint listing of one digital node."""
+    edges = []
+    previous = None
+    for time, fields in event_rows(path, 2):
+        state = fields[0][0]
         if state == "1" and previous != "1":
             edges.append(time)
         previous = state
@@ -139,19 +147,9 @@ def read_swallow(path, fdiv_edges):
     The flops load on the divider's own edge, a latency before fdiv, and their outputs move 1 ns
     later (the XSPICE default output delay), so each count is read half a reference period after
     its fdiv edge, where it holds at any latency."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"{path}: no event listing")
     times, counts = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 5:
-            continue
-        try:
-            time = float(fields[0])
-        except ValueError:
-            continue
-        bits = "".join(field[0] for field in fields[1:])
+    for time, fields in event_rows(path, 5):
+        bits = "".join(field[0] for field in fields)
         if any(bit not in "01" for bit in bits):
             raise RuntimeError(f"{path}: swallow state {bits} at {time:g} s")
         times.append(time)
