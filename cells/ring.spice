@@ -69,7 +69,7 @@ xrt1 tfs ten vss rhigh w=3u l=5.3u ; 2.2 kohm, falls hot so the gain holds
 xmten ten en_hv vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmtp tpd tpd vdd vdd sg13_hv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; wide, so the lv device keeps its drain up at 1.7 v and 2.375 v
 xmtm vtune tpd vdd vdd sg13_hv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xmtd vtune vtune vdd vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one load's size; 0.2 to 0.5 ma settle vtune within 1.5 ns
+xmtd vtune vtune vdd vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one load's size, so vtune settles with a time constant near 0.8 ns
 xrtp vtune vss vss rppd w=0.5u l=125u ; 68 kohm, its current follows vdd and offsets the bank switches' pull on the ring
 xqt0 vtune vbn_on et0 vss npn13G2 Nx=1 m=12 ; 12 units, about 0.6 ma
 xrt0 et0 et1 vss rhigh w=12u l=2.3u ; the rhigh share sets how far the sink rises hot
