@@ -12,7 +12,7 @@ Drift bench as in attempt 1, schematic, 21 December 2026.
 
 | corner, supply | drift margin_mv | bands cold / hot | worst bracketing band, margin |
 |---|---|---|---|
-| slow, 2.375 V | 36.1 | 4 / 4 | 36 mV (band 4 chosen at -40 C, run at 125 C); band 3 picked hot, run cold, about 130 mV |
+| slow, 2.375 V | 36.1 | 4 / 4 | 36 mV (band 4 chosen at -40 C, run at 125 C); band 3 picked hot, run cold, about 120 mV |
 | slow, 2.625 V | 70.8 | 4 / 4 | 71 mV; band 3 picked hot, run cold, about 110 mV |
 | tt, 2.5 V | 390.9 | 7 / 7 | band 8 has no curve at -40 C |
 | tt, 2.625 V | no figure | | the bias operating point at 125 C failed |
