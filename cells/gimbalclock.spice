@@ -1,8 +1,9 @@
-.subckt gimbalclock vdd vdd_logic vss refclk en en_osc en_cp hold_div hold_pfd preset
+.subckt gimbalclock vdd vdd_logic vss refclk en en_osc en_cp hold_div hold_pfd preset preset_dn preset_up
 + band0 band1 band2 band3 code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n
 
 * references
 xbias vdd vdd_logic vss en vbn iptat vpreset vth_lo vth_hi bias
+xpreset vdd vdd_logic vss vbn vth_hi vpreset preset_dn preset_up vtarget preset_ref
 
 * oscillator and output
 xring vdd vdd_logic vss vbn vctrl band0 band1 band2 band3 en_osc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
@@ -23,6 +24,6 @@ xcmos2cml vdd vdd_logic vss vbn mc mc_p mc_n cmos2cml
 * loop
 xpfd vdd_logic vss refclk fdiv hold_pfd up dn pfd
 xcp vdd vdd_logic vss iptat up dn en_cp code0 code1 vcp cp
-xfilter vdd vdd_logic vss vcp vctrl preset vpreset loop_filter
+xfilter vdd vdd_logic vss vcp vctrl preset vtarget loop_filter
 xwindow vdd vdd_logic vss vbn vctrl vth_lo vth_hi drift_lo drift_hi window_comp
 .ends gimbalclock

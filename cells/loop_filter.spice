@@ -37,4 +37,6 @@ xtcp_n vcp gon vpreset vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u 
 xtcp_p vcp gop vpreset vdd sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xtct_n vctrl gon vpreset vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtct_p vctrl gop vpreset vdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtcz_n nz gon vpreset vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; c1 directly, since r1 c1 alone is too slow for the 0.5 V step at slow
+xtcz_p nz gop vpreset vdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends loop_filter

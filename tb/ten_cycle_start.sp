@@ -33,6 +33,10 @@ vcp en_cp_drive 0 {vdd_logic}
 rcp en_cp_drive en_cp 1k
 vpreset preset_drive 0 0
 rpreset preset_drive preset 1k
+vpreset_dn preset_dn_drive 0 0
+rpreset_dn preset_dn_drive preset_dn 1k
+vpreset_up preset_up_drive 0 0
+rpreset_up preset_up_drive preset_up 1k
 vband0 band0_drive 0 {band_bit0 * vdd_logic}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {band_bit1 * vdd_logic}
@@ -68,7 +72,7 @@ rholdpfd hold_pfd_drive hold_pfd 1k
 cloadp clkout_p 0 150f
 cloadn clkout_n 0 150f
 
-xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset band0 band1 band2 band3
+xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset preset_dn preset_up band0 band1 band2 band3
 + code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock
 
 .options klu method=trap
