@@ -30,7 +30,7 @@ CROSSINGS = {
                       "temp": 27, "corner": "slow"},
 }
 
-BENCHES = ("div", "pump", "bias_startup")
+BENCHES = ("div", "pump", "bias_startup", "preset")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted", re.IGNORECASE)
