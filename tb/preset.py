@@ -159,11 +159,12 @@ def search_band(header, netlist, folder, vpreset):
     raise spice.SimulationError(f"band search at vpreset {vpreset:.4f} V did not settle in {BAND_TRIES} runs")
 
 
-def main():
-    header, netlist, folder = spice.bench_environment()
+def preset_levels(header, netlist, folder):
+    """Settled vctrl and vpreset of each state, the settling times after each bit change and the run's
+    CPU seconds, from one run of the deck."""
     times = timing()
     params = {"t_start": times["dn"], "t_settle": times["wait"], "t_count": times["count"]}
-    _, cpu_deck = spice.run_deck(DECK, header, netlist, Path(folder) / "preset", "preset", params)
+    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / "preset", "preset", params)
     try:
         data = read_wrdata(Path(folder) / "preset" / "preset.dat")
         if data["time"][-1] < times["stop"] * (1 - 1e-6):
@@ -175,12 +176,33 @@ def main():
             ("back", times["back"], times["stop"]))}
     except ValueError as failure:
         raise spice.SimulationError(f"preset: {failure}") from None
-    offset_dn = vctrl["dn"] - vctrl["neither"]
-    offset_up = vctrl["up"] - vctrl["neither"]
+    return {"vctrl": vctrl, "vpreset": vpreset, "settle": settle, "wait": times["wait"], "cpu": cpu}
 
-    band, f_preset, cpu_search = search_band(header, netlist, folder, vctrl["neither"])
+
+def main():
+    header, netlist, folder = spice.bench_environment()
+    run = preset_levels(header, netlist, folder)
+    vctrl, vpreset, settle = run["vctrl"], run["vpreset"], run["settle"]
+    print(f"vpreset_v = {vpreset['neither']:.4f}  ({RUN})")
+    print(f"preset_shift_mv = {(vctrl['neither'] - vpreset['neither']) * 1e3:.3f}  ({RUN}, vctrl less vpreset, neither bit)")
+    print(f"vpreset_load_mv = {max(abs(vpreset[k] - vpreset['neither']) for k in ('dn', 'up')) * 1e3:.3f}  "
+          f"({RUN}, vpreset with a bit set less vpreset with neither)")
+    print(f"offset_dn_v = {vctrl['dn'] - vctrl['neither']:.4f}  ({RUN})")
+    print(f"offset_up_v = {vctrl['up'] - vctrl['neither']:.4f}  ({RUN})")
+    print(f"return_mv = {(vctrl['back'] - vctrl['neither']) * 1e3:.3f}  ({RUN}, neither bit again, less before)")
+    print(f"wait_ns = {run['wait'] * 1e9:.1f}  (the sequencer's {SETTLE_PERIODS} refclk periods)")
+    for name in ("dn", "up", "back"):
+        print(f"settle_{name}_ns = {settle[name] * 1e9:.1f}  ({RUN}, within {SETTLE_TOLERANCE_V * 1e3:.1f} mV)")
+    print(f"settle_max_ns = {max(settle.values()) * 1e9:.1f}")
+    print(f"cpu_s = {run['cpu']:.1f}")
+
+
+def main_gain():
+    header, netlist, folder = spice.bench_environment()
+    run = preset_levels(header, netlist, folder)
+    vctrl = run["vctrl"]
+    band, f_preset, cpu_ring = search_band(header, netlist, folder, vctrl["neither"])
     f = {}
-    cpu_ring = cpu_search
     for name, level in (("low", vctrl["neither"] - GAIN_STEP / 2), ("high", vctrl["neither"] + GAIN_STEP / 2),
                         ("dn", vctrl["dn"]), ("up", vctrl["up"])):
         f[name], seconds = ring_ghz(header, netlist, folder, band, level, BAND_FASTEST_GHZ)
@@ -189,33 +211,27 @@ def main():
     kcount = counts_gain(f["dn"] * 1e9, f["up"] * 1e9)
     error = gain_error_pct(kcount, kvco)
 
-    print(f"vpreset_v = {vpreset['neither']:.4f}  ({RUN})")
-    print(f"preset_shift_mv = {(vctrl['neither'] - vpreset['neither']) * 1e3:.3f}  ({RUN}, vctrl less vpreset, neither bit)")
-    print(f"vpreset_load_mv = {max(abs(vpreset[k] - vpreset['neither']) for k in ('dn', 'up')) * 1e3:.3f}  "
-          f"({RUN}, vpreset with a bit set less vpreset with neither)")
-    print(f"offset_dn_v = {offset_dn:.4f}  ({RUN})")
-    print(f"offset_up_v = {offset_up:.4f}  ({RUN})")
-    print(f"return_mv = {(vctrl['back'] - vctrl['neither']) * 1e3:.3f}  ({RUN}, neither bit again, less before)")
-    print(f"wait_ns = {times['wait'] * 1e9:.1f}  (the sequencer's {SETTLE_PERIODS} refclk periods)")
-    for name in ("dn", "up", "back"):
-        print(f"settle_{name}_ns = {settle[name] * 1e9:.1f}  ({RUN}, within {SETTLE_TOLERANCE_V * 1e3:.1f} mV)")
-    print(f"settle_max_ns = {max(settle.values()) * 1e9:.1f}")
+    for name in ("neither", "dn", "up"):
+        print(f"vctrl_{name}_v = {vctrl[name]:.4f}  ({RUN})")
     print(f"band = {band}  ({RING_RUN}, nearest {SEARCH_GHZ} GHz at vpreset)")
     print(f"f_preset_ghz = {f_preset:.5f}  ({RING_RUN})")
     print(f"f_dn_ghz = {f['dn']:.5f}  ({RING_RUN}, at the settled vctrl with dn)")
     print(f"f_up_ghz = {f['up']:.5f}  ({RING_RUN}, at the settled vctrl with up)")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}  ({RING_RUN}, {GAIN_STEP} V step about vpreset)")
-    print(f"kcount_ghz_per_v = {kcount / 1e9:.4f}  ({RING_RUN}, the two counts over {2 * OFFSET_V} V)")
+    print(f"kcount_ghz_per_v = {kcount / 1e9:.4f}  ({RING_RUN}, the two levels over {2 * OFFSET_V} V)")
     print(f"gain_ratio = {kcount / kvco:.4f}")
     print(f"gain_error_pct = {error:.3f}")
-    print(f"cpu_deck_s = {cpu_deck:.1f}")
+    print(f"cpu_deck_s = {run['cpu']:.1f}")
     print(f"cpu_ring_s = {cpu_ring:.1f}")
-    print(f"cpu_s = {cpu_deck + cpu_ring:.1f}")
+    print(f"cpu_s = {run['cpu'] + cpu_ring:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["gain"]:
+            main_gain()
+        else:
+            main()
     except (spice.SimulationError, RuntimeError, ValueError, subprocess.SubprocessError) as failure:
         print(f"preset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
