@@ -420,6 +420,17 @@ def temperature_swap(header, netlist, folder, band, delay, corner_point, tempera
     return ends, figures
 
 
+def least_swap_margin(figures):
+    """The least phase margin of the swap cases, with the case that gives it."""
+    margins = {case: float(values[1]) for case, values in figures.items()}
+    if not margins:
+        raise ValueError("no swap case to take a margin from")
+    if not all(np.isfinite(list(margins.values()))):
+        raise ValueError(f"a swap margin is not a number: {margins}")
+    case = min(margins, key=margins.get)
+    return margins[case], case
+
+
 def main():
     header, netlist, folder = spice.bench_environment()
     temperature = corner_temperature(header)
@@ -536,6 +547,8 @@ def main():
         say(f"icp_{setting}_code_{running}_ua", current * 1e6, "pump dc at the run's temperature")
         say(f"bw_{setting}_code_{running}_mhz", bw / 1e6, source)
         say(f"pm_{setting}_code_{running}_deg", pm, source)
+    least, (setting, running) = least_swap_margin(figures)
+    say("pm_swap_deg", least, f"model, least of the swap cases, code set at the {setting} end")
 
     stages["swap"] = spice.children_cpu() - before - sum(stages.values())
     for name, seconds in stages.items():

@@ -199,3 +199,19 @@ def test_search_band_moves_to_a_nearer_neighbour(monkeypatch, scale, expected):
     fake_ring(monkeypatch, scale)
     band, point, _ = bench.search_band("h", "n", "f")
     assert band == expected and point["band"] == expected
+
+
+def test_swap_margin_is_the_least_case_in_both_orders():
+    hot_low = {("cold", "hot"): (1.6e6, 55.2, 1.1e-4, 1), ("hot", "cold"): (2.5e6, 47.3, 0.7e-4, 2)}
+    cold_low = {("cold", "hot"): (1.6e6, 47.3, 1.1e-4, 1), ("hot", "cold"): (2.5e6, 55.2, 0.7e-4, 2)}
+    assert bench.least_swap_margin(hot_low) == (47.3, ("hot", "cold"))
+    assert bench.least_swap_margin(dict(reversed(list(hot_low.items())))) == (47.3, ("hot", "cold"))
+    assert bench.least_swap_margin(cold_low) == (47.3, ("cold", "hot"))
+
+
+def test_swap_margin_needs_cases_with_numbers():
+    with pytest.raises(ValueError):
+        bench.least_swap_margin({})
+    with pytest.raises(ValueError):
+        bench.least_swap_margin({("cold", "hot"): (1.6e6, float("nan"), 1e-4, 1),
+                                 ("hot", "cold"): (2.5e6, 52.0, 1e-4, 2)})
