@@ -163,6 +163,7 @@ def operating_point(header, netlist, folder, band):
     where their chord puts the lock point."""
     text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
     vpreset = spice.measured(text, "vpreset_v")
+    vbn = spice.measured(text, "vbn_v")
     step = pump_code.GAIN_STEP_V
     points = [vpreset - step, vpreset + step]
     where = Path(folder) / "ring"
@@ -180,7 +181,7 @@ def operating_point(header, netlist, folder, band):
         raise spice.SimulationError(f"band {band}: {failure}") from None
     if not ring.VCTRL_LOW <= vlock <= ring.VCTRL_HIGH:
         raise spice.SimulationError(f"band {band}: lock point {vlock:.3f} V is outside the window")
-    return {"vpreset": vpreset, "sequencer_gain": sequencer_gain, "f_preset": float(np.polyval(parabola, vpreset)),
+    return {"vpreset": vpreset, "vbn": vbn, "sequencer_gain": sequencer_gain, "f_preset": float(np.polyval(parabola, vpreset)),
             "code": pump_code.pick(sequencer_gain), "vlock": vlock, "f0": TARGET_HZ, "v0": vlock, "kvco": kvco,
             "vguess": vguess, "parabola": parabola}
 
@@ -195,10 +196,10 @@ def away_from(vctrl, points):
     return nearest + 2 * FIT_SPACING_V * (1 if middle > nearest else -1)
 
 
-def kick_runs(header, netlist, folder, band, vctrl, frequency):
+def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
     period = 1 / frequency
     spacing = KICK_SPACING_PERIODS * period
-    params = {"band": band, "vctrl": vctrl, "kick_period_ps": spacing * 1e12, "kick_start_ns": KICK_START_NS,
+    params = {"band": band, "vctrl": vctrl, "vbn_v": vbn, "kick_period_ps": spacing * 1e12, "kick_start_ns": KICK_START_NS,
               "stop_ns": KICK_START_NS + (KICKS + 0.5) * spacing * 1e9,
               "max_step_ps": period / ISF_STEPS_PER_CYCLE * 1e12}
     waves = {}
@@ -444,6 +445,7 @@ def main():
     say("band", band, ring_run)
     say("bank_step", step, ring_run + f", bands {ring.LAW_BANDS} at {ring.VCTRL_REFERENCE} V")
     say("vpreset_v", point["vpreset"], "bias operating point, schematic")
+    say("vbn_v", point["vbn"], "bias operating point, schematic")
     say("f_preset_ghz", point["f_preset"] / 1e9, ring_run + ", parabola at vpreset")
     say("kvco_sequencer_ghz_per_v", point["sequencer_gain"] / 1e9, ring_run + ", vpreset -+ 0.25 V")
     say("vctrl_lock_v", vlock, ring_run)
@@ -512,7 +514,8 @@ def main():
     say("emi_reduction_db", emi_db, "model, 100 kHz resolution, three triangle periods")
 
     # ring noise from the kicks and the noise at the cycle's bias points
-    sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ)
+    sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ,
+                                                point["vbn"])
     _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet)
     ring_density, _ = noise.ring_phase_noise(NOISE_GRID, sensitivity, densities, sample_freqs)
     stages["noise"] = spice.children_cpu() - before - sum(stages.values())

@@ -8,6 +8,7 @@ model bench: ring impulse sensitivity from small charge kicks
 .param kick_period_ps = 1032
 .param stop_ns = 21
 .param max_step_ps = 1.7
+.param vbn_v = 0.95
 .param load_ff = 150
 
 .func bit(code, k) = {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
@@ -18,10 +19,8 @@ vbuf vdd_buf 0 {vdd}
 vload vdd_load 0 {vdd}
 vlog vdd_logic 0 {vdd_logic}
 
-* tail bias as the bias block makes it
-ibias vdd_load vbn 200u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1u l=4u
+* tail bias held at the bias block's operating point at the corner
+vvbn vbn 0 {vbn_v}
 
 * controls through a real source impedance
 vvctrl vctrl_src 0 {vctrl}
