@@ -212,13 +212,14 @@ def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
     return sensitivity, waves["quiet"], measured_period
 
 
-def noise_points(header, netlist, folder, band, vctrl, quiet):
+def noise_points(header, netlist, folder, band, vctrl, quiet, vbn):
     _, phases, voltages = noise.bias_points(quiet, BIAS_POINTS)
     densities = {"diff": [], "common": []}
     freqs = None
     for index, point in enumerate(voltages):
         where = Path(folder) / f"point{index}"
-        spice.run_deck(NOISE_DECK, header, netlist, where, params={"band": band, "vctrl": vctrl, **point})
+        spice.run_deck(NOISE_DECK, header, netlist, where,
+                       params={"band": band, "vctrl": vctrl, "vbn_v": vbn, **point})
         for mode, file in (("diff", "noise_diff.txt"), ("common", "noise_common.txt")):
             data = noise.read_columns(where / file, "frequency")
             freqs = data["frequency"]
@@ -516,7 +517,8 @@ def main():
     # ring noise from the kicks and the noise at the cycle's bias points
     sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ,
                                                 point["vbn"])
-    _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet)
+    _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet,
+                                                 point["vbn"])
     ring_density, _ = noise.ring_phase_noise(NOISE_GRID, sensitivity, densities, sample_freqs)
     stages["noise"] = spice.children_cpu() - before - sum(stages.values())
     lock_run = model.simulate(loop, f0, v0, vlock, 0.0, 2000)

@@ -11,7 +11,7 @@ model bench: ring noise currents at one bias point of the cycle
 .param vph5 = 1.9
 .param vph6 = 1.9
 .param vph7 = 1.9
-.param iptat_load = 25e-6
+.param vbn_v = 0.95
 .param load_ff = 150
 
 .func bit(code, k) = {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
@@ -22,10 +22,10 @@ vbuf vdd_buf 0 {vdd}
 vload vdd_load 0 {vdd}
 vlog vdd_logic 0 {vdd_logic}
 
-* bias block at the corner, so that vbn carries its operating point and its noise; the pump's
-* mirror input loads iptat as on the chip
-iload vdd iptat {iptat_load}
-xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias
+* tail bias held at the bias block's operating point at the corner
+* with the bias block itself on vbn the operating point failed at slow (trouble with its ptat core),
+* so its own noise on vbn is left out here
+vvbn vbn 0 {vbn_v}
 
 * controls through a real source impedance
 vvctrl vctrl_src 0 {vctrl}
@@ -125,10 +125,10 @@ rsense7 hold7 ph7 1 noisy=0
 bdiff diff 0 v = (v(hold0) - v(ph0) - v(hold4) + v(ph4)) / 2
 bcommon common 0 v = (v(hold0) - v(ph0) + v(hold4) - v(ph4)) / 2
 
-* a ring held mid-swing with the bias block on vbn defeats every stepping method of the operating
-* point, and the transient operating point finds it in a few seconds, so the plain Newton start and
-* the stepping are skipped. 10 Gohm from each node to ground is far below the devices' noise.
-.options rshunt=1e10 noopiter gminsteps=0 srcsteps=0
+* a ring held mid-swing can defeat every stepping method of the operating point; 10 Gohm from each
+* node to ground lets gmin stepping finish, and its noise is far below the devices'. The plain
+* Newton start never converges here, so it is skipped.
+.options rshunt=1e10 noopiter
 
 .control
 set wr_singlescale
