@@ -181,7 +181,8 @@ def operating_point(header, netlist, folder, band):
         raise spice.SimulationError(f"band {band}: {failure}") from None
     if not ring.VCTRL_LOW <= vlock <= ring.VCTRL_HIGH:
         raise spice.SimulationError(f"band {band}: lock point {vlock:.3f} V is outside the window")
-    return {"vpreset": vpreset, "vbn": vbn, "sequencer_gain": sequencer_gain, "f_preset": float(np.polyval(parabola, vpreset)),
+    return {"vpreset": vpreset, "vbn": vbn, "sequencer_gain": sequencer_gain,
+            "f_preset": float(np.polyval(parabola, vpreset)),
             "code": pump_code.pick(sequencer_gain), "vlock": vlock, "f0": TARGET_HZ, "v0": vlock, "kvco": kvco,
             "vguess": vguess, "parabola": parabola}
 
@@ -199,7 +200,8 @@ def away_from(vctrl, points):
 def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
     period = 1 / frequency
     spacing = KICK_SPACING_PERIODS * period
-    params = {"band": band, "vctrl": vctrl, "vbn_v": vbn, "kick_period_ps": spacing * 1e12, "kick_start_ns": KICK_START_NS,
+    params = {"band": band, "vctrl": vctrl, "vbn_v": vbn, "kick_period_ps": spacing * 1e12,
+              "kick_start_ns": KICK_START_NS,
               "stop_ns": KICK_START_NS + (KICKS + 0.5) * spacing * 1e9,
               "max_step_ps": period / ISF_STEPS_PER_CYCLE * 1e12}
     waves = {}
