@@ -125,10 +125,11 @@ rsense7 hold7 ph7 1 noisy=0
 bdiff diff 0 v = (v(hold0) - v(ph0) - v(hold4) + v(ph4)) / 2
 bcommon common 0 v = (v(hold0) - v(ph0) + v(hold4) - v(ph4)) / 2
 
-* a ring held mid-swing can defeat every stepping method of the operating point; 10 Gohm from each
-* node to ground lets gmin stepping finish, and its noise is far below the devices'. The plain
-* Newton start never converges here, so it is skipped.
-.options rshunt=1e10 noopiter
+* a ring held mid-swing can defeat every stepping method of the operating point; 1 Gohm from each
+* node to ground lets gmin stepping finish, and its noise is far below the devices'. With 10 Gohm
+* the tuning sink's operating point failed at slow. The plain Newton start never converges here,
+* so it is skipped.
+.options rshunt=1e9 noopiter
 
 .control
 set wr_singlescale
