@@ -47,46 +47,19 @@ xrc qb vss vss rppd w=1u l=113u ; 26 uA at 27 C
 xcc qc vss cap_cmim w=10u l=10u ; 0.15 pF damps the loop, which rings slightly without it
 xpct ictat ictat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
-* vbe current as a sink
-xpcs ctn ictat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xncd ctn ctn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xncs tlm ctn vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* iptat squared over the vbe current
-* the ring's gain at the lock point falls 1.9 to 2.6 times from -40 to 125 C, so icp must rise 2.1
-* to 2.3 times to hold icp |kvco| within 0.8 to 1.25 there. the loop gives T^2.5, and icp is 30% of
-* it and 70% iptat, which rises 2.2 times
-* each device is four instances, because the kit draws hbt area mismatch once an instance
-xps tlb iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xtl2a tlb tlb tla vss npn13G2 Nx=1
-xtl2b tlb tlb tla vss npn13G2 Nx=1
-xtl2c tlb tlb tla vss npn13G2 Nx=1
-xtl2d tlb tlb tla vss npn13G2 Nx=1
-xtl1a tla tla vss vss npn13G2 Nx=1
-xtl1b tla tla vss vss npn13G2 Nx=1
-xtl1c tla tla vss vss npn13G2 Nx=1
-xtl1d tla tla vss vss npn13G2 Nx=1
-xtl3a vdd tlb tlm vss npn13G2 Nx=1
-xtl3b vdd tlb tlm vss npn13G2 Nx=1
-xtl3c vdd tlb tlm vss npn13G2 Nx=1
-xtl3d vdd tlb tlm vss npn13G2 Nx=1
-xtl4a isq tlm vss vss npn13G2 Nx=1
-xtl4b isq tlm vss vss npn13G2 Nx=1
-xtl4c isq tlm vss vss npn13G2 Nx=1
-xtl4d isq tlm vss vss npn13G2 Nx=1
-xpsq isq isq vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; same unit as xpin
-
 * code-scaled reference, a quarter of icp
-* icp is 92, 110, 129 and 147 uA for codes 0 to 3 at tt and 27 C, steps of about 1.19 around the
-* 110 uA that puts the loop at 2 MHz with the ring gain at the typical lock point
+* icp is 102, 121, 143 and 162 uA for codes 0 to 3 at tt and 27 C, steps of about 1.18
+* around the 121 uA that puts the loop at 2 MHz with the ring gain at the typical lock point
+* 61% of each mirror is iptat and the rest the vbe current, so icp rises about 1.26
+* times from -40 to 125 C, against the ring's lock-point gain falling to about 0.8
 xpin iptat iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; same unit as the bias block mirror
-xpr0 nref iptat vdd vdd sg13_hv_pmos w=12.84u l=2u as=4.37p ad=4.37p ps=26.36u pd=26.36u
-xpr0s nref isq vdd vdd sg13_hv_pmos w=5.5u l=2u as=1.87p ad=1.87p ps=11.68u pd=11.68u
-xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=2.36u l=2u as=0.8p ad=0.8p ps=5.4u pd=5.4u
-xpr1s pc0 isq vdd vdd sg13_hv_pmos w=1.01u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xpr0 nref iptat vdd vdd sg13_hv_pmos w=12.24u l=2u as=4.16p ad=4.16p ps=25.16u pd=25.16u
+xpr0c nref ictat vdd vdd sg13_hv_pmos w=7.83u l=2u as=2.66p ad=2.66p ps=16.34u pd=16.34u
+xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=2.25u l=2u as=0.77p ad=0.77p ps=5.18u pd=5.18u
+xpr1c pc0 ictat vdd vdd sg13_hv_pmos w=1.44u l=2u as=0.49p ad=0.49p ps=3.56u pd=3.56u
 xsw0 nref c0h_n pc0 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=5.08u l=2u as=1.73p ad=1.73p ps=10.84u pd=10.84u
-xpr2s pc1 isq vdd vdd sg13_hv_pmos w=2.18u l=2u as=0.74p ad=0.74p ps=4.04u pd=4.04u
+xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=4.92u l=2u as=1.67p ad=1.67p ps=10.52u pd=10.52u
+xpr2c pc1 ictat vdd vdd sg13_hv_pmos w=3.15u l=2u as=1.07p ad=1.07p ps=6.98u pd=6.98u
 xsw1 nref c1h_n pc1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos cascode bias
