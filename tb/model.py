@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ FILTER_DECK = TB / "model_filter.sp"
 PUMP_DECK = TB / "model_pump.sp"
 ISF_DECK = TB / "model_isf.sp"
 NOISE_DECK = TB / "model_ring_noise.sp"
+RING_DECK = TB / "model_ring.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
 LATENCY_DECK = TB / "model_latency.sp"
@@ -156,24 +158,48 @@ def tuning_fit(points, target, near):
     return vlock, gain, coefficients
 
 
-def operating_point(header, netlist, folder, band):
+def bias_point(header, netlist, folder):
+    """vpreset and the tail bias vbn from the bias block's operating point."""
+    text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
+    return {"vpreset": spice.measured(text, "vpreset_v"), "vbn": spice.measured(text, "vbn_v")}
+
+
+def ring_ghz(header, netlist, folder, points, vbn):
+    """Frequency (GHz) of the ring with its loads at each (band, vctrl), a run each, ring.PARALLEL at
+    a time, with vbn held at the bias block's operating point."""
+    def one(point):
+        band, vctrl = point
+        ring.band_bits(band)
+        first_ns, step_ns, windows = ring.schedule([point])
+        params = {"steps": 1, "first_ns": first_ns, "step_ns": step_ns, "band1": int(band), "vctrl1": float(vctrl),
+                  "max_step_ps": ring.max_step_ps(ring.TARGET_GHZ), "vbn_v": vbn}
+        where = Path(folder) / ring.run_name(band, vctrl)
+        spice.run_deck(RING_DECK, header, netlist, where, "ring", params)
+        try:
+            return ring.analyse(where / "ring.dat", windows)[0]["ghz"]
+        except ValueError as failure:
+            raise spice.SimulationError(f"{where.name}: {failure}") from None
+
+    with ThreadPoolExecutor(max_workers=ring.PARALLEL) as pool:
+        return list(pool.map(one, points))
+
+
+def operating_point(header, netlist, folder, band, bias):
     """What the sequencer and the loop see in one band: vpreset, the gain the sequencer measures
     from vpreset - 0.25 V to vpreset + 0.25 V and the code it picks from it, and the frequency at
     vpreset, the lock point and the gain there from a parabola through those two runs and a third
     where their chord puts the lock point."""
-    text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
-    vpreset = spice.measured(text, "vpreset_v")
-    vbn = spice.measured(text, "vbn_v")
+    vpreset, vbn = bias["vpreset"], bias["vbn"]
     step = pump_code.GAIN_STEP_V
     points = [vpreset - step, vpreset + step]
     where = Path(folder) / "ring"
-    low, high = (1e9 * f for f in ring.measure_each(header, netlist, where, [(band, v) for v in points]))
+    low, high = (1e9 * f for f in ring_ghz(header, netlist, where, [(band, v) for v in points], vbn))
     sequencer_gain = (high - low) / (2 * step)
     if not sequencer_gain < 0:
         raise spice.SimulationError(f"band {band}: sequencer gain {sequencer_gain:g} Hz/V is not negative")
     vguess = away_from(float(np.clip(points[0] + (TARGET_HZ - low) / sequencer_gain, ring.VCTRL_LOW,
                                      ring.VCTRL_HIGH)), points)
-    near = 1e9 * ring.frequency(header, netlist, where, band, vguess)
+    near = 1e9 * ring_ghz(header, netlist, where, [(band, vguess)], vbn)[0]
     try:
         vlock, kvco, parabola = tuning_fit([(points[0], low), (points[1], high), (vguess, near)], TARGET_HZ,
                                            vguess)
@@ -310,13 +336,14 @@ def bias_startup(header, netlist, folder):
     return {name: spice.measured(text, name) for name in ("startup_ns", "vth_lo_v", "vth_hi_v")}
 
 
-def search_band(header, netlist, folder):
+def search_band(header, netlist, folder, bias):
     """The band nearest the target at the reference vctrl, from the binary law of two bands, and its
     operating point. A neighbour that the law and the band's own runs put nearer the target is
     taken instead, as in the ring's band search. Returns the band, the point and the law's
     s in f = f_b (1 + s b) / (1 + s k)."""
     reference = ring.VCTRL_REFERENCE
-    ghz = ring.measure_each(header, netlist, Path(folder) / "ring", [(band, reference) for band in ring.LAW_BANDS])
+    ghz = ring_ghz(header, netlist, Path(folder) / "ring", [(band, reference) for band in ring.LAW_BANDS],
+                   bias["vbn"])
     try:
         intercept, slope = ring.band_law(ring.LAW_BANDS, ghz)
     except ValueError as failure:
@@ -325,7 +352,7 @@ def search_band(header, netlist, folder):
     tried = set()
     while True:
         tried.add(band)
-        point = operating_point(header, netlist, folder, band)
+        point = operating_point(header, netlist, folder, band, bias)
         f_reference = float(np.polyval(point["parabola"], reference))
         neighbour = band + (1 if f_reference > TARGET_HZ else -1)
         if not 0 <= neighbour < ring.BANDS or neighbour in tried:
@@ -411,7 +438,8 @@ def temperature_swap(header, netlist, folder, band, delay, corner_point, tempera
             continue
         where = Path(folder) / name
         shifted = header_at(header, where, celsius)
-        ends[name] = {**operating_point(shifted, netlist, where, band), "header": shifted, "celsius": celsius}
+        bias = bias_point(shifted, netlist, where)
+        ends[name] = {**operating_point(shifted, netlist, where, band, bias), "header": shifted, "celsius": celsius}
     figures = {}
     for setting, running in (("cold", "hot"), ("hot", "cold")):
         end = ends[running]
@@ -443,7 +471,7 @@ def main():
     ring_run = "ring runs with their loads, schematic"
 
     # band, the sequencer's gain and code, lock point
-    band, point, step = search_band(header, netlist, folder)
+    band, point, step = search_band(header, netlist, folder, bias_point(header, netlist, folder))
     vlock, f0, v0, kvco, code = point["vlock"], point["f0"], point["v0"], point["kvco"], point["code"]
     say("band", band, ring_run)
     say("bank_step", step, ring_run + f", bands {ring.LAW_BANDS} at {ring.VCTRL_REFERENCE} V")

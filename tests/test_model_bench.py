@@ -170,26 +170,31 @@ def test_away_from_moves_a_guess_off_the_sequencer_points():
 
 
 # band search over a fake ring
+BIAS = {"vpreset": 1.19, "vbn": 1.03}
+
+
 def fake_ring(monkeypatch, scale):
     """Bands at 1.2 V follow 1 / (0.2 + 0.0125 b) GHz for the law's two runs, and every band's own
     runs read scale times that."""
     def law_ghz(band):
         return 1 / (0.2 + 0.0125 * band)
 
-    def measure_each(header, netlist, folder, points, **options):
+    def ring_ghz(header, netlist, folder, points, vbn):
+        assert vbn == BIAS["vbn"]
         return [law_ghz(band) for band, _ in points]
 
-    def operating_point(header, netlist, folder, band):
+    def operating_point(header, netlist, folder, band, bias):
+        assert bias is BIAS
         hertz = scale * law_ghz(band) * 1e9
         return {"parabola": np.array([0.0, -0.6e9, hertz + 0.6e9 * 1.2]), "band": band}
 
-    monkeypatch.setattr(bench.ring, "measure_each", measure_each)
+    monkeypatch.setattr(bench, "ring_ghz", ring_ghz)
     monkeypatch.setattr(bench, "operating_point", operating_point)
 
 
 def test_search_band_keeps_the_law_band(monkeypatch):
     fake_ring(monkeypatch, 1.0)
-    band, point, step = bench.search_band("h", "n", "f")
+    band, point, step = bench.search_band("h", "n", "f", BIAS)
     assert band == 11 and point["band"] == 11
     assert step == pytest.approx(0.0125 / 0.2)
 
@@ -197,7 +202,7 @@ def test_search_band_keeps_the_law_band(monkeypatch):
 @pytest.mark.parametrize("scale, expected", [(0.975, 10), (1.03, 12)])
 def test_search_band_moves_to_a_nearer_neighbour(monkeypatch, scale, expected):
     fake_ring(monkeypatch, scale)
-    band, point, _ = bench.search_band("h", "n", "f")
+    band, point, _ = bench.search_band("h", "n", "f", BIAS)
     assert band == expected and point["band"] == expected
 
 
