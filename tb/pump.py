@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from tb import ring, spice  # noqa: E402
 DECK = Path(__file__).resolve().with_name("pump.sp")
 CURRENT_DECK = Path(__file__).resolve().with_name("pump_current.sp")
 RING_DECK = Path(__file__).resolve().with_name("pump_ring.sp")
+BIAS_DECK = Path(__file__).resolve().with_name("bias_op.sp")
 REF_HZ = 120e6
 TARGET_HZ = 24.75 * REF_HZ
 REF_PERIOD = 1 / REF_HZ
@@ -151,13 +153,14 @@ def ring_windows(steps, timing):
     return [(a * 1e-9, b * 1e-9) for a, b in windows]
 
 
-def ring_run(header, netlist, folder, name, band, vctrls, timing):
-    """Ring frequency (Hz) at each vctrl of one band in one transient, and the run's CPU seconds."""
+def ring_run(header, netlist, folder, name, band, vctrls, timing, vbn):
+    """Ring frequency (Hz) at each vctrl of one band in one transient, with the tails' vbn held at vbn,
+    and the run's CPU seconds."""
     windows = ring_windows(len(vctrls), timing)
     if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
         raise ValueError(f"band {band!r} is outside 0 to {BANDS - 1}")
     params = {"steps": len(vctrls), "start_ns": float(timing[0]), "settle_ns": float(timing[1]),
-              "measure_ns": float(timing[2]), "max_step_ps": RING_STEP_PS, "band": int(band)}
+              "measure_ns": float(timing[2]), "max_step_ps": RING_STEP_PS, "band": int(band), "vbn_v": float(vbn)}
     for k, vctrl in enumerate(vctrls, start=1):
         params[f"vctrl{k}"] = float(vctrl)
     _, cpu = spice.run_deck(RING_DECK, header, netlist, Path(folder) / name, "pump_ring", params)
@@ -293,9 +296,16 @@ def code_currents(header, netlist, folder):
     return currents, cpu
 
 
+def bias_vbn(header, netlist, folder):
+    """The tails' vbn from the bias block's operating point, and the run's CPU seconds."""
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
+    return spice.measured(text, "vbn_v"), cpu
+
+
 def main():
     header, netlist, folder = spice.bench_environment()
-    lock = ring_lock(header, netlist, folder)
+    vbn, bias_cpu = bias_vbn(header, netlist, folder)
+    lock = ring_lock(header, netlist, folder, measure=partial(ring_run, vbn=vbn))
     band, vctrl, kvco = lock["band"], lock["vctrl"], lock["kvco"]
     code = pump_code.pick(kvco)
     icp = pump_code.CODE_CURRENTS_A[code]
@@ -326,6 +336,7 @@ def main():
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}  ({RING_RUN}, {lock['centre'] - GAIN_STEP / 2:.4f} "
           f"to {lock['centre'] + GAIN_STEP / 2:.4f} V in one run)")
     print(f"ring_runs = {lock['runs']}")
+    print(f"vbn_v = {vbn:.4f}  (bias operating point, schematic, held in the ring runs)")
     print(f"pump_code = {code}  (model/pump_code.pick)")
     print(f"charge_aligned_fc = {charges[0] * 1e15:.4f}  ({RUN}, net charge a cycle)")
     print(f"skew_ps = {skew * 1e12:.4f}  ({RUN}, fdiv after refclk in the second run)")
@@ -337,7 +348,7 @@ def main():
     print(f"cpu_ring_s = {lock['cpu']:.1f}")
     print(f"cpu_aligned_s = {cpu[0]:.1f}")
     print(f"cpu_offset_s = {cpu[1]:.1f}")
-    print(f"cpu_s = {lock['cpu'] + sum(cpu):.1f}")
+    print(f"cpu_s = {bias_cpu + lock['cpu'] + sum(cpu):.1f}")
 
 
 def print_currents():

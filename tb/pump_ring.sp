@@ -16,6 +16,7 @@ ring with its loads for the pump bench, one band at one or two vctrl points in o
 .func bit3(code) = {floor(code/8) - 2*floor(code/16)}
 .param t2 = {(start_ns + measure_ns)*1e-9}
 .param stop_time = {(start_ns + (steps - 1)*settle_ns + steps*measure_ns)*1e-9}
+.param vbn_v = 0.95
 .param load_ff = 150
 
 * supplies
@@ -24,10 +25,8 @@ vbuf vdd_buf 0 {vdd}
 vload vdd_load 0 {vdd}
 vlog vdd_logic 0 {vdd_logic}
 
-* tail bias as the bias block makes it
-ibias vdd_load vbn 200u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1u l=4u
+* tail bias held at the bias block's operating point at the corner
+vvbn vbn 0 {vbn_v}
 
 * controls
 vvctrl vctrl_src 0 pwl(0 {vctrl1} {t2} {vctrl1} {t2 + 100e-12} {vctrl2})

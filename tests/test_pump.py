@@ -178,18 +178,20 @@ def write_ring_data(path, pieces, step=1e-12):
 def test_ring_run_reads_each_window(tmp_path, monkeypatch, first, second):
     timing = (2.0, 1.5, 1.5)
     write_ring_data(tmp_path / "pair" / "pump_ring.dat", [(3.5e-9, first), (6.5e-9, second)])
-    monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: ("", 3.0))
-    hertz, cpu = pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], timing)
+    decks = []
+    monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: decks.append(args) or ("", 3.0))
+    hertz, cpu = pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], timing, 1.03)
     assert hertz == pytest.approx([first * 1e9, second * 1e9], rel=1e-4)
     assert cpu == 3.0
+    assert decks[0][-1]["vbn_v"] == 1.03
 
 
 def test_ring_run_without_data_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.spice, "run_deck", lambda *args, **kwargs: ("", 3.0))
     with pytest.raises(pump.spice.SimulationError):
-        pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], pump.GAIN_TIMING)
+        pump.ring_run("header", "netlist", tmp_path, "pair", 10, [1.2, 1.3], pump.GAIN_TIMING, 1.03)
     with pytest.raises(ValueError):
-        pump.ring_run("header", "netlist", tmp_path, "pair", 16, [1.2], pump.LAW_TIMING)
+        pump.ring_run("header", "netlist", tmp_path, "pair", 16, [1.2], pump.LAW_TIMING, 1.03)
 
 
 def test_nearest_band_known_answer():
