@@ -48,18 +48,18 @@ xcc qc vss cap_cmim w=10u l=10u ; 0.15 pF damps the loop, which rings slightly w
 xpct ictat ictat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * code-scaled reference, a quarter of icp
-* icp is 102, 121, 143 and 162 uA for codes 0 to 3 at tt and 27 C, steps of about 1.18
-* around the 121 uA that puts the loop at 2 MHz with the ring gain at the typical lock point
-* 61% of each mirror is iptat and the rest the vbe current, so icp rises about 1.26
-* times from -40 to 125 C, against the ring's lock-point gain falling to about 0.8
+* icp is 112, 133, 157 and 178 uA for codes 0 to 3 at tt and 27 C, steps of about 1.18
+* around the 133 uA that puts the loop at 2 MHz with the ring gain at the typical lock point
+* 65% of each mirror is iptat and the rest the vbe current, so icp rises about 1.3
+* times from -40 to 125 C, against the ring's lock-point gain falling to 0.76 to 0.8 times
 xpin iptat iptat vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; same unit as the bias block mirror
-xpr0 nref iptat vdd vdd sg13_hv_pmos w=12.24u l=2u as=4.16p ad=4.16p ps=25.16u pd=25.16u
-xpr0c nref ictat vdd vdd sg13_hv_pmos w=7.83u l=2u as=2.66p ad=2.66p ps=16.34u pd=16.34u
-xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=2.25u l=2u as=0.77p ad=0.77p ps=5.18u pd=5.18u
-xpr1c pc0 ictat vdd vdd sg13_hv_pmos w=1.44u l=2u as=0.49p ad=0.49p ps=3.56u pd=3.56u
+xpr0 nref iptat vdd vdd sg13_hv_pmos w=14.27u l=2u as=4.85p ad=4.85p ps=29.22u pd=29.22u
+xpr0c nref ictat vdd vdd sg13_hv_pmos w=7.69u l=2u as=2.61p ad=2.61p ps=16.06u pd=16.06u
+xpr1 pc0 iptat vdd vdd sg13_hv_pmos w=2.63u l=2u as=0.89p ad=0.89p ps=5.94u pd=5.94u
+xpr1c pc0 ictat vdd vdd sg13_hv_pmos w=1.42u l=2u as=0.48p ad=0.48p ps=3.52u pd=3.52u
 xsw0 nref c0h_n pc0 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=4.92u l=2u as=1.67p ad=1.67p ps=10.52u pd=10.52u
-xpr2c pc1 ictat vdd vdd sg13_hv_pmos w=3.15u l=2u as=1.07p ad=1.07p ps=6.98u pd=6.98u
+xpr2 pc1 iptat vdd vdd sg13_hv_pmos w=5.74u l=2u as=1.95p ad=1.95p ps=12.16u pd=12.16u
+xpr2c pc1 ictat vdd vdd sg13_hv_pmos w=3.09u l=2u as=1.05p ad=1.05p ps=6.86u pd=6.86u
 xsw1 nref c1h_n pc1 vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos cascode bias

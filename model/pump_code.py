@@ -6,7 +6,7 @@ GAIN_STEP_V = 0.25
 GAIN_PERIODS = 1024
 
 # pump current of each code at tt and 27 C, from tb/pump_current.sp
-CODE_CURRENTS_A = (102.2e-6, 121.7e-6, 143.7e-6, 163.2e-6)
+CODE_CURRENTS_A = (111.6e-6, 132.9e-6, 156.8e-6, 178.1e-6)
 
 # Icp |Kvco| (A Hz/V) for a 2 MHz crossover at N = 24.75 with the whole filter impedance (R1 = 4.85 kOhm,
 # C1 = 73 pF, C2 = 3.9 pF, and R3 = 4 kOhm to C3 = 1 pF with 0.2 pF of ring gate load)

@@ -30,15 +30,15 @@ def test_design_product_gives_2_mhz():
 
 
 def test_typical_gain_picks_code_1_within_5_percent():
-    # ring gain at the typical lock point (band 6, 1.251 V), and the sequencer's secant over vpreset -+ 0.25 V
-    for gain in (-0.580e9, -0.572e9):
+    # ring gain at the typical lock point (band 7, 1.140 V), and the sequencer's secant over vpreset -+ 0.25 V
+    for gain in (-0.5265e9, -0.5325e9):
         code = pump_code.pick(gain)
         assert code == 1
-    assert crossover_hz(pump_code.CODE_CURRENTS_A[code] * 0.580e9) == pytest.approx(2e6, rel=0.05)
+    assert crossover_hz(pump_code.CODE_CURRENTS_A[code] * 0.5265e9) == pytest.approx(2e6, rel=0.05)
 
 
 # sequencer gains at fast and -40 C, tt, tt at 125 C, and slow at 125 C
-@pytest.mark.parametrize("gain, code", [(-0.725e9, 0), (-0.580e9, 1), (-0.466e9, 2), (-0.384e9, 3)])
+@pytest.mark.parametrize("gain, code", [(-0.673e9, 0), (-0.5325e9, 1), (-0.434e9, 2), (-0.358e9, 3)])
 def test_corner_gains(gain, code):
     assert pump_code.pick(gain) == code
     assert pump_code.pick(-gain) == code
