@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ FILTER_DECK = TB / "model_filter.sp"
 PUMP_DECK = TB / "model_pump.sp"
 ISF_DECK = TB / "model_isf.sp"
 NOISE_DECK = TB / "model_ring_noise.sp"
+RING_DECK = TB / "model_ring.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
 LATENCY_DECK = TB / "model_latency.sp"
@@ -156,23 +158,48 @@ def tuning_fit(points, target, near):
     return vlock, gain, coefficients
 
 
-def operating_point(header, netlist, folder, band):
+def bias_point(header, netlist, folder):
+    """vpreset and the tail bias vbn from the bias block's operating point."""
+    text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
+    return {"vpreset": spice.measured(text, "vpreset_v"), "vbn": spice.measured(text, "vbn_v")}
+
+
+def ring_ghz(header, netlist, folder, points, vbn):
+    """Frequency (GHz) of the ring with its loads at each (band, vctrl), a run each, ring.PARALLEL at
+    a time, with vbn held at the bias block's operating point."""
+    def one(point):
+        band, vctrl = point
+        ring.band_bits(band)
+        first_ns, step_ns, windows = ring.schedule([point])
+        params = {"steps": 1, "first_ns": first_ns, "step_ns": step_ns, "band1": int(band), "vctrl1": float(vctrl),
+                  "max_step_ps": ring.max_step_ps(ring.TARGET_GHZ), "vbn_v": vbn}
+        where = Path(folder) / ring.run_name(band, vctrl)
+        spice.run_deck(RING_DECK, header, netlist, where, "ring", params)
+        try:
+            return ring.analyse(where / "ring.dat", windows)[0]["ghz"]
+        except ValueError as failure:
+            raise spice.SimulationError(f"{where.name}: {failure}") from None
+
+    with ThreadPoolExecutor(max_workers=ring.PARALLEL) as pool:
+        return list(pool.map(one, points))
+
+
+def operating_point(header, netlist, folder, band, bias):
     """What the sequencer and the loop see in one band: vpreset, the gain the sequencer measures
     from vpreset - 0.25 V to vpreset + 0.25 V and the code it picks from it, and the frequency at
     vpreset, the lock point and the gain there from a parabola through those two runs and a third
     where their chord puts the lock point."""
-    text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / "bias")
-    vpreset = spice.measured(text, "vpreset_v")
+    vpreset, vbn = bias["vpreset"], bias["vbn"]
     step = pump_code.GAIN_STEP_V
     points = [vpreset - step, vpreset + step]
     where = Path(folder) / "ring"
-    low, high = (1e9 * f for f in ring.measure_each(header, netlist, where, [(band, v) for v in points]))
+    low, high = (1e9 * f for f in ring_ghz(header, netlist, where, [(band, v) for v in points], vbn))
     sequencer_gain = (high - low) / (2 * step)
     if not sequencer_gain < 0:
         raise spice.SimulationError(f"band {band}: sequencer gain {sequencer_gain:g} Hz/V is not negative")
     vguess = away_from(float(np.clip(points[0] + (TARGET_HZ - low) / sequencer_gain, ring.VCTRL_LOW,
                                      ring.VCTRL_HIGH)), points)
-    near = 1e9 * ring.frequency(header, netlist, where, band, vguess)
+    near = 1e9 * ring_ghz(header, netlist, where, [(band, vguess)], vbn)[0]
     try:
         vlock, kvco, parabola = tuning_fit([(points[0], low), (points[1], high), (vguess, near)], TARGET_HZ,
                                            vguess)
@@ -180,7 +207,8 @@ def operating_point(header, netlist, folder, band):
         raise spice.SimulationError(f"band {band}: {failure}") from None
     if not ring.VCTRL_LOW <= vlock <= ring.VCTRL_HIGH:
         raise spice.SimulationError(f"band {band}: lock point {vlock:.3f} V is outside the window")
-    return {"vpreset": vpreset, "sequencer_gain": sequencer_gain, "f_preset": float(np.polyval(parabola, vpreset)),
+    return {"vpreset": vpreset, "vbn": vbn, "sequencer_gain": sequencer_gain,
+            "f_preset": float(np.polyval(parabola, vpreset)),
             "code": pump_code.pick(sequencer_gain), "vlock": vlock, "f0": TARGET_HZ, "v0": vlock, "kvco": kvco,
             "vguess": vguess, "parabola": parabola}
 
@@ -195,10 +223,11 @@ def away_from(vctrl, points):
     return nearest + 2 * FIT_SPACING_V * (1 if middle > nearest else -1)
 
 
-def kick_runs(header, netlist, folder, band, vctrl, frequency):
+def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
     period = 1 / frequency
     spacing = KICK_SPACING_PERIODS * period
-    params = {"band": band, "vctrl": vctrl, "kick_period_ps": spacing * 1e12, "kick_start_ns": KICK_START_NS,
+    params = {"band": band, "vctrl": vctrl, "vbn_v": vbn, "kick_period_ps": spacing * 1e12,
+              "kick_start_ns": KICK_START_NS,
               "stop_ns": KICK_START_NS + (KICKS + 0.5) * spacing * 1e9,
               "max_step_ps": period / ISF_STEPS_PER_CYCLE * 1e12}
     waves = {}
@@ -211,13 +240,14 @@ def kick_runs(header, netlist, folder, band, vctrl, frequency):
     return sensitivity, waves["quiet"], measured_period
 
 
-def noise_points(header, netlist, folder, band, vctrl, quiet):
+def noise_points(header, netlist, folder, band, vctrl, quiet, vbn):
     _, phases, voltages = noise.bias_points(quiet, BIAS_POINTS)
     densities = {"diff": [], "common": []}
     freqs = None
     for index, point in enumerate(voltages):
         where = Path(folder) / f"point{index}"
-        spice.run_deck(NOISE_DECK, header, netlist, where, params={"band": band, "vctrl": vctrl, **point})
+        spice.run_deck(NOISE_DECK, header, netlist, where,
+                       params={"band": band, "vctrl": vctrl, "vbn_v": vbn, **point})
         for mode, file in (("diff", "noise_diff.txt"), ("common", "noise_common.txt")):
             data = noise.read_columns(where / file, "frequency")
             freqs = data["frequency"]
@@ -306,13 +336,14 @@ def bias_startup(header, netlist, folder):
     return {name: spice.measured(text, name) for name in ("startup_ns", "vth_lo_v", "vth_hi_v")}
 
 
-def search_band(header, netlist, folder):
+def search_band(header, netlist, folder, bias):
     """The band nearest the target at the reference vctrl, from the binary law of two bands, and its
     operating point. A neighbour that the law and the band's own runs put nearer the target is
     taken instead, as in the ring's band search. Returns the band, the point and the law's
     s in f = f_b (1 + s b) / (1 + s k)."""
     reference = ring.VCTRL_REFERENCE
-    ghz = ring.measure_each(header, netlist, Path(folder) / "ring", [(band, reference) for band in ring.LAW_BANDS])
+    ghz = ring_ghz(header, netlist, Path(folder) / "ring", [(band, reference) for band in ring.LAW_BANDS],
+                   bias["vbn"])
     try:
         intercept, slope = ring.band_law(ring.LAW_BANDS, ghz)
     except ValueError as failure:
@@ -321,7 +352,7 @@ def search_band(header, netlist, folder):
     tried = set()
     while True:
         tried.add(band)
-        point = operating_point(header, netlist, folder, band)
+        point = operating_point(header, netlist, folder, band, bias)
         f_reference = float(np.polyval(point["parabola"], reference))
         neighbour = band + (1 if f_reference > TARGET_HZ else -1)
         if not 0 <= neighbour < ring.BANDS or neighbour in tried:
@@ -407,7 +438,8 @@ def temperature_swap(header, netlist, folder, band, delay, corner_point, tempera
             continue
         where = Path(folder) / name
         shifted = header_at(header, where, celsius)
-        ends[name] = {**operating_point(shifted, netlist, where, band), "header": shifted, "celsius": celsius}
+        bias = bias_point(shifted, netlist, where)
+        ends[name] = {**operating_point(shifted, netlist, where, band, bias), "header": shifted, "celsius": celsius}
     figures = {}
     for setting, running in (("cold", "hot"), ("hot", "cold")):
         end = ends[running]
@@ -420,6 +452,17 @@ def temperature_swap(header, netlist, folder, band, delay, corner_point, tempera
     return ends, figures
 
 
+def least_swap_margin(figures):
+    """The least phase margin of the swap cases, with the case that gives it."""
+    margins = {case: float(values[1]) for case, values in figures.items()}
+    if not margins:
+        raise ValueError("no swap case to take a margin from")
+    if not all(np.isfinite(list(margins.values()))):
+        raise ValueError(f"a swap margin is not a number: {margins}")
+    case = min(margins, key=margins.get)
+    return margins[case], case
+
+
 def main():
     header, netlist, folder = spice.bench_environment()
     temperature = corner_temperature(header)
@@ -428,11 +471,12 @@ def main():
     ring_run = "ring runs with their loads, schematic"
 
     # band, the sequencer's gain and code, lock point
-    band, point, step = search_band(header, netlist, folder)
+    band, point, step = search_band(header, netlist, folder, bias_point(header, netlist, folder))
     vlock, f0, v0, kvco, code = point["vlock"], point["f0"], point["v0"], point["kvco"], point["code"]
     say("band", band, ring_run)
     say("bank_step", step, ring_run + f", bands {ring.LAW_BANDS} at {ring.VCTRL_REFERENCE} V")
     say("vpreset_v", point["vpreset"], "bias operating point, schematic")
+    say("vbn_v", point["vbn"], "bias operating point, schematic")
     say("f_preset_ghz", point["f_preset"] / 1e9, ring_run + ", parabola at vpreset")
     say("kvco_sequencer_ghz_per_v", point["sequencer_gain"] / 1e9, ring_run + ", vpreset -+ 0.25 V")
     say("vctrl_lock_v", vlock, ring_run)
@@ -501,8 +545,10 @@ def main():
     say("emi_reduction_db", emi_db, "model, 100 kHz resolution, three triangle periods")
 
     # ring noise from the kicks and the noise at the cycle's bias points
-    sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ)
-    _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet)
+    sensitivity, quiet, period = kick_runs(header, netlist, folder / "isf", band, vlock, TARGET_HZ,
+                                                point["vbn"])
+    _, densities, sample_freqs = noise_points(header, netlist, folder / "ring_noise", band, vlock, quiet,
+                                                 point["vbn"])
     ring_density, _ = noise.ring_phase_noise(NOISE_GRID, sensitivity, densities, sample_freqs)
     stages["noise"] = spice.children_cpu() - before - sum(stages.values())
     lock_run = model.simulate(loop, f0, v0, vlock, 0.0, 2000)
@@ -536,6 +582,8 @@ def main():
         say(f"icp_{setting}_code_{running}_ua", current * 1e6, "pump dc at the run's temperature")
         say(f"bw_{setting}_code_{running}_mhz", bw / 1e6, source)
         say(f"pm_{setting}_code_{running}_deg", pm, source)
+    least, (setting, running) = least_swap_margin(figures)
+    say("pm_swap_deg", least, f"model, least of the swap cases, code set at the {setting} end")
 
     stages["swap"] = spice.children_cpu() - before - sum(stages.values())
     for name, seconds in stages.items():
