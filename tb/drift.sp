@@ -6,6 +6,7 @@ ring at one temperature end, bands stepped with vctrl from vpreset or stepped
 .param band1 = 6
 .param band2 = 7
 .param band3 = 8
+.param band4 = 9
 .param start_ns = 1.5
 .param settle_ns = 1.5
 .param hold_ns = 3
@@ -15,11 +16,13 @@ ring at one temperature end, bands stepped with vctrl from vpreset or stepped
 .param v3 = 1.7
 .param vbn_v = 0.95
 .param vpreset_v = 1.2
+.param push_v = 0
 .param load_ff = 150
 .temp {temp_c}
 
 * after start_ns, band k holds for settle_ns + points hold_ns; with preset set, vctrl follows the
-* bias block's vpreset, otherwise it visits v1 to v3 in odd bands and the reverse in even ones
+* bias block's vpreset, otherwise it visits v1 to v3 in odd bands and the reverse in even ones.
+* push_v steps the ring's supplies from vdd - push_v to vdd + push_v after the first point
 .func bit0(code) = {code - 2*floor(code/2)}
 .func bit1(code) = {floor(code/2) - 2*floor(code/4)}
 .func bit2(code) = {floor(code/4) - 2*floor(code/8)}
@@ -32,9 +35,9 @@ ring at one temperature end, bands stepped with vctrl from vpreset or stepped
 .param stop_time = {t0 + bands*tb}
 
 * supplies
-vring vdd 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vload vdd_load 0 {vdd}
+bvring vdd 0 v = vdd + push_v*tanh((time - ts - th)/tau)
+bvbuf vdd_buf 0 v = vdd + push_v*tanh((time - ts - th)/tau)
+bvload vdd_load 0 v = vdd + push_v*tanh((time - ts - th)/tau)
 vlog vdd_logic 0 {vdd_logic}
 ven en_src 0 {vdd_logic}
 ren en_src en 1k
@@ -53,21 +56,26 @@ bvctrl vctrl_src 0 v = v1
 + + (v2 - v1)*0.5*(1 + tanh((time - ts - th)/tau)) + (v3 - v2)*0.5*(1 + tanh((time - ts - 2*th)/tau))
 + - (v3 - v2)*0.5*(1 + tanh((time - tb - ts - th)/tau)) - (v2 - v1)*0.5*(1 + tanh((time - tb - ts - 2*th)/tau))
 + + (v2 - v1)*0.5*(1 + tanh((time - 2*tb - ts - th)/tau)) + (v3 - v2)*0.5*(1 + tanh((time - 2*tb - ts - 2*th)/tau))
++ - (v3 - v2)*0.5*(1 + tanh((time - 3*tb - ts - th)/tau)) - (v2 - v1)*0.5*(1 + tanh((time - 3*tb - ts - 2*th)/tau))
 * a stiff source, so that vctrl itself settles well inside the 1.5 ns before a window
 rvctrl vctrl_src vctrl {preset > 0.5 ? 1e12 : 5}
 cvctrl vctrl 0 4p
 vband0 band0_src 0 pwl(0 {bit0(band1)*vdd_logic}
 + {t0 + tb} {bit0(band1)*vdd_logic} {t0 + tb + 50e-12} {bit0(band2)*vdd_logic}
-+ {t0 + 2*tb} {bit0(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit0(band3)*vdd_logic})
++ {t0 + 2*tb} {bit0(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit0(band3)*vdd_logic}
++ {t0 + 3*tb} {bit0(band3)*vdd_logic} {t0 + 3*tb + 50e-12} {bit0(band4)*vdd_logic})
 vband1 band1_src 0 pwl(0 {bit1(band1)*vdd_logic}
 + {t0 + tb} {bit1(band1)*vdd_logic} {t0 + tb + 50e-12} {bit1(band2)*vdd_logic}
-+ {t0 + 2*tb} {bit1(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit1(band3)*vdd_logic})
++ {t0 + 2*tb} {bit1(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit1(band3)*vdd_logic}
++ {t0 + 3*tb} {bit1(band3)*vdd_logic} {t0 + 3*tb + 50e-12} {bit1(band4)*vdd_logic})
 vband2 band2_src 0 pwl(0 {bit2(band1)*vdd_logic}
 + {t0 + tb} {bit2(band1)*vdd_logic} {t0 + tb + 50e-12} {bit2(band2)*vdd_logic}
-+ {t0 + 2*tb} {bit2(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit2(band3)*vdd_logic})
++ {t0 + 2*tb} {bit2(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit2(band3)*vdd_logic}
++ {t0 + 3*tb} {bit2(band3)*vdd_logic} {t0 + 3*tb + 50e-12} {bit2(band4)*vdd_logic})
 vband3 band3_src 0 pwl(0 {bit3(band1)*vdd_logic}
 + {t0 + tb} {bit3(band1)*vdd_logic} {t0 + tb + 50e-12} {bit3(band2)*vdd_logic}
-+ {t0 + 2*tb} {bit3(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit3(band3)*vdd_logic})
++ {t0 + 2*tb} {bit3(band2)*vdd_logic} {t0 + 2*tb + 50e-12} {bit3(band3)*vdd_logic}
++ {t0 + 3*tb} {bit3(band3)*vdd_logic} {t0 + 3*tb + 50e-12} {bit3(band4)*vdd_logic})
 rband0 band0_src band0 1k
 rband1 band1_src band1 1k
 rband2 band2_src band2 1k
