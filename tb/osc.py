@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +12,10 @@ from model.waveform import read_wrdata  # noqa: E402
 from tb import ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("osc.sp")
+BIAS_DECK = Path(__file__).resolve().with_name("drift_bias.sp")
 BANDS = 16
+SEARCH_GHZ = 2.9625
+BIAS_BAND = 6
 GROUP = 4
 PARALLEL = 2
 STEPS_PER_CYCLE = 50
@@ -142,6 +146,43 @@ def figures(curves):
     }
 
 
+def preset_band(curves, vpreset, target_ghz=SEARCH_GHZ, window=WINDOW):
+    """Band nearest the target at vpreset, on the parabola through each band's three points."""
+    curves = np.array(curves, dtype=float)
+    if curves.shape != (BANDS, 3) or not np.all(np.isfinite(curves)) or np.any(curves <= 0):
+        raise ValueError("band frequencies must be 16 rows of three positive numbers")
+    if not window[0] <= vpreset <= window[-1]:
+        raise ValueError(f"vpreset {vpreset!r} V lies outside the window {window[0]} to {window[-1]} V")
+    at_preset = [np.polyval(np.polyfit(window, row, 2), vpreset) for row in curves]
+    return int(np.argmin(np.abs(np.array(at_preset) - target_ghz)))
+
+
+def edge_distance(band, bands=BANDS):
+    """Bands between a chosen band and the nearer end of the bank."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < bands:
+        raise ValueError(f"band {band!r} is outside 0..{bands - 1}")
+    return int(min(band, bands - 1 - band))
+
+
+def corner_temperature(header):
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise spice.SimulationError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
+def bias_point(header, netlist, folder, temp, name="bias", code=1):
+    """vpreset, tail bias (V), pump current at one code (A) and comparator thresholds (V) from the
+    operating point of the ring with its loads, the bias block and the pump."""
+    params = {"temp_c": temp, "band": BIAS_BAND, "code": code}
+    text, cpu = spice.run_deck(BIAS_DECK, header, netlist, Path(folder) / name, "drift_bias", params)
+    return {"vpreset": spice.measured(text, "vpreset_v"), "vbn": spice.measured(text, "vbn_v"),
+            "icp": abs(spice.measured(text, "icp_a")),
+            "thresholds": (spice.measured(text, "vth_lo_v"), spice.measured(text, "vth_hi_v")), "cpu": cpu}
+
+
 def expected_top_ghz(first, law):
     """Highest frequency of bands first to first + 3, from the pilots' law (intercept, slope of 1/GHz)."""
     intercept, slope = law
@@ -151,11 +192,11 @@ def expected_top_ghz(first, law):
     return margin / (intercept + slope * first)
 
 
-def pilot(header, netlist, folder, band):
+def pilot(header, netlist, folder, band, vbn):
     """One band at the window's low end (GHz), from a short run at 25 steps a cycle of PILOT_GHZ, and its CPU."""
     name = f"osc_pilot_b{band}"
     params = {"first": band, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
-              "stop_ns": START_NS + SETTLE_NS + HOLD_NS,
+              "stop_ns": START_NS + SETTLE_NS + HOLD_NS, "vbn_v": vbn,
               "max_step_ps": 1e3 / (PILOT_STEPS_PER_CYCLE * PILOT_GHZ)}
     _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
     start, stop = schedule()[0][0][0]
@@ -169,10 +210,10 @@ def pilot(header, netlist, folder, band):
     return ghz, cpu
 
 
-def pilot_law(header, netlist, folder):
+def pilot_law(header, netlist, folder, vbn):
     """The corner's binary law from the pilot bands, their frequencies (GHz) and their CPU."""
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        runs = list(pool.map(lambda band: pilot(header, netlist, folder, band), PILOT_BANDS))
+        runs = list(pool.map(lambda band: pilot(header, netlist, folder, band, vbn), PILOT_BANDS))
     ghz = [f for f, _ in runs]
     try:
         law = ring.band_law(PILOT_BANDS, ghz)
@@ -187,7 +228,7 @@ def max_step_ps(top_ghz):
     return 1e3 / (STEPS_PER_CYCLE * top_ghz)
 
 
-def run_group(header, netlist, folder, first, law):
+def run_group(header, netlist, folder, first, law, vbn):
     """Frequencies of bands first to first + 3 and the CPU of every run made for them."""
     top = expected_top_ghz(first, law)
     cpu = 0.0
@@ -196,7 +237,7 @@ def run_group(header, netlist, folder, first, law):
         hold, measure = timing(top)
         name = f"osc_b{first}" + (f"_r{attempt}" if attempt else "")
         params = {"first": first, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": hold,
-                  "max_step_ps": step, "vlow": WINDOW[0], "vmid": WINDOW[1], "vhigh": WINDOW[2]}
+                  "max_step_ps": step, "vlow": WINDOW[0], "vmid": WINDOW[1], "vhigh": WINDOW[2], "vbn_v": vbn}
         _, used = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
         cpu += used
         try:
@@ -214,19 +255,23 @@ def run_group(header, netlist, folder, first, law):
 def main():
     try:
         header, netlist, folder = spice.bench_environment()
-        law, pilot_ghz, cpu = pilot_law(header, netlist, folder)
+        temp = corner_temperature(header)
+        bias = bias_point(header, netlist, folder, temp)
+        law, pilot_ghz, cpu = pilot_law(header, netlist, folder, bias["vbn"])
+        cpu += bias["cpu"]
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            results = list(pool.map(lambda first: run_group(header, netlist, folder, first, law),
+            results = list(pool.map(lambda first: run_group(header, netlist, folder, first, law, bias["vbn"]),
                                     range(0, BANDS, GROUP)))
         curves = [row for group, _ in results for row in group]
         cpu += sum(used for _, used in results)
         result = figures(curves)
+        chosen = preset_band(curves, bias["vpreset"])
     except (spice.SimulationError, ValueError) as failure:
         print(f"error: {failure}")
         return 1
 
-    temp = os.environ.get("SIGNOFF_TEMP", "")
-    print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp} C")
+    print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C, "
+          f"vbn {bias['vbn']:.4f} V and vpreset {bias['vpreset']:.4f} V from the bias block")
     print("# band   f 0.7 V  f 1.2 V  f 1.7 V (GHz)   gain 0.7 V  1.2 V  1.7 V (GHz/V)   tuning")
     for band, (row, slope) in enumerate(zip(curves, result["gains"])):
         tuning = 100 * (row[0] - row[2]) / row[1]
@@ -236,6 +281,9 @@ def main():
         print(f"{name} = {result[name]:.4f}")
     print(f"overlap_pair = {result['overlap_pair']}")
     print(f"tuning_band = {result['tuning_band']}")
+    print(f"vpreset_v = {bias['vpreset']:.4f}")
+    print(f"preset_band = {chosen}")
+    print(f"band_edge_distance = {edge_distance(chosen)}")
     print(f"pilot_ghz = {pilot_ghz[0]:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -8,6 +8,7 @@ ring with its loads, four bands at three control voltages in one run
 .param vlow = 0.7
 .param vmid = 1.2
 .param vhigh = 1.7
+.param vbn_v = 0.95
 .param load_ff = 150
 
 * after start_ns, band first + k holds for settle_ns + 3 hold_ns; vctrl visits vlow, vmid, vhigh
@@ -29,10 +30,8 @@ vbuf vdd_buf 0 {vdd}
 vload vdd_load 0 {vdd}
 vlog vdd_logic 0 {vdd_logic}
 
-* tail bias as the bias block makes it
-ibias vdd_load vbn 200u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1u l=4u
+* tail bias held at the bias block's operating point at the corner
+vvbn vbn 0 {vbn_v}
 
 * controls through a real source impedance
 * vctrl steps are tanh edges of a behavioural source: the corners of a pwl source stopped runs

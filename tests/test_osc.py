@@ -200,3 +200,70 @@ def test_group_frequencies_with_a_short_hold(tmp_path):
     assert np.allclose(osc.group_frequencies(path, hold, measure), expected, rtol=3e-3)
     with pytest.raises(ValueError, match="stops"):
         osc.group_frequencies(path)
+
+
+def test_preset_band_is_nearest_the_search_target():
+    rows = bank()
+    at_preset = [1 / (0.178 + 0.0132 * band) * (1 - 0.16 * (1.0 - 1.2)) for band in range(osc.BANDS)]
+    expected = int(np.argmin([abs(f - osc.SEARCH_GHZ) for f in at_preset]))
+    assert osc.preset_band(rows, 1.0) == expected
+    # a higher vpreset slows every band, so the search settles on a faster one
+    assert osc.preset_band(rows, 1.6) < osc.preset_band(rows, 0.8)
+
+
+def test_preset_band_reads_the_curve_at_vpreset():
+    rows = bank()
+    # band 5 alone bends down hard above the middle of the window
+    rows[5][2] = rows[5][1] - 3.0 * (rows[5][0] - rows[5][1])
+    poly = np.polyfit(osc.WINDOW, rows[5], 2)
+    target = float(np.polyval(poly, 1.5))
+    assert osc.preset_band(rows, 1.5, target_ghz=target) == 5
+    assert osc.preset_band(bank(), 1.5, target_ghz=target) != 5
+
+
+def test_preset_band_rejects_garbled_input():
+    with pytest.raises(ValueError, match="16 rows"):
+        osc.preset_band(bank()[:15], 1.2)
+    garbled = bank()
+    garbled[3][0] = float("nan")
+    with pytest.raises(ValueError):
+        osc.preset_band(garbled, 1.2)
+    with pytest.raises(ValueError, match="outside the window"):
+        osc.preset_band(bank(), 1.9)
+    with pytest.raises(ValueError, match="outside the window"):
+        osc.preset_band(bank(), float("nan"))
+
+
+def test_band_edge_distance_at_both_ends_of_the_bank():
+    assert [osc.edge_distance(band) for band in (0, 1, 7, 8, 14, 15)] == [0, 1, 7, 7, 1, 0]
+    for bad in (-1, 16, 1.5, True, None):
+        with pytest.raises(ValueError):
+            osc.edge_distance(bad)
+
+
+def test_bias_point_fails_without_its_measures(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: ("vpreset_v = 1.19\nicp_a = -8e-05\n", 1.0))
+    with pytest.raises(spice.SimulationError, match="vbn_v"):
+        osc.bias_point("h", "n", tmp_path, 27.0)
+    log = "vpreset_v = 1.19\nvbn_v = 1.03\nicp_a = -8e-05\nvth_lo_v = 0.69\nvth_hi_v = 1.69\n"
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: (log, 2.0))
+    point = osc.bias_point("h", "n", tmp_path, 27.0)
+    assert (point["vpreset"], point["vbn"], point["cpu"]) == (1.19, 1.03, 2.0)
+
+
+def test_corner_temperature_from_the_environment_or_the_header(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.temp 125\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert osc.corner_temperature(header) == 125.0
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert osc.corner_temperature(header) == -40.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    header.write_text(".param vdd=2.5\n")
+    with pytest.raises(spice.SimulationError, match="no temperature"):
+        osc.corner_temperature(header)
+
+
+def test_deck_takes_the_tail_bias():
+    assert "vbn_v" in spice.deck_parameters(osc.DECK)
+    assert {"temp_c", "band", "code"} <= set(spice.deck_parameters(osc.BIAS_DECK))
