@@ -3,7 +3,7 @@ CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
-.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift pump logic crossings signoff clean
+.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift drift-sweep pump logic crossings signoff clean
 
 all: rtl
 
@@ -46,6 +46,10 @@ osc: venv
 
 drift: venv
 	signoff sim $(CONFIG) drift --corner tt
+
+# the drift bench and its bias runs over the supply range at every corner, once and outside CI
+drift-sweep: venv
+	$(PYTHON) tb/drift_sweep.py
 
 pump: venv
 	signoff sim $(CONFIG) pump --corner tt
