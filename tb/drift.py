@@ -17,7 +17,6 @@ SEARCH_GHZ = osc.SEARCH_GHZ
 LOCK_GHZ = (2.955, 2.97)
 WINDOW = (0.7, 1.7)
 LEVELS = (0.7, 1.2, 1.7)
-LAW_BANDS = (5, 9, 13)
 PUMP_CODE = 1
 MAX_SET = 4
 ROUNDS = 3
@@ -25,10 +24,14 @@ ROUNDS = 3
 # the ring's supplies step from vdd - PUSH_V to vdd + PUSH_V at vpreset, one band
 PUSH_V = 0.025
 
+# the search only switches bank bits on from one band to the next: at tt, 125 C and 2.375 V a bit
+# switching off took longer than the search's settling, and band 9 after band 5 read 5% slow
+LAW_BANDS = (3, 7, 15)
+
 # (start, settle, hold, measure) in ns; the search only places the bracket, so it runs shorter holds
 # at half the time-step density; a curve's hold follows its top as in the osc bench, and a band change
-# keeps its own settling because it took up to 2.6 ns at slow and 125 C
-CURVE_TIMING = (1.5, 1.5, osc.HOLD_NS, osc.MEASURE_NS)
+# keeps its own settling because it took up to 2.6 ns at slow and 125 C, and longer at 2.375 V
+CURVE_TIMING = (1.5, 2.5, osc.HOLD_NS, osc.MEASURE_NS)
 SEARCH_TIMING = (1.5, 1.0, 2.0, 1.0)
 PUSH_TIMING = (1.5, 0.5, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25

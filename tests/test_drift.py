@@ -37,6 +37,11 @@ def test_search_law_and_bracket():
         drift.search_law(drift.LAW_BANDS, [3.2, float("nan"), 2.8])
 
 
+def test_search_bands_only_switch_bits_on():
+    for before, after in zip(drift.LAW_BANDS, drift.LAW_BANDS[1:]):
+        assert before & after == before and after > before
+
+
 def test_bracket_stays_inside_the_bank():
     assert drift.bracket(law_of(0.34, 0.01)) == (0, 1)
     assert drift.bracket(law_of(0.01, 0.001)) == (14, 15)
