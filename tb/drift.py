@@ -29,10 +29,11 @@ PUSH_V = 0.025
 LAW_BANDS = (3, 7, 15)
 
 # (start, settle, hold, measure) in ns; the search only places the bracket, so it runs shorter holds
-# at half the time-step density; a curve's hold follows its top as in the osc bench, and a band change
-# keeps its own settling because it took up to 2.6 ns at slow and 125 C, and longer at 2.375 V
+# at half the time-step density, with a window of two cycles of band 15 at slow and -40 C (1.7 GHz);
+# a curve's hold follows its top as in the osc bench, and a band change keeps its own settling
+# because it took up to 2.6 ns at slow and 125 C, and longer at 2.375 V
 CURVE_TIMING = (1.5, 2.5, osc.HOLD_NS, osc.MEASURE_NS)
-SEARCH_TIMING = (1.5, 1.0, 2.0, 1.0)
+SEARCH_TIMING = (1.5, 1.0, 2.5, 1.5)
 PUSH_TIMING = (1.5, 0.5, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25
 SEARCH_TOP_GHZ = 6.0
