@@ -69,8 +69,8 @@ Ports
      - out
      - Lock indication
 
-The analog top level has no port for preset_dn and preset_up yet. They must shift the preset
-voltage by 0.25 V while preset is asserted.
+While preset is asserted, preset_dn and preset_up move the preset target of the loop filter 0.25 V
+below or above vpreset (cell preset_ref).
 
 Calibration
 -----------

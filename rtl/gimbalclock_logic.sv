@@ -1,9 +1,9 @@
 `timescale 1ps/1ps
 
 module gimbalclock_logic #(
-    parameter int GAIN_THRESHOLD_LOW = 89,
-    parameter int GAIN_THRESHOLD_MID = 103,
-    parameter int GAIN_THRESHOLD_HIGH = 122,
+    parameter int GAIN_THRESHOLD_LOW = 73,
+    parameter int GAIN_THRESHOLD_MID = 85,
+    parameter int GAIN_THRESHOLD_HIGH = 101,
     parameter int BAND_TARGET = 258,
     parameter int BAND_TOLERANCE = 13,
     parameter int LOCK_CYCLES = 480

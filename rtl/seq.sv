@@ -10,9 +10,9 @@ module seq #(
     parameter int GAIN_PERIODS = 1024,
     parameter int BAND_TARGET = 258,
     parameter int BAND_TOLERANCE = 13,
-    parameter int GAIN_THRESHOLD_LOW = 89,
-    parameter int GAIN_THRESHOLD_MID = 103,
-    parameter int GAIN_THRESHOLD_HIGH = 122
+    parameter int GAIN_THRESHOLD_LOW = 73,
+    parameter int GAIN_THRESHOLD_MID = 85,
+    parameter int GAIN_THRESHOLD_HIGH = 101
 ) (
     input  logic             refclk,
     input  logic             rst_n,
