@@ -1,7 +1,17 @@
-.subckt cml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos
+.subckt cml2cmos vdd vdd_logic vss vbn en fdmp_p fdmp_n fdmp_cmos
 
-* sink reference
-Xr_ref vdd ref vss rppd w=1u l=75u ; about 19 kOhm, 100 uA
+* enable level shifter
+xmi_enn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_enp en_b en vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_ena en_hvb en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down wins against the weak pmos at 1.2 v gate drive
+xml_enb en_hv en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_enc en_hvb en_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak cross pair, no static current
+xml_end en_hv en_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* sink reference, switched off with the enable
+Xp_ref_on ref_top en_hvb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; under 20 mv at 100 ua
+Xr_ref ref_top ref vss rppd w=1u l=75u ; about 19 kOhm, 100 uA
+Xn_ref_off ref en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the sinks off
 Xn_ref ref ref vss vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; mirror unit, low overdrive
 
 * level shift

@@ -1,4 +1,17 @@
-.subckt cmos2cml vdd vdd_logic vss vbn mc mc_p mc_n
+.subckt cmos2cml vdd vdd_logic vss vbn en mc mc_p mc_n
+
+* enable level shifter
+xmi_enn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi_enp en_b en vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml_ena en_hvb en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pull-down wins against the weak pmos at 1.2 v gate drive
+xml_enb en_hv en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xml_enc en_hvb en_hv vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak cross pair, no static current
+xml_end en_hv en_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* tail enable
+xmen_pass vbn en_hv vbn_on vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries base current only
+xmen_off vbn_on en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tails off
+
 
 * gate drive
 Xp_drive_n drive_n mc vdd_logic vdd_logic sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.015p ad=1.015p ps=7.58u pd=7.58u ; rises faster than it falls, so the tail stays up at the crossover
@@ -12,7 +25,7 @@ Xn_pair_n cas_n drive tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p p
 Xn_pair_p cas_p drive_n tail vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; same as pair_n
 Xcascode_n mc_n vcas cas_n vss sg13_hv_nmos w=24u l=0.45u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; keeps the off drain near 1.2 V
 Xcascode_p mc_p vcas cas_p vss sg13_hv_nmos w=24u l=0.45u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u ; same as cascode_n
-Xq_tail tail vbn tail_e vss npn13G2 Nx=1 m=2 ; two vbn units, 400 uA
+Xq_tail tail vbn_on tail_e vss npn13G2 Nx=1 m=2 ; two vbn units, 400 uA
 Xr_tail tail_e vss vss rppd w=1u l=4u m=2 ; unit emitter resistors
 Xr_load_p vdd mc_p vss rppd w=1u l=3.6u ; 1 kOhm, 0.4 V swing
 Xr_load_n vdd mc_n vss rppd w=1u l=3.6u ; same as mc_p

@@ -9,16 +9,16 @@ xring vdd vdd_logic vss vbn vctrl band0 band1 band2 band3 en_osc ph0 ph1 ph2 ph3
 xoutbuf vdd vdd_logic vss vbn en_osc ph0 ph4 clkout_p clkout_n outbuf
 
 * prescaler
-xmux vdd vss vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
-xcounter vdd vss vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
-xacc vdd vdd_logic vss vbn hold_div fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+xmux vdd vdd_logic vss vbn en_osc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
+xcounter vdd vdd_logic vss vbn en_osc ph2 ph6 sel0 sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
+xacc vdd vdd_logic vss vbn en_osc hold_div fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n phase_acc
-xretime vdd vss vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
+xretime vdd vdd_logic vss vbn en_osc mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
 
 * counters
-xcml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos cml2cmos
+xcml2cmos vdd vdd_logic vss vbn en_osc fdmp_p fdmp_n fdmp_cmos cml2cmos
 xtspc vdd_logic vss fdmp_cmos s0 s1 s2 s3 hold_div mc fdiv tspc_div
-xcmos2cml vdd vdd_logic vss vbn mc mc_p mc_n cmos2cml
+xcmos2cml vdd vdd_logic vss vbn en_osc mc mc_p mc_n cmos2cml
 
 * loop
 xpfd vdd_logic vss refclk fdiv hold_pfd up dn pfd

@@ -17,7 +17,8 @@ xqip pre_n ph0 ti vss npn13G2 Nx=1 ; one nx=1 base on ph0 and ph4, matched by th
 xqin pre_p ph4 ti vss npn13G2 Nx=1
 xrip vdd pre_p vss rppd w=2u l=2.8u ; 400 ohm, 0.4 v swing
 xrin vdd pre_n vss rppd w=2u l=2.8u
-xqti ti vbn_on eti vss npn13G2 Nx=1 m=5 ; 5 units, 1.0 ma
+xqti ti_c vbn_on eti vss npn13G2 Nx=1 m=5 ; 5 units, 1.0 ma
+xrci ti ti_c vss rppd w=1u l=5u m=5 ; 0.27 v off the collector
 xrti eti vss vss rppd w=1u l=4u m=5
 
 * output stage
@@ -25,7 +26,8 @@ xqop clkout_n pre_p to vss npn13G2 Nx=2 m=2 ; 2 x nx=2, about 1.2 ma per emitter
 xqon clkout_p pre_n to vss npn13G2 Nx=2 m=2
 xrop vdd clkout_p vss rppd w=8u l=2.04u ; 75 ohm, 0.37 v swing into 150 ff
 xron vdd clkout_n vss rppd w=8u l=2.04u
-xqto to vbn_on eto vss npn13G2 Nx=1 m=25 ; 25 units, 5.0 ma
+xqto to_c vbn_on eto vss npn13G2 Nx=1 m=25 ; 25 units, 5.0 ma
+xrco to to_c vss rppd w=1u l=5u m=25 ; 0.27 v off the collector
 xrto eto vss vss rppd w=1u l=4u m=25
 
 * wiring

@@ -57,16 +57,16 @@ cloadp clkout_p 0 {load_ff*1f}
 cloadn clkout_n 0 {load_ff*1f}
 
 * prescaler
-xmux vdd vss vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
-xcnt vdd vss vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n fdmp_counter
-xacc vdd vdd_logic vss vbn hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel0_n
+xmux vdd vdd_logic vss vbn en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
+xcnt vdd vdd_logic vss vbn en ph2 ph6 sel0 sel0_n hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n tc_p tc_n fdmp_counter
+xacc vdd vdd_logic vss vbn en hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel0_n
 + hi_p hi_n mcs_lo_p mcs_lo_n carry_p carry_n phase_acc
-xret vdd vss vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
+xret vdd vdd_logic vss vbn en mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
 
 * counters and the mode control return
-xcml2cmos vdd vdd_logic vss vbn fdmp_p fdmp_n fdmp_cmos cml2cmos
+xcml2cmos vdd vdd_logic vss vbn en fdmp_p fdmp_n fdmp_cmos cml2cmos
 xtspc vdd_logic vss fdmp_cmos s0 s1 s2 s3 hold mc fdiv tspc_div
-xcmos2cml vdd vdd_logic vss vbn mc mc_p mc_n cmos2cml
+xcmos2cml vdd vdd_logic vss vbn en mc mc_p mc_n cmos2cml
 cfdiv fdiv 0 20f
 
 * swallow values in step with fdiv

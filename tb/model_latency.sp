@@ -39,6 +39,8 @@ rph6 ph6_src ph6 {source_ohm}
 rph7 ph7_src ph7 {source_ohm}
 
 * controls through a real source impedance; the dividers and the pfd leave reset together
+ven en_src 0 pwl(0 0 {ramp_ns * 1e-9} {vdd_logic})
+ren en_src en 1k
 vhold hold_src 0 pwl(0 0 {ramp_ns * 1e-9} {vdd_logic} {release_ns * 1e-9} {vdd_logic} {release_ns * 1e-9 + 50e-12} 0)
 rhold hold_src hold 1k
 vref refclk_src 0 0
@@ -53,16 +55,16 @@ rs2 s2_src s2 1k
 rs3 s3_src s3 1k
 
 * prescaler
-xmux vdd 0 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
-xcounter vdd 0 vbn ph2 ph6 sel0 sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
-xacc vdd vdd_logic 0 vbn hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+xmux vdd vdd_logic 0 vbn en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_p mux_n phase_mux
+xcounter vdd vdd_logic 0 vbn en ph2 ph6 sel0 sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n tc_p tc_n fdmp_counter
+xacc vdd vdd_logic 0 vbn en hold fdmp_p fdmp_n mc_p mc_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel0_n hi_p hi_n mcs_p mcs_n carry_p carry_n phase_acc
-xretime vdd 0 vbn mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
+xretime vdd vdd_logic 0 vbn en mux_p mux_n tc_p tc_n fdmp_p fdmp_n retime
 
 * counters, and the pfd and logic as the load on fdiv
-xcml2cmos vdd vdd_logic 0 vbn fdmp_p fdmp_n fdmp_cmos cml2cmos
+xcml2cmos vdd vdd_logic 0 vbn en fdmp_p fdmp_n fdmp_cmos cml2cmos
 xtspc vdd_logic 0 fdmp_cmos s0 s1 s2 s3 hold mc fdiv tspc_div
-xcmos2cml vdd vdd_logic 0 vbn mc mc_p mc_n cmos2cml
+xcmos2cml vdd vdd_logic 0 vbn en mc mc_p mc_n cmos2cml
 xpfd vdd_logic 0 refclk fdiv hold up dn pfd
 cfdiv fdiv 0 20f
 
