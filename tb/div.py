@@ -182,6 +182,7 @@ def main():
 
     params, attempt = run(header, netlist, folder, f"div_{corner}", band, vctrl, stop_ns(SEQUENCE))
     print(f"sequence_runs = {attempt}")
+    print(f"vbn_v = {spice.measured((folder / f'div_{corner}.log').read_text(), 'vbn_bias_v'):.4f}")
     print(f"max_step_ps = {params['max_step_ps']:.3f}")
     print(f"sequence_cpu_s = {spice.children_cpu() - search_cpu:.1f}")
     ring_period, measured, errors, fdmp_periods, narrowest, relatch, phases = analyse(
