@@ -12,7 +12,7 @@ xml_end en_hv en_hvb vdd vdd sg13_hv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p
 xmen_pass vbn en_hv vbn_on vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries base current only
 xmen_off vbn_on en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the tails off
 
-* hold level shifter, rst swings 0 to a diode below vdd
+* hold level shifter, rst swings 0 to about 0.4 v below vdd
 Xli holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xlp holdb hold vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xn1 xa hold vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; beats the pmos at 1.14 V gate drive
@@ -23,9 +23,10 @@ Xi1n xc xb vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xi1p xc xb vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xi2n rst xc vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u ; fast release of eighteen reset bases
 Xi2p rst xc rst_top rst_top sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-* rst stops a diode below vdd, so the tails that it steers keep their vce off vdd less one vbe
-Xrd vdd vdd rst_top vss npn13G2 Nx=1
-Xrdb rst_top vss vss rhigh w=0.5u l=18u ; about 50 kohm, keeps the diode on between resets
+* rst stops short of vdd, so the tails that it steers keep their vce below 1.6 v, and still
+* clears the clock followers' high level by about 0.3 v
+Xrst_drop vdd rst_top vss rppd w=0.5u l=13.5u ; 7 kohm, 0.14 of vdd over the pair
+Xrst_bleed rst_top vss vss rppd w=0.5u l=82u ; 43 kohm, 50 ua, well above the reset base current
 Cw_rst rst vss 15f ; wire estimate
 
 * clock followers, the stronger pair for the mc flop and the carry registers
