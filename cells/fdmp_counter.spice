@@ -19,7 +19,7 @@ Xfptq0d c2l fptq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
 Xfptr0 fpte0 vss vss rppd w=1u l=4u
 Xfn vdd ph6 c6l vss npn13G2 Nx=1
 Xfntq0 fntq0_c vbn_on fnte0 vss npn13G2 Nx=1
-Xfntq0d c6l fntq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xfntq0d c6l fntq0_c vss rppd w=1u l=5u
 Xfntr0 fnte0 vss vss rppd w=1u l=4u
 Cw_c2l c2l vss 4f ; wire estimate
 Cw_c6l c6l vss 4f ; wire estimate
@@ -94,31 +94,31 @@ Xgatqd al_p gatq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
 Xgatr gate vss vss rppd w=1u l=8u
 Xgb vdd a_n al_n vss npn13G2 Nx=1
 Xgbtq gbtq_c vbn_on gbte vss npn13G2 Nx=1
-Xgbtqd al_n gbtq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xgbtqd al_n gbtq_c vss rppd w=1u l=9u
 Xgbtr gbte vss vss rppd w=1u l=8u
 Xha vdd b_p bl_p vss npn13G2 Nx=1
 Xhatq hatq_c vbn_on hate vss npn13G2 Nx=1
-Xhatqd bl_p hatq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xhatqd bl_p hatq_c vss rppd w=1u l=9u
 Xhatr hate vss vss rppd w=1u l=8u
 Xhb vdd b_n bl_n vss npn13G2 Nx=1
 Xhbtq hbtq_c vbn_on hbte vss npn13G2 Nx=1
-Xhbtqd bl_n hbtq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xhbtqd bl_n hbtq_c vss rppd w=1u l=9u
 Xhbtr hbte vss vss rppd w=1u l=8u
 Xna vdd da_p dl_p vss npn13G2 Nx=1
 Xnatq natq_c vbn_on nate vss npn13G2 Nx=1
-Xnatqd dl_p natq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xnatqd dl_p natq_c vss rppd w=1u l=9u
 Xnatr nate vss vss rppd w=1u l=8u
 Xnb vdd da_n dl_n vss npn13G2 Nx=1
 Xnbtq nbtq_c vbn_on nbte vss npn13G2 Nx=1
-Xnbtqd dl_n nbtq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xnbtqd dl_n nbtq_c vss rppd w=1u l=9u
 Xnbtr nbte vss vss rppd w=1u l=8u
 Xka vdd carry_p kl_p vss npn13G2 Nx=1
 Xkatq katq_c vbn_on kate vss npn13G2 Nx=1
-Xkatqd kl_p katq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xkatqd kl_p katq_c vss rppd w=1u l=9u
 Xkatr kate vss vss rppd w=1u l=8u
 Xkb vdd carry_n kl_n vss npn13G2 Nx=1
 Xkbtq kbtq_c vbn_on kbte vss npn13G2 Nx=1
-Xkbtqd kl_n kbtq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xkbtqd kl_n kbtq_c vss rppd w=1u l=9u
 Xkbtr kbte vss vss rppd w=1u l=8u
 
 * next state
@@ -234,11 +234,11 @@ Cw_l_n l_n vss 3f ; wire estimate
 * lower level half select
 Xja vdd hi_p hl_p vss npn13G2 Nx=1 ; 110 uA, one select base
 Xjatq jatq_c vbn_on jate vss npn13G2 Nx=1
-Xjatqd hl_p jatq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xjatqd hl_p jatq_c vss rppd w=1u l=9u
 Xjatr jate vss vss rppd w=1u l=8u
 Xjb vdd hi_n hl_n vss npn13G2 Nx=1
 Xjbtq jbtq_c vbn_on jbte vss npn13G2 Nx=1
-Xjbtqd hl_n jbtq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xjbtqd hl_n jbtq_c vss rppd w=1u l=9u
 Xjbtr jbte vss vss rppd w=1u l=8u
 
 * tc is t for phases 0 to 3 and the re-latched copy for phases 4 to 7

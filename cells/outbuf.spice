@@ -27,7 +27,7 @@ xqon clkout_p pre_n to vss npn13G2 Nx=2 m=2
 xrop vdd clkout_p vss rppd w=8u l=2.04u ; 75 ohm, 0.37 v swing into 150 ff
 xron vdd clkout_n vss rppd w=8u l=2.04u
 xqto to_c vbn_on eto vss npn13G2 Nx=1 m=25 ; 25 units, 5.0 ma
-xrco to to_c vss rppd w=1u l=5u m=25 ; 0.27 v off the collector
+xrco to to_c vss rppd w=1u l=5u m=25
 xrto eto vss vss rppd w=1u l=4u m=25
 
 * wiring

@@ -36,15 +36,15 @@ Xfptq0d ck_p fptq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
 Xfptr0 fpte0 vss vss rppd w=1u l=4u
 Xfn vdd fdmp_n ck_n vss npn13G2 Nx=1
 Xfntq0 fntq0_c vbn_on fnte0 vss npn13G2 Nx=1
-Xfntq0d ck_n fntq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xfntq0d ck_n fntq0_c vss rppd w=1u l=5u
 Xfntr0 fnte0 vss vss rppd w=1u l=4u
 Xgp vdd fdmp_p km_p vss npn13G2 Nx=1 ; 0.4 mA, eight clock bases on the carry path
 Xgptq gptq_c vbn_on gpte vss npn13G2 Nx=1 m=2
-Xgptqd km_p gptq_c vss rppd w=1u l=5u m=2 ; 0.27 v off the collector at 200 ua
+Xgptqd km_p gptq_c vss rppd w=1u l=5u m=2
 Xgptr gpte vss vss rppd w=1u l=4u m=2
 Xgn vdd fdmp_n km_n vss npn13G2 Nx=1
 Xgntq gntq_c vbn_on gnte vss npn13G2 Nx=1 m=2
-Xgntqd km_n gntq_c vss rppd w=1u l=5u m=2 ; 0.27 v off the collector at 200 ua
+Xgntqd km_n gntq_c vss rppd w=1u l=5u m=2
 Xgntr gnte vss vss rppd w=1u l=4u m=2
 Cw_ck_p ck_p vss 15f ; wire estimate
 Cw_ck_n ck_n vss 15f ; wire estimate
@@ -77,11 +77,11 @@ Cw_mcs_n mcs_n vss 10f ; wire estimate
 * lower level mcs, shared with the counter's last gates
 Xma vdd mcs_p mcs_lo_p vss npn13G2 Nx=1 ; one unit, eleven gate bases
 Xmatq0 matq0_c vbn_on mate0 vss npn13G2 Nx=1
-Xmatq0d mcs_lo_p matq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xmatq0d mcs_lo_p matq0_c vss rppd w=1u l=5u
 Xmatr0 mate0 vss vss rppd w=1u l=4u
 Xmb vdd mcs_n mcs_lo_n vss npn13G2 Nx=1
 Xmbtq0 mbtq0_c vbn_on mbte0 vss npn13G2 Nx=1
-Xmbtq0d mcs_lo_n mbtq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xmbtq0d mcs_lo_n mbtq0_c vss rppd w=1u l=5u
 Xmbtr0 mbte0 vss vss rppd w=1u l=4u
 Cw_mcs_lo_p mcs_lo_p vss 10f ; wire estimate
 Cw_mcs_lo_n mcs_lo_n vss 10f ; wire estimate
@@ -369,7 +369,7 @@ Xh5 hi_n sel5 ht vss npn13G2 Nx=1
 Xh6 hi_n sel6 ht vss npn13G2 Nx=1
 Xh7 hi_n sel7 ht vss npn13G2 Nx=1
 Xhiq0 hiq0_c vbn_on hie0 vss npn13G2 Nx=1
-Xhiq0d ht hiq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xhiq0d ht hiq0_c vss rppd w=1u l=5u
 Xhir0 hie0 vss vss rppd w=1u l=4u
 Cw_hi_p hi_p vss 10f ; wire estimate
 Cw_hi_n hi_n vss 10f ; wire estimate
@@ -390,6 +390,6 @@ Cw_carry_p carry_p vss 10f ; wire estimate
 Cw_carry_n carry_n vss 10f ; wire estimate
 Xrr vdd vref vss rppd w=1u l=7.51u ; half the 4 kohm register swing at 110 uA
 Xirq irq_c vbn_on ire vss npn13G2 Nx=1
-Xirqd vref irq_c vss rppd w=1u l=31u ; 1 v off the collector, which sits at vref
+Xirqd vref irq_c vss rppd w=1u l=31u ; 0.9 v off the collector, which sits at vref
 Xirr ire vss vss rppd w=1u l=8u
 .ends phase_acc

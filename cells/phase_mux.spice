@@ -20,37 +20,37 @@ Xf0tr f0te vss vss rppd w=1u l=8u
 Cw_pl0 pl0 vss 3f ; wire estimate
 Xf1 vdd ph1 pl1 vss npn13G2 Nx=1
 Xf1tq f1tq_c vbn_on f1te vss npn13G2 Nx=1
-Xf1tqd pl1 f1tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf1tqd pl1 f1tq_c vss rppd w=1u l=9u
 Xf1tr f1te vss vss rppd w=1u l=8u
 Cw_pl1 pl1 vss 3f ; wire estimate
 Xf2 vdd ph2 pl2 vss npn13G2 Nx=1
 Xf2tq f2tq_c vbn_on f2te vss npn13G2 Nx=1
-Xf2tqd pl2 f2tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf2tqd pl2 f2tq_c vss rppd w=1u l=9u
 Xf2tr f2te vss vss rppd w=1u l=8u
 Cw_pl2 pl2 vss 3f ; wire estimate
 Xf3 vdd ph3 pl3 vss npn13G2 Nx=1
 Xf3tq f3tq_c vbn_on f3te vss npn13G2 Nx=1
-Xf3tqd pl3 f3tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf3tqd pl3 f3tq_c vss rppd w=1u l=9u
 Xf3tr f3te vss vss rppd w=1u l=8u
 Cw_pl3 pl3 vss 3f ; wire estimate
 Xf4 vdd ph4 pl4 vss npn13G2 Nx=1
 Xf4tq f4tq_c vbn_on f4te vss npn13G2 Nx=1
-Xf4tqd pl4 f4tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf4tqd pl4 f4tq_c vss rppd w=1u l=9u
 Xf4tr f4te vss vss rppd w=1u l=8u
 Cw_pl4 pl4 vss 3f ; wire estimate
 Xf5 vdd ph5 pl5 vss npn13G2 Nx=1
 Xf5tq f5tq_c vbn_on f5te vss npn13G2 Nx=1
-Xf5tqd pl5 f5tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf5tqd pl5 f5tq_c vss rppd w=1u l=9u
 Xf5tr f5te vss vss rppd w=1u l=8u
 Cw_pl5 pl5 vss 3f ; wire estimate
 Xf6 vdd ph6 pl6 vss npn13G2 Nx=1
 Xf6tq f6tq_c vbn_on f6te vss npn13G2 Nx=1
-Xf6tqd pl6 f6tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf6tqd pl6 f6tq_c vss rppd w=1u l=9u
 Xf6tr f6te vss vss rppd w=1u l=8u
 Cw_pl6 pl6 vss 3f ; wire estimate
 Xf7 vdd ph7 pl7 vss npn13G2 Nx=1
 Xf7tq f7tq_c vbn_on f7te vss npn13G2 Nx=1
-Xf7tqd pl7 f7tq_c vss rppd w=1u l=9u ; 0.26 v off the collector at 110 ua
+Xf7tqd pl7 f7tq_c vss rppd w=1u l=9u
 Xf7tr f7te vss vss rppd w=1u l=8u
 Cw_pl7 pl7 vss 3f ; wire estimate
 

@@ -19,7 +19,7 @@ Xfptq0d ckl_p fptq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
 Xfptr0 fpte0 vss vss rppd w=1u l=4u
 Xfn vdd mux_n ckl_n vss npn13G2 Nx=1
 Xfntq0 fntq0_c vbn_on fnte0 vss npn13G2 Nx=1
-Xfntq0d ckl_n fntq0_c vss rppd w=1u l=5u ; 0.27 v off the collector at 200 ua
+Xfntq0d ckl_n fntq0_c vss rppd w=1u l=5u
 Xfntr0 fnte0 vss vss rppd w=1u l=4u
 Cw_ckl_p ckl_p vss 3f ; wire estimate
 Cw_ckl_n ckl_n vss 3f ; wire estimate
