@@ -12,6 +12,7 @@ from model.waveform import read_wrdata  # noqa: E402
 from tb import ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("div.sp")
+BIAS_DECK = Path(__file__).resolve().with_name("tail_bias.sp")
 TARGET_GHZ = 2.97
 SEQUENCE = [8, 1, 8, 8, 1, 1, 4, 8, 1, 4]
 
@@ -43,7 +44,7 @@ def stop_ns(sequence, ghz=TARGET_GHZ):
     return HOLD_NS + LEAD_NS + periods / (ghz * (1 - SLOW_RING)) + TAIL_NS
 
 
-def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=1.0):
+def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=1.0, vbn=None):
     if len(sequence) != 10:
         raise ValueError(f"the deck holds ten counted cycles, not {len(sequence)}")
     if not 0 < step_scale <= 1:
@@ -51,17 +52,19 @@ def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=
     ring.band_bits(band)
     params = {"band": int(band), "vctrl": float(vctrl), "hold_ns": HOLD_NS, "stop_ns": float(stop),
               "max_step_ps": ring.max_step_ps(ghz) * step_scale}
+    if vbn is not None:
+        params["vbn_v"] = float(vbn)
     for k, s in enumerate([RESTART_S] + list(sequence)):
         fdmp.ratio(s)
         params[f"s{k}"] = int(s)
     return params
 
 
-def run(header, netlist, folder, name, band, vctrl, stop):
+def run(header, netlist, folder, name, band, vctrl, stop, vbn=None):
     """The div deck at the corner, repeated at a shorter step when it stalls; its parameters and the
     number of runs. The waveforms are in folder/div.dat."""
     for attempt, scale in enumerate(STEP_SCALES, start=1):
-        params = parameters(band, vctrl, stop, step_scale=scale)
+        params = parameters(band, vctrl, stop, step_scale=scale, vbn=vbn)
         try:
             spice.run_deck(DECK, header, netlist, folder, name, params)
             return params, attempt
@@ -71,6 +74,19 @@ def run(header, netlist, folder, name, band, vctrl, stop):
             if not stalled or attempt == len(STEP_SCALES):
                 raise
             print(f"note: {name} run {attempt} stopped on a time step too small, repeated at a shorter step")
+
+
+# the bias block's start-up must have settled this far over the last tenth of its run
+BIAS_SETTLED_MV = 1.0
+
+
+def tail_bias(header, netlist, folder):
+    """vbn (V) of the bias block at the corner, started alone with the chip's tails as its load."""
+    text, _ = spice.run_deck(BIAS_DECK, header, netlist, folder, "tail_bias")
+    drift = spice.measured(text, "vbn_drift_mv")
+    if abs(drift) > BIAS_SETTLED_MV:
+        raise ValueError(f"vbn still moved {drift:.2f} mV over the last tenth of the bias run")
+    return spice.measured(text, "vbn_v")
 
 
 RETIME_NODES = ["time", "v(ph2)", "v(ph6)", "v(xcnt.t_p)", "v(xcnt.t_n)", "v(tc_p)", "v(tc_n)", "v(mux_p)",
@@ -180,9 +196,10 @@ def main():
     print(f"vctrl = {vctrl:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
 
-    params, attempt = run(header, netlist, folder, f"div_{corner}", band, vctrl, stop_ns(SEQUENCE))
+    vbn = tail_bias(header, netlist, folder / "bias")
+    print(f"vbn_v = {vbn:.4f}")
+    params, attempt = run(header, netlist, folder, f"div_{corner}", band, vctrl, stop_ns(SEQUENCE), vbn=vbn)
     print(f"sequence_runs = {attempt}")
-    print(f"vbn_v = {spice.measured((folder / f'div_{corner}.log').read_text(), 'vbn_bias_v'):.4f}")
     print(f"max_step_ps = {params['max_step_ps']:.3f}")
     print(f"sequence_cpu_s = {spice.children_cpu() - search_cpu:.1f}")
     ring_period, measured, errors, fdmp_periods, narrowest, relatch, phases = analyse(

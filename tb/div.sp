@@ -24,32 +24,16 @@ ring, prescaler and counters at the target frequency
 .func bit3(code) = {floor(code/8) - 2*floor(code/16)}
 
 * supplies ramp up, so the run starts from rest without an operating point
-vsup vdd 0 pwl(0 0 {ramp_ns*1e-9} {run_on*vdd})
-vlog vdd_logic 0 pwl(0 0 {ramp_ns*1e-9} {run_on*vdd_logic})
+vsup vdd 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
+vlog vdd_logic 0 pwl(0 0 {ramp_ns*1e-9} {vdd_logic})
 vss vss 0 0
 
-* tail bias from the bias block at the corner: a first run starts the bias block alone, on its own
-* supply and with the chip's tails as its load, and its settled vbn feeds the tails in the run itself
+* tail bias from the bias block at the corner, its settled vbn from tb/tail_bias.sp
 .param vbn_v = 1.0
-.param run_on = 0
-vsupbias vdd_bias 0 pwl(0 0 {ramp_ns*1e-9} {vdd})
-vlogbias vdd_logic_bias 0 pwl(0 0 {ramp_ns*1e-9} {vdd_logic})
-xbias vdd_bias vdd_logic_bias 0 vdd_logic_bias vbn_bias iptat_bias vpreset_bias vth_lo_bias vth_hi_bias bias
-vipump iptat_bias 0 pwl(0 0 {ramp_ns*1e-9} 1.2)
-xlvl vdd_bias vdd_bias lvl 0 npn13G2 Nx=1
-rlvl lvl 0 10k
-xtd cd vbn_bias ed 0 npn13G2 Nx=1 m=131
-xrd ed 0 0 rppd w=1u l=4u m=131
-xsd ld lvl cd 0 npn13G2 Nx=1 m=131
-xld vdd_bias ld 0 rppd w=1u l=3.62u m=131
-xth ch vbn_bias eh 0 npn13G2 Nx=1 m=31
-xrh eh 0 0 rppd w=1u l=8u m=31
-xsh lh lvl ch 0 npn13G2 Nx=1 m=31
-xlh vdd_bias lh 0 rppd w=1u l=3.62u m=31
 vvbn vbn 0 pwl(0 0 {ramp_ns*1e-9} {vbn_v})
 
 * controls through a real source impedance
-vvctrl vctrl_src 0 {run_on*vctrl}
+vvctrl vctrl_src 0 {vctrl}
 rvctrl vctrl_src vctrl 1k
 cvctrl vctrl 0 4p
 ven en_src 0 pwl(0 0 {ramp_ns*1e-9} {vdd_logic})
@@ -127,18 +111,12 @@ rs3 s3_src s3 1k
 * more than 0.001 or margin by more than 0.1 ps
 .options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_ns*1e-9} 0 {max_step_ps*1e-12} uic
-.save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc) v(vbn_bias)
+.save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
 + v(ph2) v(ph6) v(xcnt.t_p) v(xcnt.t_n) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 200n 0 1n uic
-let vbn_bias_v = v(vbn_bias)[length(time) - 1]
-print vbn_bias_v
-alterparam vbn_v = $&vbn_bias_v
-alterparam run_on = 1
-reset
 run
 rusage all
 wrdata div.dat v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)
