@@ -166,6 +166,29 @@ def test_other_failures_and_the_last_stall_are_not_repeated(monkeypatch, tmp_pat
     assert len(steps) == len(div.STEP_SCALES)
 
 
+def fake_bias(monkeypatch, text):
+    monkeypatch.setattr(div.spice, "run_deck", lambda *args, **kwargs: (text, 1.0))
+
+
+def test_tail_bias_gives_the_settled_vbn_and_passes_it_to_the_run(monkeypatch, tmp_path):
+    fake_bias(monkeypatch, "vbn_v = 1.0306\nvbn_drift_mv = 0.2\n")
+    assert div.tail_bias("h", "n", tmp_path) == pytest.approx(1.0306)
+    assert div.parameters(7, 1.28, 97.0, vbn=0.945)["vbn_v"] == pytest.approx(0.945)
+
+
+@pytest.mark.parametrize("drift", ["1.5", "-1.5"])
+def test_tail_bias_still_moving_fails(monkeypatch, tmp_path, drift):
+    fake_bias(monkeypatch, f"vbn_v = 1.0306\nvbn_drift_mv = {drift}\n")
+    with pytest.raises(ValueError):
+        div.tail_bias("h", "n", tmp_path)
+
+
+def test_tail_bias_without_a_value_fails(monkeypatch, tmp_path):
+    fake_bias(monkeypatch, "vbn_drift_mv = 0.2\n")
+    with pytest.raises(div.spice.SimulationError):
+        div.tail_bias("h", "n", tmp_path)
+
+
 def test_least_separation_takes_the_nearer_clock_edge():
     clocks = [0.0, 10.0, 20.0, 30.0]
     assert list(div.least_separation([12.0, 18.0, 25.0], clocks)) == [2.0, 2.0, 5.0]
