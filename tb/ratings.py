@@ -10,8 +10,6 @@ from tb import spice  # noqa: E402
 RING_DECK = Path(__file__).resolve().with_name("ratings_ring.sp")
 PRESCALER_DECK = Path(__file__).resolve().with_name("ratings_prescaler.sp")
 
-# the ring is held at both ends of the control window, since an operating point cannot hold it oscillating
-VCTRL = {"low": 0.7, "high": 1.7}
 
 # an hbt counts as conducting above this collector current, which a fixed vbe would miss at 125 C
 CONDUCTING_A = 1e-6
@@ -53,8 +51,8 @@ def devices(listing):
     return found
 
 
-def read_raw(text):
-    """Vectors at the last point of an ASCII raw file, by their names (v(...) and i(...) as written)."""
+def read_raw_points(text):
+    """Vectors at every point of an ASCII raw file, by their names (v(...) and i(...) as written)."""
     lines = text.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -67,8 +65,16 @@ def read_raw(text):
     numbers = " ".join(lines[values_at:]).split()
     if points < 1 or len(numbers) != points * (count + 1):
         raise ValueError(f"the raw file holds {len(numbers)} numbers for {points} points of {count} vectors")
-    values = [float(number) for number in numbers[-count:]]
-    return dict(zip(names, values))
+    rows = []
+    for point in range(points):
+        first = point * (count + 1) + 1
+        rows.append(dict(zip(names, (float(number) for number in numbers[first:first + count]))))
+    return rows
+
+
+def read_raw(text):
+    """Vectors at the last point of an ASCII raw file."""
+    return read_raw_points(text)[-1]
 
 
 def voltage(vectors, node):
@@ -141,19 +147,24 @@ def main():
     header, netlist, folder = spice.bench_environment()
     spice.write_spiceinit(folder)
 
-    runs = [(RING_DECK, f"ring_{end}", {"vctrl": vctrl}, f"ring at vctrl {vctrl:g} V") for end, vctrl in VCTRL.items()]
-    runs.append((PRESCALER_DECK, "prescaler", {}, "prescaler settled"))
     merged = {}
-    for deck, name, params, where in runs:
+    for name in ("ring", "prescaler"):
         run_folder = folder / name
-        if deck == PRESCALER_DECK:
-            settle(header, netlist, run_folder)
+        if name == "ring":
+            spice.run_deck(RING_DECK, header, netlist, run_folder, "ratings")
         else:
-            spice.run_deck(deck, header, netlist, run_folder, "ratings", params)
+            settle(header, netlist, run_folder)
         found = devices((run_folder / "ratings_listing.txt").read_text(errors="replace"))
-        vectors = read_raw((run_folder / "ratings.raw").read_text(errors="replace"))
-        for key, items in stresses(found, vectors).items():
-            merged.setdefault(key, []).extend((value, f"{device}, {where}") for value, device in items)
+        points = read_raw_points((run_folder / "ratings.raw").read_text(errors="replace"))
+        if name == "ring":
+            if any("v(v-sweep)" not in vectors for vectors in points):
+                raise ValueError("the ring's sweep holds no vctrl")
+            labelled = [(vectors, f"ring at vctrl {vectors['v(v-sweep)']:.2f} V") for vectors in points]
+        else:
+            labelled = [(points[-1], "prescaler settled")]
+        for vectors, where in labelled:
+            for key, items in stresses(found, vectors).items():
+                merged.setdefault(key, []).extend((value, f"{device}, {where}") for value, device in items)
 
     for key in ["hbt_vce"] + [f"{f}_{q}" for f in ("lv", "hv") for q in ("vgs", "vgd", "vds")]:
         value, name = worst(merged[key])

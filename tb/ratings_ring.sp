@@ -1,7 +1,11 @@
-ratings: operating point of the ring and the output buffer with the bias block feeding vbn, enable on
-* run by tb/ratings.py at each end of the control window, where the ring rests at its balanced point
+ratings: operating points of the ring and the output buffer with the bias block feeding vbn, enable on
+* run by tb/ratings.py; the ring rests at its balanced point at each vctrl of a sweep over the control
+* window, which starts each point from the last, because a lone operating point at 1.7 V found no
+* solution at slow and 125 C
 .param band = 7
-.param vctrl = 0.7
+.param vctrl_low = 0.7
+.param vctrl_high = 1.7
+.param vctrl_step = 0.5
 .param load_ff = 150
 
 .func bit0(code) = {code - 2*floor(code/2)}
@@ -22,7 +26,7 @@ rband0 band0_src band0 1k
 rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 rband3 band3_src band3 1k
-vvctrl vctrl 0 {vctrl}
+vvctrl vctrl 0 {vctrl_low}
 
 * references, with the pump's sink held at its working level
 xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias
@@ -38,10 +42,11 @@ cloadn clkout_n 0 {load_ff*1f}
 * the pump bench's start for the bias core
 .nodeset v(xbias.pg)=1.432 v(xbias.n1)=0.751 v(xbias.nb)=1.233 v(vbn)=1.031 v(xbias.vbg)=1.042
 .options savecurrents klu
+.dc vvctrl {vctrl_low} {vctrl_high} {vctrl_step}
 
 .control
 set filetype=ascii
-op
+run
 write ratings.raw
 listing e > ratings_listing.txt
 rusage time

@@ -56,6 +56,12 @@ def test_raw_gives_the_last_point():
     assert vectors["time"] == pytest.approx(1e-9)
 
 
+def test_raw_points_keep_their_order():
+    points = ratings.read_raw_points(raw([(0.7, 1.02), (1.2, 1.03), (1.7, 1.04)], names=("v(v-sweep)", "v(vbn)")))
+    assert [point["v(v-sweep)"] for point in points] == pytest.approx([0.7, 1.2, 1.7])
+    assert [point["v(vbn)"] for point in points] == pytest.approx([1.02, 1.03, 1.04])
+
+
 def test_a_garbled_or_short_raw_fails():
     text = raw([(0.0, 0.5), (1e-9, 1.031)])
     with pytest.raises(ValueError):
