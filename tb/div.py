@@ -189,15 +189,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     _, vdd_logic = spice.supplies()
 
-    band, vctrl = ring.find_band(header, netlist, folder / "band", TARGET_GHZ,
-                                 tolerance_ghz=SEARCH_TOLERANCE_GHZ, confirm=False)
-    search_cpu = spice.children_cpu()
-    print(f"band = {band}")
-    print(f"vctrl = {vctrl:.4f}")
-    print(f"search_cpu_s = {search_cpu:.1f}")
-
+    # the search runs on the same vbn as the sequence
     vbn = tail_bias(header, netlist, folder / "bias")
     print(f"vbn_v = {vbn:.4f}")
+    before = spice.children_cpu()
+    band, vctrl = ring.find_band(header, netlist, folder / "band", TARGET_GHZ,
+                                 tolerance_ghz=SEARCH_TOLERANCE_GHZ, confirm=False, vbn=vbn)
+    print(f"band = {band}")
+    print(f"vctrl = {vctrl:.4f}")
+    search_cpu = spice.children_cpu()
+    print(f"search_cpu_s = {search_cpu - before:.1f}")
     params, attempt = run(header, netlist, folder, f"div_{corner}", band, vctrl, stop_ns(SEQUENCE), vbn=vbn)
     print(f"sequence_runs = {attempt}")
     print(f"max_step_ps = {params['max_step_ps']:.3f}")

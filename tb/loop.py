@@ -32,10 +32,10 @@ def say(name, value, run):
     print(f"{name} = {value:.6g}  ({run})", flush=True)
 
 
-def preset_voltage(header, netlist, folder):
-    """vpreset of the bias block at the corner, from an operating point."""
+def bias_point(header, netlist, folder):
+    """vpreset and the tail bias vbn of the bias block at the corner, from an operating point."""
     text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder)
-    return spice.measured(text, "vpreset_v"), cpu
+    return spice.measured(text, "vpreset_v"), spice.measured(text, "vbn_v"), cpu
 
 
 def loop_model(header, netlist, folder, kvco, latency, code, vlock):
@@ -107,15 +107,16 @@ def main():
     cpu = {}
 
     # bias at the corner
-    vpreset, cpu["bias"] = preset_voltage(header, netlist, folder / "bias")
+    vpreset, vbn, cpu["bias"] = bias_point(header, netlist, folder / "bias")
     say("vpreset_v", vpreset, "bias operating point, schematic")
+    say("vbn_v", vbn, "bias operating point, schematic")
 
     # band, lock point and gain
     ring_folder = folder / "ring"
     before = spice.children_cpu()
-    band, vctrl_lock = ring.find_band(header, netlist, ring_folder, target_ghz)
-    f0 = ring.frequency(header, netlist, ring_folder, band, vpreset)
-    kvco = ring.gain(header, netlist, ring_folder, band, vpreset)
+    band, vctrl_lock = ring.find_band(header, netlist, ring_folder, target_ghz, vbn=vbn)
+    f0 = ring.frequency(header, netlist, ring_folder, band, vpreset, vbn=vbn)
+    kvco = ring.gain(header, netlist, ring_folder, band, vpreset, vbn=vbn)
     cpu["ring"] = spice.children_cpu() - before
     say("band", band, RING_RUN)
     say("vctrl_lock_v", vctrl_lock, RING_RUN)

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +19,6 @@ FILTER_DECK = TB / "model_filter.sp"
 PUMP_DECK = TB / "model_pump.sp"
 ISF_DECK = TB / "model_isf.sp"
 NOISE_DECK = TB / "model_ring_noise.sp"
-RING_DECK = TB / "model_ring.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
 LATENCY_DECK = TB / "model_latency.sp"
@@ -167,21 +165,7 @@ def bias_point(header, netlist, folder):
 def ring_ghz(header, netlist, folder, points, vbn):
     """Frequency (GHz) of the ring with its loads at each (band, vctrl), a run each, ring.PARALLEL at
     a time, with vbn held at the bias block's operating point."""
-    def one(point):
-        band, vctrl = point
-        ring.band_bits(band)
-        first_ns, step_ns, windows = ring.schedule([point])
-        params = {"steps": 1, "first_ns": first_ns, "step_ns": step_ns, "band1": int(band), "vctrl1": float(vctrl),
-                  "max_step_ps": ring.max_step_ps(ring.TARGET_GHZ), "vbn_v": vbn}
-        where = Path(folder) / ring.run_name(band, vctrl)
-        spice.run_deck(RING_DECK, header, netlist, where, "ring", params)
-        try:
-            return ring.analyse(where / "ring.dat", windows)[0]["ghz"]
-        except ValueError as failure:
-            raise spice.SimulationError(f"{where.name}: {failure}") from None
-
-    with ThreadPoolExecutor(max_workers=ring.PARALLEL) as pool:
-        return list(pool.map(one, points))
+    return ring.measure_each(header, netlist, folder, points, vbn=vbn)
 
 
 def operating_point(header, netlist, folder, band, bias):

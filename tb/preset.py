@@ -126,20 +126,20 @@ def nearer_neighbour(band, ghz, law, target_ghz=SEARCH_GHZ, bands=ring.BANDS):
     return neighbour if abs(predicted - target_ghz) < abs(ghz - target_ghz) else None
 
 
-def ring_ghz(header, netlist, folder, band, vctrl, fastest_ghz):
+def ring_ghz(header, netlist, folder, band, vctrl, fastest_ghz, vbn):
     """Frequency (GHz) of one band at one vctrl from its own run, and the run's CPU seconds."""
     name = ring.run_name(band, vctrl)
     before = spice.children_cpu()
-    result = ring.run(header, netlist, folder, [(band, vctrl)], name, fastest_ghz)[0]
+    result = ring.run(header, netlist, folder, [(band, vctrl)], name, fastest_ghz, vbn=vbn)[0]
     return result["ghz"], spice.children_cpu() - before
 
 
-def search_band(header, netlist, folder, vpreset):
+def search_band(header, netlist, folder, vpreset, vbn):
     """Band the sequencer's search picks at vpreset, its frequency there (GHz) and the runs' CPU."""
     cpu = 0.0
     law_ghz = []
     for band in ring.LAW_BANDS:
-        ghz, seconds = ring_ghz(header, netlist, folder, band, vpreset, LAW_FASTEST_GHZ)
+        ghz, seconds = ring_ghz(header, netlist, folder, band, vpreset, LAW_FASTEST_GHZ, vbn)
         law_ghz.append(ghz)
         cpu += seconds
     law = ring.band_law(ring.LAW_BANDS, law_ghz)
@@ -147,7 +147,7 @@ def search_band(header, netlist, folder, vpreset):
     measured = {}
     for _ in range(BAND_TRIES):
         if band not in measured:
-            measured[band], seconds = ring_ghz(header, netlist, folder, band, vpreset, BAND_FASTEST_GHZ)
+            measured[band], seconds = ring_ghz(header, netlist, folder, band, vpreset, BAND_FASTEST_GHZ, vbn)
             cpu += seconds
         neighbour = nearer_neighbour(band, measured[band], law)
         if neighbour is None:
@@ -201,11 +201,14 @@ def main_gain():
     header, netlist, folder = spice.bench_environment()
     run = preset_levels(header, netlist, folder)
     vctrl = run["vctrl"]
-    band, f_preset, cpu_ring = search_band(header, netlist, folder, vctrl["neither"])
+    before = spice.children_cpu()
+    vbn = ring.bias_vbn(header, netlist, folder / "bias")
+    band, f_preset, _ = search_band(header, netlist, folder, vctrl["neither"], vbn)
+    cpu_ring = spice.children_cpu() - before
     f = {}
     for name, level in (("low", vctrl["neither"] - GAIN_STEP / 2), ("high", vctrl["neither"] + GAIN_STEP / 2),
                         ("dn", vctrl["dn"]), ("up", vctrl["up"])):
-        f[name], seconds = ring_ghz(header, netlist, folder, band, level, BAND_FASTEST_GHZ)
+        f[name], seconds = ring_ghz(header, netlist, folder, band, level, BAND_FASTEST_GHZ, vbn)
         cpu_ring += seconds
     kvco = step_gain(f["low"] * 1e9, f["high"] * 1e9)
     kcount = counts_gain(f["dn"] * 1e9, f["up"] * 1e9)

@@ -11,6 +11,7 @@ from model.waveform import read_wrdata  # noqa: E402
 from tb import spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("ring.sp")
+BIAS_DECK = Path(__file__).resolve().with_name("bias_op.sp")
 BANDS = 16
 STEPS = 8
 VCTRL_REFERENCE = 1.2
@@ -102,11 +103,18 @@ def analyse(path, windows):
     return results
 
 
-def run(header, netlist, folder, points, name, fastest_ghz=None):
-    """One transient through the (band, vctrl) points; a dict for each point, with the run's CPU."""
+def bias_vbn(header, netlist, folder):
+    """Tail bias vbn (V) from the bias block's operating point at the corner."""
+    text, _ = spice.run_deck(BIAS_DECK, header, netlist, Path(folder))
+    return spice.measured(text, "vbn_v")
+
+
+def run(header, netlist, folder, points, name, fastest_ghz=None, *, vbn):
+    """One transient through the (band, vctrl) points with the tails on vbn (V); a dict for each
+    point, with the run's CPU."""
     first_ns, step_ns, windows = schedule(points)
     params = {"steps": len(points), "first_ns": first_ns, "step_ns": step_ns,
-              "max_step_ps": max_step_ps(fastest_ghz or TARGET_GHZ)}
+              "max_step_ps": max_step_ps(fastest_ghz or TARGET_GHZ), "vbn_v": float(vbn)}
     for k, (band, vctrl) in enumerate(points, start=1):
         band_bits(band)
         params[f"band{k}"] = int(band)
@@ -126,15 +134,15 @@ def run_name(band, vctrl):
     return f"ring_b{band}_v{vctrl:.4f}".replace(".", "p")
 
 
-def measure(header, netlist, folder, band, vctrl, name=None, fastest_ghz=None):
+def measure(header, netlist, folder, band, vctrl, name=None, fastest_ghz=None, *, vbn):
     """Frequency (GHz), supply currents (mA) and swings (V) at one band and vctrl."""
-    return run(header, netlist, folder, [(band, vctrl)], name or run_name(band, vctrl), fastest_ghz)[0]
+    return run(header, netlist, folder, [(band, vctrl)], name or run_name(band, vctrl), fastest_ghz, vbn=vbn)[0]
 
 
-def measure_each(header, netlist, folder, points, fastest_ghz=None):
+def measure_each(header, netlist, folder, points, fastest_ghz=None, *, vbn):
     """Separate runs of single points, PARALLEL at a time; their frequencies in GHz."""
     def one(point):
-        return measure(header, netlist, folder, point[0], point[1], fastest_ghz=fastest_ghz)["ghz"]
+        return measure(header, netlist, folder, point[0], point[1], fastest_ghz=fastest_ghz, vbn=vbn)["ghz"]
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         return list(pool.map(one, points))

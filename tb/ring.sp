@@ -34,6 +34,7 @@ ring with its loads, band and vctrl stepped in one run
 .param t8 = {(first_ns + 6*step_ns)*1e-9}
 .param stop_time = {(first_ns + (steps - 1)*step_ns)*1e-9}
 .param load_ff = 150
+.param vbn_v = 0.95
 
 * supplies, separate so each block's current can be read
 vring vdd 0 {vdd}
@@ -41,10 +42,8 @@ vbuf vdd_buf 0 {vdd}
 vload vdd_load 0 {vdd}
 vlog vdd_logic 0 {vdd_logic}
 
-* tail bias as the bias block makes it
-ibias vdd_load vbn 200u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1u l=4u
+* tail bias held at the bias block's operating point at the corner
+vvbn vbn 0 {vbn_v}
 
 * controls through a real source impedance
 * vctrl comes from a stiff source so that it settles well inside a step

@@ -340,12 +340,13 @@ def main():
     header, netlist, folder = spice.bench_environment()
     vdd, vdd_logic = spice.supplies()
     before = spice.children_cpu()
-    band, vctrl_lock = ring.find_band(header, netlist, folder / "ring", REF_HZ * 24.75 / 1e9)
+    vbn = ring.bias_vbn(header, netlist, folder / "bias")
+    band, vctrl_lock = ring.find_band(header, netlist, folder / "ring", REF_HZ * 24.75 / 1e9, vbn=vbn)
     ring_cpu = spice.children_cpu() - before
     print(f"band = {band}  (ring band search, schematic)")
     print(f"vctrl_lock_v = {vctrl_lock:.6g}  (ring band search, schematic)")
     before = spice.children_cpu()
-    code = pump_code.pick(ring.gain(header, netlist, folder / "ring", band, vctrl_lock) * 1e9)
+    code = pump_code.pick(ring.gain(header, netlist, folder / "ring", band, vctrl_lock, vbn=vbn) * 1e9)
     ring_cpu += spice.children_cpu() - before
     print(f"pump_code = {code}  (from the ring gain at the lock point)")
     result = run(header, netlist, folder / "ten_cycle", band, vctrl_lock, vdd, vdd_logic, code)

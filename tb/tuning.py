@@ -20,10 +20,11 @@ FASTEST_GHZ = 4.5
 
 
 def sweep(header, netlist, folder, bands, points):
+    vbn = ring.bias_vbn(header, netlist, Path(folder) / "bias")
     curves = {}
     for band in bands:
         curves[band] = ring.measure_each(header, netlist, folder, [(band, vctrl) for vctrl in points],
-                                         fastest_ghz=FASTEST_GHZ)
+                                         fastest_ghz=FASTEST_GHZ, vbn=vbn)
     return curves
 
 
