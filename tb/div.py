@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -219,8 +218,7 @@ def main():
     if len(phases) < fdmp.PHASES:
         raise ValueError(f"phases {sorted(set(range(fdmp.PHASES)) - set(phases))} never selected, so no margin")
     print(f"retime_margin_ps = {min(relatch, min(phases.values())) * 1e12:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -84,15 +83,6 @@ MODULATOR_CYCLES = 2**16
 
 def say(name, value, source):
     print(f"{name} = {value:.6g}  ({source})", flush=True)
-
-
-def corner_temperature(header):
-    if "SIGNOFF_TEMP" in os.environ:
-        return float(os.environ["SIGNOFF_TEMP"])
-    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
-    if not match:
-        raise spice.SimulationError(f"{header} sets no temperature")
-    return float(match.group(1))
 
 
 def header_at(header, folder, celsius):
@@ -449,7 +439,7 @@ def least_swap_margin(figures):
 
 def main():
     header, netlist, folder = spice.bench_environment()
-    temperature = corner_temperature(header)
+    temperature = spice.corner_temperature(header)
     before = spice.children_cpu()
     stages = {}
     ring_run = "ring runs with their loads, schematic"

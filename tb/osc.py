@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -164,15 +163,6 @@ def edge_distance(band, bands=BANDS):
     return int(min(band, bands - 1 - band))
 
 
-def corner_temperature(header):
-    if "SIGNOFF_TEMP" in os.environ:
-        return float(os.environ["SIGNOFF_TEMP"])
-    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
-    if not match:
-        raise spice.SimulationError(f"{header} sets no temperature")
-    return float(match.group(1))
-
-
 def bias_point(header, netlist, folder, temp, name="bias", code=1):
     """vpreset, tail bias (V), pump current at one code (A) and comparator thresholds (V) from the
     operating point of the ring with its loads, the bias block and the pump."""
@@ -255,7 +245,7 @@ def run_group(header, netlist, folder, first, law, vbn):
 def main():
     try:
         header, netlist, folder = spice.bench_environment()
-        temp = corner_temperature(header)
+        temp = spice.corner_temperature(header)
         bias = bias_point(header, netlist, folder, temp)
         law, pilot_ghz, cpu = pilot_law(header, netlist, folder, bias["vbn"])
         cpu += bias["cpu"]

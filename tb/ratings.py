@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -180,8 +179,7 @@ def main():
         print(f"# {name}: {device}")
         print(f"hbt_vce_{name}_v = {value:.4f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

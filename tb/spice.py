@@ -34,6 +34,16 @@ def supplies():
     return float(os.environ.get("SIGNOFF_VDD", "2.5")), float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
 
 
+def corner_temperature(header):
+    """Temperature (C) of the run: the bench's own setting, else the corner header's .temp line."""
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
 def write_spiceinit(folder):
     osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

@@ -255,13 +255,13 @@ def test_corner_temperature_from_the_environment_or_the_header(monkeypatch, tmp_
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=2.5\n.temp 125\n")
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert osc.corner_temperature(header) == 125.0
+    assert spice.corner_temperature(header) == 125.0
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    assert osc.corner_temperature(header) == -40.0
+    assert spice.corner_temperature(header) == -40.0
     monkeypatch.delenv("SIGNOFF_TEMP")
     header.write_text(".param vdd=2.5\n")
     with pytest.raises(spice.SimulationError, match="no temperature"):
-        osc.corner_temperature(header)
+        spice.corner_temperature(header)
 
 
 def test_deck_takes_the_tail_bias():
