@@ -107,6 +107,9 @@ xqclkn vdd_load cntn eclk 0 npn13G2 Nx=1 m=3
 xqclkt eclk vbn eclkt 0 npn13G2 Nx=1 m=3
 xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
+* 1 gohm from every node gives the operating point a path where gmin stepping lost it at 125 c
+* (the tuning sink and the bias block's hbts); it moved the ring by 57 ppm at tt, band 7, 0.94 v
+.options rshunt=1e9
 .options klu
 
 .control

@@ -35,6 +35,7 @@ LAW_BANDS = (4, 11)
 NOMINAL_GAIN = -0.7
 TOLERANCE_GHZ = 3e-4
 SEARCH_RUNS = 6
+BAND_TRIES = 3
 
 
 def band_bits(band):
@@ -205,26 +206,32 @@ def find_band(header, netlist, folder, target_ghz, vctrl_low=VCTRL_LOW, vctrl_hi
     band = law_band(*law, target_ghz)
 
     # the band and a point towards the target, both from the law and a nominal gain
-    known = {}
-    for _ in range(2):
+    tried = {}
+    for _ in range(BAND_TRIES):
         f_reference = 1 / (law[0] + law[1] * band)
         guess = np.clip(VCTRL_REFERENCE + (target_ghz - f_reference) / NOMINAL_GAIN, vctrl_low, vctrl_high)
         points = [(band, VCTRL_REFERENCE), (band, float(guess))]
         if abs(guess - VCTRL_REFERENCE) < 1e-3:
             points[1] = (band, VCTRL_REFERENCE - 0.05)
-        known = dict(zip([p[1] for p in points], measure_each(header, netlist, folder, points, **options)))
+        tried[band] = dict(zip([p[1] for p in points], measure_each(header, netlist, folder, points, **options)))
 
-        # a band half a step off the law's prediction hands the search to its neighbour
-        f_measured = known[VCTRL_REFERENCE]
+        # a band half a step off the law's prediction hands the search to its neighbour; where the
+        # neighbour was measured already, the measured frequencies decide
+        f_measured = tried[band][VCTRL_REFERENCE]
         neighbour = band + (1 if f_measured > target_ghz else -1)
         if not 0 <= neighbour < BANDS:
+            break
+        if neighbour in tried:
+            if abs(tried[neighbour][VCTRL_REFERENCE] - target_ghz) < abs(f_measured - target_ghz):
+                band = neighbour
             break
         f_neighbour = f_measured * (law[0] + law[1] * band) / (law[0] + law[1] * neighbour)
         if abs(f_neighbour - target_ghz) >= abs(f_measured - target_ghz):
             break
         band = neighbour
     else:
-        raise spice.SimulationError(f"band search did not settle between bands {band} and {neighbour}")
+        raise spice.SimulationError(f"band search did not settle in {BAND_TRIES} bands ({sorted(tried)})")
+    known = tried[band]
 
     # the tuning curve bends, so three points give a parabola where they bracket the target
     for _ in range(SEARCH_RUNS):

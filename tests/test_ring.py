@@ -184,3 +184,26 @@ def test_find_band_on_a_bent_curve_needs_fewer_runs(monkeypatch):
     assert vctrl == pytest.approx(1.3827, abs=2e-3)
     monkeypatch.setattr(ring, "parabola_vctrl", lambda points, target: None)
     assert search(2.30)[2] == 7
+
+
+def test_find_band_settles_when_the_law_hands_the_search_back(monkeypatch):
+    # bands 11 and 12 sit off the law, so each predicts the other to be nearer the target
+    measured = {11: 3.345, 12: 3.250}
+
+    def ghz(band, vctrl):
+        base = measured.get(band, 1 / (0.24 + 0.0055 * band))
+        return base - 1.0 * (vctrl - 1.2)
+
+    def measure_each(header, netlist, folder, points, **options):
+        return [ghz(band, vctrl) for band, vctrl in points]
+
+    def frequency(header, netlist, folder, band, vctrl, **options):
+        return ghz(band, vctrl)
+
+    monkeypatch.setattr(ring, "measure_each", measure_each)
+    monkeypatch.setattr(ring, "frequency", frequency)
+    band, vctrl = ring.find_band("h", "n", "f", 3.30)
+    assert band == 11
+    assert ghz(band, vctrl) == pytest.approx(3.30, abs=ring.TOLERANCE_GHZ)
+    measured[11] = 3.355
+    assert ring.find_band("h", "n", "f", 3.30)[0] == 12
