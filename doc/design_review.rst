@@ -294,3 +294,167 @@ Review of the changed plan
        band law of each run's own from two pilot bands; 5 CPU minutes a run. 232 to 419 CPU s in
        the CI run of 21 December 2026, over at -40 C.
      - cpu_s of the osc bench; the README's benchmark table
+
+Review of the corners
+---------------------
+
+The corners were reviewed as landed, from the netlists, the benches, one whole CI run on a clean
+clone, the model against closed forms, the drift bench at the supplies that the corners leave out
+and the logic against sequences that its bench does not run. The findings lie at the edges of the
+supply and temperature ranges, in standby and in the logic's rarer sequences. H3, H6, H7, H10, H11
+and H16 belong to the logic and are not mended yet, so each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In standby only the ring and outbuf switch off. phase_mux, fdmp_counter, phase_acc,
+       retime, cmos2cml and cml2cmos keep their tails on vbn, about 17 mA, half the active power.
+     - defeats the low-power state
+     - Each of these blocks takes the oscillator enable through its own level shifter, a pass
+       device on vbn and a pull-down, as the ring does. cml2cmos keeps a fifth of its level-shift
+       reference in standby, because its shift nodes otherwise float to about 2 V across
+       thin-oxide sinks. phase_acc's reset level comes from a divider 0.14 of vdd below vdd, so
+       sel0 alone is high when the tails come back.
+     - standby deck at every corner, both supply and temperature ends (the project's row
+       standby_power, at most 8 mW); the start-up from the gated state is covered only by the div
+       deck's own start, and the startup_select run is not built
+   * - H2
+     - At 2.625 V and 125 C the first-level tails hold vce above the npn13G2 card's 1.6 V in
+       steady state (1.66 V in the ring's tails, 1.69 V in follower tails, 1.70 V in the
+       counter's lower pairs).
+     - erodes a reliability margin
+     - A collector drop of rppd in every first-level tail of the ring, outbuf, phase_mux,
+       fdmp_counter, phase_acc and retime (0.2 to 0.27 V), keeping at least 0.62 V vce at ss,
+       2.375 V and -40 C.
+     - ratings bench at both temperature ends of every corner (the project's rows ratings_hbt_vce
+       and ratings_lv_* and ratings_hv_* against the kit's model cards)
+   * - H3
+     - Every lock-detector flop runs on refclk, so with refclk stopped the lock flag stays high
+       while vctrl goes to the rail.
+     - hides a failure from the link
+     - Not mended yet.
+     - ``signoff/pending`` (logic_lost_reference)
+   * - H4
+     - div.sp, osc.sp, model_isf.sp and model_latency.sp, and the ring runs that every band search
+       uses, fed vbn from an ideal 200 uA into a diode, so the resistor corner never reached the
+       band, retime and latency figures.
+     - hides a corner
+     - Every ring run takes vbn from the bias block at the corner: the osc, drift, model, pump,
+       loop and preset benches from its operating point, the div and latency decks from a start-up
+       run of the bias block with the chip's tails as load. At slow the div bench's search then
+       finds the band for the tail current that the sequence runs on (it had picked vctrl for
+       200 uA and run the ring 3.1% fast, which cost 30 ps of retime margin).
+     - the same rows at every corner
+   * - H5
+     - At fast the lock band was 15, the last, and the slowest band counted 270 against the
+       search's 258 +- 13.
+     - breaks calibration just past the corner
+     - Band law re-centred with the new tuning law: the search picks bands 3 or 4 at slow, 7 at
+       tt and 11 to 13 at fast. The drawn ring will run slower, so the centring is judged again on the
+       extracted ring.
+     - osc bench (band_centring, both temperature ends) and drift bench (band_centring_supply,
+       both supply ends), the chosen band's distance to either end of the bank, at least 1
+   * - H6
+     - The first slip is remembered until lock rises again, so two single slips any time apart
+       raise a loss.
+     - false loss of lock
+     - Not mended yet.
+     - ``signoff/pending`` (logic_slip_window)
+   * - H7
+     - The band and code overrides drive the pins during a recalibration, and a recalibration
+       requested in standby turns the ring and outbuf on.
+     - breaks recalibration
+     - Not mended yet.
+     - ``signoff/pending`` (logic_override_calibration)
+   * - H8
+     - At slow a code set at 125 C and run at -40 C gave 47.3 degrees, and Icp |Kvco| hot over
+       cold was 0.69.
+     - erodes margin below 50 degrees
+     - The new ring's lock-point gain falls only 0.72 to 0.87 times from -40 to 125 C (it fell
+       0.32 to 0.53 times), so the pump's translinear share went: its reference is now 65%
+       PTAT and 35% Vbe/R, and the code grid is 112, 133, 157 and 178 uA at tt. A filter with
+       C2 and C3 a third smaller was worked out with the model (pm at 2.5 MHz from 47.6 to 53.1
+       degrees at slow, ref_spur about 6 dB worse) and kept in reserve.
+     - model bench (the project's row pm_swap, at least 50 degrees) and drift bench
+       (icp_kvco_drift)
+   * - H9
+     - The sequencer measures the gain from counts at vpreset - 0.25 V and + 0.25 V, but the top
+       level had no preset_dn or preset_up port, so both counts would be taken at one voltage.
+     - breaks calibration of the pump code
+     - Cell preset_ref: with either bit set a buffer drives the preset target to vpreset less or
+       more a tail unit's current through rppd, so the offset follows the bandgap through a
+       resistor ratio; with neither bit it passes vpreset through a transmission gate and draws
+       nothing. A switch on C1 lets the 0.5 V step settle within the sequencer's wait at slow.
+     - preset bench at both temperature and supply ends of every corner (preset_offset_dn,
+       preset_offset_up, 0.2 to 0.3 V) and preset_gain at both temperature ends (gain from the
+       two levels within 10% of the ring's own)
+   * - H10
+     - The triangle's offset wraps for large steps, spreading with K below the floor pins K at
+       the floor, and a K written as two halves is taken half done.
+     - wrong spread at unusual settings
+     - Not mended yet.
+     - ``signoff/pending`` (logic_triangle_range)
+   * - H11
+     - The stretch row reads the spectrum with an average detector (18.7 dB); a peak detector
+       with max hold reads about 16 dB mid-band and 9.5 dB near the triangle's upper turn.
+     - the stretch figure depends on the detector
+     - Not built yet; the row keeps the average figure.
+     - ``signoff/pending`` (emi_peak_detector)
+   * - H12
+     - The drift row failed off the corners' supplies: at slow with vdd 2.5 V -297.9 mV, because
+       the ring lost about 12% of frequency from -40 to 125 C at fixed vctrl while one band spans
+       about 12% of the window hot.
+     - breaks drift inside the specification's ranges
+     - New tuning law (H13) whose sink current rises hot through a partly rhigh emitter
+       resistor, so the ring at band 7 and 1.2 V drifts 2.6 to 2.7% over temperature. The drift
+       still depends on the band (band 0 -8.2%, band 15 -0.1% at tt), because the loads'
+       resistance falls hot while the transistors slow. Three attempts are recorded in
+       ``doc/attempts``.
+     - drift bench: drift, and the project's row drift_bracket (worse of the two bands that
+       bracket the search target) at both supply ends of every corner; ``make drift-sweep`` over
+       2.375 to 2.625 V (``doc/crossings.rst``)
+   * - H13
+     - The loads' gate drive was vctrl less a threshold, referred to ground, so the supply pushed
+       the ring as hard as vctrl (0.79 GHz/V against a gain of 0.76 GHz/V).
+     - supply noise at full gain
+     - vctrl sets a current in a degenerated lv NMOS that a PMOS mirror subtracts from a fixed
+       HBT sink. The difference runs in a diode-connected hv PMOS at vdd whose gate drive the
+       loads copy, so their drive no longer follows vdd. The tail enable switch and the bank
+       switches were widened, because their drops also moved with vdd, and a 68 kOhm resistor
+       from vtune offsets the bank switches' remaining pull. The gain stays negative.
+     - drift bench: the project's row supply_pushing, df/dvdd at vpreset over |Kvco| there, at
+       both supply ends
+   * - H14
+     - The bias block's operating point does not converge at tt with vdd 2.45 V and 125 C.
+     - no figure inside the ranges
+     - Not mended. Every operating point of a deck with the bias block comes from dynamic gmin
+       stepping, because direct Newton meets a NaN in the HBT self-heating node first; the
+       stepping loses its path at isolated supply points. Several PTAT solutions, the start-up
+       kicks and the tolerance were ruled out; other solvers, nodesets and supply ramps only moved
+       the failures. The new ring's tuning sink fails the same way at 125 C. A 1 GOhm shunt on
+       every node (ngspice's rshunt) in the ring, drift, osc, pump-ring, div and ratings decks
+       mended the four points where the CI run of commit e7a6d78 stopped, and moves the ring by
+       57 ppm; the supply sweep was not run again with it.
+     - ``make drift-sweep`` (misses listed in ``doc/crossings.rst``); ``signoff/pending``
+       (bias_operating_point)
+   * - H15
+     - The drift bench measured only bands near each temperature's own choice, so at slow and
+       2.45 V it stopped with "band 7 chosen at -40 C has no curve at 125 C".
+     - no figure where the row is most at risk
+     - The bench reads three bands at vpreset, fits the bank's law, measures the predicted
+       brackets at both temperature ends, then finds the real brackets from those curves and
+       measures any band still missing, up to three rounds.
+     - drift bench and ``make drift-sweep``
+   * - H16
+     - Through the stock flow the logic misses setup at slow by 2.72 ns (K into the modulator's
+       three chained adders in one fdiv cycle) and refclk paths into the sequencer by 0.27 ns.
+     - breaks flow_setup
+     - Not mended yet.
+     - ``signoff/pending`` (logic_fdiv_timing, and the flow rows)

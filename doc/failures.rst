@@ -651,3 +651,125 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        the self-heating NaN in the bias block's xq1.
      - The device models' internal nodes cannot take an initial condition and start at 0 V.
      - Not adopted; the loop run keeps its operating point on the held state.
+
+Ring tuning law, standby and preset
+-----------------------------------
+
+Development runs of 21 December 2026 on the schematic, from the osc, drift, div, ratings, standby,
+preset and model benches and scratch decks of the ring with its loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The supply pushed the ring by 0.23 GHz/V through its tails (tt, 125 C).
+     - The 2u tail enable switch dropped a voltage that moved with vdd, so vbn_on rose 21 mV from
+       2.375 to 2.625 V.
+     - A 16u switch (3 to 5 mV).
+   * - The bank pulled the ring with the supply, -4.2%/V at band 15 and +1.1%/V at band 0.
+     - The switches' gates sit at vdd, so their on-resistance falls as vdd rises.
+     - Switches three times wider (-0.55%/V at band 7) and a 68 kOhm resistor from vtune that
+       offsets what remains.
+   * - The osc bench read gains that alternated between even and odd bands (flatness 0.59 to
+       1.41 at tt, 125 C).
+     - vtune settled with a time constant of about 1.3 ns behind a 5.3u diode at 0.1 mA, and the
+       bench visits the points of odd and even bands in opposite orders.
+     - A 16u diode and three times the current (about 0.8 ns).
+   * - The drift bench's search read band 10 faster than band 6.
+     - The first pre-inverters of the bank drivers loaded the level shifters' weak pull-ups, so
+       bit 3 took more than 3 ns to turn on.
+     - Small pre-inverters and level shifters four times stronger.
+   * - The ring ran 1.6% slow 3.5 ns after a bank bit turned off (slow, 125 C).
+     - The wider switches' junctions outgrew the 0.3u parking PMOS.
+     - Parking PMOS scaled with the bit (0.5u to 2u), leaving 0.2%.
+   * - The tuning sink saturated with 8u loads (vtune 0.29 to 0.35 V at 0.7 V and 125 C).
+     - The loads needed more gate drive than the sink's headroom allowed.
+     - 16u loads (vtune 0.86 V or more).
+   * - The ring's drift with temperature depends on the band (band 0 -8.2%, band 15 -0.1% at tt
+       and 1.2 V), so the slow corner's low bands moved their lock point by about 0.4 V against
+       the preset's 0.33 V.
+     - The loads' resistance falls hot while the transistors slow, and the bank's share of the
+       node capacitance sets which wins.
+     - Partly mended by a larger rhigh share in the sink's emitter resistor (attempts in
+       ``doc/attempts/drift_bracket_*``).
+   * - The drift bench could not judge a chosen band outside the set it measured.
+     - It measured only bands near each temperature end's own law choice.
+     - Brackets are read from measured curves at vpreset, and missing bands are measured at both
+       ends until both brackets are.
+   * - The search read a band slow after a bank bit switched off (tt, 125 C, 2.375 V: band 9
+       after band 5 read 2.767 against about 2.92 GHz).
+     - A bit switching off takes longer than the search's 2 ns.
+     - The search bands (3, 7, 15) only switch bits on, and curve runs wait 4 ns after a band
+       change.
+   * - The search found one crossing in a 1 ns window for band 15 at slow and -40 C (1.7 GHz).
+     - The window was sized for the old ring's slowest band.
+     - A 1.5 ns window.
+   * - The div bench at slow ran the ring at 3.06 GHz and the retime margin fell to 23.6 ps.
+     - The band search measured the ring on an ideal 200 uA tail reference while the sequence
+       ran on the bias block's vbn.
+     - Every band search takes vbn from the bias block at the corner.
+   * - In standby cml2cmos put 1.99 V across its thin-oxide sinks.
+     - With its reference off the level-shift nodes floated to about 2 V.
+     - A fifth of the reference current stays on in standby (1.46 V at fast, 125 C, 2.625 V).
+   * - phase_acc's reset left only 59 to 77 mV of margin with a diode drop, and a full-vdd reset
+       put the tails it steers near 1.7 V vce.
+     - The reset level sets the common level of the followers it overrides.
+     - A divider 0.14 of vdd below vdd.
+   * - The counter's lower pairs held 1.70 V vce at fast and -40 C whatever the supply.
+     - Where a lower pair drives an output directly, vce is a follower's vbe plus a vbe less the
+       swing.
+     - 0.27 V collector drops.
+   * - The preset buffer carried the 110 uA offset current itself, an input error of about
+       0.17 V.
+     - I/gm of the input pair.
+     - A matched unit on the output, so the buffer carries only the units' mismatch.
+   * - The up offset moved with the supply (0.234 to 0.256 V).
+     - Narrow hv PMOS mirrors needed about 2 V of source-to-gate voltage, which left the units'
+       collectors near saturation.
+     - Mirrors at 100u/2u and loads at 50u/1u.
+   * - Off diode loads in preset_ref gave 2.46 V vce on conducting HBTs at turn-on.
+     - The loads floated to vdd while off.
+     - Cascodes gated from vth_hi (1.40 V at most).
+   * - Through R1 alone the 0.5 V preset step left 10.9 mV at the end of the sequencer's wait at
+       slow and 125 C.
+     - R1 C1 is too slow for that step.
+     - A preset switch on C1.
+   * - The old pump on the new ring gave code 3 at 200 uA at slow, 2.50 MHz and 47.6 degrees.
+     - The new gain holds with temperature (hot over cold 0.76 to 0.85) while the pump still rose
+       2.2 times.
+     - The pump's reference is now 65% PTAT and 35% Vbe/R, without the translinear share.
+   * - The model bench picked band 2 at slow where the drift bench picked 3, and the swap case
+       failed (band 2 reaches only 3.03 GHz at 1.7 V and -40 C).
+     - Its ring runs used an ideal 200 uA tail reference.
+     - The ring runs take vbn from the bias block at the corner.
+   * - The ring-noise deck found no operating point at slow with the bias block on vbn, nor
+       with the new ring's sink behind 10 GOhm shunts.
+     - The bias block's operating point depends on its gmin path, and the sink's node floats
+       without a shunt.
+     - vbn held at the bias block's operating point and 1 GOhm shunts. This leaves the bias
+       block's own vbn noise out (2.16 against 2.10 ps of ring jitter at tt on the old ring).
+   * - The bias block's operating point fails at isolated supply points (tt 2.45 V 125 C, tt
+       2.575 V -40 C, and the ring's curve run at tt 2.625 V 125 C). Not mended.
+     - Direct Newton meets a NaN in the HBT self-heating node in every deck with the bias block,
+       so every operating point comes from dynamic gmin stepping, which loses its path at those
+       points. A single npn13G2 fed 100 uA fails the same way from a zero start at 80 C and
+       above, and converges with its self-heating off.
+     - Open. The PTAT core has one solution (every converged vpreset lies on one curve against
+       vdd), and removing the start-up kicks, raising the iteration limit, other solvers,
+       nodesets and supply ramps did not mend it.
+   * - In the CI run of commit e7a6d78 the drift bench at tt 2.375 V and slow 2.625 V, the model
+       bench's ring run at tt and 125 C and the ratings bench at tt and -40 C found no operating
+       point ("trouble with xring.xqt0" or "xbias.xq1").
+     - The same gmin-stepping path as the bias block's, now also through the new ring's HBT sink.
+     - ngspice's rshunt of 1 GOhm in the ring, drift, osc, pump-ring, div and ratings decks; each
+       of those points then converged (development runs with ``signoff sim``), and a converging
+       ring run moved by 57 ppm.
+   * - The loop and div benches' band search stopped at fast with "did not settle between bands
+       12 and 12".
+     - Bands 11 to 13 sit off the bank's binary law on the new ring, so each band's measured
+       frequency predicted its neighbour to be nearer the target, and the search swung back.
+     - A neighbour that was measured already is judged by its measured frequency, and the search
+       may try three bands.
