@@ -168,3 +168,50 @@ The div bench's vctrl is the band search's first estimate, so its ring runs up t
 At cold_slow the narrowest multiplexer pulse is 11.9 ps, a runt as at the slow corner (0.7 ps), and
 no cycle is miscounted. The pump gains are in GHz/V. The div and pump benches find the same band
 at every crossing.
+
+Supply sweep of the drift bench
+-------------------------------
+
+``make drift-sweep`` runs the drift bench, with its bias run, at each corner's process and
+temperatures with vdd from 2.375 to 2.625 V in 25 mV steps, a run folder each, and writes one
+table. It ran once on 21 December 2026, on the first version of the redesigned ring (commit
+e60fa05) with the earlier pump, in a working tree before the 1 GOhm shunts of the ring decks and
+before the last ring change (commit dfc479a). The fast corner ran at three supplies only, for lack
+of time. Margins are in mV, and the bands are those chosen at -40 and 125 C. Schematic.
+
+=====  ======  ======  ==============  =======  ======  ===============================
+vdd    Corner  Margin  Bracket margin  Pushing  Bands   Bias operating point
+=====  ======  ======  ==============  =======  ======  ===============================
+2.375  tt      422.1   220.1           0.181    6, 7    converged
+2.400  tt      420.6   220.4           0.175    6, 7    converged
+2.425  tt      411.2   215.5           0.179    6, 7    converged
+2.450  tt                                               failed at 125 C
+2.475  tt      408.5   206.0           0.186    6, 7    converged
+2.500  tt      406.4   205.9           0.182    6, 7    converged
+2.525  tt      404.8   205.6           0.186    6, 7    converged
+2.550  tt      398.4   205.4           0.091    6, 7    converged
+2.575  tt                                               failed at -40 C
+2.600  tt      395.1   204.8           0.099    6, 7    converged
+2.625  tt                                               converged; the curve run at 125 C failed
+2.375  slow    162.6   -94.6           0.021    3, 3    converged
+2.400  slow    162.9   -92.2           0.019    3, 3    converged
+2.425  slow    163.2   -89.9           0.019    3, 3    converged
+2.450  slow    163.5   -87.7           0.018    3, 3    converged
+2.475  slow    163.6   -85.7           0.007    3, 3    converged
+2.500  slow    164.5   -83.8           0.009    3, 3    converged
+2.525  slow    165.1   -81.9           0.011    3, 3    converged
+2.550  slow    165.6   -80.2           0.008    3, 3    converged
+2.575  slow    166.2   -78.4           0.009    3, 3    converged
+2.600  slow    166.7   -76.9           0.011    3, 3    converged
+2.625  slow    170.2   -75.2           0.013    3, 3    converged
+2.375  fast    272.8   272.8           0.156    10, 12  converged
+2.500  fast    263.6   189.6           0.151    10, 12  converged
+2.625  fast    248.2   207.2           0.136    10, 12  converged
+=====  ======  ======  ==============  =======  ======  ===============================
+
+On that ring the bracket margin missed at slow at every supply, and the supply pushing missed at tt
+and fast. Both were mended by the ring's last change (a larger rhigh share in the tuning sink, a
+68 kOhm trim on vtune) and read 24.5 mV and 0.088 at slow in the CI run of commit e7a6d78, which
+ran the drift bench at both supply ends of every corner. The three failed points are the bias
+block's operating point, listed in ``signoff/pending`` (bias_operating_point). The sweep was not
+run again on the final ring.
