@@ -215,3 +215,8 @@ and fast. Both were mended by the ring's last change (a larger rhigh share in th
 ran the drift bench at both supply ends of every corner. The three failed points are the bias
 block's operating point, listed in ``signoff/pending`` (bias_operating_point). The sweep was not
 run again on the final ring.
+
+The preset bench (bias, preset_ref and the loop filter as transistors) ran at the four crossings on
+21 December 2026 with ``tb/crossings.py --bench preset``, 8.5 to 10.4 CPU s a run. Its rows are met
+at all four: the down offset reads -0.2446, -0.2438, -0.2406 and -0.2469 V and the up offset
+0.2425, 0.2564, 0.2487 and 0.2512 V (cold_slow, hot_fast, slow_passives, fast_passives).

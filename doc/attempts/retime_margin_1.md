@@ -25,3 +25,9 @@ multiplexer runt during a select change falls 23.6 ps from a rising terminal cou
 other seven phases keep 54.6 to 147.7 ps. With the ring 1.8% above the target the same deck gives
 55.6 ps and phase 7 keeps 144.9 ps, so the miss follows from the band search's vctrl, not from the
 prescaler. The band search must use the same tail bias as the run.
+
+## Later
+
+Every band search now takes vbn from the bias block at the corner. In the CI run of commit e7a6d78
+(21 December 2026, 12:03 UTC) the div bench at slow picked band 3 at 1.2111 V, ran the ring at
+2.9517 GHz and read 58.0 ps, so the row is met there.
