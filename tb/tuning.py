@@ -14,7 +14,7 @@ from tb import ring, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = [0, 4, 7, 8, 11, 15]
-VCTRL = [0.5, 0.7, 0.95, 1.2, 1.45, 1.7, 1.9]
+VCTRL = [0.7, 0.95, 1.2, 1.45, 1.7]
 TARGET_GHZ = 2.97
 FASTEST_GHZ = 4.5
 
