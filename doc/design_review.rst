@@ -441,7 +441,9 @@ and H16 belong to the logic and are not mended yet, so each stands in ``signoff/
        the failures. The new ring's tuning sink fails the same way at 125 C. A 1 GOhm shunt on
        every node (ngspice's rshunt) in the ring, drift, osc, pump-ring, div and ratings decks
        mended the four points where the CI run of commit e7a6d78 stopped, and moves the ring by
-       57 ppm; the supply sweep was not run again with it.
+       57 ppm, but in the CI run of commit 6f691fa the drift bench at tt and 2.5 V stopped the
+       same way at 125 C, a point that had converged without the shunts. The shunts move the
+       failures and do not mend them; the supply sweep was not run again with them.
      - ``make drift-sweep`` (misses listed in ``doc/crossings.rst``); ``signoff/pending``
        (bias_operating_point)
    * - H15

@@ -766,7 +766,9 @@ preset and model benches and scratch decks of the ring with its loads.
      - The same gmin-stepping path as the bias block's, now also through the new ring's HBT sink.
      - ngspice's rshunt of 1 GOhm in the ring, drift, osc, pump-ring, div and ratings decks; each
        of those points then converged (development runs with ``signoff sim``), and a converging
-       ring run moved by 57 ppm.
+       ring run moved by 57 ppm. Not a fix: in the CI run of commit 6f691fa the drift bench's
+       search run at tt, 2.5 V and 125 C stopped on xring.xqt0 with the shunts, where it had
+       converged without them.
    * - The loop and div benches' band search stopped at fast with "did not settle between bands
        12 and 12".
      - Bands 11 to 13 sit off the bank's binary law on the new ring, so each band's measured
