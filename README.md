@@ -18,7 +18,8 @@ refclk --> pfd --> cp --> loop_filter --vctrl--> ring --> outbuf --> clkout_p/n
             |    \-- mc --> cmos2cml --> phase_acc (one MC sample for base and d)
             \--> gimbalclock_logic on refclk and fdiv: seq, lockdet, drift, standby, triangle,
                  mash111 (S = 4 + y), regs; it drives band, code, preset, holds and enables
-bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) serve the loop
+bias (vbn, iptat, vpreset, vth_lo, vth_hi) and window_comp (drift_lo, drift_hi) serve the loop;
+preset_ref moves the filter's preset target by -0.25 V or +0.25 V (preset_dn, preset_up)
 ```
 
 The counter's terminal count is retimed in two steps. Phases 0 to 3 sample the counter's own
@@ -29,52 +30,90 @@ described in `doc/logic.rst`.
 ## Results
 
 Figures from schematic runs, each naming the run that made it. "CI run" is the whole `.ci/run` on a
-clean clone of commit 7bd363f with an empty HOME, started at 04:34 UTC on 21 December 2026, which
-ran every bench at tt, slow and fast (and the osc bench at -40 and 125 C of each). Corners: tt is
-2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff, 2.625 V, 1.26 V and -40 C.
-Rows marked as the project's own are not in the specification's limits.
+clean clone of commit e7a6d78 with an empty HOME, started at 12:03 UTC on 21 December 2026, which
+ran every bench at tt, slow and fast, the osc, ratings and preset_gain benches at -40 and 125 C of
+each, and the drift, preset and standby benches at both supply ends. That run stopped at six
+points: the band search at fast (loop and div benches), and operating points at 125 C (model bench
+at tt, drift bench at tt 2.375 V and slow 2.625 V) and at -40 C (ratings bench at tt), and it ended
+SIGNOFF FAIL on those points and on the fault cp_up_sink_fingers, which could not be judged while
+bw_typ had no value at tt. The figures
+at those points come from "dev runs", `signoff sim` of the one bench at the one point on commit
+27d5b11, which adds 1 GOhm shunts to the ring decks and mends the band search (see
+`doc/failures.rst`). Corners: tt is 2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C;
+fast is ff, 2.625 V, 1.26 V and -40 C. Rows marked as the project's own are not in the
+specification's limits.
 
 | Row or figure | Limit | tt | slow | fast | Run | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 2.32 ppm | 0.91 ppm | 4.77 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us), CI run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
-| mean phase error over the lock window | | 4.7 ps | 77.7 ps | 6.7 ps | same | same | |
-| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.76 us | 0.95 us | same | same | |
-| model_phase_step: largest difference of the phase-step responses, share of the 1.5 ns step | 20% | 3.8% | 8.0% | 5.9% | loop bench, settling run against `model/loop.py`, CI run | model fed by the corner's filter ac and pump dc runs, the ring's gain and the divider latency | met |
-| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak (363, 367, 403 ps) | 20% | 13.2% | 8.4% | 15.2% | same | same | met |
-| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run, CI run | all fourteen blocks as schematic transistors, mash111 in d_cosim | met |
+| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 3.42 ppm | 0.18 ppm | 1.79 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us); CI run, fast dev run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
+| mean phase error over the lock window | | 6.0 ps | 59.1 ps | 9.2 ps | same | same | |
+| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.98 us | 0.48 us | same | same | |
+| model_phase_step: largest difference of the phase-step responses, share of the 1.5 ns step | 20% | 3.3% | 6.8% | 2.4% | loop bench, settling run against `model/loop.py`; CI run, fast dev run | model fed by the corner's filter ac and pump dc runs, the ring's gain and the divider latency | met |
+| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak | 20% | 11.0% | 7.9% | 14.2% | same | same | met |
+| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run; CI run, fast dev run | all blocks as schematic transistors, mash111 in d_cosim | met |
 | sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met |
-| power: both supplies, every analog block | 120 mW | 81.6 mW | 65.5 mW | 96.9 mW | same | same | met (row at tt) |
-| divider latency, multiplexer edge to fdiv | | 415 ps | 575 ps | 307 ps | same | same | |
-| band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 10, 1.258 V | 5, 1.140 V | 15, 1.472 V | loop bench, ring runs with their loads, CI run | schematic | |
-| ring gain at the preset band and vpreset; pump code picked | | -0.61 GHz/V, 1 | -0.32 GHz/V, 3 | -0.82 GHz/V, 0 | same | schematic | |
-| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench, CI run | ring, prescaler and counters as schematic transistors | met |
-| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 66.6 ps | 60.2 ps | 71.0 ps | same | same | met |
-| narrowest multiplexer output pulse | | 108.6 ps | 0.7 ps | 129.1 ps | same | same | a runt at slow during a select change, sampled while both inputs are high |
-| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 2.128 / 2.127 | 1.680 / 1.729 | 2.762 / 2.648 | osc bench, CI run | ring and outbuf as schematic transistors | met |
-| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 6.115 / 4.905 | 5.022 / 3.976 | 7.530 / 6.053 | same | same | met |
-| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 67.1 / 55.6 | 65.4 / 51.1 | 67.2 / 59.0 | same | same | met |
-| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.71 to 1.29 / 0.75 to 1.25 | 0.69 to 1.31 / 0.65 to 1.35 | 0.76 to 1.24 / 0.82 to 1.18 | same | same | met |
-| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 200.8 mV | 53.5 mV | 249.0 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
-| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 0.99 | 0.69 | 1.18 | same | same | open at slow, three attempts in `doc/attempts` |
-| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.18 MHz | 1.70 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
-| pm: phase margin | 50 deg | 54.1 | 50.4 | 55.0 | same | same | met |
-| model delay: divider (phase edge to fdiv) plus pfd and pump turn-on | | 467 + 582 ps | 650 + 752 ps | 371 + 464 ps | same, from its own prescaler and pfd runs | schematic | |
-| bw and pm with the code set at one temperature end and run at the other | 1.4 to 2.8 MHz, 50 deg | 1.52 to 2.43 MHz, 51.5 deg | 1.46 to 2.59 MHz, 47.3 deg (set hot, run cold) | 1.97 to 2.57 MHz, 52.7 deg | model bench, CI run | same | open at slow (not a row) |
-| relock: to 50 ppm after 1 ms of standby | 4 us | 1.25 us | 1.25 us | 1.12 us | model bench, CI run | same | met |
-| cold start: bias start-up inside the sequencer's wait, band search, gain counts and lock (project's figure) | | 39.2 us | 39.6 us | 38.9 us | same | model with the measured bias start-up time | |
-| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 5.46 ps | 6.38 ps | 4.79 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
-| emi (stretch): spread peak below the unspread peak | 14 dB | 18.7 dB | 18.7 dB | 18.7 dB | same | model | met |
-| ref_spur: reference spur, spreading off | -35 dBc | -68.8 dBc | -75.6 dBc | -69.7 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, with the ring and its loads measured in the same bench | met |
-| ref_spur_mismatch: worst of 10 samples | -35 dBc | -56.5 dBc | | | same | same | met |
+| power: both supplies, every analog block | 120 mW | 82.7 mW | 64.6 mW | 98.7 mW | same | same | met (row at tt) |
+| divider latency, multiplexer edge to fdiv | | 417 ps | 584 ps | 308 ps | same | same | |
+| band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.263 V | 3, 1.216 V | 11, 1.290 V | loop bench, ring runs with their loads, vbn from the bias block | schematic | |
+| ring gain at the preset band and vpreset; pump code picked | | -0.52 GHz/V, 1 | -0.33 GHz/V, 3 | -0.68 GHz/V, 0 | same | schematic | |
+| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run, fast dev run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
+| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.5 ps | 58.0 ps | 71.9 ps | same | same | met |
+| narrowest multiplexer output pulse | | 108.2 ps | 4.7 ps | 129.1 ps | same | same | a runt at slow during a select change, sampled while both inputs are high |
+| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.974 / 2.005 | 1.666 / 1.703 | 2.367 / 2.390 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.642 / 4.242 | 3.975 / 3.617 | 5.490 / 5.033 | same | same | met |
+| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 59.0 / 59.9 | 53.0 / 51.8 | 65.6 / 68.0 | same | same | met |
+| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.93 to 1.07 / 0.72 to 1.28 | 0.89 to 1.11 / 0.71 to 1.29 | 0.94 to 1.06 / 0.75 to 1.25 | same | same | met |
+| band_centring (project's own): bands between the band picked at vpreset and either end of the bank, at -40 / 125 C | 1 | 7 / 7 | 4 / 4 | 4 / 2 | same | same | met |
+| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 394.7 mV | 24.5 mV | 245.9 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
+| drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 211.5 / 203.2 | 24.5 / 65.8 | 265.3 / 202.1 | drift bench; CI run, dev runs at tt 2.375 V and slow 2.625 V | same | met |
+| supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.040 / 0.019 | 0.088 / 0.080 | 0.073 / 0.043 | same | same | met |
+| band_centring_supply (project's own): the same distance for the bands the drift bench picks, at 2.375 / 2.625 V | 1 | 7 / 7 | 4 / 4 | 2 / 2 | same | same | met |
+| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 1.02 | 0.86 | 1.14 | drift bench, CI run | same | met |
+| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.13 MHz | 1.95 MHz | model bench; CI run, tt dev run | model fed by schematic block runs at the corner | met |
+| pm: phase margin | 50 deg | 54.1 | 50.8 | 54.9 | same | same | met |
+| pm_swap (project's own): least margin with the code set at one temperature end and run at the other | 50 deg | 51.7 | 52.1 | 54.0 | same | same | met |
+| model delay: divider and pfd and pump turn-on | | 1039 ps | 1417 ps | 777 ps | same, from its own prescaler and pfd runs | schematic | |
+| relock: to 50 ppm after 1 ms of standby | 4 us | 1.20 us | 1.25 us | 1.10 us | same | same | met |
+| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 4.68 ps | 4.76 ps | 4.13 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
+| emi (stretch): spread peak below the unspread peak, average detector | 14 dB | 18.7 dB | 18.7 dB | 18.7 dB | same | model | met |
+| ref_spur: reference spur, spreading off | -35 dBc | -70.0 dBc | -74.5 dBc | -69.7 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, with the ring and its loads measured in the same bench | met |
+| ref_spur_mismatch: worst of 10 samples | -35 dBc | -54.2 dBc | | | same | same | met |
+| preset_offset_dn, preset_offset_up (project's own): preset target less vpreset, over both temperature and supply ends | -0.3 to -0.2 V; 0.2 to 0.3 V | -0.244 to -0.242; 0.243 to 0.260 | -0.245 to -0.243; 0.243 to 0.259 | -0.244 to -0.241; 0.243 to 0.260 | preset bench, CI run | bias, preset_ref and loop_filter as schematic transistors | met |
+| preset settling, slowest of the three steps, against the sequencer's 2133 ns wait | | 1209 ns | 1477 ns | 990 ns | same | same | |
+| preset_gain (project's own): gain from the two preset levels against the ring's own at vpreset, at -40 / 125 C | 10% | 3.8 / 0.6% | 3.0 / 0.2% | 3.4 / 0.8% | preset_gain bench, CI run | the above with the ring and its loads | met |
+| standby_power (project's own): both supplies in standby, over both temperature and supply ends | 8 mW | 3.06 to 4.60 mW | 2.79 to 4.05 mW | 3.47 to 5.24 mW | standby deck, CI run | every block as schematic transistors, mean over 200 to 500 ns | met |
+| ratings_hbt_vce (project's own): largest vce of a conducting HBT, at -40 / 125 C | 1.6 V | 1.48 / 1.35 | 1.39 / 1.27 | 1.58 / 1.48 | ratings bench; CI run, tt -40 C dev run | every CML block, bias and comparators at static operating points | met |
+| ratings_lv_vds and _vgs, _vgd (project's own): thin-oxide MOS, at -40 / 125 C | 1.6 V | 1.21 / 1.20 | 1.14 / 1.14 | 1.35 / 1.32 | same | same | met |
+| ratings_hv_* (project's own): thick-oxide MOS | 3.0 V | 2.50 | 2.38 | 2.63 | same | same | met |
 | logic_bench, logic_cases, logic_reset | 0, 8, 0 | 0 failures, 10 cases, 0 unknown | | | logic bench, CI run | RTL in Icarus around the behavioural loop, plant from model-bench runs | met |
 | bias_startup (project's own): vbn within 2% after a 2 ns supply ramp | 50 ns | 19.6 ns | 39.7 ns | 29.6 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors | met |
 | bias_hbt_vce (project's own): largest vce of an HBT carrying over 1 uA during power-up | 1.6 V | 2.34 V | 2.18 V | 2.47 V | same | same | open |
 
+A second whole CI run, "CI run B", on a clean clone of commit 6f691fa, whose benches and cells
+equal this commit's (later commits change documents, plots, the pending list and the tuning plot's
+script), started at 12:49 UTC on the same day. It stopped at one point: the drift bench at tt
+(2.5 V), whose search run at 125 C found no operating point on the ring's tuning sink, so the rows
+drift and icp_kvco_drift have no figure at tt there and stand in `signoff/pending`. Its other
+finished benches gave figures equal to the dev runs, or within a few tenths of a percent of CI run
+A's (drift at slow 25.6 mV, against 24.5 mV without the shunts). Its loop runs and faults had not
+finished when this was written.
+
+The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
+sink current less a current that vctrl sets in a degenerated lv NMOS, so the loads' drive no longer
+follows the supply and the gain stays negative. The sink's emitter resistor is partly rhigh, so the
+sink rises hot and the ring at band 7 and 1.2 V drifts 2.6 to 2.7% from -40 to 125 C (it drifted
+12%). Every first-level tail of the ring and the prescaler carries a collector drop. In standby the
+prescaler's tails switch off with the oscillator enable, as the ring's do. For the sequencer's gain
+counts, preset_ref moves the preset target 0.25 V below or above vpreset.
+
 The jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the ring's part comes from its impulse sensitivity function (charge kicks in one
 transient) and .noise at the cycle's bias points, and the pump, R1, R3, reference and modulator
-parts from the model (by source at tt: ring 5.2 ps, pump 1.5 ps, modulator 0.9 ps, the rest below
-0.3 ps, from the model bench on 20 December 2026).
+parts from the model. By source at tt (the tt dev run of the model bench): ring 4.50 ps, pump
+0.89 ps, modulator 0.85 ps, reference 0.13 ps. The kick and noise runs now hold vbn at the bias
+block's operating point. On the earlier ring the ideal diode that fed vbn had raised the impulse
+sensitivity about 4.5 times, and the change took the ring's part from 5.2 to 2.1 ps (model bench
+runs while designing).
 
 The settling run and the model start from the same state: the preset band and vpreset, with the
 reference 1.5 ns ahead. The model (`model/loop.py`) is an event-driven phase-domain loop with the
@@ -101,14 +140,18 @@ repeated at a smaller step where it stops on a time step too small.
 
 The crossings (`make crossings`, outside CI) ran the div, pump and bias_startup benches at four
 conditions that the corners keep apart: ss at -40 C, ff at 125 C with the low supplies, and the
-passives against the devices each way. `doc/crossings.rst` has the runs of 21 December 2026:
-div_count, retime_margin and ref_spur are met at all four, and bias_hbt_vce is missed at all four.
+passives against the devices each way. `doc/crossings.rst` has the runs of 21 December 2026 on the
+earlier ring: div_count, retime_margin and ref_spur were met at all four, and bias_hbt_vce was
+missed at all four. The preset bench (bias, preset_ref and the filter) ran at the four crossings
+too and met its rows there. The div, pump and bias_startup crossings were not run again on the
+present ring. `make drift-sweep` ran the drift bench over vdd 2.375 to
+2.625 V in 25 mV steps on a first version of the present ring, and its table is in the same
+document.
 
 The plots are `doc/plots/lock_tt.png` and `doc/plots/step_tt.png` (the CI run's settling run at
-typical, against the model in the second), `doc/plots/tuning_tt.png` (`make tuning`, ring runs with
-their loads at 27 C, schematic, made on 20 December 2026 from the present ring) and
-`doc/plots/phase_noise_tt.png` (`make phase-noise`, the model bench at typical, an estimate; its
-title names the run).
+typical, against the model in the second), `doc/plots/tuning_tt.png` (`tb/tuning.py` on the tt dev
+run's netlist, ring runs with their loads at 27 C and vbn from the bias block, schematic) and
+`doc/plots/phase_noise_tt.png` (the tt dev run of the model bench, an estimate).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that file after the sign-off runs.
@@ -141,7 +184,7 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `gimbalclock.spice` that the benches include |
 | rtl/ | the logic (`gimbalclock_logic` and its modules, see `doc/logic.rst`), the MASH 1-1-1 modulator and its d_cosim wrapper |
-| tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, `osc.py`, `drift.py`, `pump.py`, `model.py`, `logic.py`, `crossings.py`, the ring measurement, the tuning sweep and the plots |
+| tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, `osc.py`, `drift.py`, `pump.py`, `model.py`, `preset.py`, `ratings.py`, `standby.py`, `logic.py`, `crossings.py`, `drift_sweep.py`, the ring measurement, the tuning sweep and the plots |
 | model/ | the phase-domain model (`loop.py`, `noise.py`), the behavioural loop that the logic bench closes (`plant.py`), the pump code rule, measurement code, FDMP and MASH references and plots |
 | signoff/ | the locked limits (equal copies), the configuration and the pending list |
 | doc/ | the design review table, design failures, the crossings, the attempts at rows still open, the logic's manual and plots |
@@ -150,35 +193,33 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 ## Benchmark
 
 CPU seconds of one ngspice thread a run (each bench's cpu_s), from the CI run above on this 8-core
-machine, where the bench runs went side by side. The figures grow with the machine's load by up to
-a factor of two, so they vary between runs.
+machine, where the bench runs went side by side with development runs. The figures grow with the
+machine's load by up to a factor of two, so they vary between runs. Figures marked "dev" come from
+the dev runs named under Results.
 
 | Bench and run | budget | tt | slow | fast |
 |---|---|---|---|---|
-| loop: ring search, frequency and gain at vpreset | | 36 | 30 | 45 |
-| loop: ten-cycle run, 2 ns power-up and operating points | | 8 | 8 | 8 |
-| loop: ten-cycle run, held state and 8 ns ring start | | 113 | 100 | 104 |
-| loop: ten-cycle run, ten cycles at 6.7 ps | | 669 | 591 | 880 |
-| loop: settling run, 4.1 us with the ratio step, and its block runs | | 309 | 322 | 261 |
-| loop: whole bench | 1200 | 1136 | 1051 | 1299 |
-| div: whole bench | 660 | 422 | 369 | 615 |
-| osc: at -40 C / at 125 C | 300 | 378 / 263 | 356 / 232 | 419 / 300 |
-| drift | 180 | 116 | 118 | 102 |
-| model (latency and start-up runs included) | 300 | 154 | 185 | 183 |
-| pump: nominal, ring runs included; 10 mismatch samples each | 60 | 20; 27 to 35 | 26 | 28 |
-| bias_startup deck | | 33 | 38 | 41 |
-| logic (no corners) | 180 | 50 | | |
-| faults: cp_dn_sink_fingers (pump, three corners), cp_up_sink_fingers (model, tt), logic_pfd_same_edge | | 65; 132; 42 | | |
+| loop: whole bench (ring search, ten-cycle run, settling run) | 1200 | 1906 | 1792 | 2184 (dev) |
+| loop: ten-cycle run, ten cycles at 6.7 ps | | 1223 | 1071 | 1500 (dev) |
+| loop: settling run with the ratio step | | 371 | 415 | 401 (dev) |
+| div: whole bench | 660 | 862 | 745 | 1111 (dev) |
+| osc: at -40 C / at 125 C | 300 | 782 / 516 | 710 / 448 | 855 / 603 |
+| drift: at the corner's supply; at 2.375 / 2.625 V | 180 | 368; 275 (dev) / 318 | 290; 243 / 257 (dev) | 438; 327 / 417 |
+| model | 300 | 275 (dev) | 349 | 381 |
+| pump: nominal, ring runs included; 10 mismatch samples each | 60 | 48; 45 to 51 | 48 | 69 |
+| preset: a run, 12 runs (both temperature and supply ends) | 120 | 8 to 10 | 8 to 9 | 9 to 10 |
+| preset_gain: at -40 / 125 C | 120 | 77 / 67 | 87 / 65 | 88 / 77 |
+| ratings: at -40 / 125 C | 60 | 22 (dev) / 18 | 27 / 19 | 50 / 88 |
+| standby: a run, 12 runs | 120 | 26 to 33 | | |
+| bias_startup deck | | 57 | 66 | 59 |
+| logic (no corners) | 180 | 81 | | |
 
-The whole CI run (set-up, tests, `signoff run` with its three faults) took 1940 s (32 minutes) of
-wall time and 127.6 CPU minutes by its shell's `times`; the benches' own cpu_s add up to 141
-minutes. Both are within the 180 CPU minutes that let a 2-core machine finish within 120 minutes,
-with the phase bench and the logic's flow (22 budgeted minutes) not built yet. The loop bench at
-fast and the osc bench at -40 C are still over their own budgets, which `signoff/pending` lists.
-An earlier CI run of 21 December 2026 on commit 8df6d6c, before the ten-cycle, div and settling
-runs were cut, took 2138 s and 136.6 CPU minutes. The CI runs of 20 December 2026 (commits c527a0d
-and b250abd) took 241 and 218 CPU minutes.
+The whole CI run (set-up, tests, `signoff run` with its three faults) took 224.6 CPU minutes of
+user time and 1.6 of system time by its shell's `times`, over the 180 minutes that let a 2-core
+machine finish inside CI's 120 minutes; `signoff/pending` lists the budget with the benches over
+their own. The new benches (ratings, standby, preset, preset_gain) add about 25 CPU minutes, the
+drift bench's runs at both supply ends about 30, and the present ring made the osc runs about a
+third dearer.
 
-A later CI run on commit db21b81, which added collector cascodes to the bias block and window comparator for bias_hbt_vce, ended in an error: the drift bench's operating point at tt and 125 C found no solution. That change was reverted (`doc/attempts`). The CI run of the revert (commit 7ee41ae, started 06:03 UTC) ended SIGNOFF OPEN with the same failing items as the CI run above, in 2056 s of wall time and 140.4 CPU minutes.
-
-The crossings (`make crossings`) cost about 2700 CPU s, 2492 of them in the div bench.
+The crossings (`make crossings`) cost about 2700 CPU s on the earlier ring, 2492 of them in the div
+bench, and `make drift-sweep` about 6300 CPU s for the 22 runs that gave figures.
