@@ -94,8 +94,8 @@ equal this commit's (later commits change documents, plots, the pending list and
 script), started at 12:49 UTC on the same day. It stopped at one point: the drift bench at tt
 (2.5 V), whose search run at 125 C found no operating point on the ring's tuning sink, so the rows
 drift and icp_kvco_drift have no figure at tt there and stand in `signoff/pending`. Its other
-finished benches gave figures equal to the dev runs, or within a few tenths of a percent of CI run
-A's (drift at slow 25.6 mV, against 24.5 mV without the shunts). Its loop runs and faults had not
+finished benches gave figures equal to the dev runs, or close to CI run A's (drift at slow 25.6 mV
+against 24.5 mV without the shunts, ref_spur within 0.01 dB, band_low within 1 MHz). Its loop runs and faults had not
 finished when this was written.
 
 The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
