@@ -95,8 +95,10 @@ script), started at 12:49 UTC on the same day. It stopped at one point: the drif
 (2.5 V), whose search run at 125 C found no operating point on the ring's tuning sink, so the rows
 drift and icp_kvco_drift have no figure at tt there and stand in `signoff/pending`. Its other
 finished benches gave figures equal to the dev runs, or close to CI run A's (drift at slow 25.6 mV
-against 24.5 mV without the shunts, ref_spur within 0.01 dB, band_low within 1 MHz). Its loop runs and faults had not
-finished when this was written.
+against 24.5 mV without the shunts, ref_spur within 0.01 dB, band_low within 1 MHz). Its loop bench met every row at tt and
+slow (lock 3.62 and 0.56 ppm); at 13:43 UTC its loop run at fast was in its settling run (the dev
+run of the same code met every loop row there) and its faults had not run, so its verdict was not
+seen.
 
 The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
 sink current less a current that vctrl sets in a degenerated lv NMOS, so the loads' drive no longer
