@@ -96,9 +96,9 @@ script), started at 12:49 UTC on the same day. It stopped at one point: the drif
 drift and icp_kvco_drift have no figure at tt there and stand in `signoff/pending`. Its other
 finished benches gave figures equal to the dev runs, or close to CI run A's (drift at slow 25.6 mV
 against 24.5 mV without the shunts, ref_spur within 0.01 dB, band_low within 1 MHz). Its loop bench met every row at tt and
-slow (lock 3.62 and 0.56 ppm); at 13:43 UTC its loop run at fast was in its settling run (the dev
-run of the same code met every loop row there) and its faults had not run, so its verdict was not
-seen.
+slow (lock 3.62 and 0.56 ppm) and at fast (1.79 ppm). Its spec stage passed 43 of 50 items; the
+other seven are drift and icp_kvco_drift (no figure at tt) and the five rows already pending. Its
+faults had not finished at 13:50 UTC, so its verdict was not seen.
 
 The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
 sink current less a current that vctrl sets in a degenerated lv NMOS, so the loads' drive no longer
