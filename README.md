@@ -216,7 +216,8 @@ the dev runs named under Results.
 | bias_startup deck | | 57 | 66 | 59 |
 | logic (no corners) | 180 | 81 | | |
 
-The whole CI run (set-up, tests, `signoff run` with its three faults) took 224.6 CPU minutes of
+CI run A (set-up, tests, `signoff run` with its three faults) took 3559 s (59 minutes) of wall time
+on 8 cores and 224.6 CPU minutes of
 user time and 1.6 of system time by its shell's `times`, over the 180 minutes that let a 2-core
 machine finish inside CI's 120 minutes; `signoff/pending` lists the budget with the benches over
 their own. The new benches (ratings, standby, preset, preset_gain) add about 25 CPU minutes, the
