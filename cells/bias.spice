@@ -22,15 +22,25 @@ xpd_vp vpreset off vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u p
 xm1 pg pg vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 25 uA unit pair
 xm2 n1 pg vdd vdd sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xq1 n1 n1 vss vss npn13G2 Nx=1
-xq2a pg n1 e2 vss npn13G2 Nx=1 ; eight instances, area 8
-xq2b pg n1 e2 vss npn13G2 Nx=1
-xq2c pg n1 e2 vss npn13G2 Nx=1
-xq2d pg n1 e2 vss npn13G2 Nx=1
-xq2e pg n1 e2 vss npn13G2 Nx=1
-xq2f pg n1 e2 vss npn13G2 Nx=1
-xq2g pg n1 e2 vss npn13G2 Nx=1
-xq2h pg n1 e2 vss npn13G2 Nx=1
+xq2a c2 n1 e2 vss npn13G2 Nx=1 ; eight instances, area 8
+xq2b c2 n1 e2 vss npn13G2 Nx=1
+xq2c c2 n1 e2 vss npn13G2 Nx=1
+xq2d c2 n1 e2 vss npn13G2 Nx=1
+xq2e c2 n1 e2 vss npn13G2 Nx=1
+xq2f c2 n1 e2 vss npn13G2 Nx=1
+xq2g c2 n1 e2 vss npn13G2 Nx=1
+xq2h c2 n1 e2 vss npn13G2 Nx=1
 xrptat e2 vss vss rppd w=1u l=8.45u ; kT/q ln8 over this sets 25 uA
+
+* collector clamps
+* pg and cbf sit near vdd until their currents flow. q2 therefore takes its collector through a
+* cascode that holds it near vcm, and xcl_b keeps dbf conducting before the follower does.
+xcl_f vcl off vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 12 uA, none in power-down
+xcl_n vcl vcl vcm vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcl_b cbf vcl vcm vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcl_r vcm cla vss rppd w=1u l=46u ; 12 kohm puts vcm about 0.3 V over a vbe
+xcl_q cla cla vss vss npn13G2 Nx=1
+xcq2 pg vcl c2 vss sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; same current density as xcl_n
 
 * ptat core start-up
 * the kicks on pg and vrg are released by a small copy of the current they start, which responds
@@ -121,7 +131,7 @@ xrt17 rt16 vss vss rppd w=1u l=8u
 * whole mirror current whatever the number of tails on vbn
 xmbn vbc vrg vdd vdd sg13_hv_pmos w=10.7u l=2u m=16 as=3.64p ad=3.64p ps=22.08u pd=22.08u ; 200 uA
 xqbn cbn vbn ebn vss npn13G2 Nx=1
-xrcbn vbc cbn vss rppd w=1u l=6u ; 0.3 V off the collector, which had 1.69 V at fast against the model's 1.6 V
+xdbn vbc vbc cbn vss npn13G2 Nx=1 ; one vbe off the collector, which vbc drives up ahead of vbn
 xrbn ebn vss vss rppd w=1u l=4u
 xqbf cbf vbc vbn vss npn13G2 Nx=1
 xdbf vdd vdd cbf vss npn13G2 Nx=1 ; one vbe off the follower, which had 1.54 V at fast

@@ -1,11 +1,18 @@
 .subckt window_comp vdd vdd_logic vss vbn vctrl vth_lo vth_hi drift_lo drift_hi
 
 * 8 uA from the tail line
-xqb pbw vbn eb vss npn13G2 Nx=1
+xqb cqb vbn eb vss npn13G2 Nx=1
 xrb eb vss vss rppd w=0.5u l=72u ; lower vbe at 8 uA leaves 0.3 V on 38 kohm
+xcqb pbw vcw cqb vss sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xpbw pbw pbw vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpnb nbw pbw vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnbw nbw nbw vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode gate
+* qb's collector is held a vgs below vcw because pbw sits near vdd until qb conducts. The divider
+* draws its 6 uA whenever vdd is up, since a switch on a bias output would close too late.
+xrwa vdd vcw vss rhigh w=0.5u l=30u
+xrwb vcw vss vss rhigh w=0.5u l=106u ; 0.78 of vdd
 
 * high comparator, nmos pair near 1.7 V
 xht th nbw vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -47,7 +47,8 @@ xlo vdd lo 0 rppd w=1u l=3.62u m=30
 * collector currents, which tell a conducting hbt at any temperature
 .save all @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2a.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic]
 + @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xqbn.qnpn13g2[ic] @q.xbias.xqbf.qnpn13g2[ic]
-+ @q.xbias.xdbf.qnpn13g2[ic] @q.xwin.xqb.qnpn13g2[ic]
++ @q.xbias.xdbf.qnpn13g2[ic] @q.xwin.xqb.qnpn13g2[ic] @q.xbias.xcl_q.qnpn13g2[ic]
++ @q.xbias.xdbn.qnpn13g2[ic]
 
 .options method=trap
 .tran 20p {tstop} 0 20p uic
@@ -74,7 +75,7 @@ print vbn_final_v vbn_peak_v startup_ns
 let c_q1 = v(xbias.n1)
 let b_q1 = v(xbias.n1)
 let e_q1 = 0 * time
-let c_q2 = v(xbias.pg)
+let c_q2 = v(xbias.c2)
 let b_q2 = v(xbias.n1)
 let e_q2 = v(xbias.e2)
 let c_q3 = v(xbias.x3)
@@ -92,9 +93,15 @@ let e_qbf = v(vbn)
 let c_dbf = v(vdd)
 let b_dbf = v(vdd)
 let e_dbf = v(xbias.cbf)
-let c_qb = v(xwin.pbw)
+let c_qb = v(xwin.cqb)
 let b_qb = v(vbn)
 let e_qb = v(xwin.eb)
+let c_clq = v(xbias.cla)
+let b_clq = v(xbias.cla)
+let e_clq = 0 * time
+let c_dbn = v(xbias.vbc)
+let b_dbn = v(xbias.vbc)
+let e_dbn = v(xbias.cbn)
 let i_q1 = @q.xbias.xq1.qnpn13g2[ic]
 let i_q2 = @q.xbias.xq2a.qnpn13g2[ic]
 let i_q3 = @q.xbias.xq3.qnpn13g2[ic]
@@ -103,6 +110,8 @@ let i_qbn = @q.xbias.xqbn.qnpn13g2[ic]
 let i_qbf = @q.xbias.xqbf.qnpn13g2[ic]
 let i_dbf = @q.xbias.xdbf.qnpn13g2[ic]
 let i_qb = @q.xwin.xqb.qnpn13g2[ic]
+let i_clq = @q.xbias.xcl_q.qnpn13g2[ic]
+let i_dbn = @q.xbias.xdbn.qnpn13g2[ic]
 
 * worst case over the run, where conducting means a collector current above 1 uA
 * a fixed vbe threshold would miss devices at 125 C, which carry several uA at 0.6 V
@@ -113,7 +122,7 @@ let vce_on_max_v = -10
 let vce_on_min_v = 10
 let vce_settled_max_v = -10
 let vce_settled_min_v = 10
-foreach q q1 q2 q3 q4 qbn qbf dbf qb
+foreach q q1 q2 q3 q4 qbn qbf dbf qb clq dbn
   let vbe = b_{$q} - e_{$q}
   let vce = c_{$q} - e_{$q}
   let on = i_{$q} gt 1e-6
@@ -132,7 +141,7 @@ foreach q q1 q2 q3 q4 qbn qbf dbf qb
   let vce_settled_min_v = vce_settled_min_v + (x - vce_settled_min_v) * (x lt vce_settled_min_v)
 end
 let heating_max_k = -10
-foreach node xbias.xq1.t xbias.xq2a.t xbias.xq3.t xbias.xq4.t xbias.xqbn.t xbias.xqbf.t xbias.xdbf.t xwin.xqb.t
+foreach node xbias.xq1.t xbias.xq2a.t xbias.xq3.t xbias.xq4.t xbias.xqbn.t xbias.xqbf.t xbias.xdbf.t xwin.xqb.t xbias.xcl_q.t xbias.xdbn.t
   let x = vecmax(v($node))
   let heating_max_k = heating_max_k + (x - heating_max_k) * (x gt heating_max_k)
 end

@@ -27,12 +27,13 @@ qnpn13g2 qc qb 0 stand_in
 .subckt bias vdd vdd_logic vss en vbn iptat vpreset vth_lo vth_hi
 vvbn vbn vss pwl(VBN)
 vn1 n1 vss pwl(0 0 5n 0 6n 0.75)
-vpg pg vss PG
+vc2 c2 vss C2
 ve2 e2 vss 0.05
 vx3 x3 vss 0.75
 vinp vinp vss 0.75
 vvbc vbc vss 1.8
-vcbn cbn vss 1.5
+vcla cla vss 0.75
+vcbn cbn vss CBN
 vebn ebn vss 0.2
 vcbf cbf vss pwl(0 0 2n 1.7)
 vpre vpreset vss 1.19
@@ -45,18 +46,21 @@ xq4 heat
 xqbn heat
 xqbf heat
 xdbf heat params: on=1
+xcl_q heat
+xdbn heat
 .ends bias
 .subckt window_comp vdd vdd_logic vss vbn vctrl vth_lo vth_hi drift_lo drift_hi
-vpbw pbw vss PBW
+vcqb cqb vss CQB
 veb eb vss 0.3
 xqb heat params: rise=HOT on=QBON
 .ends window_comp
 """
 
 
-def run(tmp_path, vbn, pg=1.4, pbw=1.5, hot=0.0, drop=None, deck=DECK, qb_on="6n"):
-    cells = CELLS.replace("rise_ma", "{rise*1e-3}").replace("VBN", vbn).replace("PG", str(pg))
-    cells = cells.replace("PBW", str(pbw)).replace("HOT", str(hot)).replace("QBON", qb_on)
+def run(tmp_path, vbn, c2=1.4, cqb=1.5, cbn=1.5, hot=0.0, drop=None, deck=DECK, qb_on="6n"):
+    cells = CELLS.replace("rise_ma", "{rise*1e-3}").replace("VBN", vbn).replace("C2", str(c2))
+    cells = cells.replace("CQB", str(cqb)).replace("HOT", str(hot)).replace("QBON", qb_on)
+    cells = cells.replace("CBN", str(cbn))
     if drop:
         cells = "\n".join(line for line in cells.splitlines() if not line.startswith(drop))
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
@@ -80,21 +84,27 @@ def test_an_overshoot_counts_until_it_settles(tmp_path):
     assert spice.measured(text, "vbn_peak_v") == pytest.approx(1.1, abs=1e-6)
 
 
-@pytest.mark.parametrize("pg, pbw, worst", [(2.2, 1.5, 2.15), (1.4, 2.4, 2.1)])
-def test_vce_takes_the_worst_hbt_in_either_order(tmp_path, pg, pbw, worst):
-    text = run(tmp_path, "0 0 5n 1.0 100n 1.0", pg=pg, pbw=pbw)
+@pytest.mark.parametrize("c2, cqb, worst", [(2.2, 1.5, 2.15), (1.4, 2.4, 2.1)])
+def test_vce_takes_the_worst_hbt_in_either_order(tmp_path, c2, cqb, worst):
+    text = run(tmp_path, "0 0 5n 1.0 100n 1.0", c2=c2, cqb=cqb)
     assert spice.measured(text, "vce_on_max_v") == pytest.approx(worst, abs=1e-3)
     assert spice.measured(text, "vbe_reverse_max_v") == pytest.approx(0.3, abs=1e-3)
 
 
 def test_conduction_is_judged_by_collector_current(tmp_path):
     # qb at 2.1 V with vbe only 0.6 V still carries current, as at 125 C
-    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", pbw=2.4)
+    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", cqb=2.4)
     assert spice.measured(text, "vce_on_max_v") == pytest.approx(2.1, abs=1e-3)
 
     # the same voltages with no collector current do not count
-    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", pbw=2.4, qb_on="1")
+    text = run(tmp_path, "0 0 5n 0.9 100n 0.9", cqb=2.4, qb_on="1")
     assert spice.measured(text, "vce_on_max_v") < 2.0
+
+
+def test_the_tail_reference_diode_counts(tmp_path):
+    # one vbe off the reference collector, here 1.7 V across it
+    text = run(tmp_path, "0 0 5n 1.0 100n 1.0", cbn=0.1)
+    assert spice.measured(text, "vce_on_max_v") == pytest.approx(1.7, abs=1e-3)
 
 
 def test_heating_is_read_from_the_thermal_nodes(tmp_path):
@@ -102,9 +112,10 @@ def test_heating_is_read_from_the_thermal_nodes(tmp_path):
     assert spice.measured(text, "heating_max_k") == pytest.approx(3.0, abs=1e-3)
 
 
-def test_a_missing_node_fails(tmp_path):
+@pytest.mark.parametrize("drop", ["vcbf", "vcla", "xcl_q", "xdbn"])
+def test_a_missing_node_or_hbt_fails(tmp_path, drop):
     with pytest.raises(spice.SimulationError):
-        run(tmp_path, "0 0 5n 1.0 100n 1.0", drop="vcbf")
+        run(tmp_path, "0 0 5n 1.0 100n 1.0", drop=drop)
 
 
 def test_a_run_that_ends_early_fails(tmp_path):
