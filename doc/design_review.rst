@@ -434,18 +434,14 @@ and H16 belong to the logic and are not mended yet, so each stands in ``signoff/
    * - H14
      - The bias block's operating point does not converge at tt with vdd 2.45 V and 125 C.
      - no figure inside the ranges
-     - Not mended. Every operating point of a deck with the bias block comes from dynamic gmin
-       stepping, because direct Newton meets a NaN in the HBT self-heating node first; the
-       stepping loses its path at isolated supply points. Several PTAT solutions, the start-up
-       kicks and the tolerance were ruled out; other solvers, nodesets and supply ramps only moved
-       the failures. The new ring's tuning sink fails the same way at 125 C. A 1 GOhm shunt on
-       every node (ngspice's rshunt) in the ring, drift, osc, pump-ring, div and ratings decks
-       mended the four points where the CI run of commit e7a6d78 stopped, and moves the ring by
-       57 ppm, but in the CI run of commit 6f691fa the drift bench at tt and 2.5 V stopped the
-       same way at 125 C, a point that had converged without the shunts. The shunts move the
-       failures and do not mend them; the supply sweep was not run again with them.
-     - ``make drift-sweep`` (misses listed in ``doc/crossings.rst``); ``signoff/pending``
-       (bias_operating_point)
+     - Every operating point of a deck with the bias block or the ring comes from dynamic gmin
+       stepping, because ngspice's plain Newton start does not converge for the npn13G2 away from
+       27 C (not even for one device at 125 C with its self-heating off). Gmin divided by 10 a step
+       lost its path at isolated points, and 1 GOhm shunts on every node only moved those points.
+       The decks now divide gmin by 3 a step and the shunts are gone; the five recorded failures
+       converge from their own CI decks with that setting and fail without it.
+     - ``make drift-sweep`` (``doc/crossings.rst``, every supply point at every corner) and the
+       whole sign-off run
    * - H15
      - The drift bench measured only bands near each temperature's own choice, so at slow and
        2.45 V it stopped with "band 7 chosen at -40 C has no curve at 125 C".

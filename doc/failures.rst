@@ -752,23 +752,29 @@ preset and model benches and scratch decks of the ring with its loads.
      - vbn held at the bias block's operating point and 1 GOhm shunts. This leaves the bias
        block's own vbn noise out (2.16 against 2.10 ps of ring jitter at tt on the old ring).
    * - The bias block's operating point fails at isolated supply points (tt 2.45 V 125 C, tt
-       2.575 V -40 C, and the ring's curve run at tt 2.625 V 125 C). Not mended.
-     - Direct Newton meets a NaN in the HBT self-heating node in every deck with the bias block,
-       so every operating point comes from dynamic gmin stepping, which loses its path at those
-       points. A single npn13G2 fed 100 uA fails the same way from a zero start at 80 C and
-       above, and converges with its self-heating off.
-     - Open. The PTAT core has one solution (every converged vpreset lies on one curve against
-       vdd), and removing the start-up kicks, raising the iteration limit, other solvers,
-       nodesets and supply ramps did not mend it.
+       2.575 V -40 C, and the ring's curve run at tt 2.625 V 125 C).
+     - ngspice's plain Newton start does not converge for the npn13G2 (VBIC) away from 27 C, so
+       every operating point of these decks comes from dynamic gmin stepping, and gmin divided
+       by 10 a step loses its path at isolated points. A NaN in the self-heating node is reported
+       on the way, but it is not the cause: one npn13G2 at 125 C needs gmin stepping with its
+       self-heating off as well.
+     - ngspice divides gmin by 3 a step instead of 10 (``.options gminfactor=3``) in every deck
+       whose operating point includes the bias block or the ring. The plain Newton start is not the
+       cause that can be mended: it fails for one npn13G2 at 125 C even with self-heating off, and
+       for the whole drift deck at 60 C, while a ``dc temp`` sweep from 27 C reaches 125 C without
+       a warning, so the stepping's path and not the circuit's solution is at fault. Each of the
+       five recorded failures (below and the drift bench at tt, 2.5 V, 125 C) was rerun from its
+       own CI deck: all five fail with a factor of 10 and converge with 3 or 2. The PTAT core has
+       one solution (every converged vpreset lies on one curve against vdd).
    * - In the CI run of commit e7a6d78 the drift bench at tt 2.375 V and slow 2.625 V, the model
        bench's ring run at tt and 125 C and the ratings bench at tt and -40 C found no operating
        point ("trouble with xring.xqt0" or "xbias.xq1").
      - The same gmin-stepping path as the bias block's, now also through the new ring's HBT sink.
-     - ngspice's rshunt of 1 GOhm in the ring, drift, osc, pump-ring, div and ratings decks; each
-       of those points then converged (development runs with ``signoff sim``), and a converging
-       ring run moved by 57 ppm. Not a fix: in the CI run of commit 6f691fa the drift bench's
-       search run at tt, 2.5 V and 125 C stopped on xring.xqt0 with the shunts, where it had
-       converged without them.
+     - First ngspice's rshunt of 1 GOhm in the ring, drift, osc, pump-ring, div and ratings decks,
+       which moved the ring by 57 ppm and only moved the failures: in the CI run of commit 6f691fa
+       the drift bench's search run at tt, 2.5 V and 125 C stopped on xring.xqt0 with the shunts,
+       where it had converged without them. The shunts are gone; gmin stepped by 3 (row above)
+       holds every one of these points.
    * - The loop and div benches' band search stopped at fast with "did not settle between bands
        12 and 12".
      - Bands 11 to 13 sit off the bank's binary law on the new ring, so each band's measured

@@ -109,9 +109,6 @@ rs3 s3_src s3 1k
 .ic v(vctrl)={vctrl} v(xcmos2cml.vcas)={0.62*vdd} v(xcmos2cml.xc_cas.1)={0.62*vdd}
 * Newton tolerances above the defaults cut the iterations by 7 to 9% and moved no cycle ratio by
 * more than 0.001 or margin by more than 0.1 ps
-* 1 gohm from every node gives the operating point a path where gmin stepping lost it at 125 c
-* (the tuning sink and the bias block's hbts); it moved the ring by 57 ppm at tt, band 7, 0.94 v
-.options rshunt=1e9
 .options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_ns*1e-9} 0 {max_step_ps*1e-12} uic
 .save v(ph0) v(ph4) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(tc_p) v(tc_n) v(fdmp_cmos) v(mc)

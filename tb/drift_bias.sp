@@ -107,9 +107,10 @@ xqclkn vdd_load cntn eclk 0 npn13G2 Nx=1 m=3
 xqclkt eclk vbn eclkt 0 npn13G2 Nx=1 m=3
 xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
-* 1 gohm from every node gives the operating point a path where gmin stepping lost it at 125 c
-* (the tuning sink and the bias block's hbts); it moved the ring by 57 ppm at tt, band 7, 0.94 v
-.options rshunt=1e9
+* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
+* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
+* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
+.options gminfactor=3
 .options klu
 
 .control

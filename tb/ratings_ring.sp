@@ -41,9 +41,10 @@ cloadn clkout_n 0 {load_ff*1f}
 
 * the pump bench's start for the bias core
 .nodeset v(xbias.pg)=1.432 v(xbias.n1)=0.751 v(xbias.nb)=1.233 v(vbn)=1.031 v(xbias.vbg)=1.042
-* 1 gohm from every node gives the operating point a path where gmin stepping lost it
-* (the bias block's hbts at tt and -40 c)
-.options rshunt=1e9
+* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
+* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
+* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
+.options gminfactor=3
 .options savecurrents klu
 .dc vvctrl {vctrl_low} {vctrl_high} {vctrl_step}
 
