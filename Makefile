@@ -3,7 +3,7 @@ CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
-.PHONY: all venv rtl test loop div bias-startup model phase-noise tuning osc drift drift-sweep pump logic crossings signoff clean
+.PHONY: all venv rtl test layout loop div bias-startup model phase-noise tuning osc drift drift-sweep pump logic crossings signoff clean
 
 all: rtl
 
@@ -60,6 +60,16 @@ logic: venv
 # each block's shortest bench at the corner crossings, once and outside CI
 crossings: venv
 	$(PYTHON) tb/crossings.py
+
+# the drawn ring, and the schematic that its lvs compares: the ring without its wire estimates
+layout: build/gds/ring.gds build/lvs/ring.spice
+
+build/gds/ring.gds: layout/ring.py cells/ring.spice
+	$$PYTHON_EXE layout/ring.py cells/ring.spice $@
+
+build/lvs/ring.spice: cells/ring.spice
+	mkdir -p $(@D)
+	grep -v '^cwph' $< > $@
 
 signoff: rtl
 	signoff run $(CONFIG)

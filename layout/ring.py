@@ -70,7 +70,7 @@ def pcell(part, name, **params):
     return device
 
 
-def mos(name, model, d, g, s, b, w, l, ng=1):
+def mos(name, model, d, g, s, b, w, l, ng=1, turned=False):
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
     part = Part(name)
     device = pcell(part, kind, w=f"{um(w):g}u", l=f"{um(l):g}u", ng=str(ng))
@@ -79,9 +79,9 @@ def mos(name, model, d, g, s, b, w, l, ng=1):
     fingers = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(device, "poly")})
     assert len(strips) == ng + 1 and len(fingers) == ng, name
 
-    # source and drain strips alternate, reached at their top ends
+    # source and drain strips alternate, reached at their top ends, or drains at the bottom ends once turned
     for index, x in enumerate(strips):
-        y = width - 0.145
+        y = width - 0.145 if index % 2 == 0 or not turned else 0.145
         square(part.cell, "m1", x, y, 0.29)
         part.pin(s if index % 2 == 0 else d, x, y, "up")
 
@@ -109,7 +109,16 @@ def mos(name, model, d, g, s, b, w, l, ng=1):
             rect(part.cell, "tgo", well.left, well.bottom, well.right, well.top)
     elif kind.endswith("HV"):
         rect(part.cell, "tgo", box.left, -1.1, box.right, box.top)
-    return part
+    return turn(part, {s: "down", d: "up", g: "down"}) if turned else part
+
+
+def turn(part, ways):
+    """The part rotated a quarter turn, its pins going the ways given by net."""
+    turned = Part(part.cell.name + "_turned")
+    turned.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(1, False, 0, 0)))
+    for net, x, y, way, metal in part.pins:
+        turned.pin(net, -y, x, ways[net], metal)
+    return turned
 
 
 def npn(name, c, b, e):
@@ -123,18 +132,39 @@ def npn(name, c, b, e):
     return part
 
 
+def npn_column(name, c, b, e, count):
+    """Parallel npn13G2 stacked upright: collectors joined on the left in Metal1, bases on the right,
+    emitters by a Metal2 bar."""
+    part = Part(name)
+    step = 7.11  # implant boxes abut
+    for index in range(count):
+        y = index * step
+        part.cell.insert(db.DCellInstArray(npn_cell.cell_index(), db.DTrans(db.DVector(0, y))))
+        rect(part.cell, "m1", -2.35, y + 1.01, -0.9, y + 1.25)
+        rect(part.cell, "m1", 0.9, y - 1.26, 2.55, y - 1.02)
+        rect(part.cell, "m2", 0.9, y - 0.4, 1.75, y + 0.4)
+    top = (count - 1) * step
+    rect(part.cell, "m1", -2.35, 1.01, -2.05, top + 1.25)
+    rect(part.cell, "m1", 2.25, -1.26, 2.55, top - 1.02)
+    rect(part.cell, "m2", 1.3, -0.4, 1.6, top + 0.4)
+    square(part.cell, "m1", -2.2, top + 1.13, 0.3)
+    square(part.cell, "m1", 2.4, -1.14, 0.3)
+    part.pin(c, -2.2, top + 1.13, "up")
+    part.pin(b, 2.4, -1.14, "down")
+    part.pin(e, 1.45, 0, "down", "m2")
+    return part
+
+
 def resistor(name, model, top, bottom, w, l, turned=False):
     kind = {"rppd": "rppd", "rhigh": "rhigh"}[model]
     part = Part(name)
     device = pcell(part, kind, w=f"{um(w):g}u", l=f"{um(l):g}u")
-    if turned:
-        part.cell.clear_insts()
-        part.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(1, False, 0, 0)))
-        bars = sorted((box for box in shapes_of(part.cell, "m1")), key=lambda box: box.left)
-        part.pin(bottom, bars[0].center().x, bars[0].center().y, "up")
-        part.pin(top, bars[-1].center().x, bars[-1].center().y, "up")
-        return part
     bars = sorted(shapes_of(device, "m1"), key=lambda box: box.bottom)
+    if turned:
+        # bars upright: the bottom one reached at its low end, the top one at its high end
+        part.pin(bottom, bars[0].left + 0.2, bars[0].center().y, "down")
+        part.pin(top, bars[-1].right - 0.2, bars[-1].center().y, "up")
+        return turn(part, {bottom: "down", top: "up"})
     part.pin(bottom, bars[0].center().x, bars[0].center().y, "down")
     part.pin(top, bars[-1].center().x, bars[-1].center().y, "up")
     return part
@@ -188,7 +218,8 @@ npn_cell = load_npn()
 
 
 class Floor:
-    """Rows of parts, with a channel of Metal3 tracks below and above every row, and Metal4 trunks on the left."""
+    """Rows of parts, with a channel of Metal3 tracks below and above every row, and Metal4 trunks on the left.
+    Every terminal reaches its net's track in the next channel by a Metal2 strip."""
 
     def __init__(self, top):
         self.top = top
@@ -198,7 +229,7 @@ class Floor:
         """placed: (part, x) pairs, x being the left edge of the part's box."""
         self.rows.append(placed)
 
-    def build(self, ports, matched=(), gap=0.6):
+    def entries(self):
         rows = []
         for placed in self.rows:
             entries = []
@@ -208,10 +239,11 @@ class Floor:
                     box = db.DBox(box.left, -box.top, box.right, -box.bottom)
                 pins = [(net, px, -py if part.flipped else py, {"up": "down", "down": "up"}[way] if part.flipped else way, metal)
                         for net, px, py, way, metal in part.pins]
-                entries.append((part, x - box.left, box, pins))
+                entries.append([part, x - box.left, box, pins])
             rows.append(entries)
+        return rows
 
-        # nets of every channel: up pins of the row below, down pins of the row above
+    def plan(self, rows, matched, guard, gap):
         count = len(rows) + 1
         lower = [[] for _ in range(count)]
         upper = [[] for _ in range(count)]
@@ -225,44 +257,89 @@ class Floor:
         def order(nets):
             return sorted(nets, key=lambda net: (net not in matched, matched.index(net) if net in matched else 0, net))
 
-        tracks = {}
-        y = 0.0
+        def guarded(nets):
+            # matched nets get a guard track on each side, so every one has the same neighbours
+            if not guard or not any(net in matched for net in nets):
+                return nets
+            plain = [net for net in nets if net not in matched]
+            return plain + [item for net in nets if net in matched for item in (None, net)] + [None]
+
+        tracks, guards, groups, bases = {}, {}, {}, []
         heights = [max((box.height() for _, _, box, _ in entries), default=0) for entries in rows]
-        bases = []
+        y = 0.0
         for channel in range(count):
             shared = [net for net in lower[channel] if net in upper[channel]]
-            stacked = order([n for n in lower[channel] if n not in shared]) + order(shared) + order([n for n in upper[channel] if n not in shared])
+            below = order([net for net in lower[channel] if net not in shared])
+            above = order([net for net in upper[channel] if net not in shared])
             y += gap
-            for net in stacked:
-                tracks[(channel, net)] = y + STRIP / 2
+            for net in below + guarded(order(shared)) + above:
+                if net is None:
+                    guards.setdefault(channel, []).append(y + STRIP / 2)
+                else:
+                    tracks[(channel, net)] = y + STRIP / 2
                 y += PITCH
+            if channel in guards:
+                groups[channel] = (min(guards[channel]), max(guards[channel]))
             y += gap - (PITCH - STRIP)
             if channel < len(rows):
                 bases.append(y)
                 y += heights[channel]
 
-        # parts, vias and strips
-        taps = {}
         strips = []
         for index, entries in enumerate(rows):
-            for part, dx, box, pins in entries:
+            for number, (part, dx, box, pins) in enumerate(entries):
                 dy = bases[index] - box.bottom
-                self.top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(0, part.flipped, dx, dy)))
                 for net, px, py, way, metal in pins:
                     x, y0 = px + dx, py + dy
                     channel = index + 1 if way == "up" else index
                     y1 = tracks[(channel, net)]
-                    if metal == "m1":
-                        square(self.top, "v1", x, y0, VIA)
-                    sign = 1 if way == "up" else -1
-                    rect(self.top, "m2", x - STRIP / 2, y0 - sign * 0.1, x + STRIP / 2, y1 + sign * STRIP / 2)
-                    square(self.top, "v2", x, y1, VIA)
-                    strips.append((net, x, min(y0, y1) - STRIP / 2, max(y0, y1) + STRIP / 2))
-                    taps.setdefault((channel, net), []).append(x)
-        clashes = [(a[0], b[0], round(a[1], 3)) for i, a in enumerate(strips) for b in strips[i + 1:]
-                   if a[0] != b[0] and abs(a[1] - b[1]) < STRIP + 0.21 - 1e-6 and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21]
-        if clashes:
-            raise SystemExit(f"error: Metal2 strips too close: {clashes[:10]}")
+                    end = y1
+                    if net in matched and channel in groups:
+                        # every matched strip crosses the whole guarded group, so all have one length
+                        end = groups[channel][1 if way == "up" else 0]
+                    strips.append((net, x, y0, y1, end, way, metal, channel, index, number))
+        return tracks, guards, bases, strips
+
+    def build(self, ports, matched=(), guard=None, gap=0.6):
+        rows = self.entries()
+
+        # a part whose strip comes too close to another net's is moved right, with the rest of its row
+        for attempt in range(200):
+            tracks, guards, bases, strips = self.plan(rows, matched, guard, gap)
+            spans = [(s[0], s[1], min(s[2], s[4]) - STRIP / 2, max(s[2], s[4]) + STRIP / 2, s[8], s[9]) for s in strips]
+            spans.sort(key=lambda span: span[1])
+            clash = None
+            for i, a in enumerate(spans):
+                for b in spans[i + 1:]:
+                    if b[1] - a[1] >= STRIP + 0.21 - 1e-6:
+                        break
+                    if a[0] != b[0] and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21 and (a[4], a[5]) != (b[4], b[5]):
+                        clash = (a, b)
+                        break
+                if clash:
+                    break
+            if not clash:
+                break
+            a, b = clash
+            mover, other = (a, b) if (a[4], a[5]) > (b[4], b[5]) else (b, a)
+            shift = other[1] + STRIP + 0.26 - mover[1]
+            for entry in rows[mover[4]][mover[5]:]:
+                entry[1] += shift
+        else:
+            raise SystemExit("error: Metal2 strips still too close after 200 moves")
+
+        # parts, vias and strips
+        for index, entries in enumerate(rows):
+            for part, dx, box, pins in entries:
+                self.top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(0, part.flipped, dx, bases[index] - box.bottom)))
+        taps = {}
+        for net, x, y0, y1, end, way, metal, channel, index, number in strips:
+            if metal == "m1":
+                square(self.top, "v1", x, y0, VIA)
+            sign = 1 if way == "up" else -1
+            rect(self.top, "m2", x - STRIP / 2, y0 - sign * 0.1, x + STRIP / 2, end + sign * STRIP / 2)
+            square(self.top, "v2", x, y1, VIA)
+            taps.setdefault((channel, net), []).append(x)
 
         # trunks for nets on more than one track and for every port
         spread = {}
@@ -280,7 +357,7 @@ class Floor:
             if net in trunk_x:
                 low = min(low, trunk_x[net])
             extent[(channel, net)] = [low, high]
-        for channel in range(count):
+        for channel in range(len(rows) + 1):
             group = [extent[(channel, net)] for net in matched if (channel, net) in extent]
             if group:
                 low, high = min(g[0] for g in group), max(g[1] for g in group)
@@ -289,9 +366,14 @@ class Floor:
         for (channel, net), (low, high) in extent.items():
             y = tracks[(channel, net)]
             rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
+        for channel, ys in guards.items():
+            high = max(extent[(channel, net)][1] for net in matched if (channel, net) in extent)
+            low = min([trunk_x[guard]] + [extent[(channel, net)][0] for net in matched if (channel, net) in extent])
+            for y in ys:
+                rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
 
         span = {}
-        for net, x in trunk_x.items():
+        for net in trunk_x:
             ys = [tracks[(channel, net)] for channel in spread[net]]
             span[net] = [min(ys), max(ys)]
         group = [span[net] for net in matched if net in span]
@@ -299,6 +381,11 @@ class Floor:
             low, high = min(g[0] for g in group), max(g[1] for g in group)
             for g in group:
                 g[0], g[1] = low, high
+        for channel, ys in guards.items():
+            span[guard][0] = min([span[guard][0]] + ys)
+            span[guard][1] = max([span[guard][1]] + ys)
+            for y in ys:
+                square(self.top, "v3", trunk_x[guard], y, VIA)
         for net, x in trunk_x.items():
             low, high = span[net]
             for channel in spread[net]:
@@ -309,3 +396,186 @@ class Floor:
                 rect(self.top, "m4pin", x - STRIP / 2, bottom, x + STRIP / 2, bottom + 1.0)
                 self.top.shapes(layer["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(x, bottom + 0.5))))
         return tracks
+
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd", "rhigh", "cap_cmim")
+
+
+def read_netlist(path):
+    devices = {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or not words[0].startswith("x"):
+            continue
+        at = next(index for index, word in enumerate(words) if word in MODELS)
+        params = dict(word.split("=") for word in words[at + 1:])
+        devices[words[0]] = (words[1:at], words[at], params)
+    return devices
+
+
+TIE = ptap("tie")
+
+
+class Ring:
+    def __init__(self, path):
+        self.devices = read_netlist(path)
+        self.used = set()
+
+    def take(self, name):
+        assert name not in self.used, name
+        self.used.add(name)
+        return self.devices[name]
+
+    def mos(self, name, flip=False, turned=False):
+        (d, g, s, b), model, params = self.take(name)
+        part = mos(name, model, d, g, s, b, params["w"], params["l"], int(params.get("ng", 1)), turned)
+        return [part.flip() if flip else part]
+
+    def npn(self, name, flip=False, column=1):
+        (c, b, e, _), _, params = self.take(name)
+        count = int(params.get("m", 1))
+        parts = []
+        while count:
+            size = min(column, count)
+            part = npn(f"{name}_{len(parts)}", c, b, e) if size == 1 else npn_column(f"{name}_{len(parts)}", c, b, e, size)
+            parts.append(part.flip() if flip else part)
+            count -= size
+        return parts
+
+    def resistor(self, name, up, turned=False):
+        nets, model, params = self.take(name)
+        down = nets[1] if nets[0] == up else nets[0]
+        assert up in nets[:2], name
+        return [resistor(f"{name}_{index}", model, up, down, params["w"], params["l"], turned)
+                for index in range(int(params.get("m", 1)))]
+
+    def cap(self, name, flip=False):
+        (top, bottom), _, params = self.take(name)
+        assert params["w"] == params["l"], name
+        part = mim(name, top, bottom, params["w"])
+        return [part.flip() if flip else part]
+
+
+def pack(parts, x, tie_every=14.0, gap=1.0):
+    """Places parts left to right from x, with a substrate tie ahead of each run of about tie_every."""
+    placed = []
+    since = None
+    for part in parts:
+        if since is None or since > tie_every:
+            tie = TIE
+            placed.append((tie, x))
+            x += tie.box().width() + gap
+            since = 0.0
+        width = part.box().width()
+        well = any(shape for shape in shapes_of(part.cell, "nwell"))
+        x += gap if well else 0
+        placed.append((part, x))
+        x += width + gap + (gap if well else 0)
+        since += width + gap
+    return placed, x
+
+
+def main(netlist, out):
+    ring = Ring(netlist)
+    top = layout.create_cell("ring")
+    floor = Floor(top)
+    order = [0, 4, 1, 5, 2, 6, 3, 7]
+
+    # level shifters, bank gate drivers, tail enable and tuning in rows below the ring
+    control = []
+    for bit in ["en", "band0", "band1", "band2", "band3"]:
+        names = [f"xmi_{bit}n", f"xmi_{bit}p"] + [f"xml_{bit}{side}" for side in "abcd"]
+        control += [part for name in names for part in ring.mos(name)]
+    for bit in range(4):
+        control += [part for name in (f"xmr{bit}n", f"xmd{bit}n", f"xmr{bit}p", f"xmd{bit}p") for part in ring.mos(name)]
+    control += ring.mos("xmen_pass") + ring.mos("xmen_off")
+    tuning = ring.mos("xmtf") + ring.resistor("xrt1", "tfs") + ring.mos("xmten") + ring.mos("xmtc")
+    tuning += ring.mos("xmtp") + ring.mos("xmtm") + ring.mos("xmtd")
+    tuning += ring.npn("xqt0", column=3) + ring.resistor("xrt0", "et0") + ring.resistor("xrt0b", "et1")
+    wide = ring.resistor("xrtp", "vtune", turned=True)
+
+    # core rows, one slice per phase; a stage's two slices sit side by side
+    rows = {name: {phase: [] for phase in order} for name in ("bank", "load", "core")}
+    for phase in order:
+        stage, side = phase % 4, "n" if phase < 4 else "p"
+        bank = rows["bank"][phase]
+        for bit in (3, 2, 1, 0):
+            bank += ring.mos(f"xmb{bit}ph{phase}", turned=True)
+        for name in (f"xrhph{phase}",):
+            bank += ring.resistor(name, f"lhph{phase}", turned=True)
+        for bit in (3, 2, 1, 0):
+            bank += ring.mos(f"xmu{bit}ph{phase}")
+
+        # the bank is split the same way on every node: four plates in one order beside the load
+        load = rows["load"][phase]
+        for bit in (3, 2, 1, 0):
+            load += ring.cap(f"xcb{bit}ph{phase}")
+        load += ring.resistor(f"xrpph{phase}", f"ph{phase}") + ring.mos(f"xmpph{phase}")
+
+        # the split pair flanks the latch device, so both halves of a stage share one centroid
+        core = rows["core"][phase]
+        for name in (f"xq{stage}m0{side}", f"xq{stage}l{side}", f"xq{stage}m1{side}"):
+            core += ring.npn(name, flip=True)
+
+    # dummies and the tails above the core
+    dummy, tails, emitters = [], [], []
+    for stage in range(4):
+        dummy += ring.resistor(f"xr{stage}tmc", f"ctm{stage}") + ring.resistor(f"xr{stage}tlc", f"ctl{stage}")
+        tails += ring.npn(f"xq{stage}tm", flip=True, column=2) + ring.npn(f"xq{stage}tl", flip=True, column=2)
+        emitters += ring.resistor(f"xr{stage}tm", "vss") + ring.resistor(f"xr{stage}tl", "vss")
+    for stage in (0, 1, 3):
+        for side in "pn":
+            tag = f"dc{stage}{side}"
+            dummy += ring.npn(f"xq{tag}") + ring.resistor(f"xr{tag}tc", f"cd{tag[1:]}".replace("cdc", "cdfc"))
+            dummy += ring.cap(f"xc{tag}", flip=True)
+            tails += ring.npn(f"xq{tag}t", flip=True)
+            emitters += ring.resistor(f"xr{tag}t", "vss")
+    for stage in (1, 2, 3):
+        tag = f"do{stage}"
+        dummy += ring.npn(f"xq{tag}p") + ring.npn(f"xq{tag}n") + ring.resistor(f"xr{tag}tc", f"cdeo{stage}")
+        for side in "pn":
+            dummy += ring.resistor(f"xr{tag}{side}", f"dco{stage}{side}") + ring.cap(f"xc{tag}{side}")
+        tails += ring.npn(f"xq{tag}t", flip=True, column=3)
+        emitters += ring.resistor(f"xr{tag}t", "vss")
+    missing = set(ring.devices) - ring.used
+    assert not missing, sorted(missing)
+
+    # slices get one width across the core rows
+    x0 = 0.0
+    widths = {phase: max(pack(rows[name][phase], 0)[1] for name in rows) for phase in order}
+    sliced = {}
+    for name in rows:
+        x, placed = x0, []
+        for phase in order:
+            placed += pack(rows[name][phase], x)[0]
+            x += widths[phase]
+        sliced[name] = placed
+    width = sum(widths.values())
+
+    def rows_of(parts):
+        packed, current = [], []
+        for part in parts:
+            if current and pack(current + [part], x0)[1] > x0 + width:
+                packed.append(pack(current, x0)[0])
+                current = []
+            current.append(part)
+        return packed + [pack(current, x0)[0]]
+
+    for placed in rows_of(wide) + rows_of(control) + rows_of(tuning):
+        floor.row(placed)
+    for name in ("bank", "load", "core"):
+        floor.row(sliced[name])
+    for placed in rows_of(dummy) + rows_of(tails) + rows_of(emitters):
+        floor.row(placed)
+
+    ports = ["vdd", "vdd_logic", "vss", "vbn", "vctrl", "band0", "band1", "band2", "band3", "en"] + [f"ph{p}" for p in range(8)]
+    floor.build(ports, matched=[f"ph{p}" for p in range(8)], guard="vss")
+    for cell in layout.top_cells():
+        if cell.name != "ring":
+            layout.prune_cell(cell.cell_index(), -1)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
