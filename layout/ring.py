@@ -41,6 +41,10 @@ def shapes_of(cell, name):
     return boxes
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def um(value):
     return float(re.sub("u$", "", value))
 
@@ -82,7 +86,7 @@ def mos(name, model, d, g, s, b, w, l, ng=1, turned=False):
     # source and drain strips alternate, reached at their top ends, or drains at the bottom ends once turned
     for index, x in enumerate(strips):
         y = width - 0.145 if index % 2 == 0 or not turned else 0.145
-        square(part.cell, "m1", x, y, 0.29)
+        rect(part.cell, "m1", x - 0.145, y - 0.17, x + 0.145, y + 0.17)
         part.pin(s if index % 2 == 0 else d, x, y, "up")
 
     # gate fingers joined by a poly bar below the channel, contacted at its middle
@@ -179,10 +183,10 @@ def stack(cell, x, y, top):
 
 
 def mim(name, top, bottom, w):
-    side = um(w)
+    side = snap(um(w))  # 2.602u and 5.204u are drawn on the 5 nm grid, within 0.2% of their area
     part = Part(name)
     pcell(part, "cmim", w=f"{side:g}u", l=f"{side:g}u")
-    middle = side / 2
+    middle = snap(side / 2)
 
     # bottom plate: a Metal5 tab below the plate, down to Metal2
     rect(part.cell, "m5", middle - 0.3, -0.6, middle + 0.3, -1.4)
@@ -239,7 +243,7 @@ class Floor:
                     box = db.DBox(box.left, -box.top, box.right, -box.bottom)
                 pins = [(net, px, -py if part.flipped else py, {"up": "down", "down": "up"}[way] if part.flipped else way, metal)
                         for net, px, py, way, metal in part.pins]
-                entries.append([part, x - box.left, box, pins])
+                entries.append([part, snap(x - box.left), box, pins])
             rows.append(entries)
         return rows
 
@@ -282,6 +286,7 @@ class Floor:
                 groups[channel] = (min(guards[channel]), max(guards[channel]))
             y += gap - (PITCH - STRIP)
             if channel < len(rows):
+                y = snap(y)
                 bases.append(y)
                 y += heights[channel]
 
@@ -303,7 +308,7 @@ class Floor:
     def build(self, ports, matched=(), guard=None, gap=0.6):
         rows = self.entries()
 
-        # a part whose strip comes too close to another net's is moved right, with the rest of its row
+        # a part whose strip comes too close to another strip is moved right, with the rest of its row
         for attempt in range(200):
             tracks, guards, bases, strips = self.plan(rows, matched, guard, gap)
             spans = [(s[0], s[1], min(s[2], s[4]) - STRIP / 2, max(s[2], s[4]) + STRIP / 2, s[8], s[9]) for s in strips]
@@ -313,7 +318,7 @@ class Floor:
                 for b in spans[i + 1:]:
                     if b[1] - a[1] >= STRIP + 0.21 - 1e-6:
                         break
-                    if a[0] != b[0] and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21 and (a[4], a[5]) != (b[4], b[5]):
+                    if (a[0] != b[0] or b[1] - a[1] > 1e-6) and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21 and (a[4], a[5]) != (b[4], b[5]):
                         clash = (a, b)
                         break
                 if clash:
@@ -322,7 +327,7 @@ class Floor:
                 break
             a, b = clash
             mover, other = (a, b) if (a[4], a[5]) > (b[4], b[5]) else (b, a)
-            shift = other[1] + STRIP + 0.26 - mover[1]
+            shift = snap(other[1] + STRIP + 0.26 - mover[1] + 0.005)
             for entry in rows[mover[4]][mover[5]:]:
                 entry[1] += shift
         else:
