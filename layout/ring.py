@@ -17,6 +17,7 @@ LAYERS = {
 VIA = 0.19
 STRIP = 0.3
 PITCH = 0.6
+GROUP_PITCH = 0.9
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -74,14 +75,17 @@ def pcell(part, name, **params):
     return device
 
 
-def mos(name, model, d, g, s, b, w, l, ng=1, turned=False):
-    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
-    part = Part(name)
-    device = pcell(part, kind, w=f"{um(w):g}u", l=f"{um(l):g}u", ng=str(ng))
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def transistor(part, x0, model, d, g, s, w, l, ng, turned=False):
+    """One MOS PCell at x0 in the part, with pads on its strips and a contacted gate bar; returns its box."""
+    device = layout.create_cell(KINDS[model], "SG13_dev", {"w": f"{um(w):g}u", "l": f"{um(l):g}u", "ng": str(ng)})
+    part.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x0, 0))))
     width = um(w) / ng
-    strips = sorted({round(box.center().x, 3) for box in shapes_of(device, "m1") if abs(box.height() - width) < 1e-3})
-    fingers = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(device, "poly")})
-    assert len(strips) == ng + 1 and len(fingers) == ng, name
+    strips = sorted({round(box.center().x + x0, 3) for box in shapes_of(device, "m1") if abs(box.height() - width) < 1e-3})
+    fingers = sorted({(round(box.left + x0, 3), round(box.right + x0, 3)) for box in shapes_of(device, "poly")})
+    assert len(strips) == ng + 1 and len(fingers) == ng, part.cell.name
 
     # source and drain strips alternate, reached at their top ends, or drains at the bottom ends once turned
     for index, x in enumerate(strips):
@@ -92,28 +96,51 @@ def mos(name, model, d, g, s, b, w, l, ng=1, turned=False):
     # gate fingers joined by a poly bar below the channel, contacted at its middle
     for left, right in fingers:
         rect(part.cell, "poly", left, -0.18, right, -0.32)
-    middle = (fingers[0][0] + fingers[-1][1]) / 2
+    middle = snap((fingers[0][0] + fingers[-1][1]) / 2)
     left, right = min(fingers[0][0], middle - 0.15), max(fingers[-1][1], middle + 0.15)
     rect(part.cell, "poly", left, -0.32, right, -0.62)
     square(part.cell, "cont", middle, -0.47, 0.16)
     square(part.cell, "m1", middle, -0.47, 0.36)
     part.pin(g, middle, -0.47, "down")
+    if KINDS[model].startswith("pmos"):
+        rect(part.cell, "psd", strips[0] - 0.33, -0.8, strips[-1] + 0.33, 0)
+    return device.dbbox().moved(db.DVector(x0, 0)), strips
 
-    box = device.dbbox()
+
+def mos(name, model, d, g, s, b, w, l, ng=1, turned=False):
+    return mos_group(name, [(model, d, g, s, b, w, l, ng)], turned)
+
+
+def mos_group(name, devices, turned=False):
+    """MOS side by side; p-channel ones share one well and one tap at the right."""
+    part = Part(name)
+    x, boxes = 0.0, []
+    for model, d, g, s, b, w, l, ng in devices:
+        box, strips = transistor(part, x, model, d, g, s, w, l, ng, turned)
+        boxes.append(box)
+        x = snap(strips[-1] + 0.95)  # 1.1 um between strips of neighbours, their implants apart
+    box = boxes[0]
+    for other in boxes[1:]:
+        box = box + other
+    model, b = devices[0][0], devices[0][4]
+    assert all(device[0] == model and device[4] == b for device in devices), name
+    kind = KINDS[model]
     if kind.startswith("pmos"):
-        # well tap beside the last strip, inside one well with the device
+        # well tap beside the last strip, inside one well with the devices
         tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
         x = strips[-1] + 0.08 + 0.7
         part.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, 0))))
         part.pin(b, x + 0.5, 0.5, "up")
         well = db.DBox(box.left, -1.0, x + 1.7, max(box.top, 1.7))
         rect(part.cell, "nwell", well.left, well.bottom, well.right, well.top)
-        rect(part.cell, "psd", strips[0] - 0.33, -0.8, strips[-1] + 0.33, 0)
         if kind.endswith("HV"):
             rect(part.cell, "tgo", well.left, well.bottom, well.right, well.top)
     elif kind.endswith("HV"):
         rect(part.cell, "tgo", box.left, -1.1, box.right, box.top)
-    return turn(part, {s: "down", d: "up", g: "down"}) if turned else part
+    if turned:
+        d, g, s = devices[0][1:4]
+        return turn(part, {s: "down", d: "up", g: "down"})
+    return part
 
 
 def turn(part, ways):
@@ -275,15 +302,25 @@ class Floor:
             shared = [net for net in lower[channel] if net in upper[channel]]
             below = order([net for net in lower[channel] if net not in shared])
             above = order([net for net in upper[channel] if net not in shared])
+            plain = order([net for net in shared if net not in matched])
+            group = guarded(order([net for net in shared if net in matched]))
             y += gap
-            for net in below + guarded(order(shared)) + above:
-                if net is None:
-                    guards.setdefault(channel, []).append(y + STRIP / 2)
-                else:
-                    tracks[(channel, net)] = y + STRIP / 2
+            for net in below + plain:
+                tracks[(channel, net)] = y + STRIP / 2
                 y += PITCH
-            if channel in guards:
-                groups[channel] = (min(guards[channel]), max(guards[channel]))
+            if group:
+                # matched tracks sit wider apart, to keep their coupling low
+                y += GROUP_PITCH - PITCH
+                groups[channel] = (y + STRIP / 2, y + STRIP / 2 + GROUP_PITCH * (len(group) - 1))
+                for net in group:
+                    if net is None:
+                        guards.setdefault(channel, []).append(y + STRIP / 2)
+                    else:
+                        tracks[(channel, net)] = y + STRIP / 2
+                    y += GROUP_PITCH
+            for net in above:
+                tracks[(channel, net)] = y + STRIP / 2
+                y += PITCH
             y += gap - (PITCH - STRIP)
             if channel < len(rows):
                 y = snap(y)
@@ -298,11 +335,7 @@ class Floor:
                     x, y0 = px + dx, py + dy
                     channel = index + 1 if way == "up" else index
                     y1 = tracks[(channel, net)]
-                    end = y1
-                    if net in matched and channel in groups:
-                        # every matched strip crosses the whole guarded group, so all have one length
-                        end = groups[channel][1 if way == "up" else 0]
-                    strips.append((net, x, y0, y1, end, way, metal, channel, index, number))
+                    strips.append((net, x, y0, y1, y1, way, metal, channel, index, number))
         return tracks, guards, bases, strips
 
     def build(self, ports, matched=(), guard=None, gap=0.6):
@@ -350,8 +383,15 @@ class Floor:
         spread = {}
         for channel, net in tracks:
             spread.setdefault(net, []).append(channel)
-        trunked = sorted({net for net, channels in spread.items() if len(channels) > 1} | set(ports),
-                         key=lambda net: (net not in matched, matched.index(net) if net in matched else 0, net))
+
+        # a matched net on two neighbouring channels rises in Metal4 over the row between them, at its
+        # first tap, so every one has one riser of one length and no run out to the trunks
+        risers = {}
+        for net in matched:
+            channels = sorted(spread.get(net, []))
+            if len(channels) == 2 and channels[1] == channels[0] + 1:
+                risers[net] = min(taps[(channels[0], net)])
+        trunked = sorted(({net for net, channels in spread.items() if len(channels) > 1} | set(ports)) - set(risers))
         left = min(dx + box.left for entries in rows for _, dx, box, _ in entries)
         trunk_x = {net: left - 2.0 - PITCH * (len(trunked) - number) for number, net in enumerate(trunked)}
 
@@ -361,6 +401,8 @@ class Floor:
             low, high = min(xs), max(xs)
             if net in trunk_x:
                 low = min(low, trunk_x[net])
+            if net in risers:
+                low, high = min(low, risers[net]), max(high, risers[net])
             extent[(channel, net)] = [low, high]
         for channel in range(len(rows) + 1):
             group = [extent[(channel, net)] for net in matched if (channel, net) in extent]
@@ -377,15 +419,19 @@ class Floor:
             for y in ys:
                 rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
 
+        for net, x in risers.items():
+            low, high = sorted(tracks[(channel, net)] for channel in spread[net])
+            for y in (low, high):
+                square(self.top, "v3", x, y, VIA)
+            rect(self.top, "m4", x - STRIP / 2, low - STRIP / 2, x + STRIP / 2, high + STRIP / 2)
+            if net in ports:
+                rect(self.top, "m4pin", x - STRIP / 2, low - STRIP / 2, x + STRIP / 2, high + STRIP / 2)
+                self.top.shapes(layer["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(x, (low + high) / 2))))
+
         span = {}
         for net in trunk_x:
             ys = [tracks[(channel, net)] for channel in spread[net]]
             span[net] = [min(ys), max(ys)]
-        group = [span[net] for net in matched if net in span]
-        if group:
-            low, high = min(g[0] for g in group), max(g[1] for g in group)
-            for g in group:
-                g[0], g[1] = low, high
         for channel, ys in guards.items():
             span[guard][0] = min([span[guard][0]] + ys)
             span[guard][1] = max([span[guard][1]] + ys)
@@ -447,6 +493,22 @@ class Ring:
             count -= size
         return parts
 
+    def pair(self, names, flip=False):
+        """Split halves of one device, with the same nets, drawn as one upright column."""
+        nets = [self.take(name)[0] for name in names]
+        assert all(other == nets[0] for other in nets), names
+        c, b, e, _ = nets[0]
+        part = npn_column(names[0] + "_pair", c, b, e, len(names))
+        return [part.flip() if flip else part]
+
+    def group(self, names, flip=False):
+        devices = []
+        for name in names:
+            (d, g, s, b), model, params = self.take(name)
+            devices.append((model, d, g, s, b, params["w"], params["l"], int(params.get("ng", 1))))
+        part = mos_group(names[0] + "_group", devices)
+        return [part.flip() if flip else part]
+
     def resistor(self, name, up, turned=False):
         nets, model, params = self.take(name)
         down = nets[1] if nets[0] == up else nets[0]
@@ -461,7 +523,7 @@ class Ring:
         return [part.flip() if flip else part]
 
 
-def pack(parts, x, tie_every=14.0, gap=1.0):
+def pack(parts, x, tie_every=18.0, gap=0.6):
     """Places parts left to right from x, with a substrate tie ahead of each run of about tie_every."""
     placed = []
     since = None
@@ -472,10 +534,11 @@ def pack(parts, x, tie_every=14.0, gap=1.0):
             x += tie.box().width() + gap
             since = 0.0
         width = part.box().width()
-        well = any(shape for shape in shapes_of(part.cell, "nwell"))
-        x += gap if well else 0
+        well = any(shapes_of(part.cell, "nwell"))
+        thick = any(shapes_of(part.cell, "tgo"))
+        x += 1.0 if well else 0.3 if thick else 0
         placed.append((part, x))
-        x += width + gap + (gap if well else 0)
+        x += width + gap + (1.0 if well else 0.3 if thick else 0)
         since += width + gap
     return placed, x
 
@@ -486,7 +549,7 @@ def main(netlist, out):
     floor = Floor(top)
     order = [0, 4, 1, 5, 2, 6, 3, 7]
 
-    # level shifters, bank gate drivers, tail enable and tuning in rows below the ring
+    # level shifters, bank gate drivers, tail enable and tuning, in rows below the ring
     control = []
     for bit in ["en", "band0", "band1", "band2", "band3"]:
         names = [f"xmi_{bit}n", f"xmi_{bit}p"] + [f"xml_{bit}{side}" for side in "abcd"]
@@ -499,63 +562,64 @@ def main(netlist, out):
     tuning += ring.npn("xqt0", column=3) + ring.resistor("xrt0", "et0") + ring.resistor("xrt0b", "et1")
     wide = ring.resistor("xrtp", "vtune", turned=True)
 
-    # core rows, one slice per phase; a stage's two slices sit side by side
-    rows = {name: {phase: [] for phase in order} for name in ("bank", "load", "core")}
+    # one slice per phase in the rows that touch the phase tracks; a stage's two slices sit side by side
+    sliced = {name: {phase: [] for phase in order} for name in ("switches", "plates", "core", "inputs")}
     for phase in order:
         stage, side = phase % 4, "n" if phase < 4 else "p"
-        bank = rows["bank"][phase]
         for bit in (3, 2, 1, 0):
-            bank += ring.mos(f"xmb{bit}ph{phase}", turned=True)
-        for name in (f"xrhph{phase}",):
-            bank += ring.resistor(name, f"lhph{phase}", turned=True)
+            sliced["switches"][phase] += ring.mos(f"xmb{bit}ph{phase}", turned=True)
+        sliced["switches"][phase] += ring.group([f"xmu{bit}ph{phase}" for bit in (3, 2, 1, 0)])
+
+        # the bank is split the same way on every node: four plates in one order
         for bit in (3, 2, 1, 0):
-            bank += ring.mos(f"xmu{bit}ph{phase}")
+            sliced["plates"][phase] += ring.cap(f"xcb{bit}ph{phase}")
 
-        # the bank is split the same way on every node: four plates in one order beside the load
-        load = rows["load"][phase]
-        for bit in (3, 2, 1, 0):
-            load += ring.cap(f"xcb{bit}ph{phase}")
-        load += ring.resistor(f"xrpph{phase}", f"ph{phase}") + ring.mos(f"xmpph{phase}")
+        # the latch devices of a stage sit together between its split pairs
+        pair = ring.pair([f"xq{stage}m0{side}", f"xq{stage}m1{side}"], flip=True)
+        latch = ring.npn(f"xq{stage}l{side}", flip=True)
+        load = ring.mos(f"xmpph{phase}", flip=True)
+        sliced["core"][phase] += pair + latch + load if side == "n" else load + latch + pair
 
-        # the split pair flanks the latch device, so both halves of a stage share one centroid
-        core = rows["core"][phase]
-        for name in (f"xq{stage}m0{side}", f"xq{stage}l{side}", f"xq{stage}m1{side}"):
-            core += ring.npn(name, flip=True)
+        sliced["inputs"][phase] += ring.resistor(f"xrpph{phase}", f"lhph{phase}")
+        for name in ring.devices:
+            if name.startswith(("xqdc", "xqdo")) and not name.endswith("t") and ring.devices[name][0][1] == f"ph{phase}":
+                sliced["inputs"][phase] += ring.npn(name)
 
-    # dummies and the tails above the core
-    dummy, tails, emitters = [], [], []
+    # dummy and tail devices that hang off the input channel go beyond the slices
+    extra, tails, emitters = [], [], []
+    for phase in order:
+        tails += ring.resistor(f"xrhph{phase}", "vdd", turned=True)
     for stage in range(4):
-        dummy += ring.resistor(f"xr{stage}tmc", f"ctm{stage}") + ring.resistor(f"xr{stage}tlc", f"ctl{stage}")
+        extra += ring.resistor(f"xr{stage}tmc", f"ctm{stage}") + ring.resistor(f"xr{stage}tlc", f"ctl{stage}")
         tails += ring.npn(f"xq{stage}tm", flip=True, column=2) + ring.npn(f"xq{stage}tl", flip=True, column=2)
         emitters += ring.resistor(f"xr{stage}tm", "vss") + ring.resistor(f"xr{stage}tl", "vss")
     for stage in (0, 1, 3):
         for side in "pn":
-            tag = f"dc{stage}{side}"
-            dummy += ring.npn(f"xq{tag}") + ring.resistor(f"xr{tag}tc", f"cd{tag[1:]}".replace("cdc", "cdfc"))
-            dummy += ring.cap(f"xc{tag}", flip=True)
-            tails += ring.npn(f"xq{tag}t", flip=True)
-            emitters += ring.resistor(f"xr{tag}t", "vss")
+            extra += ring.resistor(f"xrdc{stage}{side}tc", f"cdfc{stage}{side}") + ring.cap(f"xcdc{stage}{side}", flip=True)
+            tails += ring.npn(f"xqdc{stage}{side}t", flip=True)
+            emitters += ring.resistor(f"xrdc{stage}{side}t", "vss")
     for stage in (1, 2, 3):
-        tag = f"do{stage}"
-        dummy += ring.npn(f"xq{tag}p") + ring.npn(f"xq{tag}n") + ring.resistor(f"xr{tag}tc", f"cdeo{stage}")
+        extra += ring.resistor(f"xrdo{stage}tc", f"cdeo{stage}")
         for side in "pn":
-            dummy += ring.resistor(f"xr{tag}{side}", f"dco{stage}{side}") + ring.cap(f"xc{tag}{side}")
-        tails += ring.npn(f"xq{tag}t", flip=True, column=3)
-        emitters += ring.resistor(f"xr{tag}t", "vss")
+            tails += ring.resistor(f"xrdo{stage}{side}", "vdd") + ring.cap(f"xcdo{stage}{side}", flip=True)
+        tails += ring.npn(f"xqdo{stage}t", flip=True, column=3)
+        emitters += ring.resistor(f"xrdo{stage}t", "vss")
     missing = set(ring.devices) - ring.used
     assert not missing, sorted(missing)
 
-    # slices get one width across the core rows
+    # slices get one width across the sliced rows
     x0 = 0.0
-    widths = {phase: max(pack(rows[name][phase], 0)[1] for name in rows) for phase in order}
-    sliced = {}
-    for name in rows:
-        x, placed = x0, []
+    widths = {phase: max(pack(sliced[name][phase], 0)[1] for name in sliced) for phase in order}
+    placed = {}
+    for name in sliced:
+        x, placed[name] = x0, []
         for phase in order:
-            placed += pack(rows[name][phase], x)[0]
+            placed[name] += pack(sliced[name][phase], x)[0]
             x += widths[phase]
-        sliced[name] = placed
-    width = sum(widths.values())
+    if os.environ.get("RING_DEBUG"):
+        print({name: [round(pack(sliced[name][phase], 0)[1], 1) for phase in order] for name in sliced}, round(pack(extra, 0)[1], 1))
+    placed["inputs"] += pack(extra, x)[0]
+    width = max(x, pack(extra, x)[1])
 
     def rows_of(parts):
         packed, current = [], []
@@ -566,12 +630,12 @@ def main(netlist, out):
             current.append(part)
         return packed + [pack(current, x0)[0]]
 
-    for placed in rows_of(wide) + rows_of(control) + rows_of(tuning):
-        floor.row(placed)
-    for name in ("bank", "load", "core"):
-        floor.row(sliced[name])
-    for placed in rows_of(dummy) + rows_of(tails) + rows_of(emitters):
-        floor.row(placed)
+    for row in rows_of(wide) + rows_of(control) + rows_of(tuning):
+        floor.row(row)
+    for name in sliced:
+        floor.row(placed[name])
+    for row in rows_of(tails) + rows_of(emitters):
+        floor.row(row)
 
     ports = ["vdd", "vdd_logic", "vss", "vbn", "vctrl", "band0", "band1", "band2", "band3", "en"] + [f"ph{p}" for p in range(8)]
     floor.build(ports, matched=[f"ph{p}" for p in range(8)], guard="vss")
