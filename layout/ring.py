@@ -17,7 +17,7 @@ LAYERS = {
 VIA = 0.19
 STRIP = 0.3
 PITCH = 0.6
-GROUP_PITCH = 0.9
+GROUP_PITCH = 1.8
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -278,12 +278,15 @@ class Floor:
         count = len(rows) + 1
         lower = [[] for _ in range(count)]
         upper = [[] for _ in range(count)]
+        reach = {}
         for index, entries in enumerate(rows):
             for part, dx, box, pins in entries:
                 for net, px, py, way, metal in pins:
                     side = lower[index + 1] if way == "up" else upper[index]
                     if net not in side:
                         side.append(net)
+                    xs = reach.setdefault((index + 1 if way == "up" else index, net), [])
+                    xs.append(px + dx)
 
         def order(nets):
             return sorted(nets, key=lambda net: (net not in matched, matched.index(net) if net in matched else 0, net))
@@ -295,7 +298,7 @@ class Floor:
             plain = [net for net in nets if net not in matched]
             return plain + [item for net in nets if net in matched for item in (None, net)] + [None]
 
-        tracks, guards, groups, bases = {}, {}, {}, []
+        tracks, guards, groups, bases, lanes = {}, {}, {}, [], {}
         heights = [max((box.height() for _, _, box, _ in entries), default=0) for entries in rows]
         y = 0.0
         for channel in range(count):
@@ -304,6 +307,13 @@ class Floor:
             above = order([net for net in upper[channel] if net not in shared])
             plain = order([net for net in shared if net not in matched])
             group = guarded(order([net for net in shared if net in matched]))
+
+            # matched nets whose taps lie apart share one track, each in its own stretch of it
+            spans = sorted((min(reach[(channel, net)]), max(reach[(channel, net)])) for net in group if net)
+            lane = len(spans) > 1 and all(after[0] - before[1] > 3.0 for before, after in zip(spans, spans[1:]))
+            if lane:
+                ends = [None] if guard else []
+                group = ends + [tuple(net for net in group if net)] + ends
             y += gap
             for net in below + plain:
                 tracks[(channel, net)] = y + STRIP / 2
@@ -316,7 +326,9 @@ class Floor:
                     if net is None:
                         guards.setdefault(channel, []).append(y + STRIP / 2)
                     else:
-                        tracks[(channel, net)] = y + STRIP / 2
+                        for one in net if lane else [net]:
+                            tracks[(channel, one)] = y + STRIP / 2
+                            lanes[(channel, one)] = lane
                     y += GROUP_PITCH
             for net in above:
                 tracks[(channel, net)] = y + STRIP / 2
@@ -336,14 +348,14 @@ class Floor:
                     channel = index + 1 if way == "up" else index
                     y1 = tracks[(channel, net)]
                     strips.append((net, x, y0, y1, y1, way, metal, channel, index, number))
-        return tracks, guards, bases, strips
+        return tracks, guards, bases, strips, lanes
 
     def build(self, ports, matched=(), guard=None, gap=0.6):
         rows = self.entries()
 
         # a part whose strip comes too close to another strip is moved right, with the rest of its row
         for attempt in range(200):
-            tracks, guards, bases, strips = self.plan(rows, matched, guard, gap)
+            tracks, guards, bases, strips, lanes = self.plan(rows, matched, guard, gap)
             spans = [(s[0], s[1], min(s[2], s[4]) - STRIP / 2, max(s[2], s[4]) + STRIP / 2, s[8], s[9]) for s in strips]
             spans.sort(key=lambda span: span[1])
             clash = None
@@ -406,7 +418,13 @@ class Floor:
             extent[(channel, net)] = [low, high]
         for channel in range(len(rows) + 1):
             group = [extent[(channel, net)] for net in matched if (channel, net) in extent]
-            if group:
+            if group and any(lanes.get((channel, net)) for net in matched):
+                length = max(g[1] - g[0] for g in group)
+                for g in group:
+                    g[1] = g[0] + length
+                stretches = sorted(group)
+                assert all(after[0] - before[1] > 1.0 for before, after in zip(stretches, stretches[1:])), channel
+            elif group:
                 low, high = min(g[0] for g in group), max(g[1] for g in group)
                 for g in group:
                     g[0], g[1] = low, high
@@ -547,7 +565,8 @@ def main(netlist, out):
     ring = Ring(netlist)
     top = layout.create_cell("ring")
     floor = Floor(top)
-    order = [0, 4, 1, 5, 2, 6, 3, 7]
+    # stages in the order 0 1 3 2: a phase's inputs then span at most five slices, and no more for any
+    order = [0, 4, 1, 5, 3, 7, 2, 6]
 
     # level shifters, bank gate drivers, tail enable and tuning, in rows below the ring
     control = []
