@@ -407,7 +407,7 @@ class Floor:
         left = min(dx + box.left for entries in rows for _, dx, box, _ in entries)
         trunk_x = {net: left - 2.0 - PITCH * (len(trunked) - number) for number, net in enumerate(trunked)}
 
-        # matched nets share one extent, so their tracks and trunks have equal lengths
+        # matched tracks in one channel get one length, each from its own first tap
         extent = {}
         for (channel, net), xs in taps.items():
             low, high = min(xs), max(xs)
@@ -418,16 +418,15 @@ class Floor:
             extent[(channel, net)] = [low, high]
         for channel in range(len(rows) + 1):
             group = [extent[(channel, net)] for net in matched if (channel, net) in extent]
-            if group and any(lanes.get((channel, net)) for net in matched):
+            if group:
                 length = max(g[1] - g[0] for g in group)
+                right = max(g[1] for g in group)
                 for g in group:
+                    g[0] = min(g[0], right - length)
                     g[1] = g[0] + length
+            if any(lanes.get((channel, net)) for net in matched):
                 stretches = sorted(group)
                 assert all(after[0] - before[1] > 1.0 for before, after in zip(stretches, stretches[1:])), channel
-            elif group:
-                low, high = min(g[0] for g in group), max(g[1] for g in group)
-                for g in group:
-                    g[0], g[1] = low, high
         for (channel, net), (low, high) in extent.items():
             y = tracks[(channel, net)]
             rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
@@ -604,21 +603,29 @@ def main(netlist, out):
             if name.startswith(("xqdc", "xqdo")) and not name.endswith("t") and ring.devices[name][0][1] == f"ph{phase}":
                 sliced["inputs"][phase] += ring.npn(name)
 
-    # dummy and tail devices that hang off the input channel go beyond the slices
+    # tail and dummy devices on the input channel: in their own slice where it has room, else beyond the slices
+    local = {phase: [] for phase in order}
+    for phase in order:
+        stage, side = phase % 4, "n" if phase < 4 else "p"
+        local[phase] += ring.resistor(f"xr{stage}tmc" if side == "n" else f"xr{stage}tlc", f"ctm{stage}" if side == "n" else f"ctl{stage}")
+        for name in sorted(ring.devices):
+            nets = ring.devices[name][0]
+            if name.startswith("xqdc") and not name.endswith("t") and nets[1] == f"ph{phase}":
+                tag = name[2:]
+                local[phase] += ring.resistor(f"xr{tag}tc", f"cdfc{tag[2:]}") + ring.cap(f"xc{tag}", flip=True)
+            if name.startswith("xqdo") and name.endswith("p") and nets[1] == f"ph{phase}":
+                local[phase] += ring.resistor(f"xrdo{name[4]}tc", f"cdeo{name[4]}")
     extra, tails, emitters = [], [], []
     for phase in order:
         tails += ring.resistor(f"xrhph{phase}", "vdd", turned=True)
     for stage in range(4):
-        extra += ring.resistor(f"xr{stage}tmc", f"ctm{stage}") + ring.resistor(f"xr{stage}tlc", f"ctl{stage}")
         tails += ring.npn(f"xq{stage}tm", flip=True, column=2) + ring.npn(f"xq{stage}tl", flip=True, column=2)
         emitters += ring.resistor(f"xr{stage}tm", "vss") + ring.resistor(f"xr{stage}tl", "vss")
     for stage in (0, 1, 3):
         for side in "pn":
-            extra += ring.resistor(f"xrdc{stage}{side}tc", f"cdfc{stage}{side}") + ring.cap(f"xcdc{stage}{side}", flip=True)
             tails += ring.npn(f"xqdc{stage}{side}t", flip=True)
             emitters += ring.resistor(f"xrdc{stage}{side}t", "vss")
     for stage in (1, 2, 3):
-        extra += ring.resistor(f"xrdo{stage}tc", f"cdeo{stage}")
         for side in "pn":
             tails += ring.resistor(f"xrdo{stage}{side}", "vdd") + ring.cap(f"xcdo{stage}{side}", flip=True)
         tails += ring.npn(f"xqdo{stage}t", flip=True, column=3)
@@ -629,6 +636,12 @@ def main(netlist, out):
     # slices get one width across the sliced rows
     x0 = 0.0
     widths = {phase: max(pack(sliced[name][phase], 0)[1] for name in sliced) for phase in order}
+    for phase in order:
+        for part in local[phase]:
+            if pack(sliced["inputs"][phase] + [part], 0)[1] <= widths[phase]:
+                sliced["inputs"][phase].append(part)
+            else:
+                extra.append(part)
     placed = {}
     for name in sliced:
         x, placed[name] = x0, []
