@@ -18,6 +18,7 @@ VIA = 0.19
 STRIP = 0.3
 PITCH = 0.6
 GROUP_PITCH = 1.8
+SUPPLY = {"vdd": 1.0, "vss": 1.0}  # track widths; their trunks are twice as wide
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -30,6 +31,16 @@ def rect(cell, name, x0, y0, x1, y1):
 
 def square(cell, name, x, y, size):
     rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def vias(cell, name, x0, y0, x1, y1):
+    """As many vias as fit in a box, 0.05 in from its edges and 0.31 apart."""
+    columns, rows = max(1, int((x1 - x0 - 0.1 + 0.31) / 0.5)), max(1, int((y1 - y0 - 0.1 + 0.31) / 0.5))
+    for column in range(columns):
+        for row in range(rows):
+            x = (x0 + x1) / 2 + (column - (columns - 1) / 2) * 0.5
+            y = (y0 + y1) / 2 + (row - (rows - 1) / 2) * 0.5
+            square(cell, name, snap(x), snap(y), VIA)
 
 
 def shapes_of(cell, name):
@@ -316,8 +327,9 @@ class Floor:
                 group = ends + [tuple(net for net in group if net)] + ends
             y += gap
             for net in below + plain:
-                tracks[(channel, net)] = y + STRIP / 2
-                y += PITCH
+                width = SUPPLY.get(net, STRIP)
+                tracks[(channel, net)] = y + width / 2
+                y += PITCH - STRIP + width
             if group:
                 # matched tracks sit wider apart, to keep their coupling low
                 y += GROUP_PITCH - PITCH
@@ -331,8 +343,9 @@ class Floor:
                             lanes[(channel, one)] = lane
                     y += GROUP_PITCH
             for net in above:
-                tracks[(channel, net)] = y + STRIP / 2
-                y += PITCH
+                width = SUPPLY.get(net, STRIP)
+                tracks[(channel, net)] = y + width / 2
+                y += PITCH - STRIP + width
             y += gap - (PITCH - STRIP)
             if channel < len(rows):
                 y = snap(y)
@@ -405,7 +418,11 @@ class Floor:
                 risers[net] = min(taps[(channels[0], net)])
         trunked = sorted(({net for net, channels in spread.items() if len(channels) > 1} | set(ports)) - set(risers))
         left = min(dx + box.left for entries in rows for _, dx, box, _ in entries)
-        trunk_x = {net: left - 2.0 - PITCH * (len(trunked) - number) for number, net in enumerate(trunked)}
+        trunk_x, x = {}, left - 2.0
+        for net in reversed(trunked):
+            width = 2 * SUPPLY.get(net, STRIP / 2)
+            trunk_x[net] = x - width / 2
+            x -= width + PITCH - STRIP
 
         # matched tracks in one channel get one length, each from its own first tap
         extent = {}
@@ -428,8 +445,8 @@ class Floor:
                 stretches = sorted(group)
                 assert all(after[0] - before[1] > 1.0 for before, after in zip(stretches, stretches[1:])), channel
         for (channel, net), (low, high) in extent.items():
-            y = tracks[(channel, net)]
-            rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
+            y, half = tracks[(channel, net)], SUPPLY.get(net, STRIP) / 2
+            rect(self.top, "m3", low - max(half, 2 * half if net in trunk_x else 0), y - half, high + STRIP / 2, y + half)
         for channel, ys in guards.items():
             high = max(extent[(channel, net)][1] for net in matched if (channel, net) in extent)
             low = min([trunk_x[guard]] + [extent[(channel, net)][0] for net in matched if (channel, net) in extent])
@@ -456,12 +473,14 @@ class Floor:
                 square(self.top, "v3", trunk_x[guard], y, VIA)
         for net, x in trunk_x.items():
             low, high = span[net]
+            half = SUPPLY.get(net, STRIP / 2)
             for channel in spread[net]:
-                square(self.top, "v3", x, tracks[(channel, net)], VIA)
-            bottom = low - STRIP / 2 - (1.0 if net in ports else 0)
-            rect(self.top, "m4", x - STRIP / 2, bottom, x + STRIP / 2, high + STRIP / 2)
+                y = tracks[(channel, net)]
+                vias(self.top, "v3", x - half, y - SUPPLY.get(net, STRIP) / 2, x + half, y + SUPPLY.get(net, STRIP) / 2)
+            bottom = low - half - (1.0 if net in ports else 0)
+            rect(self.top, "m4", x - half, bottom, x + half, high + half)
             if net in ports:
-                rect(self.top, "m4pin", x - STRIP / 2, bottom, x + STRIP / 2, bottom + 1.0)
+                rect(self.top, "m4pin", x - half, bottom, x + half, bottom + 1.0)
                 self.top.shapes(layer["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(x, bottom + 0.5))))
         return tracks
 
