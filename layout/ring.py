@@ -634,6 +634,8 @@ def main(netlist, out):
                 local[phase] += ring.resistor(f"xr{tag}tc", f"cdfc{tag[2:]}") + ring.cap(f"xc{tag}", flip=True)
             if name.startswith("xqdo") and name.endswith("p") and nets[1] == f"ph{phase}":
                 local[phase] += ring.resistor(f"xrdo{name[4]}tc", f"cdeo{name[4]}")
+            if name.startswith("xqdo") and nets[1] == f"ph{phase}":
+                local[phase] += ring.cap(f"xcdo{name[4]}{'n' if name.endswith('p') else 'p'}")
     extra, tails, emitters = [], [], []
     for phase in order:
         tails += ring.resistor(f"xrhph{phase}", "vdd", turned=True)
@@ -646,7 +648,7 @@ def main(netlist, out):
             emitters += ring.resistor(f"xrdc{stage}{side}t", "vss")
     for stage in (1, 2, 3):
         for side in "pn":
-            tails += ring.resistor(f"xrdo{stage}{side}", "vdd") + ring.cap(f"xcdo{stage}{side}", flip=True)
+            tails += ring.resistor(f"xrdo{stage}{side}", "vdd")
         tails += ring.npn(f"xqdo{stage}t", flip=True, column=3)
         emitters += ring.resistor(f"xrdo{stage}t", "vss")
     missing = set(ring.devices) - ring.used
