@@ -3,7 +3,7 @@ CONFIG := signoff/gimbalclock.toml
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
-.PHONY: all venv rtl test layout loop div bias-startup model phase-noise tuning osc drift drift-sweep pump logic crossings signoff clean
+.PHONY: all venv rtl test layout layout-plot loop div bias-startup model phase-noise tuning osc drift drift-sweep pump logic crossings signoff clean
 
 all: rtl
 
@@ -70,6 +70,9 @@ build/gds/ring.gds: layout/ring.py cells/ring.spice
 build/lvs/ring.spice: cells/ring.spice
 	mkdir -p $(@D)
 	grep -v '^cwph' $< > $@
+
+layout-plot: build/gds/ring.gds
+	$$PYTHON_EXE layout/plot_ring.py build/gds/ring.gds doc/plots/ring_layout.png
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -90,11 +90,12 @@ KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV
 
 
 def transistor(part, x0, model, d, g, s, w, l, ng, turned=False):
-    """One MOS PCell at x0 in the part, with pads on its strips and a contacted gate bar; returns its box."""
+    """One MOS PCell at x0 in the part, with pads on its strips and a contacted gate bar."""
     device = layout.create_cell(KINDS[model], "SG13_dev", {"w": f"{um(w):g}u", "l": f"{um(l):g}u", "ng": str(ng)})
     part.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x0, 0))))
     width = um(w) / ng
-    strips = sorted({round(box.center().x + x0, 3) for box in shapes_of(device, "m1") if abs(box.height() - width) < 1e-3})
+    bars = [box for box in shapes_of(device, "m1") if abs(box.height() - width) < 1e-3]
+    strips = sorted({round(box.center().x + x0, 3) for box in bars})
     fingers = sorted({(round(box.left + x0, 3), round(box.right + x0, 3)) for box in shapes_of(device, "poly")})
     assert len(strips) == ng + 1 and len(fingers) == ng, part.cell.name
 
@@ -198,9 +199,9 @@ def npn_column(name, c, b, e, count):
 
 
 def resistor(name, model, top, bottom, w, l, turned=False):
-    kind = {"rppd": "rppd", "rhigh": "rhigh"}[model]
+    assert model in ("rppd", "rhigh"), name
     part = Part(name)
-    device = pcell(part, kind, w=f"{um(w):g}u", l=f"{um(l):g}u")
+    device = pcell(part, model, w=f"{um(w):g}u", l=f"{um(l):g}u")
     bars = sorted(shapes_of(device, "m1"), key=lambda box: box.bottom)
     if turned:
         # bars upright: the bottom one reached at its low end, the top one at its high end
@@ -212,7 +213,7 @@ def resistor(name, model, top, bottom, w, l, turned=False):
     return part
 
 
-def stack(cell, x, y, top):
+def stack(cell, x, y):
     """Vias from Metal2 up to Metal5 at one point."""
     for metal in ("m2", "m3", "m4"):
         square(cell, metal, x, y, 0.5)
@@ -228,7 +229,7 @@ def mim(name, top, bottom, w):
 
     # bottom plate: a Metal5 tab below the plate, down to Metal2
     rect(part.cell, "m5", middle - 0.3, -0.6, middle + 0.3, -1.4)
-    stack(part.cell, middle, -1.1, "m5")
+    stack(part.cell, middle, -1.1)
     part.pin(bottom, middle, -1.1, "down", "m2")
 
     # top plate: a TopMetal1 tab over a separate Metal5 pad above the plate
@@ -236,7 +237,7 @@ def mim(name, top, bottom, w):
     rect(part.cell, "tm1", middle - 0.82, 0.29, middle + 0.82, y + 0.63)
     square(part.cell, "tv1", middle, y, 0.42)
     square(part.cell, "m5", middle, y, 0.62)
-    stack(part.cell, middle, y, "m5")
+    stack(part.cell, middle, y)
     part.pin(top, middle, y, "up", "m2")
     return part
 
@@ -279,8 +280,9 @@ class Floor:
                 box = part.box()
                 if part.flipped:
                     box = db.DBox(box.left, -box.top, box.right, -box.bottom)
-                pins = [(net, px, -py if part.flipped else py, {"up": "down", "down": "up"}[way] if part.flipped else way, metal)
-                        for net, px, py, way, metal in part.pins]
+                pins = part.pins
+                if part.flipped:
+                    pins = [(net, px, -py, {"up": "down", "down": "up"}[way], metal) for net, px, py, way, metal in pins]
                 entries.append([part, snap(x - box.left), box, pins])
             rows.append(entries)
         return rows
@@ -376,7 +378,8 @@ class Floor:
                 for b in spans[i + 1:]:
                     if b[1] - a[1] >= STRIP + 0.21 - 1e-6:
                         break
-                    if (a[0] != b[0] or b[1] - a[1] > 1e-6) and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21 and (a[4], a[5]) != (b[4], b[5]):
+                    apart = a[0] == b[0] and b[1] - a[1] < 1e-6 or (a[4], a[5]) == (b[4], b[5])
+                    if not apart and a[2] < b[3] + 0.21 and b[2] < a[3] + 0.21:
                         clash = (a, b)
                         break
                 if clash:
@@ -394,7 +397,8 @@ class Floor:
         # parts, vias and strips
         for index, entries in enumerate(rows):
             for part, dx, box, pins in entries:
-                self.top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(0, part.flipped, dx, bases[index] - box.bottom)))
+                place = db.DTrans(0, part.flipped, dx, bases[index] - box.bottom)
+                self.top.insert(db.DCellInstArray(part.cell.cell_index(), place))
         taps = {}
         for net, x, y0, y1, end, way, metal, channel, index, number in strips:
             if metal == "m1":
@@ -446,7 +450,8 @@ class Floor:
                 assert all(after[0] - before[1] > 1.0 for before, after in zip(stretches, stretches[1:])), channel
         for (channel, net), (low, high) in extent.items():
             y, half = tracks[(channel, net)], SUPPLY.get(net, STRIP) / 2
-            rect(self.top, "m3", low - max(half, 2 * half if net in trunk_x else 0), y - half, high + STRIP / 2, y + half)
+            reach = 2 * half if net in trunk_x else half
+            rect(self.top, "m3", low - reach, y - half, high + STRIP / 2, y + half)
         for channel, ys in guards.items():
             high = max(extent[(channel, net)][1] for net in matched if (channel, net) in extent)
             low = min([trunk_x[guard]] + [extent[(channel, net)][0] for net in matched if (channel, net) in extent])
@@ -524,7 +529,8 @@ class Ring:
         parts = []
         while count:
             size = min(column, count)
-            part = npn(f"{name}_{len(parts)}", c, b, e) if size == 1 else npn_column(f"{name}_{len(parts)}", c, b, e, size)
+            label = f"{name}_{len(parts)}"
+            part = npn(label, c, b, e) if size == 1 else npn_column(label, c, b, e, size)
             parts.append(part.flip() if flip else part)
             count -= size
         return parts
@@ -565,9 +571,8 @@ def pack(parts, x, tie_every=18.0, gap=0.6):
     since = None
     for part in parts:
         if since is None or since > tie_every:
-            tie = TIE
-            placed.append((tie, x))
-            x += tie.box().width() + gap
+            placed.append((TIE, x))
+            x += TIE.box().width() + gap
             since = 0.0
         width = part.box().width()
         well = any(shapes_of(part.cell, "nwell"))
@@ -592,7 +597,8 @@ def main(netlist, out):
         names = [f"xmi_{bit}n", f"xmi_{bit}p"] + [f"xml_{bit}{side}" for side in "abcd"]
         control += [part for name in names for part in ring.mos(name)]
     for bit in range(4):
-        control += [part for name in (f"xmr{bit}n", f"xmd{bit}n", f"xmr{bit}p", f"xmd{bit}p") for part in ring.mos(name)]
+        names = [f"xmr{bit}n", f"xmd{bit}n", f"xmr{bit}p", f"xmd{bit}p"]
+        control += [part for name in names for part in ring.mos(name)]
     control += ring.mos("xmen_pass") + ring.mos("xmen_off")
     tuning = ring.mos("xmtf") + ring.resistor("xrt1", "tfs") + ring.mos("xmten") + ring.mos("xmtc")
     tuning += ring.mos("xmtp") + ring.mos("xmtm") + ring.mos("xmtd")
@@ -619,14 +625,16 @@ def main(netlist, out):
 
         sliced["inputs"][phase] += ring.resistor(f"xrpph{phase}", f"lhph{phase}")
         for name in ring.devices:
-            if name.startswith(("xqdc", "xqdo")) and not name.endswith("t") and ring.devices[name][0][1] == f"ph{phase}":
+            base = ring.devices[name][0][1]
+            if name.startswith(("xqdc", "xqdo")) and not name.endswith("t") and base == f"ph{phase}":
                 sliced["inputs"][phase] += ring.npn(name)
 
     # tail and dummy devices on the input channel: in their own slice where it has room, else beyond the slices
     local = {phase: [] for phase in order}
     for phase in order:
         stage, side = phase % 4, "n" if phase < 4 else "p"
-        local[phase] += ring.resistor(f"xr{stage}tmc" if side == "n" else f"xr{stage}tlc", f"ctm{stage}" if side == "n" else f"ctl{stage}")
+        tail = "tm" if side == "n" else "tl"
+        local[phase] += ring.resistor(f"xr{stage}{tail}c", f"c{tail}{stage}")
         for name in sorted(ring.devices):
             nets = ring.devices[name][0]
             if name.startswith("xqdc") and not name.endswith("t") and nets[1] == f"ph{phase}":
@@ -669,8 +677,6 @@ def main(netlist, out):
         for phase in order:
             placed[name] += pack(sliced[name][phase], x)[0]
             x += widths[phase]
-    if os.environ.get("RING_DEBUG"):
-        print({name: [round(pack(sliced[name][phase], 0)[1], 1) for phase in order] for name in sliced}, round(pack(extra, 0)[1], 1))
     placed["inputs"] += pack(extra, x)[0]
     width = max(x, pack(extra, x)[1])
 
@@ -690,8 +696,9 @@ def main(netlist, out):
     for row in rows_of(tails) + rows_of(emitters):
         floor.row(row)
 
-    ports = ["vdd", "vdd_logic", "vss", "vbn", "vctrl", "band0", "band1", "band2", "band3", "en"] + [f"ph{p}" for p in range(8)]
-    floor.build(ports, matched=[f"ph{p}" for p in range(8)], guard="vss")
+    phases = [f"ph{phase}" for phase in range(8)]
+    ports = ["vdd", "vdd_logic", "vss", "vbn", "vctrl", "band0", "band1", "band2", "band3", "en"] + phases
+    floor.build(ports, matched=phases, guard="vss")
     for cell in layout.top_cells():
         if cell.name != "ring":
             layout.prune_cell(cell.cell_index(), -1)
