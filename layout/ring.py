@@ -396,9 +396,17 @@ class Floor:
 
         # parts, vias and strips
         for index, entries in enumerate(rows):
+            oxide = []
             for part, dx, box, pins in entries:
                 place = db.DTrans(0, part.flipped, dx, bases[index] - box.bottom)
                 self.top.insert(db.DCellInstArray(part.cell.cell_index(), place))
+                thick = db.DBox()
+                for shape in shapes_of(part.cell, "tgo"):
+                    thick += shape.transformed(place)
+                oxide.append(thick)
+            for left, right in zip(oxide, oxide[1:]):
+                if not left.empty() and not right.empty() and right.left - left.right < 0.86:
+                    rect(self.top, "tgo", left.right, max(left.bottom, right.bottom), right.left, min(left.top, right.top))
         taps = {}
         for net, x, y0, y1, end, way, metal, channel, index, number in strips:
             if metal == "m1":
@@ -568,19 +576,23 @@ class Ring:
 def pack(parts, x, tie_every=18.0, gap=0.6):
     """Places parts left to right from x, with a substrate tie ahead of each run of about tie_every."""
     placed = []
-    since = None
+    since, previous = None, "thin"
     for part in parts:
         if since is None or since > tie_every:
+            x += 0.3 if previous == "thick" else 0
             placed.append((TIE, x))
             x += TIE.box().width() + gap
-            since = 0.0
-        width = part.box().width()
+            since, previous = 0.0, "thin"
+        # thick oxide of neighbours is bridged where they sit closer than its spacing, so only a well
+        # or a thin device beside thick oxide needs room
         well = any(shapes_of(part.cell, "nwell"))
         thick = any(shapes_of(part.cell, "tgo"))
-        x += 1.0 if well else 0.3 if thick else 0
+        apart = 1.0 if well or previous == "well" else 0.3 if thick != (previous == "thick") else 0
+        x += apart
         placed.append((part, x))
-        x += width + gap + (1.0 if well else 0.3 if thick else 0)
-        since += width + gap
+        x += part.box().width() + gap
+        since += part.box().width() + gap + apart
+        previous = "well" if well else "thick" if thick else "thin"
     return placed, x
 
 
