@@ -641,56 +641,59 @@ def main(netlist, out):
             if name.startswith(("xqdc", "xqdo")) and not name.endswith("t") and base == f"ph{phase}":
                 sliced["inputs"][phase] += ring.npn(name)
 
-    # tail and dummy devices on the input channel: in their own slice where it has room, else beyond the slices
-    local = {phase: [] for phase in order}
+    # tail and dummy devices go in the slice of their phase where it has room, else beyond the slices,
+    # so each stage's tail wiring is alike
+    rows = ("inputs", "tails", "emitters")
+    local = {name: {phase: [] for phase in order} for name in rows}
     for phase in order:
         stage, side = phase % 4, "n" if phase < 4 else "p"
         tail = "tm" if side == "n" else "tl"
-        local[phase] += ring.resistor(f"xr{stage}{tail}c", f"c{tail}{stage}")
+        local["inputs"][phase] += ring.resistor(f"xr{stage}{tail}c", f"c{tail}{stage}")
+        local["tails"][phase] += ring.resistor(f"xrhph{phase}", "vdd", turned=True)
+        local["tails"][phase] += ring.npn(f"xq{stage}{tail}", flip=True, column=2)
+        local["emitters"][phase] += ring.resistor(f"xr{stage}{tail}", "vss")
+    for phase in order:
         for name in sorted(ring.devices):
             nets = ring.devices[name][0]
             if name.startswith("xqdc") and not name.endswith("t") and nets[1] == f"ph{phase}":
                 tag = name[2:]
-                local[phase] += ring.resistor(f"xr{tag}tc", f"cdfc{tag[2:]}") + ring.cap(f"xc{tag}", flip=True)
-            if name.startswith("xqdo") and name.endswith("p") and nets[1] == f"ph{phase}":
-                local[phase] += ring.resistor(f"xrdo{name[4]}tc", f"cdeo{name[4]}")
-            if name.startswith("xqdo") and nets[1] == f"ph{phase}":
-                local[phase] += ring.cap(f"xcdo{name[4]}{'n' if name.endswith('p') else 'p'}")
-    extra, tails, emitters = [], [], []
-    for phase in order:
-        tails += ring.resistor(f"xrhph{phase}", "vdd", turned=True)
-    for stage in range(4):
-        tails += ring.npn(f"xq{stage}tm", flip=True, column=2) + ring.npn(f"xq{stage}tl", flip=True, column=2)
-        emitters += ring.resistor(f"xr{stage}tm", "vss") + ring.resistor(f"xr{stage}tl", "vss")
-    for stage in (0, 1, 3):
-        for side in "pn":
-            tails += ring.npn(f"xqdc{stage}{side}t", flip=True)
-            emitters += ring.resistor(f"xrdc{stage}{side}t", "vss")
-    for stage in (1, 2, 3):
-        for side in "pn":
-            tails += ring.resistor(f"xrdo{stage}{side}", "vdd")
-        tails += ring.npn(f"xqdo{stage}t", flip=True, column=3)
-        emitters += ring.resistor(f"xrdo{stage}t", "vss")
+                local["inputs"][phase] += ring.resistor(f"xr{tag}tc", f"cdfc{tag[2:]}") + ring.cap(f"xc{tag}", flip=True)
+                local["tails"][phase] += ring.npn(f"xq{tag}t", flip=True)
+                local["emitters"][phase] += ring.resistor(f"xr{tag}t", "vss")
+            if name.startswith("xqdo") and not name.endswith("t") and nets[1] == f"ph{phase}":
+                stage, other = name[4], "n" if name.endswith("p") else "p"
+                local["inputs"][phase] += ring.cap(f"xcdo{stage}{other}")
+                local["tails"][phase] += ring.resistor(f"xrdo{stage}{other}", "vdd")
+                if name.endswith("p"):
+                    local["inputs"][phase] += ring.resistor(f"xrdo{stage}tc", f"cdeo{stage}")
+                    local["tails"][phase] += ring.npn(f"xqdo{stage}t", flip=True, column=3)
+                    local["emitters"][phase] += ring.resistor(f"xrdo{stage}t", "vss")
     missing = set(ring.devices) - ring.used
     assert not missing, sorted(missing)
 
     # slices get one width across the sliced rows
     x0 = 0.0
     widths = {phase: max(pack(sliced[name][phase], 0)[1] for name in sliced) for phase in order}
-    for phase in order:
-        for part in local[phase]:
-            if pack(sliced["inputs"][phase] + [part], 0)[1] <= widths[phase]:
-                sliced["inputs"][phase].append(part)
-            else:
-                extra.append(part)
+    extra = {name: [] for name in rows}
+    for name in rows:
+        sliced.setdefault(name, {phase: [] for phase in order})
+        for phase in order:
+            for part in local[name][phase]:
+                if pack(sliced[name][phase] + [part], 0)[1] <= widths[phase]:
+                    sliced[name][phase].append(part)
+                else:
+                    extra[name].append(part)
     placed = {}
+    width = 0.0
     for name in sliced:
         x, placed[name] = x0, []
         for phase in order:
             placed[name] += pack(sliced[name][phase], x)[0]
             x += widths[phase]
-    placed["inputs"] += pack(extra, x)[0]
-    width = max(x, pack(extra, x)[1])
+        if extra.get(name):
+            placed[name] += pack(extra[name], x)[0]
+            x = pack(extra[name], x)[1]
+        width = max(width, x)
 
     def rows_of(parts):
         packed, current = [], []
@@ -705,8 +708,6 @@ def main(netlist, out):
         floor.row(row)
     for name in sliced:
         floor.row(placed[name])
-    for row in rows_of(tails) + rows_of(emitters):
-        floor.row(row)
 
     phases = [f"ph{phase}" for phase in range(8)]
     ports = ["vdd", "vdd_logic", "vss", "vbn", "vctrl", "band0", "band1", "band2", "band3", "en"] + phases
