@@ -30,8 +30,10 @@ trunks at the left edge.
 Floorplan
 ---------
 
-The rows are listed from the bottom of the block. The four rows that touch the phase tracks are cut
-into eight equal slices, one for each phase, in the order ph0 ph4 ph1 ph5 ph3 ph7 ph2 ph6.
+The rows are listed from the bottom of the block. The rows from the bank switches up are cut into
+eight equal slices, one for each phase, in the order ph0 ph4 ph1 ph5 ph3 ph7 ph2 ph6. A slice holds
+its phase's devices, and the tail and dummy devices of its phase where it has room. The rest of
+those go beyond the last slice.
 
 .. list-table::
    :header-rows: 1
@@ -60,18 +62,21 @@ into eight equal slices, one for each phase, in the order ph0 ph4 ph1 ph5 ph3 ph
        all flipped so that the collectors face the output channel
      - phase inputs, tail nodes (tm*, tl*), dummy emitters, vtune
    * - inputs, sliced
-     - the load rppd, the dummy inputs whose base is the phase, and the tail and dummy resistors of
-       the stage where the slice has room; the rest beyond the last slice
+     - the load rppd, the dummy inputs whose base is the phase, the tail's collector resistor, the
+       follower dummy's resistor and capacitor, the outbuf dummy's capacitor and tail resistor
      - load midpoints (lhph*), collector nodes of the tails and dummies
-   * - tails
-     - the load rhigh pairs, turned upright, the tail HBTs in columns, the outbuf dummy loads
+   * - tails, sliced
+     - the phase's rhigh pair, turned upright, its tail HBTs in columns of two, the dummies' tail
+       HBTs and the outbuf dummy's load resistor
      - tail emitters, vbn_on
-   * - emitters
-     - all emitter resistors
+   * - emitters, sliced
+     - the emitter resistors of the tails above
      - vss
 
 Stages 0, 1, 3 and 2 follow each other from the left, so the inputs of every phase span at most five
 slices, and a stage's two slices sit side by side with its latch devices between its split pairs.
+The n-side slice of a stage carries the main tail and the p-side slice the latch tail, so the four
+stages have alike tail wiring.
 
 Matching of the phases
 ----------------------
@@ -116,7 +121,7 @@ Run of 21 December 2026, 15:53 UTC, ``signoff run signoff/ring.toml --only drc``
      - 3983 fF of wiring (ring.wiring_fF)
      - 4 s
    * - area (ring.area_um2)
-     - 93,729 um2, 346 um by 271 um
+     - 93,376 um2, 345 um by 271 um
      -
 
 Wiring capacitance on each phase node, coupling included, summed from the capacitors of
@@ -145,8 +150,8 @@ Wiring capacitance on each phase node, coupling included, summed from the capaci
      - 44.34
 
 Among phases with the same dummy inputs the spread is 1.1 fF on ph0 and ph4, 0.4 fF on ph2 and ph6
-and 0.6 fF on ph1, ph3, ph5 and ph7. About 70% of each node's wiring is to vss. The schematic's wire
-estimate was 10 fF on each phase.
+and 0.6 fF on ph1, ph3, ph5 and ph7. Between 72 and 74% of each node's wiring is to vss. The
+schematic's wire estimate was 10 fF on each phase.
 
 Notes
 -----
