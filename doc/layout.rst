@@ -101,8 +101,8 @@ carries about 3 fF of wiring, which the consumers' own connections at the level 
 Results
 -------
 
-Run of 21 December 2026, 15:53 UTC, ``signoff run signoff/ring.toml --only drc`` (then lvs, pex) and
-``signoff extract signoff/ring.toml ring``, on the extracted layout:
+Run of 21 December 2026, 16:04 UTC, ``signoff run signoff/ring.toml --only drc`` (then lvs, pex) and
+``signoff extract signoff/ring.toml ring``, on two cores. The figures come from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +113,12 @@ Run of 21 December 2026, 15:53 UTC, ``signoff run signoff/ring.toml --only drc``
      - Time
    * - drc, the kit's KLayout deck
      - no violation
-     - 16 s
+     - 23 s
    * - lvs
      - 284 devices and 18 ports match
      - 4 s
    * - pex, capacitance only
-     - 3983 fF of wiring (ring.wiring_fF)
+     - 3741 fF of wiring (ring.wiring_fF)
      - 4 s
    * - area (ring.area_um2)
      - 93,376 um2, 345 um by 271 um
