@@ -466,10 +466,20 @@ class Floor:
             for y in ys:
                 rect(self.top, "m3", low - STRIP / 2, y - STRIP / 2, high + STRIP / 2, y + STRIP / 2)
 
+        # a riser runs on past its upper track until its net's strips and riser add up to as much
+        # upright wire as those of every net with the same taps, so the order of the tracks leaves
+        # the phases alike
+        upright, taps_of = {}, {}
+        for net in risers:
+            mine = [strip for strip in strips if strip[0] == net]
+            low, high = sorted(tracks[(channel, net)] for channel in spread[net])
+            upright[net] = sum(abs(end - y0) for _, _, y0, _, end, *_ in mine) + high - low
+            taps_of[net] = tuple(sorted((strip[7], strip[5]) for strip in mine))
         for net, x in risers.items():
             low, high = sorted(tracks[(channel, net)] for channel in spread[net])
             for y in (low, high):
                 square(self.top, "v3", x, y, VIA)
+            high += max(upright[other] for other in risers if taps_of[other] == taps_of[net]) - upright[net]
             rect(self.top, "m4", x - STRIP / 2, low - STRIP / 2, x + STRIP / 2, high + STRIP / 2)
             if net in ports:
                 rect(self.top, "m4pin", x - STRIP / 2, low - STRIP / 2, x + STRIP / 2, high + STRIP / 2)
