@@ -73,35 +73,36 @@ those go beyond the last slice.
      - the emitter resistors of the tails above
      - vss
 
-Stages 0, 1, 3 and 2 follow each other from the left, so the inputs of every phase span at most five
-slices, and a stage's two slices sit side by side with its latch devices between its split pairs.
+Stages 0, 1, 3 and 2 follow each other from the left, so the input taps of any phase lie at most
+five slices apart, and a stage's two slices sit side by side with its latch devices between its split pairs.
 The n-side slice of a stage carries the main tail and the p-side slice the latch tail, so the four
 stages have alike tail wiring.
 
 Matching of the phases
 ----------------------
 
-Every slice holds the same devices in the same order at the same offsets, so each phase sees the
-same device wiring. The phase tracks are kept equal as follows:
+The switch, plate and core rows hold the same devices in every slice, in the same order, so each
+phase sees the same device wiring. The phase wiring is kept equal as follows:
 
 - Outputs: the taps of each phase in the output channel all lie in its own slice, so the eight
   phases share one lane, each in its own stretch of the same length, with a vss guard track above
   and below.
-- Inputs: each phase has its own track in the input channel, 1.8 um from a vss guard on either side,
-  and every track has the same length, from its first tap.
-- Risers: all eight have the same length, because the phases take the same place in the order of
-  both channels.
+- Inputs: each phase has its own track in the input channel, at a pitch of 1.8 um between vss guard
+  tracks, and all eight tracks have the same length.
+- Risers: a riser runs on past its input track until the strips and the riser of its phase add up
+  to as much upright wire as those of every phase with the same taps. The order of the tracks then
+  leaves no difference between such phases.
 - Bank: each phase has its four plates in one order beside its own switches, so the bank is split
   the same way on every node and its plate wiring is alike.
 
 The schematic puts two dummy inputs on ph1, ph3, ph5 and ph7 (a follower and an outbuf input) and
 one on the others (a follower on ph0 and ph4, an outbuf input on ph2 and ph6). The extra input
-carries about 3 fF of wiring, which the consumers' own connections at the level above must match.
+carries about 2.5 fF of wiring, which the consumers' own connections at the level above must match.
 
 Results
 -------
 
-Run of 21 December 2026, 16:04 UTC, ``signoff run signoff/ring.toml --only drc`` (then lvs, pex) and
+Run of 21 December 2026, 16:07 UTC, ``signoff run signoff/ring.toml --only drc`` (then lvs, pex) and
 ``signoff extract signoff/ring.toml ring``, on two cores. The figures come from the extracted layout.
 
 .. list-table::
@@ -113,13 +114,13 @@ Run of 21 December 2026, 16:04 UTC, ``signoff run signoff/ring.toml --only drc``
      - Time
    * - drc, the kit's KLayout deck
      - no violation
-     - 23 s
+     - 24 s
    * - lvs
      - 284 devices and 18 ports match
-     - 4 s
+     - 5 s
    * - pex, capacitance only
-     - 3741 fF of wiring (ring.wiring_fF)
-     - 4 s
+     - 3744 fF of wiring (ring.wiring_fF)
+     - 5 s
    * - area (ring.area_um2)
      - 93,376 um2, 345 um by 271 um
      -
@@ -140,17 +141,17 @@ Wiring capacitance on each phase node, coupling included, summed from the capaci
      - ph6
      - ph7
    * - Wiring (fF)
-     - 39.92
+     - 41.34
      - 44.24
-     - 41.54
-     - 44.64
-     - 41.05
-     - 44.09
-     - 41.91
+     - 42.64
+     - 44.65
+     - 41.58
+     - 44.15
+     - 41.95
      - 44.34
 
-Among phases with the same dummy inputs the spread is 1.1 fF on ph0 and ph4, 0.4 fF on ph2 and ph6
-and 0.6 fF on ph1, ph3, ph5 and ph7. Between 72 and 74% of each node's wiring is to vss. The
+Among phases with the same dummy inputs the spread is 0.2 fF on ph0 and ph4, 0.7 fF on ph2 and ph6
+and 0.5 fF on ph1, ph3, ph5 and ph7. Between 72 and 75% of each node's wiring is to vss. The
 schematic's wire estimate was 10 fF on each phase.
 
 Notes
