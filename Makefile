@@ -1,5 +1,6 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/gimbalclock.toml
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LOOP_RUN := build/signoff/gimbalclock.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/gimbalclock.sim.model/spec/model/tt
 
@@ -65,14 +66,14 @@ crossings: venv
 layout: build/gds/ring.gds build/lvs/ring.spice
 
 build/gds/ring.gds: layout/ring.py cells/ring.spice
-	$$PYTHON_EXE layout/ring.py cells/ring.spice $@
+	$(KLAYOUT_PYTHON) layout/ring.py cells/ring.spice $@
 
 build/lvs/ring.spice: cells/ring.spice
 	mkdir -p $(@D)
 	grep -v '^cwph' $< > $@
 
 layout-plot: build/gds/ring.gds
-	$$PYTHON_EXE layout/plot_ring.py build/gds/ring.gds doc/plots/ring_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_ring.py build/gds/ring.gds doc/plots/ring_layout.png
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -174,47 +174,57 @@ Supply sweep of the drift bench
 
 ``make drift-sweep`` runs the drift bench, with its bias run, at each corner's process and
 temperatures with vdd from 2.375 to 2.625 V in 25 mV steps, a run folder each, and writes one
-table. It ran once on 21 December 2026, on the first version of the redesigned ring (commit
-e60fa05) with the earlier pump, in a working tree before the 1 GOhm shunts of the ring decks and
-before the last ring change (commit dfc479a). The fast corner ran at three supplies only, for lack
-of time. Margins are in mV, and the bands are those chosen at -40 and 125 C. Schematic.
+table. It ran on 21 December 2026 on the final ring and the bias block with its collector cascodes,
+schematic. The first run (15:22 to 15:47 UTC) used KLU and gmin divided by 3 a step, and six
+points found no operating point (slow at 2.45, 2.475, 2.55 and 2.575 V, 125 C; fast at 2.425 and
+2.45 V, -40 C). Those six ran again (16:25 to 16:30 UTC) with the decks as they are now, on the
+sparse solver; five gave figures and slow at 2.475 V stopped in the bias run at -40 C, the one
+operating point of the sweep that the sparse solver does not find (``signoff/pending``,
+bias_operating_point). The operating point does not change a figure, so the two runs' figures
+stand together. Margins are in mV, and the bands are those chosen at -40 and 125 C.
 
-=====  ======  ======  ==============  =======  ======  ===============================
-vdd    Corner  Margin  Bracket margin  Pushing  Bands   Bias operating point
-=====  ======  ======  ==============  =======  ======  ===============================
-2.375  tt      422.1   220.1           0.181    6, 7    converged
-2.400  tt      420.6   220.4           0.175    6, 7    converged
-2.425  tt      411.2   215.5           0.179    6, 7    converged
-2.450  tt                                               failed at 125 C
-2.475  tt      408.5   206.0           0.186    6, 7    converged
-2.500  tt      406.4   205.9           0.182    6, 7    converged
-2.525  tt      404.8   205.6           0.186    6, 7    converged
-2.550  tt      398.4   205.4           0.091    6, 7    converged
-2.575  tt                                               failed at -40 C
-2.600  tt      395.1   204.8           0.099    6, 7    converged
-2.625  tt                                               converged; the curve run at 125 C failed
-2.375  slow    162.6   -94.6           0.021    3, 3    converged
-2.400  slow    162.9   -92.2           0.019    3, 3    converged
-2.425  slow    163.2   -89.9           0.019    3, 3    converged
-2.450  slow    163.5   -87.7           0.018    3, 3    converged
-2.475  slow    163.6   -85.7           0.007    3, 3    converged
-2.500  slow    164.5   -83.8           0.009    3, 3    converged
-2.525  slow    165.1   -81.9           0.011    3, 3    converged
-2.550  slow    165.6   -80.2           0.008    3, 3    converged
-2.575  slow    166.2   -78.4           0.009    3, 3    converged
-2.600  slow    166.7   -76.9           0.011    3, 3    converged
-2.625  slow    170.2   -75.2           0.013    3, 3    converged
-2.375  fast    272.8   272.8           0.156    10, 12  converged
-2.500  fast    263.6   189.6           0.151    10, 12  converged
-2.625  fast    248.2   207.2           0.136    10, 12  converged
-=====  ======  ======  ==============  =======  ======  ===============================
+=====  ======  ======  ==============  =======  ======  ===========================================================
+vdd    Corner  Margin  Bracket margin  Pushing  Bands   Run
+=====  ======  ======  ==============  =======  ======  ===========================================================
+2.375  tt      394.3   214.9           0.035    7, 7    first run
+2.400  tt      395.2   213.4           0.032    7, 7    first run
+2.425  tt      396.0   211.7           0.036    7, 7    first run
+2.450  tt      396.8   210.1           0.026    7, 7    first run
+2.475  tt      397.4   208.7           0.024    7, 7    first run
+2.500  tt      397.7   207.6           0.026    7, 7    first run
+2.525  tt      398.2   206.2           0.018    7, 7    first run
+2.550  tt      398.9   204.5           0.017    7, 7    first run
+2.575  tt      398.9   202.8           0.017    7, 7    first run
+2.600  tt      399.8   203.3           0.020    7, 7    first run
+2.625  tt      399.8   201.5           0.018    7, 7    first run
+2.375  slow    29.1    29.1            0.090    4, 4    first run
+2.400  slow    34.0    34.0            0.085    4, 4    first run
+2.425  slow    38.6    38.6            0.081    4, 4    first run
+2.450  slow    42.9    42.9            0.078    4, 4    second run
+2.475  slow                                             second run: no operating point of the bias run at -40 C
+2.500  slow    50.7    50.7            0.074    4, 4    first run
+2.525  slow    54.3    54.3            0.074    4, 4    first run
+2.550  slow    57.8    57.8            0.074    4, 4    second run
+2.575  slow    61.3    61.3            0.075    4, 4    second run
+2.600  slow    64.6    64.6            0.077    4, 4    first run
+2.625  slow    67.9    67.9            0.080    4, 4    first run
+2.375  fast    269.4   269.4           0.072    11, 13  first run
+2.400  fast    269.1   269.1           0.072    11, 13  first run
+2.425  fast    267.6   267.6           0.074    11, 13  second run
+2.450  fast    266.4   266.4           0.074    11, 13  second run
+2.475  fast    266.5   266.5           0.074    11, 13  first run
+2.500  fast    250.2   182.8           0.048    11, 13  first run
+2.525  fast    250.0   185.8           0.063    11, 13  first run
+2.550  fast    250.0   188.8           0.035    11, 13  first run
+2.575  fast    249.6   191.3           0.038    11, 13  first run
+2.600  fast    249.3   193.8           0.039    11, 13  first run
+2.625  fast    248.8   196.1           0.048    11, 13  first run
+=====  ======  ======  ==============  =======  ======  ===========================================================
 
-On that ring the bracket margin missed at slow at every supply, and the supply pushing missed at tt
-and fast. Both were mended by the ring's last change (a larger rhigh share in the tuning sink, a
-68 kOhm trim on vtune) and read 24.5 mV and 0.088 at slow in the CI run of commit e7a6d78, which
-ran the drift bench at both supply ends of every corner. The three failed points are the bias
-block's operating point, listed in ``signoff/pending`` (bias_operating_point). The sweep was not
-run again on the final ring.
+Every row is met wherever the bench gave a figure: the least margin is 29.1 mV and the least
+bracket margin 29.1 mV (slow, 2.375 V), the largest pushing 0.090, and no chosen band lies within
+three bands of either end of the bank. On the first version of the redesigned ring (commit e60fa05)
+the same sweep had missed the bracket margin at every slow supply and the pushing at tt and fast.
 
 The preset bench (bias, preset_ref and the loop filter as transistors) ran at the four crossings on
 21 December 2026 with ``tb/crossings.py --bench preset``, 8.5 to 10.4 CPU s a run. Its rows are met

@@ -436,12 +436,14 @@ and H16 belong to the logic and are not mended yet, so each stands in ``signoff/
      - no figure inside the ranges
      - Every operating point of a deck with the bias block or the ring comes from dynamic gmin
        stepping, because ngspice's plain Newton start does not converge for the npn13G2 away from
-       27 C (not even for one device at 125 C with its self-heating off). Gmin divided by 10 a step
-       lost its path at isolated points, and 1 GOhm shunts on every node only moved those points.
-       The decks now divide gmin by 3 a step and the shunts are gone; the five recorded failures
-       converge from their own CI decks with that setting and fail without it.
-     - ``make drift-sweep`` (``doc/crossings.rst``, every supply point at every corner) and the
-       whole sign-off run
+       27 C (not even for one device at 125 C with its self-heating off). The stepping lost its
+       path after KLU reported singular matrices at nodes reached only through the kit's
+       resistors and at device-internal nodes; 1 GOhm shunts on every node only moved the
+       failures. Those decks now use the sparse solver: on the 244 operating points of the drift
+       supply sweep it failed 1 (slow, 2.475 V, -40 C), where KLU failed 1 to 6 whatever the gmin
+       steps or shunts. That point stays listed.
+     - ``make drift-sweep`` (``doc/crossings.rst``) and the whole sign-off run;
+       ``signoff/pending`` (bias_operating_point)
    * - H15
      - The drift bench measured only bands near each temperature's own choice, so at slow and
        2.45 V it stopped with "band 7 chosen at -40 C has no curve at 125 C".

@@ -754,18 +754,23 @@ preset and model benches and scratch decks of the ring with its loads.
    * - The bias block's operating point fails at isolated supply points (tt 2.45 V 125 C, tt
        2.575 V -40 C, and the ring's curve run at tt 2.625 V 125 C).
      - ngspice's plain Newton start does not converge for the npn13G2 (VBIC) away from 27 C, so
-       every operating point of these decks comes from dynamic gmin stepping, and gmin divided
-       by 10 a step loses its path at isolated points. A NaN in the self-heating node is reported
-       on the way, but it is not the cause: one npn13G2 at 125 C needs gmin stepping with its
-       self-heating off as well.
-     - ngspice divides gmin by 3 a step instead of 10 (``.options gminfactor=3``) in every deck
-       whose operating point includes the bias block or the ring. The plain Newton start is not the
-       cause that can be mended: it fails for one npn13G2 at 125 C even with self-heating off, and
-       for the whole drift deck at 60 C, while a ``dc temp`` sweep from 27 C reaches 125 C without
-       a warning, so the stepping's path and not the circuit's solution is at fault. Each of the
-       five recorded failures (below and the drift bench at tt, 2.5 V, 125 C) was rerun from its
-       own CI deck: all five fail with a factor of 10 and converge with 3 or 2. The PTAT core has
-       one solution (every converged vpreset lies on one curve against vdd).
+       every operating point of these decks comes from dynamic gmin stepping, which lost its path
+       after KLU reported singular matrices. A NaN in the self-heating node is reported on the
+       way, but it is not the cause: one npn13G2 at 125 C needs gmin stepping with its
+       self-heating off as well, and with self-heating off in every HBT the sweep's operating
+       points failed more often.
+     - The decks whose operating point holds the bias block or the ring use ngspice's sparse
+       solver instead of KLU. During gmin stepping KLU reported singular matrices at nodes
+       reached only through the kit's resistors (between xrt0 and xrt0b, inside xr0tmc) and at
+       device-internal nodes, and the stepping then lost its path; the sparse solver reports none.
+       On the 244 operating points of the drift supply sweep (every deck of the sweep at every
+       corner, supply and temperature end, run to its operating point only) KLU with gmin divided
+       by 10, 3 or 2 a step failed 5, 6 and 4 of them, KLU with 1 GOhm shunts 1 to 5, and the
+       sparse solver 1 (slow, 2.475 V, -40 C, the drift bench's bias run of ring, bias and pump).
+       The transient of a drift run costs about 16% more. The plain Newton start fails away from
+       27 C whatever the solver, even for one npn13G2 with its self-heating off, so every
+       operating point still comes from gmin stepping. The PTAT core has one solution (every
+       converged vpreset lies on one curve against vdd).
    * - In the CI run of commit e7a6d78 the drift bench at tt 2.375 V and slow 2.625 V, the model
        bench's ring run at tt and 125 C and the ratings bench at tt and -40 C found no operating
        point ("trouble with xring.xqt0" or "xbias.xq1").
@@ -773,8 +778,8 @@ preset and model benches and scratch decks of the ring with its loads.
      - First ngspice's rshunt of 1 GOhm in the ring, drift, osc, pump-ring, div and ratings decks,
        which moved the ring by 57 ppm and only moved the failures: in the CI run of commit 6f691fa
        the drift bench's search run at tt, 2.5 V and 125 C stopped on xring.xqt0 with the shunts,
-       where it had converged without them. The shunts are gone; gmin stepped by 3 (row above)
-       holds every one of these points.
+       where it had converged without them. The shunts are gone, and the sparse solver (row
+       above) holds each of these points.
    * - The loop and div benches' band search stopped at fast with "did not settle between bands
        12 and 12".
      - Bands 11 to 13 sit off the bank's binary law on the new ring, so each band's measured

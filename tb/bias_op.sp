@@ -10,10 +10,6 @@ ven en 0 {vdd_logic}
 iload vdd iptat {iptat_load}
 xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias
 
-* the operating point comes from dynamic gmin stepping away from 27 c (the npn13G2's plain Newton start
-* does not converge there); gmin divided by 3 a step, as in the ring decks, where 10 lost its path
-.options gminfactor=3
-
 .control
 op
 let vpreset_v = v(vpreset)

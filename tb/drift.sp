@@ -146,11 +146,9 @@ xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
 * Newton tolerances above the defaults cut the iterations a time point by a tenth and moved no band
 * frequency by more than 0.01%
-* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
-* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
-* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
-.options gminfactor=3
-.options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
+* the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
+* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
+.options method=trap reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_time} 0 {max_step_ps*1e-12}
 .save v(ph0) v(ph4) v(vctrl)
 

@@ -107,11 +107,8 @@ xqclkn vdd_load cntn eclk 0 npn13G2 Nx=1 m=3
 xqclkt eclk vbn eclkt 0 npn13G2 Nx=1 m=3
 xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
-* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
-* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
-* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
-.options gminfactor=3
-.options klu
+* the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
+* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
 
 .control
 op

@@ -106,11 +106,9 @@ xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
 * a charge kick starts the ring from its balanced operating point
 ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
-* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
-* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
-* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
-.options gminfactor=3
-.options method=trap klu
+* the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
+* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
+.options method=trap
 .tran 1p {stop_time} 0 {max_step_ps*1e-12}
 .save v(ph0) v(ph4)
 

@@ -41,11 +41,9 @@ cloadn clkout_n 0 {load_ff*1f}
 
 * the pump bench's start for the bias core
 .nodeset v(xbias.pg)=1.432 v(xbias.n1)=0.751 v(xbias.nb)=1.233 v(vbn)=1.031 v(xbias.vbg)=1.042
-* every operating point here comes from dynamic gmin stepping: ngspice's plain Newton start does not
-* converge for the npn13G2 (vbic) away from 27 c, not even for one device at 125 c, and gmin divided by
-* 10 a step lost its path at five recorded points (tt and slow, -40 and 125 c); divided by 3 it held them
-.options gminfactor=3
-.options savecurrents klu
+* the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
+* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
+.options savecurrents
 .dc vvctrl {vctrl_low} {vctrl_high} {vctrl_step}
 
 .control

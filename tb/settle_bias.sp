@@ -18,10 +18,6 @@ xbias vdd vdd_logic vss en vbn iptat_bias vpreset vth_lo vth_hi bias
 vmeter iptat iptat_bias 0
 xcp vdd vdd_logic vss iptat up dn en code0 code1 vcp cp
 
-* the operating point comes from dynamic gmin stepping away from 27 c (the npn13G2's plain Newton start
-* does not converge there); gmin divided by 3 a step, as in the ring decks, where 10 lost its path
-.options gminfactor=3
-
 .control
 op
 let iptat_a = i(vmeter)

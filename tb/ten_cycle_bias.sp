@@ -19,10 +19,6 @@ vvcp vcp 0 {vctrl_lock}
 xbias vdd vdd_logic 0 en vbn iptat vpreset vth_lo vth_hi bias
 xcp vdd vdd_logic 0 iptat up dn en code0 code1 vcp cp
 
-* the operating point comes from dynamic gmin stepping away from 27 c (the npn13G2's plain Newton start
-* does not converge there); gmin divided by 3 a step, as in the ring decks, where 10 lost its path
-.options gminfactor=3
-
 .control
 op
 print all
