@@ -30,75 +30,58 @@ described in `doc/logic.rst`.
 ## Results
 
 Figures from schematic runs, each naming the run that made it. "CI run" is the whole `.ci/run` on a
-clean clone of commit e7a6d78 with an empty HOME, started at 12:03 UTC on 21 December 2026, which
-ran every bench at tt, slow and fast, the osc, ratings and preset_gain benches at -40 and 125 C of
-each, and the drift, preset and standby benches at both supply ends. That run stopped at six
-points: the band search at fast (loop and div benches), and operating points at 125 C (model bench
-at tt, drift bench at tt 2.375 V and slow 2.625 V) and at -40 C (ratings bench at tt), and it ended
-SIGNOFF FAIL on those points and on the fault cp_up_sink_fingers, which could not be judged while
-bw_typ had no value at tt. The figures
-at those points come from "dev runs", `signoff sim` of the one bench at the one point on commit
-27d5b11, which adds 1 GOhm shunts to the ring decks and mends the band search (see
-`doc/failures.rst`). Corners: tt is 2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C;
-fast is ff, 2.625 V, 1.26 V and -40 C. Rows marked as the project's own are not in the
-specification's limits.
+clean clone of commit 3300a25 with an empty HOME, started at 16:36 UTC on 21 December 2026. It ran
+every bench at tt, slow and fast, the osc and preset_gain benches at -40 and 125 C of each, the
+drift bench at both supply ends, the ratings, preset and standby benches at both temperature and
+supply ends, and the drawn ring's drc, lvs and pex. Every row has a figure at every point it runs
+at, and every row is met except those in `signoff/pending`. Corners: tt is 2.5 V, 1.2 V and 27 C;
+slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff, 2.625 V, 1.26 V and -40 C. Rows marked as the
+project's own are not in the specification's limits.
 
 | Row or figure | Limit | tt | slow | fast | Run | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 3.42 ppm | 0.18 ppm | 1.79 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us); CI run, fast dev run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
-| mean phase error over the lock window | | 6.0 ps | 59.1 ps | 9.2 ps | same | same | |
-| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.98 us | 0.48 us | same | same | |
-| model_phase_step: largest difference of the phase-step responses, share of the 1.5 ns step | 20% | 3.3% | 6.8% | 2.4% | loop bench, settling run against `model/loop.py`; CI run, fast dev run | model fed by the corner's filter ac and pump dc runs, the ring's gain and the divider latency | met |
-| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak | 20% | 11.0% | 7.9% | 14.2% | same | same | met |
-| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run; CI run, fast dev run | all blocks as schematic transistors, mash111 in d_cosim | met |
+| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 3.52 ppm | 0.10 ppm | 1.65 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us); CI run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
+| mean phase error over the lock window | | 6.1 ps | 58.6 ps | 9.1 ps | same | same | |
+| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.98 us | 0.63 us | same | same | |
+| model_phase_step: largest difference of the phase-step responses, share of the 1.5 ns step | 20% | 3.4% | 6.7% | 2.3% | loop bench, settling run against `model/loop.py`; CI run | model fed by the corner's filter ac and pump dc runs, the ring's gain and the divider latency | met |
+| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak | 20% | 10.9% | 7.9% | 14.4% | same | same | met |
+| count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run; CI run | all blocks as schematic transistors, mash111 in d_cosim | met |
 | sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met |
-| power: both supplies, every analog block | 120 mW | 82.7 mW | 64.6 mW | 98.7 mW | same | same | met (row at tt) |
-| divider latency, multiplexer edge to fdiv | | 417 ps | 584 ps | 308 ps | same | same | |
-| band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.263 V | 3, 1.216 V | 11, 1.290 V | loop bench, ring runs with their loads, vbn from the bias block | schematic | |
-| ring gain at the preset band and vpreset; pump code picked | | -0.52 GHz/V, 1 | -0.33 GHz/V, 3 | -0.68 GHz/V, 0 | same | schematic | |
-| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run, fast dev run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
-| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.5 ps | 58.0 ps | 71.9 ps | same | same | met |
-| narrowest multiplexer output pulse | | 108.2 ps | 4.7 ps | 129.1 ps | same | same | a runt at slow during a select change, sampled while both inputs are high |
-| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.974 / 2.005 | 1.666 / 1.703 | 2.367 / 2.390 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
-| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.642 / 4.242 | 3.975 / 3.617 | 5.490 / 5.033 | same | same | met |
-| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 59.0 / 59.9 | 53.0 / 51.8 | 65.6 / 68.0 | same | same | met |
-| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.93 to 1.07 / 0.72 to 1.28 | 0.89 to 1.11 / 0.71 to 1.29 | 0.94 to 1.06 / 0.75 to 1.25 | same | same | met |
+| power: both supplies, every analog block | 120 mW | 83.1 mW | 64.8 mW | 99.2 mW | same | same | met (row at tt) |
+| divider latency, multiplexer edge to fdiv | | 417 ps | 583 ps | 307 ps | same | same | |
+| band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.267 V | 3, 1.220 V | 11, 1.294 V | loop bench, ring runs with their loads, vbn from the bias block | schematic | |
+| ring gain at the preset band and vpreset; pump code picked | | -0.51 GHz/V, 1 | -0.33 GHz/V, 3 | -0.68 GHz/V, 0 | same | schematic | |
+| div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
+| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.5 ps | 57.8 ps | 71.9 ps | same | same | met |
+| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.976 / 2.006 | 1.667 / 1.704 | 2.370 / 2.390 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.645 / 4.243 | 3.977 / 3.619 | 5.494 / 5.035 | same | same | met |
+| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 58.9 / 59.9 | 52.8 / 51.7 | 65.5 / 68.0 | same | same | met |
+| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.92 to 1.08 / 0.72 to 1.28 | 0.89 to 1.11 / 0.71 to 1.29 | 0.93 to 1.07 / 0.75 to 1.25 | same | same | met |
 | band_centring (project's own): bands between the band picked at vpreset and either end of the bank, at -40 / 125 C | 1 | 7 / 7 | 4 / 4 | 4 / 2 | same | same | met |
-| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 394.7 mV | 24.5 mV | 245.9 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
-| drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 211.5 / 203.2 | 24.5 / 65.8 | 265.3 / 202.1 | drift bench; CI run, dev runs at tt 2.375 V and slow 2.625 V | same | met |
-| supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.040 / 0.019 | 0.088 / 0.080 | 0.073 / 0.043 | same | same | met |
+| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 397.7 mV | 29.1 mV | 248.5 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
+| drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 214.9 / 201.6 | 29.1 / 67.9 | 269.7 / 196.1 | same | same | met |
+| supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.036 / 0.019 | 0.090 / 0.080 | 0.076 / 0.049 | same | same | met |
 | band_centring_supply (project's own): the same distance for the bands the drift bench picks, at 2.375 / 2.625 V | 1 | 7 / 7 | 4 / 4 | 2 / 2 | same | same | met |
-| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 1.02 | 0.86 | 1.14 | drift bench, CI run | same | met |
-| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.13 MHz | 1.95 MHz | model bench; CI run, tt dev run | model fed by schematic block runs at the corner | met |
+| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 1.02 | 0.86 | 1.14 | same | same | met |
+| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.13 MHz | 1.94 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
 | pm: phase margin | 50 deg | 54.1 | 50.8 | 54.9 | same | same | met |
 | pm_swap (project's own): least margin with the code set at one temperature end and run at the other | 50 deg | 51.7 | 52.1 | 54.0 | same | same | met |
 | model delay: divider and pfd and pump turn-on | | 1039 ps | 1417 ps | 777 ps | same, from its own prescaler and pfd runs | schematic | |
 | relock: to 50 ppm after 1 ms of standby | 4 us | 1.20 us | 1.25 us | 1.10 us | same | same | met |
-| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 4.68 ps | 4.76 ps | 4.13 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
-| emi (stretch): spread peak below the unspread peak, average detector | 14 dB | 18.7 dB | 18.7 dB | 18.7 dB | same | model | met |
-| ref_spur: reference spur, spreading off | -35 dBc | -70.0 dBc | -74.5 dBc | -69.7 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, with the ring and its loads measured in the same bench | met |
-| ref_spur_mismatch: worst of 10 samples | -35 dBc | -54.2 dBc | | | same | same | met |
-| preset_offset_dn, preset_offset_up (project's own): preset target less vpreset, over both temperature and supply ends | -0.3 to -0.2 V; 0.2 to 0.3 V | -0.244 to -0.242; 0.243 to 0.260 | -0.245 to -0.243; 0.243 to 0.259 | -0.244 to -0.241; 0.243 to 0.260 | preset bench, CI run | bias, preset_ref and loop_filter as schematic transistors | met |
-| preset settling, slowest of the three steps, against the sequencer's 2133 ns wait | | 1209 ns | 1477 ns | 990 ns | same | same | |
-| preset_gain (project's own): gain from the two preset levels against the ring's own at vpreset, at -40 / 125 C | 10% | 3.8 / 0.6% | 3.0 / 0.2% | 3.4 / 0.8% | preset_gain bench, CI run | the above with the ring and its loads | met |
-| standby_power (project's own): both supplies in standby, over both temperature and supply ends | 8 mW | 3.06 to 4.60 mW | 2.79 to 4.05 mW | 3.47 to 5.24 mW | standby deck, CI run | every block as schematic transistors, mean over 200 to 500 ns | met |
-| ratings_hbt_vce (project's own): largest vce of a conducting HBT, at -40 / 125 C | 1.6 V | 1.48 / 1.35 | 1.39 / 1.27 | 1.58 / 1.48 | ratings bench; CI run, tt -40 C dev run | every CML block, bias and comparators at static operating points | met |
-| ratings_lv_vds and _vgs, _vgd (project's own): thin-oxide MOS, at -40 / 125 C | 1.6 V | 1.21 / 1.20 | 1.14 / 1.14 | 1.35 / 1.32 | same | same | met |
-| ratings_hv_* (project's own): thick-oxide MOS | 3.0 V | 2.50 | 2.38 | 2.63 | same | same | met |
+| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 4.67 ps | 4.75 ps | 4.13 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
+| emi (stretch): spread peak below the unspread peak, average detector | 14 dB | 18.7 dB | | | same | model | met |
+| ref_spur: reference spur, spreading off | -35 dBc | -70.9 dBc | -74.7 dBc | -69.8 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, with the ring and its loads measured in the same bench | met |
+| ref_spur_mismatch: worst of 10 samples | -35 dBc | -58.1 dBc | | | same | same | met |
+| preset_offset_dn, preset_offset_up (project's own): preset target less vpreset, over both temperature and supply ends | -0.3 to -0.2 V; 0.2 to 0.3 V | -0.245 to -0.243; 0.244 to 0.260 | -0.246 to -0.244; 0.244 to 0.259 | -0.244 to -0.242; 0.244 to 0.260 | preset bench, CI run | bias, preset_ref and loop_filter as schematic transistors | met |
+| preset_gain (project's own): gain from the two preset levels against the ring's own at vpreset, at -40 / 125 C | 10% | 3.0 / 0.6% | 4.0 / 0.2% | 3.4 / 0.9% | preset_gain bench, CI run | the above with the ring and its loads | met |
+| standby_power (project's own): both supplies in standby, over both temperature and supply ends | 8 mW | 3.11 to 4.65 mW | 2.82 to 4.10 mW | 3.53 to 5.31 mW | standby deck, CI run | every block as schematic transistors, mean over 200 to 500 ns | met |
+| ratings_hbt_vce (project's own): largest vce of a conducting HBT, over both temperature and supply ends | 1.6 V | 1.47 | 1.49 | 1.57 | ratings bench, CI run | every CML block, bias and comparators at static operating points | met |
+| ratings_lv_vds and _vgs, _vgd (project's own): thin-oxide MOS, over both ends | 1.6 V | 1.32 | 1.30 | 1.35 | same | same | met |
+| ratings_hv_* (project's own): thick-oxide MOS, over both ends | 3.0 V | 2.63 | 2.63 | 2.63 | same | same | met |
 | logic_bench, logic_cases, logic_reset | 0, 8, 0 | 0 failures, 10 cases, 0 unknown | | | logic bench, CI run | RTL in Icarus around the behavioural loop, plant from model-bench runs | met |
-| bias_startup (project's own): vbn within 2% after a 2 ns supply ramp | 50 ns | 19.6 ns | 39.7 ns | 29.6 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors | met |
-| bias_hbt_vce (project's own): largest vce of an HBT carrying over 1 uA during power-up | 1.6 V | 2.34 V | 2.18 V | 2.47 V | same | same | open |
-
-A second whole CI run, "CI run B", on a clean clone of commit 6f691fa, whose benches and cells
-equal this commit's (later commits change documents, plots, the pending list and the tuning plot's
-script), started at 12:49 UTC on the same day. It stopped at one point: the drift bench at tt
-(2.5 V), whose search run at 125 C found no operating point on the ring's tuning sink, so the rows
-drift and icp_kvco_drift have no figure at tt there and stand in `signoff/pending`. Its other
-finished benches gave figures equal to the dev runs, or close to CI run A's (drift at slow 25.6 mV
-against 24.5 mV without the shunts, ref_spur within 0.01 dB, band_low within 1 MHz). Its loop bench met every row at tt and
-slow (lock 3.62 and 0.56 ppm) and at fast (1.79 ppm). Its spec stage passed 43 of 50 items; the
-other seven are drift and icp_kvco_drift (no figure at tt) and the five rows already pending. Its
-faults had not finished at 13:50 UTC, so its verdict was not seen.
+| bias_startup (project's own): vbn within 2% after a 2 ns supply ramp | 50 ns | 30.0 ns | 39.6 ns | 29.8 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors | met |
+| bias_hbt_vce (project's own): largest vce of an HBT carrying over 1 uA during power-up | 1.6 V | 1.28 V | 1.29 V | 1.32 V | same | same | met |
+| ring drawn: area; wiring on each phase node | | 93,376 um2; 41.3 to 44.7 fF | | | `signoff run signoff/ring.toml` in the CI run (drc 0 errors, lvs match) and `layout/phase_wiring.py` on its extraction | extracted layout | phase_spacing open |
 
 The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
 sink current less a current that vctrl sets in a degenerated lv NMOS, so the loads' drive no longer
@@ -106,14 +89,27 @@ follows the supply and the gain stays negative. The sink's emitter resistor is p
 sink rises hot and the ring at band 7 and 1.2 V drifts 2.6 to 2.7% from -40 to 125 C (it drifted
 12%). Every first-level tail of the ring and the prescaler carries a collector drop. In standby the
 prescaler's tails switch off with the oscillator enable, as the ring's do. For the sequencer's gain
-counts, preset_ref moves the preset target 0.25 V below or above vpreset.
+counts, preset_ref moves the preset target 0.25 V below or above vpreset. The bias block's PTAT
+core and the window comparator's bias HBT take their collectors through cascodes, so no HBT sees
+more than 1.32 V during power-up.
+
+Every operating point of a deck with the bias block or the ring comes from ngspice's gmin stepping,
+because its plain Newton start does not converge for the npn13G2 away from 27 C. Those decks use
+the sparse solver, because KLU's singular matrices lost the stepping's path at isolated points
+(`doc/failures.rst`); on the drift bench's supply sweep one operating point of 244 is still lost
+(slow, 2.475 V, -40 C, `signoff/pending`).
+
+The ring is drawn by `layout/ring.py` (`doc/layout.rst`, `doc/plots/ring_layout.png`). Its
+extraction is not yet in the loop's benches: in a scratch run at tt, band 7 and 1.2 V without its
+loads it ran at 2.31 GHz against the schematic's 3.24 GHz, so the band plan must be re-centred on
+the extraction first.
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the ring's part comes from its impulse sensitivity function (charge kicks in one
 transient) and .noise at the cycle's bias points, and the pump, R1, R3, reference and modulator
-parts from the model. By source at tt (the tt dev run of the model bench): ring 4.50 ps, pump
-0.89 ps, modulator 0.85 ps, reference 0.13 ps. The kick and noise runs now hold vbn at the bias
-block's operating point. On the earlier ring the ideal diode that fed vbn had raised the impulse
+parts from the model. By source at tt (CI run): ring 4.49 ps, pump 0.89 ps, modulator 0.85 ps, R1
+0.23 ps, R3 0.24 ps, reference 0.13 ps. The kick and noise runs hold vbn at the bias block's
+operating point. On an earlier ring the ideal diode that fed vbn had raised the impulse
 sensitivity about 4.5 times, and the change took the ring's part from 5.2 to 2.1 ps (model bench
 runs while designing).
 
@@ -144,16 +140,19 @@ The crossings (`make crossings`, outside CI) ran the div, pump and bias_startup 
 conditions that the corners keep apart: ss at -40 C, ff at 125 C with the low supplies, and the
 passives against the devices each way. `doc/crossings.rst` has the runs of 21 December 2026 on the
 earlier ring: div_count, retime_margin and ref_spur were met at all four, and bias_hbt_vce was
-missed at all four. The preset bench (bias, preset_ref and the filter) ran at the four crossings
-too and met its rows there. The div, pump and bias_startup crossings were not run again on the
-present ring. `make drift-sweep` ran the drift bench over vdd 2.375 to
-2.625 V in 25 mV steps on a first version of the present ring, and its table is in the same
-document.
+missed at all four with the bias block of that time. The bias block's cascodes gave 1.21 to 1.30 V
+at the four in the bias_startup deck (`doc/attempts/bias_hbt_vce_2.md`). The preset bench ran at
+the four crossings too and met its rows there. The div, pump and bias_startup crossings were not
+run again on the present ring. `make drift-sweep` ran the drift bench over vdd 2.375 to 2.625 V in
+25 mV steps on the present ring and bias block, and its table is in the same document: every row
+is met wherever it gave a figure, with 29.1 mV the least margin (slow, 2.375 V).
 
 The plots are `doc/plots/lock_tt.png` and `doc/plots/step_tt.png` (the CI run's settling run at
-typical, against the model in the second), `doc/plots/tuning_tt.png` (`tb/tuning.py` on the tt dev
-run's netlist, ring runs with their loads at 27 C and vbn from the bias block, schematic) and
-`doc/plots/phase_noise_tt.png` (the tt dev run of the model bench, an estimate).
+typical, against the model in the second), `doc/plots/phase_noise_tt.png` (the CI run's model
+bench at typical, an estimate), `doc/plots/tuning_tt.png` (`tb/tuning.py` on the netlist of a tt
+dev run of commit 27d5b11, whose ring is the present one, ring runs with their loads at 27 C and
+vbn from the bias block of that commit, schematic) and `doc/plots/ring_layout.png` (the drawn ring,
+from `make layout-plot`).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that file after the sign-off runs.
@@ -195,34 +194,33 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 ## Benchmark
 
 CPU seconds of one ngspice thread a run (each bench's cpu_s), from the CI run above on this 8-core
-machine, where the bench runs went side by side with development runs. The figures grow with the
-machine's load by up to a factor of two, so they vary between runs. Figures marked "dev" come from
-the dev runs named under Results.
+machine, where nothing else ran. The figures grow with the machine's load, so they vary between
+runs.
 
 | Bench and run | budget | tt | slow | fast |
 |---|---|---|---|---|
-| loop: whole bench (ring search, ten-cycle run, settling run) | 1200 | 1906 | 1792 | 2184 (dev) |
-| loop: ten-cycle run, ten cycles at 6.7 ps | | 1223 | 1071 | 1500 (dev) |
-| loop: settling run with the ratio step | | 371 | 415 | 401 (dev) |
-| div: whole bench | 660 | 862 | 745 | 1111 (dev) |
-| osc: at -40 C / at 125 C | 300 | 782 / 516 | 710 / 448 | 855 / 603 |
-| drift: at the corner's supply; at 2.375 / 2.625 V | 180 | 368; 275 (dev) / 318 | 290; 243 / 257 (dev) | 438; 327 / 417 |
-| model | 300 | 275 (dev) | 349 | 381 |
-| pump: nominal, ring runs included; 10 mismatch samples each | 60 | 48; 45 to 51 | 48 | 69 |
-| preset: a run, 12 runs (both temperature and supply ends) | 120 | 8 to 10 | 8 to 9 | 9 to 10 |
-| preset_gain: at -40 / 125 C | 120 | 77 / 67 | 87 / 65 | 88 / 77 |
-| ratings: at -40 / 125 C | 60 | 22 (dev) / 18 | 27 / 19 | 50 / 88 |
-| standby: a run, 12 runs | 120 | 26 to 33 | | |
-| bias_startup deck | | 57 | 66 | 59 |
-| logic (no corners) | 180 | 81 | | |
+| loop: whole bench (ring search, ten-cycle run, settling run) | 1200 | 1918 | 1761 | 2279 |
+| loop: ten-cycle run, ten cycles at 6.7 ps | | 1238 | 1068 | 1556 |
+| loop: settling run with the ratio step | | 373 | 389 | 394 |
+| div: whole bench | 660 | 878 | 759 | 1218 |
+| osc: at -40 C / at 125 C | 300 | 1004 / 640 | 902 / 619 | 981 / 767 |
+| drift: at the corner's supply; at 2.375 / 2.625 V | 180 | 457; 391 / 403 | 377; 330 / 331 | 542; 396 / 489 |
+| model | 300 | 361 | 393 | 481 |
+| pump: nominal, ring runs included; 10 mismatch samples each | 60 | 49; 46 to 61 | 55 | 75 |
+| preset: a run (12 runs, both temperature and supply ends) | 120 | 10 to 10 | 9 to 10 | 9 to 10 |
+| preset_gain: at -40 / 125 C | 120 | 99 / 92 | 109 / 79 | 83 / 79 |
+| ratings: a run (4 runs, both temperature and supply ends) | 60 | 20 to 50 | 18 to 57 | 25 to 52 |
+| standby: a run (12 runs) | 120 | 25 to 34 over all corners | | |
+| bias_startup deck | | 65 | 63 | 56 |
+| logic (no corners) | 180 | 84 | | |
+| ring configuration: drc, lvs, pex | | 35 s of wall time | | |
 
-CI run A (set-up, tests, `signoff run` with its three faults) took 3559 s (59 minutes) of wall time
-on 8 cores and 224.6 CPU minutes of
-user time and 1.6 of system time by its shell's `times`, over the 180 minutes that let a 2-core
-machine finish inside CI's 120 minutes; `signoff/pending` lists the budget with the benches over
-their own. The new benches (ratings, standby, preset, preset_gain) add about 25 CPU minutes, the
-drift bench's runs at both supply ends about 30, and the present ring made the osc runs about a
-third dearer.
+The CI run (set-up, tests, the layout, `signoff run` of both configurations with the three faults)
+took 3881 s (65 minutes) of wall time on 8 cores and 313.2 CPU minutes of user time and 2.2 of
+system time by its shell's `times`, against the 180 minutes that let a 2-core machine finish
+inside CI's 120 minutes; `signoff/pending` lists the budget. The sparse solver made the ring decks
+dearer than with KLU (osc runs 620 to 1004 CPU s against 448 to 855 in the CI run of commit
+6f691fa, drift runs about a fifth), and the ratings bench now runs at both supply ends.
 
 The crossings (`make crossings`) cost about 2700 CPU s on the earlier ring, 2492 of them in the div
-bench, and `make drift-sweep` about 6300 CPU s for the 22 runs that gave figures.
+bench, and `make drift-sweep` about 10,000 CPU s for its 33 runs on the present ring.
