@@ -176,7 +176,8 @@ front end, Python 3.11 with `venv`, GNU make, and the IHP SG13G2 kit under `$PDK
 matplotlib, cocotb, pytest) are installed from PyPI into `.venv` by `make venv`. Every package the
 specification names is served, so none was replaced.
 
-Sign-off is `signoff run signoff/gimbalclock.toml`. Only a last line of `SIGNOFF PASS` is signed
+Sign-off is `signoff run signoff/gimbalclock.toml` for the loop and, after `make layout`,
+`signoff run signoff/ring.toml` for the drawn ring. Only a last line of `SIGNOFF PASS` is signed
 off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
 ## Layout of the repository
@@ -186,8 +187,9 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 | cells/ | one SPICE subcircuit a block, and the top level `gimbalclock.spice` that the benches include |
 | rtl/ | the logic (`gimbalclock_logic` and its modules, see `doc/logic.rst`), the MASH 1-1-1 modulator and its d_cosim wrapper |
 | tb/ | plain ngspice decks (`*.sp`, parameters at the top) and the command benches that run them: `loop.py` (ring search, ten-cycle run, settling run), `div.py`, `osc.py`, `drift.py`, `pump.py`, `model.py`, `preset.py`, `ratings.py`, `standby.py`, `logic.py`, `crossings.py`, `drift_sweep.py`, the ring measurement, the tuning sweep and the plots |
+| layout/ | the ring's layout script (`make layout` writes `build/gds/ring.gds`), its picture and the phase wiring read from its extraction |
 | model/ | the phase-domain model (`loop.py`, `noise.py`), the behavioural loop that the logic bench closes (`plant.py`), the pump code rule, measurement code, FDMP and MASH references and plots |
-| signoff/ | the locked limits (equal copies), the configuration and the pending list |
+| signoff/ | the locked limits (equal copies), the configurations (`gimbalclock.toml` for the loop, `ring.toml` for the drawn ring) and the pending list |
 | doc/ | the design review table, design failures, the crossings, the attempts at rows still open, the logic's manual and plots |
 | tests/ | pytest tests, tests/logic for the logic's cocotb bench and reset test, tests/faults for planted bugs, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
 
