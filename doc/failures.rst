@@ -786,3 +786,30 @@ preset and model benches and scratch decks of the ring with its loads.
        frequency predicted its neighbour to be nearer the target, and the search swung back.
      - A neighbour that was measured already is judged by its measured frequency, and the search
        may try three bands.
+
+Ring layout
+-----------
+
+Runs of ``layout/ring.py`` with the kit's drc, lvs and pex through ``signoff/ring.toml`` on
+21 December 2026, extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first complete drawing put 313 to 322 fF of wiring on each phase node.
+     - Every phase ran on full-width tracks with ground guards and trunks at the block's left
+       edge, so each node carried the whole block's width several times.
+     - Each phase's output taps share one short guarded track, its input taps equal-length
+       tracks, and a Metal4 riser over the core row joins them: 41.3 to 44.7 fF.
+   * - drc found off-grid edges on the bank capacitors.
+     - The schematic's 2.602 and 5.204 um plates are off the 5 nm grid.
+     - They are drawn 2.600 and 5.205 um, inside lvs's 1% tolerance. The schematic's sizes are
+       still off the grid.
+   * - The extracted ring's operating point failed under KLU (singular matrix at xring.dco3n and
+       xring.e0tl, then NaN on every node) in a scratch deck.
+     - The same false singular matrices as in the ring decks (section above).
+     - The ring decks use the sparse solver; the extracted ring ran with it.
