@@ -149,9 +149,9 @@ is met wherever it gave a figure, with 29.1 mV the least margin (slow, 2.375 V).
 
 The plots are `doc/plots/lock_tt.png` and `doc/plots/step_tt.png` (the CI run's settling run at
 typical, against the model in the second), `doc/plots/phase_noise_tt.png` (the CI run's model
-bench at typical, an estimate), `doc/plots/tuning_tt.png` (`tb/tuning.py` on the netlist of a tt
-dev run of commit 27d5b11, whose ring is the present one, ring runs with their loads at 27 C and
-vbn from the bias block of that commit, schematic) and `doc/plots/ring_layout.png` (the drawn ring,
+bench at typical, an estimate), `doc/plots/tuning_tt.png` (`tb/tuning.py` on the
+netlist of the CI run's model bench at typical, ring runs with their loads at 27 C and vbn from the
+bias block, schematic, run at 17:45 UTC) and `doc/plots/ring_layout.png` (the drawn ring,
 from `make layout-plot`).
 
 Rows not met yet, and every part of the specification not built yet, are listed in
