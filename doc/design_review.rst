@@ -333,8 +333,9 @@ and H16 belong to the logic and are not mended yet, so each stands in ``signoff/
      - A collector drop of rppd in every first-level tail of the ring, outbuf, phase_mux,
        fdmp_counter, phase_acc and retime (0.2 to 0.27 V), keeping at least 0.62 V vce at ss,
        2.375 V and -40 C.
-     - ratings bench at both temperature ends of every corner (the project's rows ratings_hbt_vce
-       and ratings_lv_* and ratings_hv_* against the kit's model cards)
+     - ratings bench at both temperature and both supply ends of every corner (the project's rows
+       ratings_hbt_vce and ratings_lv_* and ratings_hv_* against the kit's model cards; largest vce
+       1.57 V at fast, -40 C and 2.625 V in the CI run of commit 3300a25)
    * - H3
      - Every lock-detector flop runs on refclk, so with refclk stopped the lock flag stays high
        while vctrl goes to the rail.
