@@ -1,4 +1,4 @@
-# bias_hbt_vce, attempt 3: attempt 2 again, with the decks' gmin stepping mended
+# bias_hbt_vce, attempt 3: attempt 2 again, with the decks' operating points mended
 
 ## Change
 
@@ -9,9 +9,9 @@ that attempt.
 
 Attempt 2 was reverted only because the drift bench's operating point at tt and 125 C failed with it
 in a whole sign-off run. That failure belongs to the decks and not to the bias block: ngspice's plain
-Newton start does not converge for the npn13G2 away from 27 C, and dynamic gmin stepping with its
-default factor of 10 lost its path at isolated points with either bias block. Every deck whose
-operating point holds the bias block or the ring now steps gmin by a factor of 3
+Newton start does not converge for the npn13G2 away from 27 C, so every operating point comes from
+gmin stepping, and with KLU the stepping lost its path at isolated points with either bias block.
+The decks whose operating point holds the bias block or the ring now use the sparse solver
 (`doc/failures.rst`, section "Ring tuning law, standby and preset").
 
 ## Runs
@@ -25,11 +25,12 @@ transistors, 21 December 2026, 15:17 to 15:33 UTC.
 | slow | 1.290 | 0.625 to 0.725 | 39.55 | 29.804 | 1.0011 | 55.2 |
 | fast | 1.316 | 0.707 to 1.052 | 29.81 | 21.341 | 1.3164 | 52.5 |
 
-The drift bench with the changed bias block at tt (2.5 V, and 2.375 and 2.625 V), on the same
-commit, 15:15 to 15:33 UTC: every operating point converged, margin 397.7 mV, bracket margin
+The drift bench with the changed bias block at tt (2.5 V, and 2.375 and 2.625 V), 15:15 to 15:33
+UTC, with KLU and gmin divided by 3 a step: every operating point converged, margin 397.7 mV, bracket margin
 201.5 mV at 2.625 V, icp_kvco_ratio 1.017.
 
 ## Result
 
-Met at every corner in these runs. The whole sign-off run on the commit that carries this change
-decides whether the row leaves `signoff/pending`; its figures are in the README.
+Met at every corner in these runs, and in the CI run of commit 3300a25 (21 December 2026, 16:36 UTC):
+1.281, 1.290 and 1.316 V at tt, slow and fast, with the rest of the sign-off met on the changed bias
+block. The row left `signoff/pending`.
