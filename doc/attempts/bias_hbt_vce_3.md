@@ -32,5 +32,5 @@ UTC, with KLU and gmin divided by 3 a step: every operating point converged, mar
 ## Result
 
 Met at every corner in these runs, and in the CI run of commit 3300a25 (21 December 2026, 16:36 UTC):
-1.281, 1.290 and 1.316 V at tt, slow and fast, with the rest of the sign-off met on the changed bias
-block. The row left `signoff/pending`.
+1.281, 1.290 and 1.316 V at tt, slow and fast, and every other row that has a bench met with the
+changed bias block. The row left `signoff/pending`.
