@@ -289,19 +289,22 @@ def measure_curves(header, netlist, folder, bands, laws, bias, tag):
 def main():
     try:
         header, netlist, folder = spice.bench_environment()
+        # the stages run one after another and each stage's two threads overlap, so a stage's CPU is
+        # read as the change of the whole process's, not summed a run each
         cpu = {"bias": 0.0, "search": 0.0, "curves": 0.0, "push": 0.0}
+        mark = spice.children_cpu()
 
         # bias, pump and thresholds at both ends
         with ThreadPoolExecutor(max_workers=2) as pool:
             bias = dict(zip(TEMPS, pool.map(lambda temp: bias_point(header, netlist, folder, temp), TEMPS)))
-        cpu["bias"] += sum(point["cpu"] for point in bias.values())
+        cpu["bias"], mark = spice.children_cpu() - mark, spice.children_cpu()
 
         # law bands at vpreset, as the band search sees them
         with ThreadPoolExecutor(max_workers=2) as pool:
             search = dict(zip(TEMPS, pool.map(
                 lambda temp: run(header, netlist, folder, f"search_{temp}", temp, LAW_BANDS, "search",
                                  SEARCH_TOP_GHZ, bias[temp]), TEMPS)))
-        cpu["search"] += sum(r["cpu"] for r in search.values())
+        cpu["search"], mark = spice.children_cpu() - mark, spice.children_cpu()
         laws = {temp: search_law(LAW_BANDS, [row[0] for row in search[temp]["ghz"]]) for temp in TEMPS}
 
         # curves at both ends of the law's brackets, then of any band the measured brackets add
@@ -310,8 +313,8 @@ def main():
         for round_number in range(ROUNDS):
             if len(wanted) > MAX_SET:
                 raise ValueError(f"bands {wanted} are more than one run holds")
-            found, used = measure_curves(header, netlist, folder, wanted, laws, bias, round_number)
-            cpu["curves"] += used
+            found, _ = measure_curves(header, netlist, folder, wanted, laws, bias, round_number)
+            cpu["curves"], mark = cpu["curves"] + spice.children_cpu() - mark, spice.children_cpu()
             for temp in TEMPS:
                 curves[temp].update(found[temp])
             wanted = sorted(set().union(*(preset_bracket(curves[temp], bias[temp]["vpreset"])[1] for temp in TEMPS)))
@@ -330,7 +333,7 @@ def main():
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             push = dict(zip(TEMPS, pool.map(push_at, TEMPS)))
-        cpu["push"] += sum(r["cpu"] for r in push.values())
+        cpu["push"] = spice.children_cpu() - mark
         pushes = {temp: pushing(*push[temp]["ghz"][0], 2 * PUSH_V, curves[temp][result["chosen"][temp]],
                                 bias[temp]["vpreset"]) for temp in TEMPS}
     except (spice.SimulationError, ValueError) as failure:

@@ -247,13 +247,13 @@ def main():
         header, netlist, folder = spice.bench_environment()
         temp = spice.corner_temperature(header)
         bias = bias_point(header, netlist, folder, temp)
-        law, pilot_ghz, cpu = pilot_law(header, netlist, folder, bias["vbn"])
-        cpu += bias["cpu"]
+        law, pilot_ghz, _ = pilot_law(header, netlist, folder, bias["vbn"])
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             results = list(pool.map(lambda first: run_group(header, netlist, folder, first, law, bias["vbn"]),
                                     range(0, BANDS, GROUP)))
         curves = [row for group, _ in results for row in group]
-        cpu += sum(used for _, used in results)
+        # the runs of both threads overlap, so the bench's whole CPU is read once, not summed a run each
+        cpu = spice.children_cpu()
         result = figures(curves)
         chosen = preset_band(curves, bias["vpreset"])
     except (spice.SimulationError, ValueError) as failure:

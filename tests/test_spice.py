@@ -1,3 +1,7 @@
+import subprocess
+import sys
+import threading
+
 import pytest
 
 from tb import spice
@@ -64,3 +68,35 @@ def test_failures_are_found(line):
 def test_clean_log_has_no_failure():
     assert spice.first_failure("Circuit: bench\nNote: Starting dynamic gmin stepping\n"
                                "Note: Dynamic gmin stepping completed\nv(vpreset) = 1.19\n") is None
+
+
+def burn(seconds):
+    code = f"import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+    subprocess.run([sys.executable, "-c", code], check=True)
+
+
+def test_children_cpu_counts_one_child():
+    before = spice.children_cpu()
+    burn(0.4)
+    assert 0.35 < spice.children_cpu() - before < 0.8
+
+
+def test_children_cpu_read_once_counts_overlapping_children_once():
+    # two threads with children that overlap: the process's change is their sum, while a change
+    # read around each child alone also holds the other one's CPU where it ended inside its window
+    alone = {}
+
+    def job(name, seconds):
+        mark = spice.children_cpu()
+        burn(seconds)
+        alone[name] = spice.children_cpu() - mark
+
+    before = spice.children_cpu()
+    threads = [threading.Thread(target=job, args=("long", 0.8)), threading.Thread(target=job, args=("short", 0.3))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    whole = spice.children_cpu() - before
+    assert 1.0 < whole < 1.6
+    assert alone["long"] + alone["short"] > whole + 0.2

@@ -197,7 +197,13 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
 CPU seconds of one ngspice thread a run (each bench's cpu_s), from the CI run above on this 8-core
 machine, where nothing else ran. The figures grow with the machine's load, so they vary between
-runs.
+runs. The osc and drift benches run two simulations at once, and in the CI run they added up a
+change of the process's children CPU around each run, which counts a run of the other thread that
+ends inside the window twice: their figures there (osc 619 to 1004, drift 330 to 542) overstate
+their CPU by two to three times. Both now read the process's children CPU once (by stage in the
+drift bench), and the figures marked "dev" come from `signoff sim` of those two benches at tt after
+that change, 17:49 to 17:56 UTC, on a machine shared with two other runs. The other benches run
+one simulation at a time or already read the process's CPU once.
 
 | Bench and run | budget | tt | slow | fast |
 |---|---|---|---|---|
@@ -205,8 +211,8 @@ runs.
 | loop: ten-cycle run, ten cycles at 6.7 ps | | 1238 | 1068 | 1556 |
 | loop: settling run with the ratio step | | 373 | 389 | 394 |
 | div: whole bench | 660 | 878 | 759 | 1218 |
-| osc: at -40 C / at 125 C | 300 | 1004 / 640 | 902 / 619 | 981 / 767 |
-| drift: at the corner's supply; at 2.375 / 2.625 V | 180 | 457; 391 / 403 | 377; 330 / 331 | 542; 396 / 489 |
+| osc: at -40 C / at 125 C | 300 | 414 / 204 (dev) | not read again | not read again |
+| drift: at the corner's supply | 180 | 248 (dev) | not read again | not read again |
 | model | 300 | 361 | 393 | 481 |
 | pump: nominal, ring runs included; 10 mismatch samples each | 60 | 49; 46 to 61 | 55 | 75 |
 | preset: a run (12 runs, both temperature and supply ends) | 120 | 10 to 10 | 9 to 10 | 9 to 10 |
@@ -221,8 +227,10 @@ The CI run (set-up, tests, the layout, `signoff run` of both configurations with
 took 3881 s (65 minutes) of wall time on 8 cores and 313.2 CPU minutes of user time and 2.2 of
 system time by its shell's `times`, against the 180 minutes that let a 2-core machine finish
 inside CI's 120 minutes; `signoff/pending` lists the budget. The sparse solver made the ring decks
-dearer than with KLU (osc runs 620 to 1004 CPU s against 448 to 855 in the CI run of commit
-6f691fa, drift runs about a fifth), and the ratings bench now runs at both supply ends.
+dearer than with KLU (about a fifth in the drift bench's runs), and the ratings bench now runs at
+both supply ends. In that run the loop took 99 CPU minutes, div 48, model 21 and standby 17; by
+the dev runs' figures drift took about 37 and osc about 30, and the three faults, which rerun the
+model, pump and logic benches, about 25.
 
 The crossings (`make crossings`) cost about 2700 CPU s on the earlier ring, 2492 of them in the div
 bench, and `make drift-sweep` about 10,000 CPU s for its 33 runs on the present ring.
