@@ -598,6 +598,13 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        0.6 V already carries several microamperes (8.9 uA at 0.6 V in one npn13G2).
      - Conduction is now a collector current above 1 uA, read from each HBT. The row reads 2.34,
        2.18 and 2.47 V at tt, slow and fast and stays open.
+   * - The osc and drift benches printed two to three times the CPU they used (osc 1004 CPU s at
+       tt and -40 C in the CI run of commit 3300a25, 414 s when read once).
+     - Each run's CPU was the change of the process's children CPU around that run, and the
+       benches run two simulations at once, so a run of the other thread that ended inside the
+       window was counted again.
+     - The process's children CPU is read once for the bench (by stage in the drift bench); a
+       test runs two overlapping children and checks that the once-read figure is their sum.
    * - At slow and 125 C a band change inside one ring transient took up to 2.6 ns to settle, and
        bands 14 and 15 were still 0.36% off 2.66 ns after it. The osc bench read each band's
        first point 1.5 to 3.0 ns after the change, so gain_flatness_low read 0.62 where settled
