@@ -259,3 +259,55 @@ def analysis_seconds(log_text):
     if not values:
         raise ValueError("no analysis time in the log")
     return sum(values)
+
+
+def phase_events(t, phases):
+    """Rising zero crossings of ph_i - ph_(i+4) for the eight phases ph0 to ph7; event i of a cycle
+    is the rise of phase i, so events 4 to 7 are the falls of the pairs of events 0 to 3."""
+    if len(phases) != 8:
+        raise ValueError(f"{len(phases)} phases, 8 expected")
+    return [differential_crossings(t, phases[i], phases[(i + 4) % 8], "rise") for i in range(8)]
+
+
+def phase_spacings(events, start, stop):
+    """Mean spacing (s) from each event to the next and mean period (s) over the whole cycles that
+    begin with an event 0 inside [start, stop]; spacing i runs from event i to event i + 1 of the
+    cycle, and spacing 7 to event 0 of the next. Every cycle must hold one of each event, in order."""
+    if len(events) != 8:
+        raise ValueError(f"{len(events)} event lists, 8 expected")
+    events = [_array(edges, f"events of phase {i}", 0) for i, edges in enumerate(events)]
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if stop <= start:
+        raise ValueError("stop must be after start")
+
+    first = events[0][(events[0] >= start) & (events[0] <= stop)]
+    if first.size < 2:
+        raise ValueError(f"{first.size} rises of phase 0 between {start:.4g} and {stop:.4g} s, 2 needed")
+    spacings = []
+    for begin, end in zip(first[:-1], first[1:]):
+        cycle = [begin]
+        for i in range(1, 8):
+            inside = events[i][(events[i] > begin) & (events[i] < end)]
+            if inside.size != 1:
+                raise ValueError(f"{inside.size} rises of phase {i} in the cycle from {begin:.4g} s")
+            cycle.append(float(inside[0]))
+        cycle.append(end)
+        steps = np.diff(cycle)
+        if np.any(steps <= 0):
+            raise ValueError(f"the phases of the cycle from {begin:.4g} s are out of order")
+        spacings.append(steps)
+    return np.mean(spacings, axis=0), float(np.mean(np.diff(first)))
+
+
+def spacing_error(spacings, period):
+    """Largest |spacing - period / 8| of the eight spacings."""
+    spacings = _array(spacings, "spacings")
+    if spacings.size != 8:
+        raise ValueError(f"{spacings.size} spacings, 8 expected")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    if abs(spacings.sum() - period) > 1e-3 * period:
+        raise ValueError(f"the spacings add up to {spacings.sum():.4g} s, not the period {period:.4g} s")
+    return float(np.max(np.abs(spacings - period / 8)))
