@@ -261,12 +261,38 @@ def analysis_seconds(log_text):
     return sum(values)
 
 
+def cubic_crossings(t, v, level, edge="rise"):
+    """Times where v passes level, from the cubic through the two samples either side of each
+    crossing; the first and last intervals fall back to the straight line."""
+    linear = crossings(t, v, level, edge)
+    t, (v,) = _waveform(t, v)
+    offset = v - _scalar(level, "level")
+    above = offset > 0
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    result = linear.copy()
+    for n, i in enumerate(index):
+        if i < 1 or i + 2 >= t.size:
+            continue
+        times = t[i - 1:i + 3]
+        scale = times[2] - times[1]
+        coefficients = np.polyfit((times - times[1]) / scale, offset[i - 1:i + 3], 3)
+        roots = np.roots(coefficients)
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) == 1:
+            result[n] = times[1] + inside[0] * scale
+    return result
+
+
 def phase_events(t, phases):
     """Rising zero crossings of ph_i - ph_(i+4) for the eight phases ph0 to ph7; event i of a cycle
     is the rise of phase i, so events 4 to 7 are the falls of the pairs of events 0 to 3."""
     if len(phases) != 8:
         raise ValueError(f"{len(phases)} phases, 8 expected")
-    return [differential_crossings(t, phases[i], phases[(i + 4) % 8], "rise") for i in range(8)]
+    t, phases = _waveform(t, *phases)
+    return [cubic_crossings(t, phases[i] - phases[(i + 4) % 8], 0.0, "rise") for i in range(8)]
 
 
 def phase_spacings(events, start, stop):

@@ -20,9 +20,16 @@ BAND = 7
 STEPS_PER_CYCLE = 50
 TARGET_GHZ = 2.97
 
-SETTLE_NS = 2.0
+# the spacings settle within 0.01 ps by 1 ns after the kick; the cubic crossings at 50 steps a
+# cycle read 0.01 to 0.02 ps from a run at half the step
+SETTLE_NS = 1.0
 MEASURE_NS = 1.5
 MINIMUM_CYCLES = 3
+
+# klu ran the extracted ring four times faster than the sparse solver with the same time points and
+# spacings, but it has lost the gmin-stepping path in other ring decks, so a failed run is repeated
+# on the sparse solver
+SOLVERS = ("klu", "sparse")
 
 
 def missing_cells(netlist, names=LOAD_CELLS):
@@ -39,9 +46,9 @@ def missing_cells(netlist, names=LOAD_CELLS):
     return lines
 
 
-def run_deck(template, header, netlist, folder, name, params=None):
+def run_deck(template, header, netlist, folder, name, params=None, solver="sparse"):
     text = spice.deck_text(template, header, netlist, params).splitlines()
-    text[3:3] = missing_cells(netlist)
+    text[3:3] = missing_cells(netlist) + ([".options klu"] if solver == "klu" else [])
     return spice.run("\n".join(text) + "\n", Path(folder) / name, name)
 
 
@@ -49,6 +56,27 @@ def bias_point(header, netlist, folder):
     """vpreset and the tail bias vbn (V) from the bias block's operating point at the corner."""
     text, cpu = run_deck(BIAS_DECK, header, netlist, folder, "bias_op")
     return spice.measured(text, "vpreset_v"), spice.measured(text, "vbn_v"), cpu
+
+
+def transient(header, netlist, folder, params):
+    """Spacings and period (s) of the measuring window, the CPU of every attempt and the solver
+    that gave them."""
+    cpu = 0.0
+    failures = []
+    for solver in SOLVERS:
+        name = "phase" if solver == SOLVERS[0] else f"phase_{solver}"
+        before = spice.children_cpu()
+        try:
+            run_deck(DECK, header, netlist, folder, name, params, solver)
+            result = analyse(Path(folder) / name / "phase.dat", SETTLE_NS * 1e-9,
+                             (SETTLE_NS + MEASURE_NS) * 1e-9)
+            for line in failures:
+                print(f"# {line}, so the run was repeated")
+            return result, cpu + spice.children_cpu() - before, solver
+        except (spice.SimulationError, ValueError) as failure:
+            cpu += spice.children_cpu() - before
+            failures.append(f"{solver}: {failure}")
+    raise spice.SimulationError("; ".join(failures))
 
 
 def analyse(path, start, stop):
@@ -67,10 +95,8 @@ def main():
         vpreset, vbn, cpu = bias_point(header, netlist, folder)
         params = {"band": BAND, "vctrl_v": vpreset, "vbn_v": vbn, "save_ns": SETTLE_NS,
                   "stop_ns": SETTLE_NS + MEASURE_NS, "max_step_ps": 1e3 / (STEPS_PER_CYCLE * TARGET_GHZ)}
-        _, used = run_deck(DECK, header, netlist, folder, "phase", params)
+        (spacings, period), used, solver = transient(header, netlist, folder, params)
         cpu += used
-        spacings, period = analyse(Path(folder) / "phase" / "phase.dat", SETTLE_NS * 1e-9,
-                                   (SETTLE_NS + MEASURE_NS) * 1e-9)
         cycles = int(round(MEASURE_NS * 1e-9 / period))
         if cycles < MINIMUM_CYCLES:
             raise ValueError(f"{cycles} cycles of {period * 1e12:.1f} ps measured, {MINIMUM_CYCLES} needed")
@@ -80,7 +106,7 @@ def main():
         return 1
 
     print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, band {BAND}, "
-          f"vctrl at vpreset {vpreset:.4f} V, vbn {vbn:.4f} V from the bias block")
+          f"vctrl at vpreset {vpreset:.4f} V, vbn {vbn:.4f} V from the bias block, {solver} solver")
     print(f"spacing_err_ps = {error * 1e12:.4f}")
     for index, spacing in enumerate(spacings):
         print(f"spacing_{index}_ps = {spacing * 1e12:.4f}")

@@ -8,10 +8,10 @@ PERIOD = 1 / 2.97e9
 STEP = 0.25 * PS
 
 
-def ring_phases(skews=None, cycles=10, order=range(8)):
+def ring_phases(skews=None, cycles=10, order=range(8), step=STEP):
     """Eight limited sines, phase i delayed by i eighths of a period plus skews[i] (s)."""
     skews = skews or {}
-    t = np.arange(0.0, cycles * PERIOD, STEP)
+    t = np.arange(0.0, cycles * PERIOD, step)
     phases = []
     for slot in order:
         delay = slot * PERIOD / 8 + skews.get(slot, 0.0)
@@ -38,6 +38,25 @@ def test_pair_skew_moves_two_events():
     expected = PERIOD / 8 + np.array([1, -1, 0, 0, 1, -1, 0, 0]) * PS
     assert result == pytest.approx(expected, abs=0.005 * PS)
     assert measure.spacing_error(result, period) == pytest.approx(PS, abs=0.005 * PS)
+
+
+def test_coarse_steps():
+    # 50 steps a cycle, as in the bench, off the grid of the period
+    t, phases = ring_phases({1: PS, 5: PS}, step=PERIOD / 50.3)
+    result, period = spacings(t, phases)
+    assert measure.spacing_error(result, period) == pytest.approx(PS, abs=0.02 * PS)
+
+
+def test_cubic_crossing_of_a_cubic():
+    t = np.arange(0.0, 1.0, 0.25)
+    t = np.concatenate([t, [1.1, 1.3, 1.6]])
+    rising = (t - 0.3) ** 3 + 0.5 * (t - 0.3)
+    assert measure.cubic_crossings(t, rising, 0.0, "rise") == pytest.approx([0.3], abs=1e-12)
+    assert measure.cubic_crossings(t, -rising, 0.0, "fall") == pytest.approx([0.3], abs=1e-12)
+    assert measure.cubic_crossings(t, rising + 0.2, 0.2, "rise") == pytest.approx([0.3], abs=1e-12)
+    assert measure.cubic_crossings(t, rising, 0.0, "fall").size == 0
+    # the straight line misses by far more
+    assert abs(measure.crossings(t, rising, 0.0, "rise")[0] - 0.3) > 1e-3
 
 
 def test_single_ended_skew_counts_half():
