@@ -42,17 +42,20 @@ def _waveform(t, *signals):
     return t, arrays
 
 
+def _crossing_index(offset, edge):
+    above = offset > 0
+    if edge == "rise":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    return np.flatnonzero(above[:-1] & ~above[1:])
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v passes level, linearly interpolated."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
     t, (v,) = _waveform(t, v)
     offset = v - _scalar(level, "level")
-    above = offset > 0
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = _crossing_index(offset, edge)
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return t[index] + fraction * (t[index + 1] - t[index])
 
@@ -264,16 +267,10 @@ def analysis_seconds(log_text):
 def cubic_crossings(t, v, level, edge="rise"):
     """Times where v passes level, from the cubic through the two samples either side of each
     crossing; the first and last intervals fall back to the straight line."""
-    linear = crossings(t, v, level, edge)
+    result = crossings(t, v, level, edge)
     t, (v,) = _waveform(t, v)
     offset = v - _scalar(level, "level")
-    above = offset > 0
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    result = linear.copy()
-    for n, i in enumerate(index):
+    for n, i in enumerate(_crossing_index(offset, edge)):
         if i < 1 or i + 2 >= t.size:
             continue
         times = t[i - 1:i + 3]
@@ -296,9 +293,10 @@ def phase_events(t, phases):
 
 
 def phase_spacings(events, start, stop):
-    """Mean spacing (s) from each event to the next and mean period (s) over the whole cycles that
-    begin with an event 0 inside [start, stop]; spacing i runs from event i to event i + 1 of the
-    cycle, and spacing 7 to event 0 of the next. Every cycle must hold one of each event, in order."""
+    """Mean spacing (s) from each event to the next, mean period (s) and number of cycles, over the
+    whole cycles from one event 0 to the next inside [start, stop]; spacing i runs from event i to
+    event i + 1 of the cycle, and spacing 7 to event 0 of the next. Every cycle must hold one of each
+    event, in order."""
     if len(events) != 8:
         raise ValueError(f"{len(events)} event lists, 8 expected")
     events = [_array(edges, f"events of phase {i}", 0) for i, edges in enumerate(events)]
@@ -323,7 +321,7 @@ def phase_spacings(events, start, stop):
         if np.any(steps <= 0):
             raise ValueError(f"the phases of the cycle from {begin:.4g} s are out of order")
         spacings.append(steps)
-    return np.mean(spacings, axis=0), float(np.mean(np.diff(first)))
+    return np.mean(spacings, axis=0), float(np.mean(np.diff(first))), len(spacings)
 
 
 def spacing_error(spacings, period):

@@ -26,9 +26,9 @@ SETTLE_NS = 1.0
 MEASURE_NS = 1.5
 MINIMUM_CYCLES = 3
 
-# klu ran the extracted ring four times faster than the sparse solver with the same time points and
-# spacings, but it has lost the gmin-stepping path in other ring decks, so a failed run is repeated
-# on the sparse solver
+# klu ran the extracted ring about four times faster than the sparse solver, with the same time
+# points and spacings, but its operating point failed in one sample of twenty at typical, so a failed
+# run is repeated on the sparse solver
 SOLVERS = ("klu", "sparse")
 
 
@@ -68,8 +68,7 @@ def transient(header, netlist, folder, params):
         before = spice.children_cpu()
         try:
             run_deck(DECK, header, netlist, folder, name, params, solver)
-            result = analyse(Path(folder) / name / "phase.dat", SETTLE_NS * 1e-9,
-                             (SETTLE_NS + MEASURE_NS) * 1e-9)
+            result = analyse(Path(folder) / name / "phase.dat")
             for line in failures:
                 print(f"# {line}, so the run was repeated")
             return result, cpu + spice.children_cpu() - before, solver
@@ -79,14 +78,18 @@ def transient(header, netlist, folder, params):
     raise spice.SimulationError("; ".join(failures))
 
 
-def analyse(path, start, stop):
-    """Mean spacings and period (s) of the cycles that begin inside [start, stop] (s)."""
+def analyse(path):
+    """Mean spacings (s), period (s) and number of the whole cycles in the measuring window."""
     data = read_wrdata(path)
     missing = [name for name in PHASES if name not in data]
     if missing:
         raise ValueError(f"{path} holds no {', '.join(missing)}")
     events = measure.phase_events(data["time"], [data[name] for name in PHASES])
-    return measure.phase_spacings(events, start, stop)
+    start = SETTLE_NS * 1e-9
+    spacings, period, cycles = measure.phase_spacings(events, start, start + MEASURE_NS * 1e-9)
+    if cycles < MINIMUM_CYCLES:
+        raise ValueError(f"{cycles} cycles of {period * 1e12:.1f} ps measured, {MINIMUM_CYCLES} needed")
+    return spacings, period, cycles
 
 
 def main():
@@ -95,11 +98,8 @@ def main():
         vpreset, vbn, cpu = bias_point(header, netlist, folder)
         params = {"band": BAND, "vctrl_v": vpreset, "vbn_v": vbn, "save_ns": SETTLE_NS,
                   "stop_ns": SETTLE_NS + MEASURE_NS, "max_step_ps": 1e3 / (STEPS_PER_CYCLE * TARGET_GHZ)}
-        (spacings, period), used, solver = transient(header, netlist, folder, params)
+        (spacings, period, cycles), used, solver = transient(header, netlist, folder, params)
         cpu += used
-        cycles = int(round(MEASURE_NS * 1e-9 / period))
-        if cycles < MINIMUM_CYCLES:
-            raise ValueError(f"{cycles} cycles of {period * 1e12:.1f} ps measured, {MINIMUM_CYCLES} needed")
         error = measure.spacing_error(spacings, period)
     except (spice.SimulationError, ValueError) as failure:
         print(f"error: {failure}")
@@ -112,6 +112,7 @@ def main():
         print(f"spacing_{index}_ps = {spacing * 1e12:.4f}")
     print(f"period_ps = {period * 1e12:.3f}")
     print(f"f_ghz = {1e-9 / period:.4f}")
+    print(f"cycles = {cycles}")
     print(f"vpreset_v = {vpreset:.4f}")
     print(f"vbn_v = {vbn:.4f}")
     print(f"cpu_s = {cpu:.1f}")

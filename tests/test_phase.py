@@ -20,11 +20,14 @@ def ring_phases(skews=None, cycles=10, order=range(8), step=STEP):
 
 
 def spacings(t, phases, start=2 * PERIOD, stop=8.5 * PERIOD):
-    return measure.phase_spacings(measure.phase_events(t, phases), start, stop)
+    result, period, _ = measure.phase_spacings(measure.phase_events(t, phases), start, stop)
+    return result, period
 
 
 def test_even_phases():
     t, phases = ring_phases()
+    _, _, cycles = measure.phase_spacings(measure.phase_events(t, phases), 1.5 * PERIOD, 8.5 * PERIOD)
+    assert cycles == 6
     result, period = spacings(t, phases)
     assert period == pytest.approx(PERIOD, rel=1e-6)
     assert result == pytest.approx(np.full(8, PERIOD / 8), abs=0.005 * PS)
