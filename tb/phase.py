@@ -15,16 +15,17 @@ CELLS = spice.ROOT / "cells"
 LOAD_CELLS = ("outbuf", "bias")
 PHASES = [f"v(ph{i})" for i in range(8)]
 
-# a mid band at vpreset, so that every sample costs one transient and no band search
+# a mid band at vpreset, so that every sample costs one transient and no band search; another band
+# can be named on the command line
 BAND = 7
 STEPS_PER_CYCLE = 50
 TARGET_GHZ = 2.97
 
-# the spacings settle within 0.01 ps by 1 ns after the kick; the cubic crossings at 50 steps a
-# cycle read 0.01 to 0.02 ps from a run at half the step
+# the spacings settle within 0.01 ps by 1 ns after the kick and then repeat cycle to cycle within
+# 0.01 ps; the cubic crossings at 50 steps a cycle read within 0.02 ps of a run at half the step
 SETTLE_NS = 1.0
 MEASURE_NS = 1.5
-MINIMUM_CYCLES = 3
+MINIMUM_CYCLES = 2
 
 # klu ran the extracted ring about four times faster than the sparse solver, with the same time
 # points and spacings, but its operating point failed in one sample of twenty at typical, so a failed
@@ -59,22 +60,20 @@ def bias_point(header, netlist, folder):
 
 
 def transient(header, netlist, folder, params):
-    """Spacings and period (s) of the measuring window, the CPU of every attempt and the solver
-    that gave them."""
-    cpu = 0.0
+    """Spacings, period (s) and cycles of the measuring window, the CPU of every attempt and the
+    solver that gave them."""
+    before = spice.children_cpu()
     failures = []
     for solver in SOLVERS:
         name = "phase" if solver == SOLVERS[0] else f"phase_{solver}"
-        before = spice.children_cpu()
         try:
             run_deck(DECK, header, netlist, folder, name, params, solver)
-            result = analyse(Path(folder) / name / "phase.dat")
-            for line in failures:
-                print(f"# {line}, so the run was repeated")
-            return result, cpu + spice.children_cpu() - before, solver
-        except (spice.SimulationError, ValueError) as failure:
-            cpu += spice.children_cpu() - before
+        except spice.SimulationError as failure:
             failures.append(f"{solver}: {failure}")
+            continue
+        for line in failures:
+            print(f"# {line}, so the run was repeated")
+        return analyse(Path(folder) / name / "phase.dat"), spice.children_cpu() - before, solver
     raise spice.SimulationError("; ".join(failures))
 
 
@@ -92,11 +91,20 @@ def analyse(path):
     return spacings, period, cycles
 
 
-def main():
+def band_argument(arguments):
+    if not arguments:
+        return BAND
+    if len(arguments) > 1 or not arguments[0].isdigit() or not 0 <= int(arguments[0]) < 16:
+        raise ValueError(f"the band must be one code of 0 to 15, not {' '.join(arguments)!r}")
+    return int(arguments[0])
+
+
+def main(arguments=()):
     try:
+        band = band_argument(list(arguments))
         header, netlist, folder = spice.bench_environment()
         vpreset, vbn, cpu = bias_point(header, netlist, folder)
-        params = {"band": BAND, "vctrl_v": vpreset, "vbn_v": vbn, "save_ns": SETTLE_NS,
+        params = {"band": band, "vctrl_v": vpreset, "vbn_v": vbn, "save_ns": SETTLE_NS,
                   "stop_ns": SETTLE_NS + MEASURE_NS, "max_step_ps": 1e3 / (STEPS_PER_CYCLE * TARGET_GHZ)}
         (spacings, period, cycles), used, solver = transient(header, netlist, folder, params)
         cpu += used
@@ -105,7 +113,7 @@ def main():
         print(f"error: {failure}")
         return 1
 
-    print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, band {BAND}, "
+    print(f"# ring with its loads at {os.environ.get('SIGNOFF_CORNER', '?')}, band {band}, "
           f"vctrl at vpreset {vpreset:.4f} V, vbn {vbn:.4f} V from the bias block, {solver} solver")
     print(f"spacing_err_ps = {error * 1e12:.4f}")
     for index, spacing in enumerate(spacings):
@@ -120,4 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -127,3 +127,21 @@ def test_spacing_error_rejects_bad_input():
         measure.spacing_error(np.full(8, PERIOD / 8), -PERIOD)
     with pytest.raises(ValueError):
         measure.spacing_error([np.nan] * 8, PERIOD)
+
+
+def test_band_argument():
+    from tb import phase
+    assert phase.band_argument([]) == phase.BAND
+    assert phase.band_argument(["4"]) == 4
+    for bad in (["16"], ["-1"], ["four"], ["4", "5"]):
+        with pytest.raises(ValueError, match="band"):
+            phase.band_argument(bad)
+
+
+def test_missing_load_cells(tmp_path):
+    from tb import phase
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vdd vss\n.ends ring\n.SUBCKT outbuf vdd vss\n.ends outbuf\n")
+    assert phase.missing_cells(netlist) == [f".include {phase.CELLS / 'bias.spice'}"]
+    netlist.write_text(".subckt ring vdd vss\n.ends ring\n.subckt outbuffer vdd\n.ends outbuffer\n")
+    assert phase.missing_cells(netlist) == [f".include {phase.CELLS / name}.spice" for name in ("outbuf", "bias")]
