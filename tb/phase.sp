@@ -2,8 +2,8 @@ ring with its loads, eight phases at one band and vctrl
 .param band = 7
 .param vctrl_v = 1.2
 .param vbn_v = 0.95
-.param save_ns = 2.0
-.param stop_ns = 4.0
+.param save_ns = 1.0
+.param stop_ns = 2.5
 .param max_step_ps = 6.7
 .param load_ff = 150
 
@@ -97,7 +97,7 @@ xrclkt eclkt 0 0 rppd w=1u l=4u m=3
 
 * a charge kick starts the ring from its balanced operating point
 ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
-* the sparse solver, not klu, which lost the gmin-stepping path to the ring's operating point
+* the sparse solver unless the script adds klu, which runs faster but loses some operating points
 .options method=trap reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_ns*1e-9} {save_ns*1e-9} {max_step_ps*1e-12}
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
