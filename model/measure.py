@@ -42,17 +42,20 @@ def _waveform(t, *signals):
     return t, arrays
 
 
+def _crossing_index(offset, edge):
+    above = offset > 0
+    if edge == "rise":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    return np.flatnonzero(above[:-1] & ~above[1:])
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v passes level, linearly interpolated."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
     t, (v,) = _waveform(t, v)
     offset = v - _scalar(level, "level")
-    above = offset > 0
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = _crossing_index(offset, edge)
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return t[index] + fraction * (t[index + 1] - t[index])
 
@@ -259,3 +262,76 @@ def analysis_seconds(log_text):
     if not values:
         raise ValueError("no analysis time in the log")
     return sum(values)
+
+
+def cubic_crossings(t, v, level, edge="rise"):
+    """Times where v passes level, from the cubic through the two samples either side of each
+    crossing; the first and last intervals fall back to the straight line."""
+    result = crossings(t, v, level, edge)
+    t, (v,) = _waveform(t, v)
+    offset = v - _scalar(level, "level")
+    for n, i in enumerate(_crossing_index(offset, edge)):
+        if i < 1 or i + 2 >= t.size:
+            continue
+        times = t[i - 1:i + 3]
+        scale = times[2] - times[1]
+        coefficients = np.polyfit((times - times[1]) / scale, offset[i - 1:i + 3], 3)
+        roots = np.roots(coefficients)
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) == 1:
+            result[n] = times[1] + inside[0] * scale
+    return result
+
+
+def phase_events(t, phases):
+    """Rising zero crossings of ph_i - ph_(i+4) for the eight phases ph0 to ph7; event i of a cycle
+    is the rise of phase i, so events 4 to 7 are the falls of the pairs of events 0 to 3."""
+    if len(phases) != 8:
+        raise ValueError(f"{len(phases)} phases, 8 expected")
+    t, phases = _waveform(t, *phases)
+    return [cubic_crossings(t, phases[i] - phases[(i + 4) % 8], 0.0, "rise") for i in range(8)]
+
+
+def phase_spacings(events, start, stop):
+    """Mean spacing (s) from each event to the next, mean period (s) and number of cycles, over the
+    whole cycles from one event 0 to the next inside [start, stop]; spacing i runs from event i to
+    event i + 1 of the cycle, and spacing 7 to event 0 of the next. Every cycle must hold one of each
+    event, in order."""
+    if len(events) != 8:
+        raise ValueError(f"{len(events)} event lists, 8 expected")
+    events = [_array(edges, f"events of phase {i}", 0) for i, edges in enumerate(events)]
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if stop <= start:
+        raise ValueError("stop must be after start")
+
+    first = events[0][(events[0] >= start) & (events[0] <= stop)]
+    if first.size < 2:
+        raise ValueError(f"{first.size} rises of phase 0 between {start:.4g} and {stop:.4g} s, 2 needed")
+    spacings = []
+    for begin, end in zip(first[:-1], first[1:]):
+        cycle = [begin]
+        for i in range(1, 8):
+            inside = events[i][(events[i] > begin) & (events[i] < end)]
+            if inside.size != 1:
+                raise ValueError(f"{inside.size} rises of phase {i} in the cycle from {begin:.4g} s")
+            cycle.append(float(inside[0]))
+        cycle.append(end)
+        steps = np.diff(cycle)
+        if np.any(steps <= 0):
+            raise ValueError(f"the phases of the cycle from {begin:.4g} s are out of order")
+        spacings.append(steps)
+    return np.mean(spacings, axis=0), float(np.mean(np.diff(first))), len(spacings)
+
+
+def spacing_error(spacings, period):
+    """Largest |spacing - period / 8| of the eight spacings."""
+    spacings = _array(spacings, "spacings")
+    if spacings.size != 8:
+        raise ValueError(f"{spacings.size} spacings, 8 expected")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    if abs(spacings.sum() - period) > 1e-3 * period:
+        raise ValueError(f"the spacings add up to {spacings.sum():.4g} s, not the period {period:.4g} s")
+    return float(np.max(np.abs(spacings - period / 8)))
