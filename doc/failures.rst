@@ -820,3 +820,17 @@ Runs of ``layout/ring.py`` with the kit's drc, lvs and pex through ``signoff/rin
        xring.e0tl, then NaN on every node) in a scratch deck.
      - The same false singular matrices as in the ring decks (section above).
      - The ring decks use the sparse solver; the extracted ring ran with it.
+   * - In the phase bench, KLU's operating point of the extracted ring failed in 1 of 20
+       mismatch samples at tt ("trouble with xring.x549", an npn13G2).
+     - The same false singular matrices as in the ring decks; on the extracted ring the sparse
+       solver costs about four times KLU's time.
+     - The phase bench runs KLU and runs a failed simulation again on the sparse solver (60 to
+       74 CPU s for that sample).
+   * - The phase bench's first version failed every slow sample of the extracted ring.
+     - At 2.08 GHz its 1.5 ns window held two whole cycles against a minimum of three.
+     - Two cycles are required; the spacings repeat from cycle to cycle within 0.01 ps.
+   * - Linear zero crossings moved the phase figure by 0.04 ps from one window to the next at 50
+       steps a cycle.
+     - The waveform's curvature between two samples.
+     - A cubic through the two samples either side of a crossing, within 0.02 ps of a run at half
+       the step.
