@@ -82,7 +82,7 @@ project's own are not in the specification's limits.
 | bias_startup (project's own): vbn within 2% after a 2 ns supply ramp | 50 ns | 30.0 ns | 39.6 ns | 29.8 ns | bias_startup deck, CI run | bias and window_comp as schematic transistors | met |
 | bias_hbt_vce (project's own): largest vce of an HBT carrying over 1 uA during power-up | 1.6 V | 1.28 V | 1.29 V | 1.32 V | same | same | met |
 | ring drawn: area; wiring on each phase node | | 93,376 um2; 41.3 to 44.7 fF | | | `signoff run signoff/ring.toml` in the CI run (drc 0 errors, lvs match) and `layout/phase_wiring.py` on its extraction | extracted layout | |
-| phase_spacing: adjacent-phase spacing error at 3 sigma of 20 mismatch samples, band 7 at vpreset, schematic ring / extracted ring | 3 ps | 2.65 / 2.95 ps | 4.02 / 3.79 ps | 2.07 / 2.50 ps | phase bench, `signoff sim` of both configurations, 21 December 2026, 17:49 to 18:29 UTC (`doc/attempts/phase_spacing_1.md`) | schematic; extracted layout (capacitance) with its loads from their schematics | missed at slow |
+| phase_spacing: adjacent-phase spacing error at 3 sigma of 20 mismatch samples, band 7 at vpreset, schematic ring / extracted ring | 3 ps | 2.65 / 2.95 ps | 4.02 / 3.79 ps | 2.07 / 2.50 ps | phase bench, `signoff sim` of both configurations, 21 December 2026, 17:49 to 18:29 UTC (`doc/attempts/phase_spacing_1.md`) | schematic; extracted layout (capacitance) with its loads from their schematics | met at tt, where signoff draws the samples; missed at slow in these dev runs |
 | phase spacing error with no mismatch, schematic / extracted | 0.5 ps (architecture's systematic share) | 0.14 / 0.88 ps | 0.22 / 1.02 ps | 0.15 / 0.86 ps | same | same | |
 
 The ring's loads copy the gate drive of a diode-connected hv PMOS at vdd, which carries a fixed HBT
