@@ -820,6 +820,18 @@ Runs of ``layout/ring.py`` with the kit's drc, lvs and pex through ``signoff/rin
        xring.e0tl, then NaN on every node) in a scratch deck.
      - The same false singular matrices as in the ring decks (section above).
      - The ring decks use the sparse solver; the extracted ring ran with it.
+   * - The extracted ring runs at 0.71 to 0.82 of the schematic's frequency (2.44 against
+       2.98 GHz at tt, -40 C, band 7, 1.2 V, with its osc loads), so band_high and band_centring
+       miss at tt hot and at slow on the extraction. Not mended.
+     - The phase nodes carry 41 to 45 fF of wiring against the schematic's 10 fF estimate, 72 to
+       75% of it to the vss guard tracks; with that wiring scaled to 10 fF the extraction ran 10.6%
+       faster than the schematic (scratch decks on the extraction, 21 December 2026).
+     - Open: shorter phase tracks and a faster ring (more tail current, lighter loads, a larger
+       bank), tried so far only on a hand-edited extraction.
+   * - On the extraction a band change took about 5 ns at tt and -40 C and 9 ns at slow and 125 C,
+       against the osc bench's 2 ns before the first point. Not mended.
+     - The band nets carry 68 to 171 fF of wiring behind weak level-shifter pull-ups.
+     - Open: stronger shifters and drivers or shorter band tracks, or a longer band settle.
    * - In the phase bench, KLU's operating point of the extracted ring failed in 1 of 20
        mismatch samples at tt ("trouble with xring.x549", an npn13G2).
      - The same false singular matrices as in the ring decks; on the extracted ring the sparse
