@@ -70,6 +70,11 @@ KICKS = 16
 KICK_SPACING_PERIODS = 2 + 9 / 32
 KICK_START_NS = 2.0
 ISF_STEPS_PER_CYCLE = 80
+
+# klu gave the same crossings as the sparse solver at tt (every kick's sensitivity to four digits) for
+# a fifth less CPU; its operating point can fail where the sparse solver's holds, so the pair is then
+# repeated on the sparse solver
+ISF_SOLVERS = ("klu", "sparse")
 BIAS_POINTS = 8
 
 # lock point from a parabola through three ring runs of one band, checked against a 0.1 V chord
@@ -197,6 +202,28 @@ def away_from(vctrl, points):
     return nearest + 2 * FIT_SPACING_V * (1 if middle > nearest else -1)
 
 
+def isf_pair(header, netlist, folder, params):
+    """Waveforms of the quiet and the kicked run, both on one solver: klu, else the sparse solver."""
+    failures = []
+    for solver in ISF_SOLVERS:
+        try:
+            waves = {}
+            for name, amplitude in (("quiet", 0.0), ("kicked", KICK_A)):
+                where = Path(folder) / (name if solver == ISF_SOLVERS[0] else f"{name}_{solver}")
+                text = spice.deck_text(ISF_DECK, header, netlist, {**params, "kick_a": amplitude})
+                if solver == "klu":
+                    text = text.replace("\n.tran ", "\n.options klu\n.tran ", 1)
+                spice.run(text, where, ISF_DECK.stem)
+                waves[name] = read_wrdata(where / "isf.dat")
+        except (spice.SimulationError, ValueError) as failure:
+            failures.append(f"{solver}: {failure}")
+            continue
+        for line in failures:
+            print(f"# isf {line}, so both runs were repeated")
+        return waves
+    raise spice.SimulationError("isf: " + "; ".join(failures))
+
+
 def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
     period = 1 / frequency
     spacing = KICK_SPACING_PERIODS * period
@@ -204,10 +231,7 @@ def kick_runs(header, netlist, folder, band, vctrl, frequency, vbn):
               "kick_start_ns": KICK_START_NS,
               "stop_ns": KICK_START_NS + (KICKS + 0.5) * spacing * 1e9,
               "max_step_ps": period / ISF_STEPS_PER_CYCLE * 1e12}
-    waves = {}
-    for name, amplitude in (("quiet", 0.0), ("kicked", KICK_A)):
-        spice.run_deck(ISF_DECK, header, netlist, Path(folder) / name, params={**params, "kick_a": amplitude})
-        waves[name] = read_wrdata(Path(folder) / name / "isf.dat")
+    waves = isf_pair(header, netlist, folder, params)
     phases, gamma, measured_period = noise.kick_sensitivity(
         waves["quiet"], waves["kicked"], KICK_START_NS * 1e-9 + KICK_CENTRE_S, spacing, KICKS, KICK_A * KICK_S)
     sensitivity = {"diff": (phases[0::2], gamma[0::2]), "common": (phases[1::2], gamma[1::2])}

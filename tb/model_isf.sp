@@ -107,8 +107,9 @@ ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
 ikick_diff ph4 ph0 pulse(0 {kick_a} {kick_start_ns * 1e-9} 5p 5p 5p {2 * kick_period_ps * 1e-12})
 ikick_cm0 0 ph0 pulse(0 {kick_a} {kick_start_ns * 1e-9 + kick_period_ps * 1e-12} 5p 5p 5p {2 * kick_period_ps * 1e-12})
 ikick_cm4 0 ph4 pulse(0 {kick_a} {kick_start_ns * 1e-9 + kick_period_ps * 1e-12} 5p 5p 5p {2 * kick_period_ps * 1e-12})
-* the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
-* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
+* the sparse solver as written; the bench adds klu and repeats the pair on this solver where klu
+* fails, because during gmin stepping klu reported singular matrices at nodes reached only through
+* the kit's resistors and at device-internal nodes, and the stepping then lost its path
 .options method=trap reltol=1e-4
 .tran 0.2p {stop_ns * 1e-9} 0 {max_step_ps * 1e-12}
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)

@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tb import model as bench
+
 
 
 def test_slowest_relock_in_both_orders():
@@ -220,3 +223,41 @@ def test_swap_margin_needs_cases_with_numbers():
     with pytest.raises(ValueError):
         bench.least_swap_margin({("cold", "hot"): (1.6e6, float("nan"), 1e-4, 1),
                                  ("hot", "cold"): (2.5e6, 52.0, 1e-4, 2)})
+
+
+def fake_isf_run(fail_on):
+    calls = []
+
+    def run(text, folder, name):
+        solver = "klu" if ".options klu\n" in text else "sparse"
+        calls.append((solver, Path(folder).name))
+        if solver in fail_on:
+            raise bench.spice.SimulationError(f"{name}: operating point failed")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        kicked = "kick_a = 0.0001" in text
+        (Path(folder) / "isf.dat").write_text(f"time v(ph0)\n0 {int(kicked)}\n1e-9 {int(kicked)}\n")
+        return "", 1.0
+    return run, calls
+
+
+def test_isf_pair_on_klu(tmp_path, monkeypatch):
+    run, calls = fake_isf_run(fail_on=())
+    monkeypatch.setattr(bench.spice, "run", run)
+    waves = bench.isf_pair(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {})
+    assert calls == [("klu", "quiet"), ("klu", "kicked")]
+    assert waves["quiet"]["v(ph0)"][0] == 0 and waves["kicked"]["v(ph0)"][0] == 1
+
+
+def test_isf_pair_repeats_both_runs_on_the_sparse_solver(tmp_path, monkeypatch):
+    run, calls = fake_isf_run(fail_on=("klu",))
+    monkeypatch.setattr(bench.spice, "run", run)
+    waves = bench.isf_pair(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {})
+    assert calls == [("klu", "quiet"), ("sparse", "quiet_sparse"), ("sparse", "kicked_sparse")]
+    assert waves["quiet"]["v(ph0)"][0] == 0 and waves["kicked"]["v(ph0)"][0] == 1
+
+
+def test_isf_pair_fails_when_both_solvers_fail(tmp_path, monkeypatch):
+    run, _ = fake_isf_run(fail_on=("klu", "sparse"))
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.isf_pair(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, {})
