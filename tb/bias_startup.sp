@@ -1,6 +1,7 @@
 bias start-up from a supply ramp with the tails of the chip on vbn
 .param ramp = 2n
 .param tstop = 300n
+.param max_step = 20p
 
 * supplies ramp together and en follows vdd_logic through its driver
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
@@ -51,7 +52,7 @@ xlo vdd lo 0 rppd w=1u l=3.62u m=30
 + @q.xbias.xdbn.qnpn13g2[ic]
 
 .options method=trap
-.tran 20p {tstop} 0 20p uic
+.tran 20p {tstop} 0 {max_step} uic
 .control
 run
 let n = length(time) - 1

@@ -35,9 +35,10 @@ COLD_C, HOT_C = -40.0, 125.0
 # every later one (at tt the next whole cycle's edge came 0.2 ps later).
 S_LATENCY = 4
 
-# the prescaler settles for 1.5 ns after the supply ramp, and a release at 1.5 ns read 20 ps more
+# the prescaler settles for 1.5 ns after the supply ramp, and a release at 1.5 ns read 20 ps more;
+# the first fdiv edge came 0.37 to 0.83 ns after the release at the three corners
 LATENCY_RELEASE_NS = 2.0
-LATENCY_RUN_NS = 2.5
+LATENCY_RUN_NS = 1.5
 
 # the pfd's delayed reset keeps both pump halves on for about 230 ps every cycle
 PFD_RESET_S = 230e-12
@@ -59,6 +60,10 @@ RELOCK_CYCLES = 1200
 # cold start: the power-up run stops at 100 ns, over twice the slowest start-up seen, to save
 # two thirds of its cost; the lock from vpreset may start half a band step off the target
 STARTUP_STOP_S = 100e-9
+
+# the start-up time is read on the run's time points; at tt a 50 ps step limit read 29.775 ns, the
+# deck's own 20 ps 29.770 ns and 5 ps 29.7725 ns, for half the CPU
+STARTUP_STEP_S = 50e-12
 COLD_LOCK_CYCLES = 2400
 
 # impulse sensitivity: kicks of 1 fC (0.1 mA for 10 ps), alternately differential and common mode and
@@ -160,7 +165,7 @@ def bias_point(header, netlist, folder):
 def ring_ghz(header, netlist, folder, points, vbn):
     """Frequency (GHz) of the ring with its loads at each (band, vctrl), a run each, ring.PARALLEL at
     a time, with vbn held at the bias block's operating point."""
-    return ring.measure_each(header, netlist, folder, points, vbn=vbn)
+    return ring.measure_each(header, netlist, folder, points, vbn=vbn, first_settle_ns=ring.SHORT_SETTLE_NS)
 
 
 def operating_point(header, netlist, folder, band, bias):
@@ -330,7 +335,8 @@ def latency(header, netlist, folder, code, vlock):
 
 def bias_startup(header, netlist, folder):
     """Start-up time and the settled window thresholds from the power-up deck."""
-    text, _ = spice.run_deck(STARTUP_DECK, header, netlist, folder, params={"tstop": STARTUP_STOP_S})
+    text, _ = spice.run_deck(STARTUP_DECK, header, netlist, folder,
+                             params={"tstop": STARTUP_STOP_S, "max_step": STARTUP_STEP_S})
     return {name: spice.measured(text, name) for name in ("startup_ns", "vth_lo_v", "vth_hi_v")}
 
 

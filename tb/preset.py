@@ -130,7 +130,8 @@ def ring_ghz(header, netlist, folder, band, vctrl, fastest_ghz, vbn):
     """Frequency (GHz) of one band at one vctrl from its own run, and the run's CPU seconds."""
     name = ring.run_name(band, vctrl)
     before = spice.children_cpu()
-    result = ring.run(header, netlist, folder, [(band, vctrl)], name, fastest_ghz, vbn=vbn)[0]
+    result = ring.run(header, netlist, folder, [(band, vctrl)], name, fastest_ghz, vbn=vbn,
+                      first_settle_ns=ring.SHORT_SETTLE_NS)[0]
     return result["ghz"], spice.children_cpu() - before
 
 

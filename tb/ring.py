@@ -26,6 +26,11 @@ PARALLEL = 2
 FIRST_SETTLE_NS = 2.0
 WINDOW_NS = 1.5
 
+# a 1.2 ns settle read within 180 ppm of the 2 ns one over the same window (most within 100 ppm) in
+# every ring run of the model and preset_gain benches in the CI run of commit 0e4a09a, and at tt,
+# band 7 and 1.2589 V nearer a 6 ns run's last window (-40 ppm against -47), for a fifth less CPU
+SHORT_SETTLE_NS = 1.2
+
 # a vctrl step moves the self-heating, which follows with about 5 ns, so figures come from
 # single-step runs
 STEP_SETTLE_NS = 4.0
@@ -50,13 +55,15 @@ def max_step_ps(fastest_ghz):
     return 1e3 / (STEPS_PER_CYCLE * fastest_ghz)
 
 
-def schedule(points):
+def schedule(points, first_settle_ns=FIRST_SETTLE_NS):
     """Start, measuring window start and stop of each step, in ns."""
     if not 1 <= len(points) <= STEPS:
         raise ValueError(f"{len(points)} steps, the deck holds 1 to {STEPS}")
-    first_ns = FIRST_SETTLE_NS + WINDOW_NS
+    if not 0 < first_settle_ns:
+        raise ValueError(f"first settle {first_settle_ns!r} ns is not positive")
+    first_ns = first_settle_ns + WINDOW_NS
     step_ns = STEP_SETTLE_NS + WINDOW_NS
-    windows = [(0.0, FIRST_SETTLE_NS, first_ns)]
+    windows = [(0.0, first_settle_ns, first_ns)]
     for k in range(1, len(points)):
         start = first_ns + (k - 1) * step_ns
         windows.append((start, start + STEP_SETTLE_NS, start + step_ns))
@@ -110,10 +117,10 @@ def bias_vbn(header, netlist, folder):
     return spice.measured(text, "vbn_v")
 
 
-def run(header, netlist, folder, points, name, fastest_ghz=None, *, vbn):
+def run(header, netlist, folder, points, name, fastest_ghz=None, *, vbn, first_settle_ns=FIRST_SETTLE_NS):
     """One transient through the (band, vctrl) points with the tails on vbn (V); a dict for each
     point, with the run's CPU."""
-    first_ns, step_ns, windows = schedule(points)
+    first_ns, step_ns, windows = schedule(points, first_settle_ns)
     params = {"steps": len(points), "first_ns": first_ns, "step_ns": step_ns,
               "max_step_ps": max_step_ps(fastest_ghz or TARGET_GHZ), "vbn_v": float(vbn)}
     for k, (band, vctrl) in enumerate(points, start=1):
@@ -135,15 +142,18 @@ def run_name(band, vctrl):
     return f"ring_b{band}_v{vctrl:.4f}".replace(".", "p")
 
 
-def measure(header, netlist, folder, band, vctrl, name=None, fastest_ghz=None, *, vbn):
+def measure(header, netlist, folder, band, vctrl, name=None, fastest_ghz=None, *, vbn,
+            first_settle_ns=FIRST_SETTLE_NS):
     """Frequency (GHz), supply currents (mA) and swings (V) at one band and vctrl."""
-    return run(header, netlist, folder, [(band, vctrl)], name or run_name(band, vctrl), fastest_ghz, vbn=vbn)[0]
+    return run(header, netlist, folder, [(band, vctrl)], name or run_name(band, vctrl), fastest_ghz, vbn=vbn,
+               first_settle_ns=first_settle_ns)[0]
 
 
-def measure_each(header, netlist, folder, points, fastest_ghz=None, *, vbn):
+def measure_each(header, netlist, folder, points, fastest_ghz=None, *, vbn, first_settle_ns=FIRST_SETTLE_NS):
     """Separate runs of single points, PARALLEL at a time; their frequencies in GHz."""
     def one(point):
-        return measure(header, netlist, folder, point[0], point[1], fastest_ghz=fastest_ghz, vbn=vbn)["ghz"]
+        return measure(header, netlist, folder, point[0], point[1], fastest_ghz=fastest_ghz, vbn=vbn,
+                       first_settle_ns=first_settle_ns)["ghz"]
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         return list(pool.map(one, points))

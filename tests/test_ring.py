@@ -87,6 +87,14 @@ def test_schedule_places_every_window_inside_its_step():
         ring.schedule([(7, 1.2)] * (ring.STEPS + 1))
 
 
+def test_schedule_with_a_shorter_first_settle():
+    first_ns, _, windows = ring.schedule([(7, 1.2)], first_settle_ns=1.2)
+    assert windows == [(0.0, 1.2, pytest.approx(1.2 + ring.WINDOW_NS))]
+    assert first_ns == pytest.approx(1.2 + ring.WINDOW_NS)
+    with pytest.raises(ValueError):
+        ring.schedule([(7, 1.2)], first_settle_ns=0.0)
+
+
 def test_band_bits_and_their_range():
     assert ring.band_bits(11) == [1, 1, 0, 1]
     assert ring.band_bits(4) == [0, 0, 1, 0]
