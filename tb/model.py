@@ -21,6 +21,7 @@ NOISE_DECK = TB / "model_ring_noise.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
 LATENCY_DECK = TB / "model_latency.sp"
+LATENCY_BIAS_DECK = TB / "model_latency_bias.sp"
 PFD_DECK = TB / "model_pfd.sp"
 STARTUP_DECK = TB / "bias_startup.sp"
 
@@ -320,8 +321,10 @@ def latency(header, netlist, folder, code, vlock):
     """Divider and pfd latency at the corner, each from its own short run."""
     _, vdd_logic = spice.supplies()
     ring_period = 1 / TARGET_HZ
+    text, _ = spice.run_deck(LATENCY_BIAS_DECK, header, netlist, Path(folder) / "bias")
     params = {"freq": TARGET_HZ, "swallow": S_LATENCY, "release_ns": LATENCY_RELEASE_NS,
-              "stop_ns": LATENCY_RELEASE_NS + LATENCY_RUN_NS, "max_step_ps": ring_period / 50 * 1e12}
+              "stop_ns": LATENCY_RELEASE_NS + LATENCY_RUN_NS, "max_step_ps": ring_period / 50 * 1e12,
+              "vbn_v": spice.measured(text, "vbn_bias_v")}
     spice.run_deck(LATENCY_DECK, header, netlist, Path(folder) / "divider", params=params)
     spice.run_deck(PFD_DECK, header, netlist, Path(folder) / "pfd", params={"code": code, "vlock": vlock})
     try:

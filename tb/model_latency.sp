@@ -12,39 +12,23 @@ model bench: divider latency with the prescaler driven by eight phase sources
 .func bit(value, k) = {floor(value / 2**k) - 2 * floor(value / 2**(k + 1))}
 
 * supplies ramp up, so the run starts from rest without an operating point
-vsup vdd 0 pwl(0 0 {ramp_ns * 1e-9} {run_on * vdd})
-vlog vdd_logic 0 pwl(0 0 {ramp_ns * 1e-9} {run_on * vdd_logic})
+vsup vdd 0 pwl(0 0 {ramp_ns * 1e-9} {vdd})
+vlog vdd_logic 0 pwl(0 0 {ramp_ns * 1e-9} {vdd_logic})
 
-* tail bias from the bias block at the corner: a first run starts the bias block alone, on its own
-* supply and with the chip's tails as its load, and its settled vbn feeds the tails in the run itself
+* tail bias: the bench sets vbn from the bias block at the corner, settled with the chip's tails
+* as its load in a run of its own
 .param vbn_v = 1.0
-.param run_on = 0
-* the phases and swallow inputs stay at zero in the first run
-vsupbias vdd_bias 0 pwl(0 0 {ramp_ns * 1e-9} {vdd})
-vlogbias vdd_logic_bias 0 pwl(0 0 {ramp_ns * 1e-9} {vdd_logic})
-xbias vdd_bias vdd_logic_bias 0 vdd_logic_bias vbn_bias iptat_bias vpreset_bias vth_lo_bias vth_hi_bias bias
-vipump iptat_bias 0 pwl(0 0 {ramp_ns * 1e-9} 1.2)
-xlvl vdd_bias vdd_bias lvl 0 npn13G2 Nx=1
-rlvl lvl 0 10k
-xtd cd vbn_bias ed 0 npn13G2 Nx=1 m=131
-xrd ed 0 0 rppd w=1u l=4u m=131
-xsd ld lvl cd 0 npn13G2 Nx=1 m=131
-xld vdd_bias ld 0 rppd w=1u l=3.62u m=131
-xth ch vbn_bias eh 0 npn13G2 Nx=1 m=31
-xrh eh 0 0 rppd w=1u l=8u m=31
-xsh lh lvl ch 0 npn13G2 Nx=1 m=31
-xlh vdd_bias lh 0 rppd w=1u l=3.62u m=31
 vvbn vbn 0 pwl(0 0 {ramp_ns * 1e-9} {vbn_v})
 
 * ring phases, ph k lagging ph0 by k eighths of a cycle, through the ring load's resistance
-vph0 ph0_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 0)
-vph1 ph1_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -45)
-vph2 ph2_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -90)
-vph3 ph3_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -135)
-vph4 ph4_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -180)
-vph5 ph5_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -225)
-vph6 ph6_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -270)
-vph7 ph7_src 0 sin({run_on * (vdd - swing / 2)} {run_on * swing / 2} {freq} 0 0 -315)
+vph0 ph0_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 0)
+vph1 ph1_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -45)
+vph2 ph2_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -90)
+vph3 ph3_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -135)
+vph4 ph4_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -180)
+vph5 ph5_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -225)
+vph6 ph6_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -270)
+vph7 ph7_src 0 sin({vdd - swing / 2} {swing / 2} {freq} 0 0 -315)
 rph0 ph0_src ph0 {source_ohm}
 rph1 ph1_src ph1 {source_ohm}
 rph2 ph2_src ph2 {source_ohm}
@@ -61,10 +45,10 @@ vhold hold_src 0 pwl(0 0 {ramp_ns * 1e-9} {vdd_logic} {release_ns * 1e-9} {vdd_l
 rhold hold_src hold 1k
 vref refclk_src 0 0
 rref refclk_src refclk 1k
-vs0 s0_src 0 {run_on * bit(swallow, 0) * vdd_logic}
-vs1 s1_src 0 {run_on * bit(swallow, 1) * vdd_logic}
-vs2 s2_src 0 {run_on * bit(swallow, 2) * vdd_logic}
-vs3 s3_src 0 {run_on * bit(swallow, 3) * vdd_logic}
+vs0 s0_src 0 {bit(swallow, 0) * vdd_logic}
+vs1 s1_src 0 {bit(swallow, 1) * vdd_logic}
+vs2 s2_src 0 {bit(swallow, 2) * vdd_logic}
+vs3 s3_src 0 {bit(swallow, 3) * vdd_logic}
 rs0 s0_src s0 1k
 rs1 s1_src s1 1k
 rs2 s2_src s2 1k
@@ -91,18 +75,12 @@ cfdiv fdiv 0 20f
 * under 0.01 ps at tt
 .options method=trap klu reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_ns * 1e-9} 0 {max_step_ps * 1e-12} uic
-.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(vbn_bias)
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n)
 + v(fdiv) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 200n 0 1n uic
-let vbn_bias_v = v(vbn_bias)[length(time) - 1]
-print vbn_bias_v
-alterparam vbn_v = $&vbn_bias_v
-alterparam run_on = 1
-reset
 run
 wrdata latency.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(mux_p) v(mux_n) v(fdmp_p) v(fdmp_n) v(fdiv) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 rusage time
