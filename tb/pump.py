@@ -39,16 +39,17 @@ GAIN_STEP = 0.1
 LOCK_TRIES = 4
 RING_STEP_PS = 1e3 / (50 * TARGET_HZ / 1e9)
 
-# places the first pair of points only; the lock point and gain come from the pair's chord. The
-# ring's gain at tt is near -0.5 GHz/V, and with -0.8 GHz/V two samples in ten needed a second pair.
-GUESS_GAIN = -0.5e9
+# places the first pair of points only; the lock point and gain come from the pair's chord
+GUESS_GAIN = -0.8e9
 
-# start, settle and measure in ns. The kicked ring follows a vctrl step within 1.5 ns. A law band at
-# slow runs near 2 GHz, so its window may hold only two rising edges. Starting the windows at 1.2 ns
-# in place of 1.5 and 2 ns moved every reading of the CI run of commit 0e4a09a by under 170 ppm (most
-# under 100 ppm), for a seventh less CPU in the ring runs.
+# start, settle and measure in ns. The kicked ring is within 0.1 % of its frequency 1.5 ns after the
+# start and 0.02 % after 2 ns, and it follows a vctrl step within 1.5 ns. A law band at slow runs near
+# 2 GHz, so its window may hold only two rising edges. A law window from 1.2 ns read within 160 ppm of
+# the one from 1.5 ns in every law run of the CI run of commit 0e4a09a, which picks the same band. The
+# gain run keeps its 2 ns start: from 1.2 ns the gain moved by up to 1.4% and crossed the boundary
+# between codes 1 and 2 in two mismatch samples.
 LAW_TIMING = (1.2, 0.0, 1.2)
-GAIN_TIMING = (1.2, 1.5, 1.5)
+GAIN_TIMING = (2.0, 1.5, 1.5)
 MINIMUM_EDGES = 2
 
 # starts of a pump run in the order they are tried: from zero, from the bias block's tt voltages, and
