@@ -46,8 +46,8 @@ GUESS_GAIN = -0.8e9
 # start and 0.02 % after 2 ns, and it follows a vctrl step within 1.5 ns. A law band at slow runs near
 # 2 GHz, so its window may hold only two rising edges. A law window from 1.2 ns read within 160 ppm of
 # the one from 1.5 ns in every law run of the CI run of commit 0e4a09a, which picks the same band. The
-# gain run keeps its 2 ns start: from 1.2 ns the gain moved by up to 1.4% and crossed the boundary
-# between codes 1 and 2 in two mismatch samples.
+# gain run keeps its 2 ns start and the first guess its -0.8 GHz/V: with 1.2 ns and -0.5 GHz/V the
+# gain moved by up to 1.4% and crossed the boundary between codes 1 and 2 in two of ten samples.
 LAW_TIMING = (1.2, 0.0, 1.2)
 GAIN_TIMING = (2.0, 1.5, 1.5)
 MINIMUM_EDGES = 2
