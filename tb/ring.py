@@ -29,8 +29,8 @@ WINDOW_NS = 1.5
 # a 1.2 ns settle read within 180 ppm of the 2 ns one over the same window (most within 100 ppm) in
 # every ring run of the model and preset_gain benches in the CI run of commit 0e4a09a, for a fifth
 # less CPU. At tt, band 7 and 1.2589 V it came nearer a 6 ns run's last window (-40 ppm against
-# -47); at slow, -40 C and band 3 the gain at the lock point from three runs read 0.9% from that of
-# 4 ns settles, against 0.6% for 2 ns
+# -47). Against 4 ns settles at slow and -40 C, the gain at the lock point from three runs in band 3
+# read 0.9% off (2 ns: 0.6%), and the gain from a 0.1 V step in band 4 0.3% off (2 ns: 0.5%)
 SHORT_SETTLE_NS = 1.2
 
 # a vctrl step moves the self-heating, which follows with about 5 ns, so figures come from
