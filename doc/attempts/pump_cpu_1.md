@@ -3,10 +3,10 @@
 ## Change
 
 The target was 4 CPU minutes for the pump bench's 13 runs (the architecture allows 1 minute). The
-law runs' windows start at 1.2 ns in place of 1.5 ns, which read within 160 ppm of the old windows in every law run
-of the CI run of commit 0e4a09a and picks the same band. A second change started the gain run's
-first window at 1.2 ns in place of 2 ns and placed the first pair with a gain of -0.5 GHz/V in place
-of -0.8 GHz/V, so that two of the ten samples would need no second pair.
+law runs' windows start at 1.2 ns in place of 1.5 ns, which read within 160 ppm of the old windows
+in every law run of the CI run of commit 0e4a09a and picks the same band. A second change started
+the gain run's first window at 1.2 ns in place of 2 ns and placed the first pair with a gain of
+-0.5 GHz/V in place of -0.8 GHz/V, so that two of the ten samples would need no second pair.
 
 ## Runs
 
