@@ -30,7 +30,10 @@ shared machine with a load average near 7. The reference is the CI run of commit
 | fast | 471.8 | 281.7 | new_model_fast, 21:21 UTC |
 
 The same kick run took 33.1 s in one run and 48.6 s in another at slow with the same 15008
-iterations, so a single cpu_s reading here carries about a third of error.
+iterations, so a single cpu_s reading here carries about a third of error. Run side by side at tt
+(21:58 UTC, one ring run at a time in both), commit e3161f8 took 348.6 s and this branch 300.4 s:
+latency 60.9 to 31.4 s, start-up 25.5 to 10.0 s, the kick pair 103.6 to 91.0 s, with the same
+figures as final_model_tt.
 
 Every row kept its state. The largest moves were kvco_cold_ghz_per_v at slow (-0.459 to -0.454
 GHz/V), bw_hot_code_cold_mhz at slow (-1.0%), pm_swap_deg at slow (52.12 to 52.27 deg) and
