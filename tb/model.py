@@ -61,11 +61,11 @@ RELOCK_CYCLES = 1200
 # cold start: the power-up run stops at 100 ns, over twice the slowest start-up seen, to save
 # two thirds of its cost; the lock from vpreset may start half a band step off the target
 STARTUP_STOP_S = 100e-9
+COLD_LOCK_CYCLES = 2400
 
 # the start-up time is read on the run's time points; at tt a 50 ps step limit read 29.775 ns, the
 # deck's own 20 ps 29.770 ns and 5 ps 29.7725 ns, for half the CPU
 STARTUP_STEP_S = 50e-12
-COLD_LOCK_CYCLES = 2400
 
 # impulse sensitivity: kicks of 1 fC (0.1 mA for 10 ps), alternately differential and common mode and
 # 2 9/32 ring periods apart, so the eight of each kind fold onto even sixteenths of a half cycle
@@ -76,12 +76,12 @@ KICKS = 16
 KICK_SPACING_PERIODS = 2 + 9 / 32
 KICK_START_NS = 2.0
 ISF_STEPS_PER_CYCLE = 80
-
-# klu gave the same crossings as the sparse solver at tt (every kick's sensitivity to four digits) for
-# a fifth less CPU; its operating point can fail where the sparse solver's holds, so the pair is then
-# repeated on the sparse solver
-ISF_SOLVERS = ("klu", "sparse")
 BIAS_POINTS = 8
+
+# klu gave the same crossings as the sparse solver at tt (every kick's sensitivity to four digits)
+# with the same iterations and about half the factor time, an eighth to a fifth of the run; its
+# operating point can fail where the sparse solver's holds, so the pair is then repeated on that
+ISF_SOLVERS = ("klu", "sparse")
 
 # lock point from a parabola through three ring runs of one band, checked against a 0.1 V chord
 # at the lock point at typical (0.2% apart)
