@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.waveform import read_wrdata  # noqa: E402
-from tb import osc, spice  # noqa: E402
+from tb import klu_transient, osc, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("drift.sp")
 BIAS_DECK = osc.BIAS_DECK
@@ -29,14 +29,16 @@ PUSH_V = 0.025
 LAW_BANDS = (3, 7, 15)
 
 # (start, settle, hold, measure) in ns; the search only places the bracket, so it runs shorter holds
-# at half the time-step density, with a window of two cycles of band 15 at slow and -40 C (1.7 GHz);
+# at half the time-step density of a 5 GHz ring (band 3 ran at 4.27 GHz at fast and 125 C, the
+# fastest), with a window of two cycles of band 15 at slow and -40 C (1.7 GHz);
 # a curve's hold follows its top as in the osc bench, and a band change keeps its own settling
 # because it took up to 2.6 ns at slow and 125 C, and longer at 2.375 V
 CURVE_TIMING = (1.5, 2.5, osc.HOLD_NS, osc.MEASURE_NS)
 SEARCH_TIMING = (1.5, 1.0, 2.5, 1.5)
 PUSH_TIMING = (1.5, 0.5, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25
-SEARCH_TOP_GHZ = 6.0
+STEPS_PER_CYCLE = 50
+SEARCH_TOP_GHZ = 5.0
 
 # a band's top, at 0.7 V, over its law frequency at vpreset; a push run's top over its frequency there
 TOP_MARGIN = 1.25
@@ -245,7 +247,9 @@ def run(header, netlist, folder, name, temp, bands, mode, top_ghz, bias):
     three levels, 'push' one band at vpreset with the supply PUSH_V below and then above vdd."""
     points = {"search": 1, "curves": len(LEVELS), "push": 2}[mode]
     timing = {"search": SEARCH_TIMING, "push": PUSH_TIMING}.get(mode) or curve_timing(top_ghz)
-    step_ps = 1e3 / (SEARCH_STEPS_PER_CYCLE * top_ghz) if mode == "search" else osc.max_step_ps(top_ghz)
+    if not top_ghz > 0:
+        raise ValueError(f"frequency {top_ghz!r} is not positive")
+    step_ps = 1e3 / ((SEARCH_STEPS_PER_CYCLE if mode == "search" else STEPS_PER_CYCLE) * top_ghz)
     if not 1 <= len(bands) <= MAX_SET or (mode == "push" and len(bands) != 1):
         raise ValueError(f"{len(bands)} bands for a {mode} run")
     padded = list(bands) + [bands[-1]] * (MAX_SET - len(bands))
@@ -255,7 +259,7 @@ def run(header, netlist, folder, name, temp, bands, mode, top_ghz, bias):
               "push_v": PUSH_V if mode == "push" else 0.0}
     params.update({f"band{k + 1}": band for k, band in enumerate(padded)})
     params.update({f"v{k + 1}": level for k, level in enumerate(LEVELS)})
-    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
+    _, cpu = klu_transient.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
     try:
         ghz = band_frequencies(Path(folder) / name / "drift.dat", len(bands), points, timing)
     except ValueError as failure:

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.waveform import read_wrdata  # noqa: E402
-from tb import ring, spice  # noqa: E402
+from tb import klu_transient, ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("osc.sp")
 BIAS_DECK = Path(__file__).resolve().with_name("drift_bias.sp")
@@ -17,7 +17,10 @@ SEARCH_GHZ = 2.9625
 BIAS_BAND = 6
 GROUP = 4
 PARALLEL = 2
-STEPS_PER_CYCLE = 50
+# the frequencies come from crossings only, so a cycle gets 25 steps; against a run at 100 steps
+# (tt, 125 C) the top read 0.33% low and the gain ratios 0.017 nearer 1, where 50 steps read 0.07%
+# and 0.0003, small against the rows' margins of 25% and 0.22
+STEPS_PER_CYCLE = 25
 WINDOW = (0.7, 1.2, 1.7)
 
 # a band change took up to 2.6 ns to settle at slow and 125 C, where the bank's level shifters are
@@ -35,9 +38,12 @@ MEASURE_CYCLES = 4
 # two short pilot runs read bands 0 and 8 at the window's low end, and the other groups' tops follow
 # from the corner's own binary law 1/f = a + b code through them; that law read band 4 2% low and
 # band 12 1.6% high at every corner and temperature end, and a group that outruns its top is run again
+# band 0 ran at 5.5 GHz at fast and -40 C, the fastest of all; the kicked ring settles within 2 ns,
+# so a pilot stops after a 2 ns hold
 PILOT_BANDS = (0, 8)
-PILOT_GHZ = 9.0
+PILOT_GHZ = 6.5
 PILOT_STEPS_PER_CYCLE = 25
+PILOT_HOLD_NS = 2.0
 PILOT_MARGIN = 1.03
 LAW_MARGIN = 1.04
 RETRIES = 1
@@ -185,11 +191,11 @@ def expected_top_ghz(first, law):
 def pilot(header, netlist, folder, band, vbn):
     """One band at the window's low end (GHz), from a short run at 25 steps a cycle of PILOT_GHZ, and its CPU."""
     name = f"osc_pilot_b{band}"
-    params = {"first": band, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": HOLD_NS,
-              "stop_ns": START_NS + SETTLE_NS + HOLD_NS, "vbn_v": vbn,
+    params = {"first": band, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": PILOT_HOLD_NS,
+              "stop_ns": START_NS + SETTLE_NS + PILOT_HOLD_NS, "vbn_v": vbn,
               "max_step_ps": 1e3 / (PILOT_STEPS_PER_CYCLE * PILOT_GHZ)}
-    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
-    start, stop = schedule()[0][0][0]
+    _, cpu = klu_transient.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
+    start, stop = schedule(PILOT_HOLD_NS)[0][0][0]
     try:
         data = read_wrdata(Path(folder) / name / "osc.dat")
         ghz = window_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], start * 1e-9, stop * 1e-9) / 1e9
@@ -228,7 +234,7 @@ def run_group(header, netlist, folder, first, law, vbn):
         name = f"osc_b{first}" + (f"_r{attempt}" if attempt else "")
         params = {"first": first, "start_ns": START_NS, "settle_ns": SETTLE_NS, "hold_ns": hold,
                   "max_step_ps": step, "vlow": WINDOW[0], "vmid": WINDOW[1], "vhigh": WINDOW[2], "vbn_v": vbn}
-        _, used = spice.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
+        _, used = klu_transient.run_deck(DECK, header, netlist, Path(folder) / name, "osc", params)
         cpu += used
         try:
             curves = group_frequencies(Path(folder) / name / "osc.dat", hold, measure)

@@ -147,9 +147,10 @@ def test_group_frequencies_from_a_written_run(tmp_path):
         osc.group_frequencies(path)
 
 
-def test_time_step_serves_fifty_steps_a_cycle():
+def test_time_step_serves_the_steps_a_cycle():
     law = (1 / 6.0, 0.011)
-    assert osc.max_step_ps(4.0) == pytest.approx(5.0)
+    assert osc.max_step_ps(4.0) == pytest.approx(10.0)
+    assert osc.max_step_ps(4.0) == pytest.approx(2 * osc.max_step_ps(8.0))
     assert osc.expected_top_ghz(0, law) > osc.expected_top_ghz(12, law)
     with pytest.raises(ValueError):
         osc.max_step_ps(0.0)
