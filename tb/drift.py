@@ -237,6 +237,12 @@ def curve_timing(top_ghz):
     return (CURVE_TIMING[0], CURVE_TIMING[1]) + osc.timing(top_ghz)
 
 
+def max_step_ps(mode, top_ghz):
+    if not top_ghz > 0:
+        raise ValueError(f"frequency {top_ghz!r} is not positive")
+    return 1e3 / ((SEARCH_STEPS_PER_CYCLE if mode == "search" else STEPS_PER_CYCLE) * top_ghz)
+
+
 def bias_point(header, netlist, folder, temp):
     """vpreset, tail bias (V), pump current (A) and comparator thresholds (V) at one temperature end."""
     return osc.bias_point(header, netlist, folder, temp, f"bias_{temp}", PUMP_CODE)
@@ -247,9 +253,7 @@ def run(header, netlist, folder, name, temp, bands, mode, top_ghz, bias):
     three levels, 'push' one band at vpreset with the supply PUSH_V below and then above vdd."""
     points = {"search": 1, "curves": len(LEVELS), "push": 2}[mode]
     timing = {"search": SEARCH_TIMING, "push": PUSH_TIMING}.get(mode) or curve_timing(top_ghz)
-    if not top_ghz > 0:
-        raise ValueError(f"frequency {top_ghz!r} is not positive")
-    step_ps = 1e3 / ((SEARCH_STEPS_PER_CYCLE if mode == "search" else STEPS_PER_CYCLE) * top_ghz)
+    step_ps = max_step_ps(mode, top_ghz)
     if not 1 <= len(bands) <= MAX_SET or (mode == "push" and len(bands) != 1):
         raise ValueError(f"{len(bands)} bands for a {mode} run")
     padded = list(bands) + [bands[-1]] * (MAX_SET - len(bands))
