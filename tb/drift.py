@@ -29,8 +29,7 @@ PUSH_V = 0.025
 LAW_BANDS = (3, 7, 15)
 
 # (start, settle, hold, measure) in ns; the search only places the bracket, so it runs shorter holds
-# at half the time-step density of a 5 GHz ring (band 3 ran at 4.27 GHz at fast and 125 C, the
-# fastest), with a window of two cycles of band 15 at slow and -40 C (1.7 GHz);
+# at half the time-step density, with a window of two cycles of band 15 at slow and -40 C (1.7 GHz);
 # a curve's hold follows its top as in the osc bench, and a band change keeps its own settling
 # because it took up to 2.6 ns at slow and 125 C, and longer at 2.375 V
 CURVE_TIMING = (1.5, 2.5, osc.HOLD_NS, osc.MEASURE_NS)
@@ -38,7 +37,9 @@ SEARCH_TIMING = (1.5, 1.0, 2.5, 1.5)
 PUSH_TIMING = (1.5, 0.5, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25
 STEPS_PER_CYCLE = 50
-SEARCH_TOP_GHZ = 5.0
+# the curves' and push runs' tops follow the search; with the search at 5 GHz supply_pushing moved
+# from 0.049 to 0.037 at fast and 2.625 V, so the search keeps its step
+SEARCH_TOP_GHZ = 6.0
 
 # a band's top, at 0.7 V, over its law frequency at vpreset; a push run's top over its frequency there
 TOP_MARGIN = 1.25

@@ -317,6 +317,6 @@ def test_time_step_of_each_mode():
     assert drift.max_step_ps("curves", 4.0) == pytest.approx(5.0)
     assert drift.max_step_ps("push", 4.0) == pytest.approx(5.0)
     assert drift.max_step_ps("search", 4.0) == pytest.approx(10.0)
-    assert drift.max_step_ps("search", drift.SEARCH_TOP_GHZ) == pytest.approx(8.0)
+    assert drift.max_step_ps("search", 5.0) == pytest.approx(8.0)
     with pytest.raises(ValueError):
         drift.max_step_ps("curves", 0.0)
