@@ -18,7 +18,8 @@ commit 0e4a09a. Three changes were made to the bench, none to a cell or a row.
 
 osc bench through `signoff sim` at each corner, ring, outbuf, bias and cp as schematic transistors,
 21 December 2026, on a machine shared with other runs (load average 6 to 9 on 8 cores). The CI
-figures come from the CI run of commit 0e4a09a, which ran on every core at once.
+figures come from the CI run of commit 0e4a09a, which ran on every core at once. That commit's
+bench, run again on the shared machine at tt and -40 C, took 535.7 CPU s with the CI run's figures.
 
 | corner, temperature | CPU s, CI | CPU s, attempt 1 | points, CI | points, attempt 1 |
 |---|---|---|---|---|
