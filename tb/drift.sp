@@ -147,7 +147,8 @@ ikick ph4 ph0 pulse(0 1m 10p 20p 20p 40p)
 * Newton tolerances above the defaults cut the iterations a time point by a tenth and moved no band
 * frequency by more than 0.01%
 * the sparse solver, not klu: during gmin stepping klu reported singular matrices at nodes reached
-* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path
+* only through the kit's resistors and at device-internal nodes, and the stepping then lost its path;
+* the bench runs the transient on klu with every node held at this solver's operating point
 .options method=trap reltol=3e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 .tran 1p {stop_time} 0 {max_step_ps*1e-12}
 .save v(ph0) v(ph4) v(vctrl)
