@@ -25,7 +25,7 @@ attempt 1. Runs of slow at 2.375 V and fast at 2.625 V repeat the corner's own r
 | fast, 2.375 V | 266.1 (14.1, 58.4, 165.1, 28.6) | 252.6 (11.9, 53.7, 155.6, 31.4) | 0.0761 / 0.0718 |
 | fast, 2.625 V (repeat) | 320.3 (16.2, 62.0, 213.9, 28.2) | 264.5 (17.2, 50.4, 163.1, 33.8) | 0.0493 / 0.0461 |
 
-Every other figure is the CI run's, or within 0.3 mV of it, at every corner and supply.
+Every other figure is the CI run's, or within 0.3 mV and 0.0002 of it, at every corner and supply.
 
 The push run of tt at 2.5 V and -40 C was run again by hand from its deck. KLU and the sparse
 solver read the same 2.911789 and 2.911090 GHz (push 0.0265). The sparse solver at the CI run's
@@ -34,7 +34,7 @@ step, 3 ppm longer, read 0.0201, as the CI run did. At half the step it read 0.0
 
 ## Result
 
-Not met. The runs took 194 to 326 CPU s, 4 to 27% below the CI run. KLU cut the factor and solve
+Not met. The runs took 194 to 326 CPU s, 5 to 18% below the CI run. KLU cut the factor and solve
 time, but the device load, 80% of a run, stays, and the curve runs keep their points because the
 lock vctrl follows the ring's frequency error.
 
