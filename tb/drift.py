@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.waveform import read_wrdata  # noqa: E402
-from tb import osc, spice  # noqa: E402
+from tb import klu_transient, osc, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("drift.sp")
 BIAS_DECK = osc.BIAS_DECK
@@ -36,6 +36,9 @@ CURVE_TIMING = (1.5, 2.5, osc.HOLD_NS, osc.MEASURE_NS)
 SEARCH_TIMING = (1.5, 1.0, 2.5, 1.5)
 PUSH_TIMING = (1.5, 0.5, 2.0, 1.0)
 SEARCH_STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 50
+# the curves' and push runs' tops follow the search; with the search at 5 GHz supply_pushing moved
+# from 0.049 to 0.037 at fast and 2.625 V, so the search keeps its step
 SEARCH_TOP_GHZ = 6.0
 
 # a band's top, at 0.7 V, over its law frequency at vpreset; a push run's top over its frequency there
@@ -235,6 +238,12 @@ def curve_timing(top_ghz):
     return (CURVE_TIMING[0], CURVE_TIMING[1]) + osc.timing(top_ghz)
 
 
+def max_step_ps(mode, top_ghz):
+    if not top_ghz > 0:
+        raise ValueError(f"frequency {top_ghz!r} is not positive")
+    return 1e3 / ((SEARCH_STEPS_PER_CYCLE if mode == "search" else STEPS_PER_CYCLE) * top_ghz)
+
+
 def bias_point(header, netlist, folder, temp):
     """vpreset, tail bias (V), pump current (A) and comparator thresholds (V) at one temperature end."""
     return osc.bias_point(header, netlist, folder, temp, f"bias_{temp}", PUMP_CODE)
@@ -245,7 +254,7 @@ def run(header, netlist, folder, name, temp, bands, mode, top_ghz, bias):
     three levels, 'push' one band at vpreset with the supply PUSH_V below and then above vdd."""
     points = {"search": 1, "curves": len(LEVELS), "push": 2}[mode]
     timing = {"search": SEARCH_TIMING, "push": PUSH_TIMING}.get(mode) or curve_timing(top_ghz)
-    step_ps = 1e3 / (SEARCH_STEPS_PER_CYCLE * top_ghz) if mode == "search" else osc.max_step_ps(top_ghz)
+    step_ps = max_step_ps(mode, top_ghz)
     if not 1 <= len(bands) <= MAX_SET or (mode == "push" and len(bands) != 1):
         raise ValueError(f"{len(bands)} bands for a {mode} run")
     padded = list(bands) + [bands[-1]] * (MAX_SET - len(bands))
@@ -255,7 +264,7 @@ def run(header, netlist, folder, name, temp, bands, mode, top_ghz, bias):
               "push_v": PUSH_V if mode == "push" else 0.0}
     params.update({f"band{k + 1}": band for k, band in enumerate(padded)})
     params.update({f"v{k + 1}": level for k, level in enumerate(LEVELS)})
-    _, cpu = spice.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
+    _, cpu = klu_transient.run_deck(DECK, header, netlist, Path(folder) / name, "drift", params)
     try:
         ghz = band_frequencies(Path(folder) / name / "drift.dat", len(bands), points, timing)
     except ValueError as failure:
