@@ -32,10 +32,12 @@ SLOW_RING = 0.04
 # the count only needs the ring near the target, so vctrl is the band search's first estimate
 SEARCH_TOLERANCE_GHZ = 3e-3
 
-# at 50 steps a ring cycle some runs stop on a time step too small in the tail HBT of cmos2cml,
-# in every case seen within the first 7 ns and at a point that moves with the step, so such a run
-# is repeated once or twice at a slightly shorter step
-STEP_SCALES = (1.0, 0.95, 0.9)
+# some runs stop on a time step too small in the tail HBT of cmos2cml, in every case seen within the
+# first 7 ns and at a point that moves with the step, so such a run is repeated at a shorter step.
+# The first run takes 10 ps steps (about 34 a ring cycle), which against a 4 ps run at typical read
+# the ring 0.18% fast and the retime margins up to 0.9 ps low (0.05% and 0.4 ps at 50 steps a
+# cycle). At fast it stopped at 9 to 10 ps, so the repeats take 50 steps a cycle and more.
+STEP_SCALES = (1.485, 1.0, 0.95, 0.9)
 
 
 def stop_ns(sequence, ghz=TARGET_GHZ):
@@ -46,8 +48,8 @@ def stop_ns(sequence, ghz=TARGET_GHZ):
 def parameters(band, vctrl, stop, sequence=SEQUENCE, ghz=TARGET_GHZ, step_scale=1.0, vbn=None):
     if len(sequence) != 10:
         raise ValueError(f"the deck holds ten counted cycles, not {len(sequence)}")
-    if not 0 < step_scale <= 1:
-        raise ValueError(f"step scale {step_scale!r} would leave fewer than 50 steps a cycle")
+    if not 0 < step_scale <= 1.5:
+        raise ValueError(f"step scale {step_scale!r} would leave fewer than 33 steps a cycle")
     ring.band_bits(band)
     params = {"band": int(band), "vctrl": float(vctrl), "hold_ns": HOLD_NS, "stop_ns": float(stop),
               "max_step_ps": ring.max_step_ps(ghz) * step_scale}

@@ -150,8 +150,22 @@ def test_a_stalled_run_is_repeated_at_a_shorter_step(monkeypatch, tmp_path):
     steps = fake_runs(monkeypatch, tmp_path, [stall, ""])
     params, runs = div.run("h", "n", tmp_path, "div_tt", 7, 1.28, 97.0)
     assert runs == 2
-    assert steps[1] == pytest.approx(0.95 * steps[0])
+    assert steps[0] == pytest.approx(10.0, abs=0.01)
+    assert steps[1] == pytest.approx(1e3 / (50 * div.TARGET_GHZ))
     assert params["max_step_ps"] == steps[1]
+
+
+def test_a_clean_first_run_keeps_the_long_step(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, [""])
+    params, runs = div.run("h", "n", tmp_path, "div_tt", 7, 1.28, 97.0)
+    assert runs == 1
+    assert params["max_step_ps"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_every_repeat_is_shorter_than_the_run_before():
+    assert all(later < earlier for earlier, later in zip(div.STEP_SCALES, div.STEP_SCALES[1:]))
+    with pytest.raises(ValueError):
+        div.parameters(7, 1.28, 97.0, step_scale=2.0)
 
 
 def test_other_failures_and_the_last_stall_are_not_repeated(monkeypatch, tmp_path):
