@@ -35,8 +35,8 @@ SEARCH_TOLERANCE_GHZ = 3e-3
 # some runs stop on a time step too small in the tail HBT of cmos2cml, in every case seen within the
 # first 7 ns and at a point that moves with the step, so such a run is repeated at a shorter step.
 # The first run takes 10 ps steps (about 34 a ring cycle), which against a 4 ps run at typical read
-# the ring 0.18% fast and the retime margins up to 0.9 ps low (0.05% and 0.4 ps at 50 steps a
-# cycle). At fast it stopped at 9 to 10 ps, so the repeats take 50 steps a cycle and more.
+# the ring 0.18% fast and the margins up to 1.2 ps low (0.05% and 0.5 ps at 50 steps a cycle). At
+# fast it stopped at 9 to 10 ps, so the repeats take 50 steps a cycle and more.
 STEP_SCALES = (1.485, 1.0, 0.95, 0.9)
 
 
