@@ -46,7 +46,16 @@ there and the device named is not its source.
 ## Outcome
 
 With the ladder the sequence run takes 10 ps at typical and slow and falls back to 6.73 ps at
-fast after a first run that stops near 1.8 ns. The bench's CPU falls at typical and slow and rises
-by the stopped run at fast, which stays far above the 11 CPU minutes a run of the architecture
+fast after a first run that stops near 1.8 ns. The whole bench (signoff sim, one job, 21 December
+2026, 21:28 to 22:12 UTC, the fast run alongside a second ngspice) printed these figures.
+
+| corner | cpu_s before (CI) | cpu_s after | search_cpu_s | sequence_runs | max_step_ps | retime_margin ps | count_errors |
+|---|---|---|---|---|---|---|---|
+| tt | 843.7 | 640.8 | 32.8 | 1 | 10.000 | 67.0 | 0 |
+| slow | 739.8 | 517.0 | 35.2 | 1 | 10.000 | 57.6 | 0 |
+| fast | 1200.7 | 1242.1 | 52.4 | 2 | 6.734 | 71.9 | 0 |
+
+The fast run's figures are those of the CI run, digit for digit. The bench's CPU falls by 384 s
+over the three corners, and fast stays far above the 11 CPU minutes a run of the architecture
 (Benches and rows). At fast the iterations a point rise with the step (6.04 at 6.73 ps, 6.65 at
 8 ps), so a longer step there would save little even without the stop.
