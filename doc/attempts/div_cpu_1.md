@@ -5,8 +5,9 @@
 The sequence run of the div bench sat at its step ceiling of 6.73 ps (50 steps a ring cycle) at
 every time point, so its cost was set by the ceiling and by the Newton iterations a point. The
 ceiling was raised for the first run of the ladder to 10 ps, and a run that stops on a time step
-too small is repeated at 50 steps a cycle and then at 0.95 and 0.9 of that step. The circuit, the
-stop time and every printed figure are unchanged.
+too small is repeated at 50 steps a cycle and then at 0.95 and 0.9 of that step. The circuit and
+the stop time are unchanged, and the bench prints the same figures except one FDMP period at slow
+(see below).
 
 ## Runs
 
