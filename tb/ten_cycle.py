@@ -12,7 +12,6 @@ from tb import cosim, ring, spice  # noqa: E402
 
 BIAS_DECK = spice.ROOT / "tb" / "ten_cycle_bias.sp"
 START_DECK = spice.ROOT / "tb" / "ten_cycle_start.sp"
-HOLD_DECK = spice.ROOT / "tb" / "ten_cycle_hold.sp"
 LOOP_DECK = spice.ROOT / "tb" / "ten_cycle.sp"
 RUN = "ten-cycle run, every analog block as transistors"
 
@@ -24,21 +23,20 @@ S_HOLD = 4
 S_FIRST = 4
 CYCLES = 10
 
-# The power-up run stops before the tails conduct. The ring then starts in a run with the tail line
-# held at the bias block's operating point, because vbn rising through the tails' switch-on ends in
-# the HBT model's NaN at every corner, and the loop run starts from that run's end. After a 5 ns
-# ring start the loop run at fast and -40 C could not take its first time point, and 8 ns serves.
+# The power-up run stops before the tails conduct. The loop run then starts the ring with the tail
+# line held at the bias block's operating point, because vbn rising through the tails' switch-on
+# ends in the HBT model's NaN at every corner, and frees it after HOLD_STOP_S. After a 5 ns ring
+# start the loop at fast and -40 C could not take its first time point, and 8 ns serves.
 START_STOP_S = 5e-9
 HOLD_STOP_S = 8e-9
 KEEP_S = 0.05e-9
 KICK_V = 0.2
 
 # The self-heating HBT model stops some runs with a NaN at a point that moves with the step, so
-# such a run is repeated at a smaller step, a bounded number of times. The ring start in the held
-# run stopped so at 6.7 ps and runs at 4 ps. The loop run counts at 50 steps a ring cycle.
-HOLD_STEP_S = 4e-12
-HOLD_STEP_FACTORS = (1.0, 0.9, 0.8)
-STEP_S = 6.7e-12
+# such a run is repeated at a smaller step, a bounded number of times. At typical a 10 ps ceiling
+# (34 steps a ring cycle) counted the same cycles as 6.7 ps, moved the latency by 0.3 ps and the
+# power by 0.001%, and took a quarter fewer Newton iterations.
+STEP_S = 10e-12
 STEP_FACTORS = (1.0, 0.85, 0.7)
 
 # loop run
@@ -56,7 +54,7 @@ RESISTORS = {"rppd", "rhigh", "rsil"}
 
 # The HBT's substrate node and the resistor's unheated thermal node take no .ic, because each held
 # node costs every iteration of the operating point a scan of the whole matrix, and these follow
-# from the held terminals. The HBT's thermal node stays held, since without it the held run's
+# from the held terminals. The HBT's thermal node stays held, since without it the ring start's
 # operating point failed at fast.
 INNER_NODES = {"npn13g2": ("s1",), "rppd": ("dt",), "rhigh": ("dt",), "rsil": ("dt",)}
 
@@ -68,7 +66,7 @@ def ratio(s):
     return 23 + 0.375 * s
 
 
-def run_stepped(template, header, netlist, folder, name, params, step=HOLD_STEP_S, factors=HOLD_STEP_FACTORS):
+def run_stepped(template, header, netlist, folder, name, params, step=STEP_S, factors=STEP_FACTORS):
     """run_deck at step, and again at a smaller step after a time step too small. The log of each
     run that stopped is kept under the step it used."""
     cpu = 0.0
@@ -89,7 +87,7 @@ def run_stepped(template, header, netlist, folder, name, params, step=HOLD_STEP_
 def block_state(header, netlist, folder, vctrl_lock, code):
     """Node voltages of the bias block and the pump at their operating point with the pfd held,
     named as inside the chip. Both settle over hundreds of nanoseconds (the bias start-up, the
-    pump's 5 pF replica loop), far longer than the held run."""
+    pump's 5 pF replica loop), far longer than the ring start."""
     params = {"vctrl_lock": vctrl_lock, "code": code}
     text, cpu = spice.run_deck(BIAS_DECK, header, netlist, folder, "ten_cycle_bias", params)
     state = {}
@@ -205,7 +203,8 @@ def state_lines(path, vctrl_lock, skip=(), overrides=None):
 
 
 def start(header, netlist, folder, band, vctrl_lock, code):
-    """The held state: writes ten_cycle_state.ic into folder and returns the CPU seconds of each run."""
+    """The power-up state with the bias block and the pump at their operating point and a kicked
+    ring: writes ten_cycle_hold.ic into folder and returns vbn and the CPU seconds of each run."""
     blocks, cpu_blocks = block_state(header, netlist, folder, vctrl_lock, code)
     params = {"band_code": band, "code": code, "s_hold": S_HOLD, "t_stop": START_STOP_S,
               "t_keep": START_STOP_S - KEEP_S}
@@ -218,25 +217,20 @@ def start(header, netlist, folder, band, vctrl_lock, code):
     kick = {"xip.ph4": powered["xip.ph4"] - KICK_V}
     lines = state_lines(folder / "ten_cycle_state.txt", vctrl_lock, skip | {"xip.vbn"}, {**blocks, **kick})
     (folder / "ten_cycle_hold.ic").write_text("\n".join(lines) + "\n")
-    params = {"band_code": band, "code": code, "s_hold": S_HOLD, "vbn_hold": blocks["xip.vbn"],
-              "t_stop": HOLD_STOP_S, "t_keep": HOLD_STOP_S - KEEP_S}
-    cpu_hold, _ = run_stepped(HOLD_DECK, header, netlist, folder, "ten_cycle_hold", params)
-
-    lines = state_lines(folder / "ten_cycle_held.txt", vctrl_lock, skip)
-    (folder / "ten_cycle_state.ic").write_text("\n".join(lines) + "\n")
-    return {"ten_cycle_bias": cpu_blocks, "ten_cycle_start": cpu_start, "ten_cycle_hold": cpu_hold}
+    return blocks["xip.vbn"], {"ten_cycle_bias": cpu_blocks, "ten_cycle_start": cpu_start}
 
 
-def loop(header, netlist, folder, band, code, t_release):
-    """The ten cycles from the held state; returns the waveform, the CPU seconds and the step used."""
+def loop(header, netlist, folder, band, code, vbn, t_release):
+    """The ring start with vbn held, then the ten cycles; returns the waveform, the CPU seconds and
+    the step used."""
     folder = Path(folder)
     ring_period = 1 / (REF_HZ * (24.5 + 0.375 * K_SPREAD_OFF / 2**24))
     first_ratio = ratio(S_FIRST)
     restart = ratio(S_HOLD) + 1
     t_stop = t_release + FIRST_EDGE_S + (restart + first_ratio) * ring_period + CYCLES * REF_PERIOD + TAIL_S
-    params = {"band_code": band, "code": code, "t_release": t_release, "ref_hz": REF_HZ,
-              "first_ratio": first_ratio, "ring_period": ring_period, "preset_error": PRESET_ERROR_S,
-              "t_stop": t_stop}
+    params = {"band_code": band, "code": code, "vbn_hold": vbn, "t_hold": HOLD_STOP_S, "t_release": t_release,
+              "ref_hz": REF_HZ, "first_ratio": first_ratio, "ring_period": ring_period,
+              "preset_error": PRESET_ERROR_S, "t_stop": t_stop}
     cpu, step = run_stepped(LOOP_DECK, header, netlist, folder, "ten_cycle", params, STEP_S, STEP_FACTORS)
     return read_wrdata(folder / "ten_cycle.txt"), cpu, step
 
@@ -307,8 +301,8 @@ def run(header, netlist, folder, band, vctrl_lock, vdd, vdd_logic, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cosim.build_vvp(folder / "mash111_cosim.vvp", K_SPREAD_OFF, K_SPREAD_OFF, s_reset=S_HOLD)
-    cpu = start(header, netlist, folder, band, vctrl_lock, code)
-    wave, cpu["ten_cycle"], step = loop(header, netlist, folder, band, code, RELEASE_S)
+    vbn, cpu = start(header, netlist, folder, band, vctrl_lock, code)
+    wave, cpu["ten_cycle"], step = loop(header, netlist, folder, band, code, vbn, HOLD_STOP_S + RELEASE_S)
     result = analyse(wave, vdd, vdd_logic)
     result["cpu_s"] = cpu
     result["step_s"] = step

@@ -1,13 +1,15 @@
 gimbalclock ten-cycle loop run, every analog block as transistors
 .param band_code = 7
 .param code = 1
-.param t_release = 3e-9
+.param vbn_hold = 1.03
+.param t_hold = 8e-9
+.param t_release = 9e-9
 .param ref_hz = 120e6
 .param first_ratio = 24.5
 .param ring_period = 336.7e-12
 .param preset_error = 400e-12
 .param t_stop = 100e-9
-.param step_max = 6.7e-12
+.param step_max = 10e-12
 
 .param band_bit0 = {band_code - 2 * floor(band_code / 2)}
 .param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
@@ -50,6 +52,15 @@ vcode1 code1_drive 0 {code_bit1 * vdd_logic}
 rcode1 code1_drive code1 1k
 vholddiv hold_div_drive 0 pwl(0 {vdd_logic} {t_release} {vdd_logic} {t_release + 50e-12} 0)
 rholddiv hold_div_drive hold_div 1k
+
+* The tail line is held at the bias block's operating point while the tails switch on and the ring
+* starts, because a free vbn rising through that switch-on ends in the HBT model's NaN. The loop
+* goes on in the same run, because a second run from the held state spent about 120 s in its
+* operating point.
+vbnhold vbn_hold 0 {vbn_hold}
+sbnhold vbn_hold xip.vbn vbn_held 0 vbn_switch
+vbnheld vbn_held 0 pwl(0 1 {t_hold} 1 {t_hold + 10e-12} 0)
+.model vbn_switch sw vt=0.5 vh=0 ron=1e-3 roff=1e12
 
 * reference
 * The second fdiv edge after the dividers leave hold starts a gated digital oscillator, so the
@@ -99,8 +110,8 @@ rs1 s1_drive s1 500
 rs2 s2_drive s2 500
 rs3 s3_drive s3 500
 
-* every node of the power-up run, held for the operating point and released at the start
-.include ten_cycle_state.ic
+* the power-up state with the bias block and the pump at their operating point and a kicked ring
+.include ten_cycle_hold.ic
 
 * Direct Newton never converges on the held state and each iteration of this operating point
 * costs about 0.3 s with every node held, so the operating point goes straight to gmin stepping.

@@ -1,97 +1,0 @@
-gimbalclock ten-cycle run, ring start with the bias held
-.param band_code = 7
-.param code = 1
-.param s_hold = 4
-.param vbn_hold = 1.03
-.param t_stop = 8e-9
-.param t_keep = 7.95e-9
-.param step_max = 6.7e-12
-
-.param band_bit0 = {band_code - 2 * floor(band_code / 2)}
-.param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
-.param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
-.param band_bit3 = {floor(band_code / 8)}
-.param code_bit0 = {code - 2 * floor(code / 2)}
-.param code_bit1 = {floor(code / 2)}
-.param s_bit0 = {s_hold - 2 * floor(s_hold / 2)}
-.param s_bit1 = {floor(s_hold / 2) - 2 * floor(s_hold / 4)}
-.param s_bit2 = {floor(s_hold / 4) - 2 * floor(s_hold / 8)}
-.param s_bit3 = {floor(s_hold / 8)}
-
-.include $ROOT/cells/gimbalclock.spice
-
-* supplies
-vsup vdd 0 {vdd}
-vlog vdd_logic 0 {vdd_logic}
-
-* controls through a source impedance
-ven en_drive 0 {vdd_logic}
-ren en_drive en 1k
-vosc en_osc_drive 0 {vdd_logic}
-rosc en_osc_drive en_osc 1k
-vcp en_cp_drive 0 {vdd_logic}
-rcp en_cp_drive en_cp 1k
-vpreset preset_drive 0 0
-rpreset preset_drive preset 1k
-vpreset_dn preset_dn_drive 0 0
-rpreset_dn preset_dn_drive preset_dn 1k
-vpreset_up preset_up_drive 0 0
-rpreset_up preset_up_drive preset_up 1k
-vband0 band0_drive 0 {band_bit0 * vdd_logic}
-rband0 band0_drive band0 1k
-vband1 band1_drive 0 {band_bit1 * vdd_logic}
-rband1 band1_drive band1 1k
-vband2 band2_drive 0 {band_bit2 * vdd_logic}
-rband2 band2_drive band2 1k
-vband3 band3_drive 0 {band_bit3 * vdd_logic}
-rband3 band3_drive band3 1k
-vcode0 code0_drive 0 {code_bit0 * vdd_logic}
-rcode0 code0_drive code0 1k
-vcode1 code1_drive 0 {code_bit1 * vdd_logic}
-rcode1 code1_drive code1 1k
-
-* reference low, dividers and pfd held
-vholddiv hold_div_drive 0 {vdd_logic}
-rholddiv hold_div_drive hold_div 1k
-vholdpfd hold_pfd_drive 0 {vdd_logic}
-rholdpfd hold_pfd_drive hold_pfd 1k
-vref ref_drive 0 0
-rref ref_drive refclk 200
-
-* swallow count as the modulator's reset state presents it
-vs0 s0_drive 0 {s_bit0 * vdd_logic}
-rs0 s0_drive s0 500
-vs1 s1_drive 0 {s_bit1 * vdd_logic}
-rs1 s1_drive s1 500
-vs2 s2_drive 0 {s_bit2 * vdd_logic}
-rs2 s2_drive s2 500
-vs3 s3_drive 0 {s_bit3 * vdd_logic}
-rs3 s3_drive s3 500
-
-* output load
-cloadp clkout_p 0 150f
-cloadn clkout_n 0 150f
-
-xip vdd vdd_logic 0 refclk en en_osc en_cp hold_div hold_pfd preset preset_dn preset_up band0 band1 band2 band3
-+ code0 code1 s0 s1 s2 s3 fdiv vctrl drift_lo drift_hi clkout_p clkout_n gimbalclock
-
-* The tail line is held at the bias block's operating point while the tails switch on and the ring
-* starts, because a free vbn rising through that switch-on ends in the HBT model's NaN.
-vbnhold xip.vbn 0 {vbn_hold}
-
-* the power-up state with the bias block and the pump at their operating point and a kicked ring
-.include ten_cycle_hold.ic
-
-* Direct Newton never converges on the held state and each iteration of this operating point
-* costs about 0.3 s with every node held, so the operating point goes straight to gmin stepping.
-.options klu method=trap noopiter
-.tran 2e-12 {t_stop} {t_keep} {step_max}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata ten_cycle_held.txt all
-rusage all
-.endc
-.end
