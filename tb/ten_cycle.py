@@ -36,7 +36,8 @@ KICK_V = 0.2
 # such a run is repeated at a smaller step, a bounded number of times. A 10 ps ceiling (34 steps a
 # ring cycle) takes a quarter fewer Newton iterations than 6.7 ps. Against a 3.35 ps run at typical
 # it read the latency 0.5 ps high (6.7 ps: 0.16 ps), the spread 0.01 ps low (0.18 ps high), the
-# power 0.012% low (0.011%) and each cycle within 0.003 ring periods (0.001) of the count's 1/16.
+# power 0.012% low (0.011%), and every cycle ratio within 0.003 ring periods of it (0.001), against
+# the count's tolerance of 1/16.
 STEP_S = 10e-12
 STEP_FACTORS = (1.0, 0.85, 0.7)
 
