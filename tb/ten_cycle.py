@@ -37,7 +37,8 @@ KICK_V = 0.2
 # ring cycle) takes a quarter fewer Newton iterations than 6.7 ps. Against a 3.35 ps run at typical
 # it read the latency 0.5 ps high (6.7 ps: 0.16 ps), the spread 0.01 ps low (0.18 ps high), the
 # power 0.012% low (0.011%), and every cycle ratio within 0.003 ring periods of it (0.001), against
-# the count's tolerance of 1/16.
+# the count's tolerance of 1/16. At fast the ring ran about 0.3% faster than at 6.7 ps (fdiv 240 ps
+# earlier after ten cycles), and the net charge fell from -0.63 to -0.43 pC with the same sign.
 STEP_S = 10e-12
 STEP_FACTORS = (1.0, 0.85, 0.7)
 
