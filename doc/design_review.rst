@@ -164,9 +164,10 @@ run time, F6 to the form of the benches and F7 to start-up.
      - breaks count, sign, power
      - The ten-cycle run starts from a held state: a 2 ns power-up with ``uic`` that presets
        no HBT node, the bias block's and pump's operating point with the filter capacitors'
-       internal nodes at the lock voltage, 12 ns with vbn held while the ring starts, then the
-       loop run from that state. The NaN itself is the solver's (F7), so the run steps at 4 ps
-       and repeats a run that stops at a smaller step.
+       internal nodes at the lock voltage, then one run in which the ring starts for 8 ns with
+       vbn held through a bench switch and the loop goes on with vbn free. The NaN itself is
+       the solver's (F7), so the run steps at 10 ps and repeats a run that stops at a smaller
+       step.
      - loop bench, ten-cycle run (count_tt, sign_tt, power at typical; count and sign at every
        corner)
    * - F2

@@ -658,6 +658,31 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        the self-heating NaN in the bias block's xq1.
      - The device models' internal nodes cannot take an initial condition and start at 0 V.
      - Not adopted; the loop run keeps its operating point on the held state.
+   * - Run on KLU from the sparse solver's operating point, the osc and drift transients stopped
+       with "KLU mode cannot create a new element" where a ``.nodeset`` or ``.ic`` named a node
+       reached only through the kit's resistors (xring.et1, xring.lhph0 to lhph7).
+     - KLU holds no diagonal element for such a node.
+     - Those nodes are found from the netlist and left free. Every other node of the operating
+       point is held with ``.ic``; a ``.nodeset`` alone still fell into gmin stepping with a
+       singular matrix at tt and 125 C, because nodesets are released after the first
+       iterations. KLU then gives the same time points, iterations and frequencies as the sparse
+       solver and halves the factor and solve time.
+   * - The div bench's sequence run at 10 ps stopped with a time step too small before 3.6 ns at
+       fast (at 9 and 10 ps) and at tt above 10 ps, after "The temperature limiting function
+       received NaN", reported at cmos2cml's tail HBT.
+     - Not found. With that HBT's self-heating off the run stopped at the same time point on the
+       next HBT, so the NaN enters the whole solution there. Gear, itl4 of 6, the sparse solver,
+       a 2 ns supply ramp, a held cascode bias and gmin of 0.1 nS did not help.
+     - The sequence run takes 10 ps first and repeats at 50 steps a cycle where it stops, which
+       at fast costs the stopped attempt. Against a 4 ps run at tt the 10 ps run reads the ring
+       0.18% fast and the margins up to 1.2 ps low.
+   * - The loop bench's held run (8 ns at a 4 ps step, 217 to 235 CPU s) and the loop run each
+       spent 30 to 125 CPU s in an operating point from a held state.
+     - The ring start and the loop were two runs.
+     - One run holds vbn through a bench switch for 8 ns and then frees it, at a 10 ps step
+       limit. Against a 3.35 ps run at tt the latency reads 0.49 ps high and every cycle ratio
+       lies within 0.003 ring periods; at fast the ring runs about 0.3% fast and fdiv is about
+       240 ps early after ten cycles, with the count and the sign unchanged.
 
 Ring tuning law, standby and preset
 -----------------------------------

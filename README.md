@@ -99,7 +99,9 @@ Every operating point of a deck with the bias block or the ring comes from ngspi
 because its plain Newton start does not converge for the npn13G2 away from 27 C. Those decks use
 the sparse solver, because KLU's singular matrices lost the stepping's path at isolated points
 (`doc/failures.rst`); on the drift bench's supply sweep one operating point of 244 is still lost
-(slow, 2.475 V, -40 C, `signoff/pending`).
+(slow, 2.475 V, -40 C, `signoff/pending`). The osc and drift transients and the model bench's kick
+runs then run on KLU, the first two from every node of the sparse operating point held as an
+initial condition, and a transient that fails on KLU runs again on the sparse solver.
 
 The ring is drawn by `layout/ring.py` (`doc/layout.rst`, `doc/plots/ring_layout.png`). Its
 extraction is not yet in the loop's benches: in a scratch run at tt, band 7 and 1.2 V without its
@@ -134,9 +136,9 @@ The ten-cycle run starts from a held state, because no operating point of the wh
 and every transient in which vbn rises freely through the tails' switch-on stops on a NaN in the
 HBT self-heating model (the solver, see `doc/failures.rst`). A 2 ns power-up with `uic` sets the
 logic, the held operating point of the bias block and pump places vctrl and the pump's replica loop,
-the ring then starts for 8 ns with vbn held by a bench source, and the loop run starts from the
-last point of that run without the source. The run steps at 6.7 ps (50 steps a ring cycle) and is
-repeated at a smaller step where it stops on a time step too small.
+the ring then starts for 8 ns with vbn held through a bench switch, and the loop goes on in the
+same run with vbn free. The run steps at 10 ps (about 34 steps a ring cycle) and is repeated at a
+smaller step where it stops on a time step too small.
 
 The crossings (`make crossings`, outside CI) ran the div, pump and bias_startup benches at four
 conditions that the corners keep apart: ss at -40 C, ff at 125 C with the low supplies, and the
