@@ -658,6 +658,13 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        the self-heating NaN in the bias block's xq1.
      - The device models' internal nodes cannot take an initial condition and start at 0 V.
      - Not adopted; the loop run keeps its operating point on the held state.
+   * - The drift bench's supply_pushing read 0.0265 at tt and -40 C on either solver, 0.0201 with a
+       step 3 ppm longer and 0.0366 at half the step; with a 4 ns hold it read 0.0143 over the
+       last 1 ns and 0.0350 over the last 3 ns.
+     - The push runs' frequency after the 50 mV supply step is read in a 1 ns window while the
+       ring is still moving, and the step itself is only about 300 ppm of frequency.
+     - Open (signoff/pending, supply_pushing_resolution): slow at 2.375 V reads 0.0898 against
+       0.1, inside the figure's spread.
    * - Run on KLU from the sparse solver's operating point, the osc and drift transients stopped
        with "KLU mode cannot create a new element" where a ``.nodeset`` or ``.ic`` named a node
        reached only through the kit's resistors (xring.et1, xring.lhph0 to lhph7).
