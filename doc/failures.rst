@@ -662,7 +662,7 @@ Development runs of 21 December 2026 on the schematic, on a shared 8-core machin
        step 3 ppm longer and 0.0366 at half the step; with a 4 ns hold it read 0.0143 over the
        last 1 ns and 0.0350 over the last 3 ns.
      - The push runs' frequency after the 50 mV supply step is read in a 1 ns window while the
-       ring is still moving, and the step itself is only about 300 ppm of frequency.
+       ring is still moving, and the step itself moves the frequency by only 200 to 600 ppm.
      - Open (signoff/pending, supply_pushing_resolution): slow at 2.375 V reads 0.0898 against
        0.1, inside the figure's spread.
    * - Run on KLU from the sparse solver's operating point, the osc and drift transients stopped
