@@ -30,7 +30,7 @@ described in `doc/logic.rst`.
 ## Results
 
 Figures from schematic runs, each naming the run that made it. "CI run" is the whole `.ci/run` on a
-clean clone of commit 3300a25 with an empty HOME, started at 16:36 UTC on 21 December 2026. It ran
+clean clone of commit f0b7082 with an empty HOME, started at 22:42 UTC on 21 December 2026. It ran
 every bench at tt, slow and fast, the osc and preset_gain benches at -40 and 125 C of each, the
 drift bench at both supply ends, the ratings, preset and standby benches at both temperature and
 supply ends, and the drawn ring's drc, lvs and pex. Every row has a figure at every point it runs
@@ -40,40 +40,40 @@ project's own are not in the specification's limits.
 
 | Row or figure | Limit | tt | slow | fast | Run | Source | State |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 3.52 ppm | 0.10 ppm | 1.65 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us); CI run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
+| lock_tt, lock: slope of the PFD phase error over the microsecond before the ratio step | 10 ppm | 3.47 ppm | 0.18 ppm | 1.63 ppm | loop bench, settling run (from vpreset, 1.5 ns off in phase, lock window 2.5 to 3.5 us, ratio step at 3.5 us, stop at 4.1 us); CI run | behavioural ring and dividers, pfd, cp and loop_filter as schematic transistors, bias at its operating point | met |
 | mean phase error over the lock window | | 6.1 ps | 58.6 ps | 9.1 ps | same | same | |
-| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.98 us | 0.63 us | same | same | |
+| settling time (16-cycle mean inside 20 ps of its final value) | | 1.38 us | 1.98 us | 0.59 us | same | same | |
 | model_phase_step: largest difference of the phase-step responses, share of the 1.5 ns step | 20% | 3.4% | 6.7% | 2.3% | loop bench, settling run against `model/loop.py`; CI run | model fed by the corner's filter ac and pump dc runs, the ring's gain and the divider latency | met |
-| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak | 20% | 10.9% | 7.9% | 14.4% | same | same | met |
+| model_freq_step: largest difference after the ratio step 24.75 to 24.625, share of the model's peak | 20% | 10.9% | 7.9% | 14.1% | same | same | met |
 | count_tt, count: wrong or missing cycles of ten | 0 | 0 | 0 | 0 | loop bench, ten-cycle run; CI run | all blocks as schematic transistors, mash111 in d_cosim | met |
 | sign_tt, sign: pump charge against the preset error | +1 | +1 | +1 | +1 | same | same | met |
-| power: both supplies, every analog block | 120 mW | 83.1 mW | 64.8 mW | 99.2 mW | same | same | met (row at tt) |
-| divider latency, multiplexer edge to fdiv | | 417 ps | 583 ps | 307 ps | same | same | |
+| power: both supplies, every analog block | 120 mW | 83.0 mW | 64.8 mW | 99.2 mW | same | same | met (row at tt) |
+| divider latency, multiplexer edge to fdiv | | 417 ps | 584 ps | 308 ps | same | same | |
 | band, lock vctrl for 2.970 GHz | 0.7 to 1.7 V | 7, 1.267 V | 3, 1.220 V | 11, 1.294 V | loop bench, ring runs with their loads, vbn from the bias block | schematic | |
 | ring gain at the preset band and vpreset; pump code picked | | -0.51 GHz/V, 1 | -0.33 GHz/V, 3 | -0.68 GHz/V, 0 | same | schematic | |
 | div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
-| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.5 ps | 57.8 ps | 71.9 ps | same | same | met |
-| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.976 / 2.006 | 1.667 / 1.704 | 2.370 / 2.390 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
-| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.645 / 4.243 | 3.977 / 3.619 | 5.494 / 5.035 | same | same | met |
-| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 58.9 / 59.9 | 52.8 / 51.7 | 65.5 / 68.0 | same | same | met |
-| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.92 to 1.08 / 0.72 to 1.28 | 0.89 to 1.11 / 0.71 to 1.29 | 0.93 to 1.07 / 0.75 to 1.25 | same | same | met |
+| retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.0 ps | 57.6 ps | 71.9 ps | same | same | met |
+| band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.989 / 2.007 | 1.677 / 1.703 | 2.385 / 2.391 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.664 / 4.232 | 3.993 / 3.609 | 5.518 / 5.022 | same | same | met |
+| band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 57.6 / 59.7 | 51.4 / 51.4 | 64.7 / 67.5 | same | same | met |
+| gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.91 to 1.09 / 0.74 to 1.26 | 0.88 to 1.12 / 0.71 to 1.29 | 0.92 to 1.08 / 0.74 to 1.26 | same | same | met |
 | band_centring (project's own): bands between the band picked at vpreset and either end of the bank, at -40 / 125 C | 1 | 7 / 7 | 4 / 4 | 4 / 2 | same | same | met |
 | drift: least margin to the window, band chosen at one end run at the other | 0 mV | 397.7 mV | 29.1 mV | 248.5 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
-| drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 214.9 / 201.6 | 29.1 / 67.9 | 269.7 / 196.1 | same | same | met |
-| supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.036 / 0.019 | 0.090 / 0.080 | 0.076 / 0.049 | same | same | met |
+| drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 214.9 / 201.6 | 29.1 / 67.9 | 269.4 / 196.1 | same | same | met |
+| supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.036 / 0.019 | 0.090 / 0.080 | 0.072 / 0.046 | same | same | met as printed; the figure moves by about 0.01 with the push run's step and window, so slow's margin is not resolved (`signoff/pending`) |
 | band_centring_supply (project's own): the same distance for the bands the drift bench picks, at 2.375 / 2.625 V | 1 | 7 / 7 | 4 / 4 | 2 / 2 | same | same | met |
 | icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 1.02 | 0.86 | 1.14 | same | same | met |
-| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.13 MHz | 1.94 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
+| bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.12 MHz | 1.94 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
 | pm: phase margin | 50 deg | 54.1 | 50.8 | 54.9 | same | same | met |
-| pm_swap (project's own): least margin with the code set at one temperature end and run at the other | 50 deg | 51.7 | 52.1 | 54.0 | same | same | met |
+| pm_swap (project's own): least margin with the code set at one temperature end and run at the other | 50 deg | 51.8 | 52.3 | 54.0 | same | same | met |
 | model delay: divider and pfd and pump turn-on | | 1039 ps | 1417 ps | 777 ps | same, from its own prescaler and pfd runs | schematic | |
 | relock: to 50 ppm after 1 ms of standby | 4 us | 1.20 us | 1.25 us | 1.10 us | same | same | met |
-| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 4.67 ps | 4.75 ps | 4.13 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
+| jitter: 100 kHz to 60 MHz, an estimate | 12 ps | 4.66 ps | 4.74 ps | 4.13 ps | same | estimate from .noise and the ring's impulse sensitivity | met (row at tt) |
 | emi (stretch): spread peak below the unspread peak, average detector | 14 dB | 18.7 dB | | | same | model | met |
 | ref_spur: reference spur, spreading off | -35 dBc | -70.9 dBc | -74.7 dBc | -69.8 dBc | pump bench, CI run | pump, filter, pfd and bias as schematic transistors, with the ring and its loads measured in the same bench | met |
 | ref_spur_mismatch: worst of 10 samples | -35 dBc | -58.1 dBc | | | same | same | met |
 | preset_offset_dn, preset_offset_up (project's own): preset target less vpreset, over both temperature and supply ends | -0.3 to -0.2 V; 0.2 to 0.3 V | -0.245 to -0.243; 0.244 to 0.260 | -0.246 to -0.244; 0.244 to 0.259 | -0.244 to -0.242; 0.244 to 0.260 | preset bench, CI run | bias, preset_ref and loop_filter as schematic transistors | met |
-| preset_gain (project's own): gain from the two preset levels against the ring's own at vpreset, at -40 / 125 C | 10% | 3.0 / 0.6% | 4.0 / 0.2% | 3.4 / 0.9% | preset_gain bench, CI run | the above with the ring and its loads | met |
+| preset_gain (project's own): gain from the two preset levels against the ring's own at vpreset, at -40 / 125 C | 10% | 2.9 / 0.9% | 3.1 / 0.2% | 3.4 / 1.2% | preset_gain bench, CI run | the above with the ring and its loads | met |
 | standby_power (project's own): both supplies in standby, over both temperature and supply ends | 8 mW | 3.11 to 4.65 mW | 2.82 to 4.10 mW | 3.53 to 5.31 mW | standby deck, CI run | every block as schematic transistors, mean over 200 to 500 ns | met |
 | ratings_hbt_vce (project's own): largest vce of a conducting HBT, over both temperature and supply ends | 1.6 V | 1.47 | 1.49 | 1.57 | ratings bench, CI run | every CML block, bias and comparators at static operating points | met |
 | ratings_lv_vds and _vgs, _vgd (project's own): thin-oxide MOS, over both ends | 1.6 V | 1.32 | 1.30 | 1.35 | same | same | met |
@@ -200,42 +200,37 @@ off. While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 ## Benchmark
 
 CPU seconds of one ngspice thread a run (each bench's cpu_s), from the CI run above on this 8-core
-machine, where nothing else ran. The figures grow with the machine's load, so they vary between
-runs. The osc and drift benches run two simulations at once, and in the CI run they added up a
-change of the process's children CPU around each run, which counts a run of the other thread that
-ends inside the window twice: their figures there (osc 619 to 1004, drift 330 to 542) overstate
-their CPU by two to three times. Both now read the process's children CPU once (by stage in the
-drift bench), and the figures marked "dev" come from `signoff sim` of those two benches at tt after
-that change, 17:49 to 17:56 UTC, on a machine shared with two other runs. The other benches run
-one simulation at a time or already read the process's CPU once.
+machine, where nothing else ran. The figures grow with the machine's load: the same deck with the
+same Newton iterations read up to a third more CPU on a loaded machine than on a quiet one.
 
 | Bench and run | budget | tt | slow | fast |
 |---|---|---|---|---|
-| loop: whole bench (ring search, ten-cycle run, settling run) | 1200 | 1918 | 1761 | 2279 |
-| loop: ten-cycle run, ten cycles at 6.7 ps | | 1238 | 1068 | 1556 |
-| loop: settling run with the ratio step | | 373 | 389 | 394 |
-| div: whole bench | 660 | 878 | 759 | 1218 |
-| osc: at -40 C / at 125 C | 300 | 414 / 204 (dev) | not read again | not read again |
-| drift: at the corner's supply | 180 | 248 (dev) | not read again | not read again |
-| model | 300 | 361 | 393 | 481 |
-| pump: nominal, ring runs included; 10 mismatch samples each | 60 | 49; 46 to 61 | 55 | 75 |
-| preset: a run (12 runs, both temperature and supply ends) | 120 | 10 to 10 | 9 to 10 | 9 to 10 |
-| preset_gain: at -40 / 125 C | 120 | 99 / 92 | 109 / 79 | 83 / 79 |
-| ratings: a run (4 runs, both temperature and supply ends) | 60 | 20 to 50 | 18 to 57 | 25 to 52 |
-| standby: a run (12 runs) | 120 | 25 to 34 over all corners | | |
-| bias_startup deck | | 65 | 63 | 56 |
-| logic (no corners) | 180 | 84 | | |
-| ring configuration: drc, lvs, pex | | 35 s of wall time | | |
-| phase: 20 mismatch samples, schematic / extracted (dev runs of the phase bench) | 240 | 118 / 297 | 107 / 267 | 124 / 375 |
+| loop: whole bench (ring search, ten-cycle run, settling run) | 1200 | 1464 | 1322 | 1763 |
+| loop: ten-cycle run, 8 ns ring start and ten cycles at 10 ps | | 1014 | 855 | 1325 |
+| loop: settling run with the ratio step | | 383 | 386 | 339 |
+| div: whole bench (sequence runs) | 660 | 609 (1) | 549 (1) | 1170 (2) |
+| osc: at -40 C / at 125 C | 300 | 231 / 190 | 213 / 187 | 256 / 206 |
+| drift: at the corner's supply, at 2.375 V, at 2.625 V | 180 | 225, 216, 229 | 195, 201, 186 | 241, 233, 287 |
+| model | 300 | 263 | 275 | 290 |
+| pump: nominal, ring runs included; 10 mismatch samples at tt | 60 | 31; 44 to 60 | 43 | 76 |
+| preset: a run (12 runs, both temperature and supply ends) | 120 | 9 to 11 over all corners | | |
+| preset_gain: at -40 / 125 C | 120 | 78 / 72 | 97 / 68 | 72 / 74 |
+| ratings: a run (4 runs, both temperature and supply ends) | 60 | 21 to 50 | 18 to 57 | 27 to 53 |
+| standby: a run (12 runs) | 120 | 26 over all corners, on average | | |
+| bias_startup deck | | 60 | 58 | 58 |
+| logic (no corners) | 180 | 74 | | |
+| phase: 20 mismatch samples at tt, schematic / extracted ring | 240 | 130 / 277 | | |
+| ring configuration: drc, lvs, pex | | 23 s of wall time | | |
+| faults: cp_dn_sink_fingers (pump at three corners), cp_up_sink_fingers (model at tt), logic_pfd_same_edge | | 169, 278, 91 | | |
 
 The CI run (set-up, tests, the layout, `signoff run` of both configurations with the three faults)
-took 3881 s (65 minutes) of wall time on 8 cores and 313.2 CPU minutes of user time and 2.2 of
+took 2907 s (48 minutes) of wall time on 8 cores and 241.5 CPU minutes of user time and 1.9 of
 system time by its shell's `times`, against the 180 minutes that let a 2-core machine finish
-inside CI's 120 minutes; `signoff/pending` lists the budget. The sparse solver made the ring decks
-dearer than with KLU (about a fifth in the drift bench's runs), and the ratings bench now runs at
-both supply ends. In that run the loop took 99 CPU minutes, div 48, model 21 and standby 17; by
-the dev runs' figures drift took about 37 and osc about 30, and the three faults, which rerun the
-model, pump and logic benches, about 25.
+inside CI's 120 minutes; `signoff/pending` lists the budget. By the benches' own figures the loop
+took 76 CPU minutes, div 39, drift 34, osc 21, model 14, pump 11, the faults 9, preset_gain 8,
+ratings 7, the phase bench 7 in both configurations, standby 5, bias_startup 3, preset 2 and
+logic 1. The steps, solvers and runs behind these figures are in `doc/attempts/cpu_budget_1.md`;
+the run before them (commit 0e4a09a) took 305.5 CPU minutes.
 
 The crossings (`make crossings`) cost about 2700 CPU s on the earlier ring, 2492 of them in the div
 bench, and `make drift-sweep` about 10,000 CPU s for its 33 runs on the present ring.

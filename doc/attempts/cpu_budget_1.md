@@ -41,8 +41,11 @@ figure carries that much noise.
 
 ## Figure
 
-The whole CI run after the change is recorded in signoff/pending (cpu_budget) and in the README's
-benchmark table. By the benches' development figures the sign-off comes to about 250 CPU minutes,
-still over 180. The Newton iterations a time point (4.3 at tt, 6 to 7 at fast and -40 C) and the
+The whole CI run of commit f0b7082 (21 December 2026, clean clone, empty HOME, 8 cores with nothing
+else running) took 241.5 CPU minutes of user time and 1.9 of system time, and 2907 s of wall time,
+against 305.5 CPU minutes and 3963 s before. By the benches' own figures: loop 76, div 39, drift 34,
+osc 21, model 14, pump 11, faults 9, preset_gain 8, ratings 7, phase 7, standby 5, bias_startup 3,
+preset 2, logic 1. Every row kept its state; the figures that moved are in the README's results.
+Still over 180. The Newton iterations a time point (4.3 at tt, 6 to 7 at fast and -40 C) and the
 device count of the transistor runs (523 HBTs, 774 MOS and 325 resistors in the ten-cycle run)
-set what remains; the step limits sit at the HBT model's NaN.
+set what remains, and the step limits sit at the HBT model's NaN.
