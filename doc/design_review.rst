@@ -279,21 +279,24 @@ Review of the changed plan
      - The div bench's sequence of 246.5 ring periods costs about 1000 CPU s at 12 s per ns.
      - breaks the CPU budget
      - Budget of 11 CPU minutes a run after the levers, met at every corner (369 to 615 CPU s
-       in the CI run of 21 December 2026).
+       in the CI run of 21 December 2026). In the CI run of commit f0b7082, on the final ring
+       and prescaler, 609, 549 and 1170 CPU s (tt, slow, fast), over at every corner.
      - cpu_s printed by the div bench
    * - G4
      - The loop bench's ten transistor cycles and settling run cost more than its budget.
      - breaks the CPU budget
      - Budget of 20 CPU minutes a run after the levers; the settling run takes the divider
        latency from the ten-cycle run and holds the ratio step. 1051 to 1299 CPU s in the CI run
-       of 21 December 2026, over at fast by the ten-cycle run.
+       of 21 December 2026, over at fast by the ten-cycle run; 1322 to 1763 CPU s in the CI run
+       of commit f0b7082, over at every corner.
      - cpu_s for each run of the loop bench
    * - G5
      - The osc bench's 48 points at 5 CPU s each leave too little simulated time a point.
      - breaks the CPU budget
      - One operating point, then transients stepping band and vctrl, four bands a run, with a
        band law of each run's own from two pilot bands; 5 CPU minutes a run. 232 to 419 CPU s in
-       the CI run of 21 December 2026, over at -40 C.
+       the CI run of 21 December 2026, over at -40 C; 187 to 256 CPU s in the CI run of commit
+       f0b7082, with the transients on KLU at 25 steps a ring cycle.
      - cpu_s of the osc bench; the README's benchmark table
 
 Review of the corners
