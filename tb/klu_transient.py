@@ -46,68 +46,26 @@ def node_voltages(path):
     return voltages
 
 
-def subcircuits(text):
-    """{name: (ports, element lines)} of the .subckt blocks of a netlist."""
-    found, current = {}, None
-    for line in text.lower().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == ".subckt":
-            current = fields[1]
-            found[current] = ([field for field in fields[2:] if "=" not in field], [])
-        elif fields[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    return found
-
-
-def element_nodes(line):
-    """Model and nodes of an X line (parameters after the model), or None and the nodes of any
-    other element as far as they matter here."""
-    fields = [field for field in line.split(";")[0].split() if "=" not in field]
-    if fields[0].startswith("x"):
-        return fields[-1], fields[1:-1]
-    return None, fields[1:3]
-
-
 def resistor_nodes(deck, netlist):
     """Flattened nodes that reach only the kit's resistors. Under klu they have no diagonal element,
     so an .ic cannot hold them."""
-    cells = subcircuits(netlist)
-    touches = {}
-
-    def walk(lines, prefix, ports):
-        for line in lines:
-            if not line or line[0] in "*.+":
-                continue
-            model, nodes = element_nodes(line)
-            if model in cells:
-                inner_ports, inner_lines = cells[model]
-                if len(inner_ports) != len(nodes):
-                    raise spice.SimulationError(f"{line.split()[0]} has {len(nodes)} nodes for {model}'s "
-                                                f"{len(inner_ports)} ports")
-                mapped = [ports.get(node, prefix + node) for node in nodes]
-                walk(inner_lines, f"{prefix}{line.split()[0]}.", dict(zip(inner_ports, mapped)))
-                continue
-            for node in nodes:
-                flat = ports.get(node, prefix + node)
-                touches[flat] = touches.get(flat, False) or model not in RESISTORS
-
+    cells = spice.subcircuits(spice.netlist_lines(netlist))
     top = []
     inside = False
-    for line in deck.lower().splitlines()[1:]:
-        fields = line.split()
-        if fields[:1] == [".subckt"]:
+    for line in spice.netlist_lines(deck)[1:]:
+        word = line.split()[0]
+        if word == ".subckt":
             inside = True
-        elif fields[:1] == [".ends"]:
+        elif word == ".ends":
             inside = False
-        elif fields[:1] == [".control"]:
+        elif word == ".control":
             break
-        elif not inside:
-            top.append(line.strip())
-    walk(top, "", {})
+        elif not inside and not word.startswith("."):
+            top.append(line)
+    touches = {}
+    for _, model, nodes in spice.flat_elements(cells, top):
+        for node in nodes:
+            touches[node] = touches.get(node, False) or model not in RESISTORS
     return {node for node, other in touches.items() if not other and node != "0"}
 
 

@@ -138,3 +138,56 @@ def deck_parameters(template):
             except ValueError:
                 continue
     return values
+
+
+def netlist_lines(text):
+    """Lines of a netlist in lower case, continuation lines joined, comment lines and ; comments dropped."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """{name: (ports, element lines)} of the .subckt blocks among netlist_lines."""
+    found, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt":
+            current = fields[1]
+            found[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and not fields[0].startswith("."):
+            found[current][1].append(line)
+    return found
+
+
+def flat_elements(cells, lines, prefix="", nets=None, depth=0):
+    """(instance, model, nodes) of every element under lines, flattened through cells, with nodes
+    named from nets or under prefix. model is the subcircuit name of an X line that is not in cells
+    (a kit device) and None for any other element, whose first two nodes are given."""
+    if depth > 20:
+        raise SimulationError(f"{prefix} nests too deep")
+    nets = nets or {}
+    elements = []
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        instance = fields[0]
+        if instance.startswith("x"):
+            model, nodes = fields[-1], fields[1:-1]
+        else:
+            model, nodes = None, fields[1:3]
+        names = [nets.get(node, prefix + node) for node in nodes]
+        if model in cells:
+            ports, inner = cells[model]
+            if len(ports) != len(names):
+                raise SimulationError(f"{prefix}{instance} has {len(names)} nodes for {model}'s {len(ports)} ports")
+            elements += flat_elements(cells, inner, f"{prefix}{instance}.", dict(zip(ports, names)), depth + 1)
+        else:
+            elements.append((prefix + instance, model, names))
+    return elements

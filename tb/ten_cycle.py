@@ -136,42 +136,12 @@ def last_point(path):
 def kit_devices(netlist):
     """(instance, model, nodes) of every kit device in the chip, named as inside xip, flattened from
     the cells in netlist and the top level."""
-    text = Path(netlist).read_text() + "\n" + TOP_CELL.read_text()
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    subckts, current = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = subckts.setdefault(words[1].lower(), ([word.lower() for word in words[2:]], []))
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0].lower().startswith("x"):
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            current[1].append((words[0].lower(), nodes[:-1], nodes[-1]))
-    if "gimbalclock" not in subckts:
+    cells = spice.subcircuits(spice.netlist_lines(Path(netlist).read_text() + "\n" + TOP_CELL.read_text()))
+    if "gimbalclock" not in cells:
         raise spice.SimulationError("the top level gimbalclock is not defined")
-
-    devices = []
-
-    def flatten(name, prefix, nets, depth):
-        if depth > 20:
-            raise spice.SimulationError(f"{name} nests too deep")
-        for instance, nodes, model in subckts[name][1]:
-            names = [nets.get(node, prefix + node) for node in nodes]
-            if model in subckts:
-                flatten(model, f"{prefix}{instance}.", dict(zip(subckts[model][0], names)), depth + 1)
-            else:
-                devices.append((prefix + instance, model, names))
-
-    top = {port: port for port in subckts["gimbalclock"][0]}
-    flatten("gimbalclock", "xip.", {**top, "vss": "0"}, 0)
-    return devices
+    ports, lines = cells["gimbalclock"]
+    nets = {**{port: port for port in ports}, "vss": "0"}
+    return [element for element in spice.flat_elements(cells, lines, "xip.", nets) if element[1] is not None]
 
 
 def resistor_nodes(netlist):

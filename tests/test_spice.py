@@ -100,3 +100,21 @@ def test_children_cpu_read_once_counts_overlapping_children_once():
     whole = spice.children_cpu() - before
     assert 1.0 < whole < 1.6
     assert alone["long"] + alone["short"] > whole + 0.2
+
+
+def test_flat_elements_names_nodes_through_ports_and_joins_continuations():
+    text = """.subckt pair a b
+xr a mid
++ rppd w=1u l=2u ; load
+c1 mid b 1f
+.ends
+"""
+    cells = spice.subcircuits(spice.netlist_lines(text))
+    flat = spice.flat_elements(cells, ["x1 n1 0 pair"])
+    assert flat == [("x1.xr", "rppd", ["n1", "x1.mid"]), ("x1.c1", None, ["x1.mid", "0"])]
+
+
+def test_flat_elements_refuses_a_port_count_mismatch():
+    cells = spice.subcircuits(spice.netlist_lines(".subckt pair a b\nr1 a b 1k\n.ends\n"))
+    with pytest.raises(spice.SimulationError):
+        spice.flat_elements(cells, ["x1 n1 pair"])
