@@ -11,7 +11,7 @@ from model import loop as model  # noqa: E402
 from model import measure, noise, pump_code, start  # noqa: E402
 from model.mash import swallow_sequence  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
-from tb import ring, spice  # noqa: E402
+from tb import div, ring, spice  # noqa: E402
 
 TB = Path(__file__).resolve().parent
 FILTER_DECK = TB / "model_filter.sp"
@@ -21,7 +21,6 @@ NOISE_DECK = TB / "model_ring_noise.sp"
 SETTLE_DECK = TB / "settle.sp"
 BIAS_DECK = TB / "bias_op.sp"
 LATENCY_DECK = TB / "model_latency.sp"
-LATENCY_BIAS_DECK = TB / "model_latency_bias.sp"
 PFD_DECK = TB / "model_pfd.sp"
 STARTUP_DECK = TB / "bias_startup.sp"
 
@@ -321,10 +320,10 @@ def latency(header, netlist, folder, code, vlock):
     """Divider and pfd latency at the corner, each from its own short run."""
     _, vdd_logic = spice.supplies()
     ring_period = 1 / TARGET_HZ
-    text, _ = spice.run_deck(LATENCY_BIAS_DECK, header, netlist, Path(folder) / "bias")
+    vbn = div.tail_bias(header, netlist, Path(folder) / "bias")
     params = {"freq": TARGET_HZ, "swallow": S_LATENCY, "release_ns": LATENCY_RELEASE_NS,
               "stop_ns": LATENCY_RELEASE_NS + LATENCY_RUN_NS, "max_step_ps": ring_period / 50 * 1e12,
-              "vbn_v": spice.measured(text, "vbn_bias_v")}
+              "vbn_v": vbn}
     spice.run_deck(LATENCY_DECK, header, netlist, Path(folder) / "divider", params=params)
     spice.run_deck(PFD_DECK, header, netlist, Path(folder) / "pfd", params={"code": code, "vlock": vlock})
     try:
