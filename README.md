@@ -62,7 +62,7 @@ project's own are not in the specification's limits.
 | drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 214.9 / 201.6 | 29.1 / 67.9 | 269.4 / 196.1 | same | same | met |
 | supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.036 / 0.019 | 0.090 / 0.080 | 0.072 / 0.046 | same | same | met as printed; the figure moves by about 0.01 with the push run's step and window, so slow's margin is not resolved (`signoff/pending`) |
 | band_centring_supply (project's own): the same distance for the bands the drift bench picks, at 2.375 / 2.625 V | 1 | 7 / 7 | 4 / 4 | 2 / 2 | same | same | met |
-| icp_kvco_drift (project's own): Icp |Kvco| hot over cold | 0.8 to 1.25 | 1.02 | 0.86 | 1.14 | same | same | met |
+| icp_kvco_drift (project's own): Icp |Kvco| hot over cold, at 2.375 / 2.625 V (the CI run printed them; the row was judged at each corner's own supply then: 1.02, 0.86, 1.14) | 0.8 to 1.25 | 1.005 / 1.019 | 0.859 / 0.852 | 1.102 / 1.142 | same | same | met |
 | bw_typ, bw: loop bandwidth | 2 MHz +-5%; 1.4 to 2.8 MHz | 1.98 MHz | 2.12 MHz | 1.94 MHz | model bench, CI run | model fed by schematic block runs at the corner | met |
 | pm: phase margin | 50 deg | 54.1 | 50.8 | 54.9 | same | same | met |
 | pm_swap (project's own): least margin with the code set at one temperature end and run at the other | 50 deg | 51.8 | 52.3 | 54.0 | same | same | met |
