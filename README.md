@@ -34,9 +34,10 @@ clean clone of commit f0b7082 with an empty HOME, started at 22:42 UTC on 21 Dec
 every bench at tt, slow and fast, the osc and preset_gain benches at -40 and 125 C of each, the
 drift bench at both supply ends, the ratings, preset and standby benches at both temperature and
 supply ends, and the drawn ring's drc, lvs and pex. Every row has a figure at every point it runs
-at, and every row is met except those in `signoff/pending`. Corners: tt is 2.5 V, 1.2 V and 27 C;
-slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff, 2.625 V, 1.26 V and -40 C. Rows marked as the
-project's own are not in the specification's limits.
+at, and every row is met except those in `signoff/pending`, on the schematic ring. The drawn ring
+misses band_high, and at slow it misses the drift row and cannot calibrate (see the drawn ring
+below). Corners: tt is 2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 125 C; fast is ff,
+2.625 V, 1.26 V and -40 C. Rows marked as the project's own are not in the specification's limits.
 
 | Row or figure | Limit | tt | slow | fast | Run | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -54,11 +55,11 @@ project's own are not in the specification's limits.
 | div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
 | retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.0 ps | 57.6 ps | 71.9 ps | same | same | met |
 | band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.989 / 2.007 | 1.677 / 1.703 | 2.385 / 2.391 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
-| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.664 / 4.232 | 3.993 / 3.609 | 5.518 / 5.022 | same | same | met |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.664 / 4.232 | 3.993 / 3.609 | 5.518 / 5.022 | same | same | met on the schematic ring; fails on the drawn ring at 125 C and at slow |
 | band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 57.6 / 59.7 | 51.4 / 51.4 | 64.7 / 67.5 | same | same | met |
 | gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.91 to 1.09 / 0.74 to 1.26 | 0.88 to 1.12 / 0.71 to 1.29 | 0.92 to 1.08 / 0.74 to 1.26 | same | same | met |
 | band_centring (project's own): bands between the band picked at vpreset and either end of the bank, at -40 / 125 C | 1 | 7 / 7 | 4 / 4 | 4 / 2 | same | same | met |
-| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 397.7 mV | 29.1 mV | 248.5 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met |
+| drift: least margin to the window, band chosen at one end run at the other | 0 mV | 397.7 mV | 29.1 mV | 248.5 mV | drift bench, CI run | ring as schematic transistors, vbn, vpreset and the pump current from an operating point of ring, bias and cp | met on the schematic ring; fails on the drawn ring at slow |
 | drift_bracket (project's own): worse of the two bands that bracket the search target, at 2.375 / 2.625 V | 0 mV | 214.9 / 201.6 | 29.1 / 67.9 | 269.4 / 196.1 | same | same | met |
 | supply_pushing (project's own): df/dvdd at vpreset over the gain there, worse temperature end, at 2.375 / 2.625 V | 0.1 | 0.036 / 0.019 | 0.090 / 0.080 | 0.072 / 0.046 | same | same | met as printed; the figure moves by about 0.01 with the push run's step and window, so slow's margin is not resolved (`signoff/pending`) |
 | band_centring_supply (project's own): the same distance for the bands the drift bench picks, at 2.375 / 2.625 V | 1 | 7 / 7 | 4 / 4 | 2 / 2 | same | same | met |
@@ -106,7 +107,8 @@ initial condition, and a transient that fails on KLU runs again on the sparse so
 The ring is drawn by `layout/ring.py` (`doc/layout.rst`, `doc/plots/ring_layout.png`). Its
 extraction is not yet in the loop's benches: in a scratch run at tt, band 7 and 1.2 V without its
 loads it ran at 2.31 GHz against the schematic's 3.24 GHz, so the band plan must be re-centred on
-the extraction first.
+the extraction first. As drawn, the bands do not reach 3.15 GHz at 125 C, and at slow no band
+reaches 2.97 GHz, so the calibration there ends in cal_fail and the loop does not lock.
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the ring's part comes from its impulse sensitivity function (charge kicks in one
