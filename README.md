@@ -55,7 +55,7 @@ below). Corners: tt is 2.5 V, 1.2 V and 27 C; slow is ss, 2.375 V, 1.14 V and 12
 | div_count: wrong cycles of the S sequence 8, 1, 8, 8, 1, 1, 4, 8, 1, 4 | 0 | 0 | 0 | 0 | div bench; CI run | ring, prescaler and counters as schematic transistors, vbn from the bias block's start-up | met |
 | retime_margin (project's own): least data-to-clock separation at the retime flops | 25 ps | 67.0 ps | 57.6 ps | 71.9 ps | same | same | met |
 | band_low: lowest frequency in the window, at -40 / 125 C | 2.8 GHz | 1.989 / 2.007 | 1.677 / 1.703 | 2.385 / 2.391 | osc bench, CI run | ring and outbuf as schematic transistors, vbn and vpreset from the bias block | met |
-| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.664 / 4.232 | 3.993 / 3.609 | 5.518 / 5.022 | same | same | met on the schematic ring; fails on the drawn ring at 125 C and at slow |
+| band_high: highest frequency in the window, at -40 / 125 C | 3.15 GHz | 4.664 / 4.232 | 3.993 / 3.609 | 5.518 / 5.022 | same | same | met on the schematic ring; fails on the drawn ring at tt and 125 C and at slow |
 | band_overlap: least overlap of adjacent bands, at -40 / 125 C | 30% | 57.6 / 59.7 | 51.4 / 51.4 | 64.7 / 67.5 | same | same | met |
 | gain_flatness_low and _high (project's own): gain at the window's ends over mid-window, at -40 / 125 C | 0.5 to 2 | 0.91 to 1.09 / 0.74 to 1.26 | 0.88 to 1.12 / 0.71 to 1.29 | 0.92 to 1.08 / 0.74 to 1.26 | same | same | met |
 | band_centring (project's own): bands between the band picked at vpreset and either end of the bank, at -40 / 125 C | 1 | 7 / 7 | 4 / 4 | 4 / 2 | same | same | met |
@@ -107,8 +107,8 @@ initial condition, and a transient that fails on KLU runs again on the sparse so
 The ring is drawn by `layout/ring.py` (`doc/layout.rst`, `doc/plots/ring_layout.png`). Its
 extraction is not yet in the loop's benches: in a scratch run at tt, band 7 and 1.2 V without its
 loads it ran at 2.31 GHz against the schematic's 3.24 GHz, so the band plan must be re-centred on
-the extraction first. As drawn, the bands do not reach 3.15 GHz at 125 C, and at slow no band
-reaches 2.97 GHz, so the calibration there ends in cal_fail and the loop does not lock.
+the extraction first. As drawn, the bands do not reach 3.15 GHz at tt and 125 C or at slow, and at
+slow no band reaches 2.97 GHz, so the calibration there ends in cal_fail and the loop does not lock.
 
 The jitter figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the ring's part comes from its impulse sensitivity function (charge kicks in one
