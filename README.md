@@ -234,5 +234,15 @@ ratings 7, the phase bench 7 in both configurations, standby 5, bias_startup 3, 
 logic 1. The steps, solvers and runs behind these figures are in `doc/attempts/cpu_budget_1.md`;
 the run before them (commit 0e4a09a) took 305.5 CPU minutes.
 
+The latest whole CI run, on a clean clone of commit ccbcb4c with an empty HOME (22 December 2026,
+19:30 to 19:51 UTC, nothing else running), gave the same sign-off states (spec 47 of 50, faults 3
+of 3, ring SIGNOFF PASS) and took 1281 s (21 minutes) of wall time and 104.9 CPU minutes of user
+time and 1.0 of system time, against the 180 minutes. Between the table's commit and ccbcb4c no
+circuit or deck changed except the model bench's latency bias, and the benches' own cpu_s read 2.2
+to 2.4 times lower than the table's (loop 630, 570 and 791 s; div 277, 253 and 514 s; osc at -40 C
+101, 91 and 113 s at tt, slow and fast), so that machine ran faster than the one above. The budget
+stays listed in `signoff/pending`, because the CI check of commit 77dfeec, on the machine that
+judges a landing, took 2779 s of wall time, close to the 2907 s of the run in the table.
+
 The crossings (`make crossings`) cost about 2700 CPU s on the earlier ring, 2492 of them in the div
 bench, and `make drift-sweep` about 10,000 CPU s for its 33 runs on the present ring.
